@@ -1,0 +1,46 @@
+# Livaro build and checks
+
+PYTHON ?= python3
+CONFIG := signoff/livaro.toml
+BENCH ?= mod_sine
+CORNER ?= tt
+
+.PHONY: all setup design update-design rtl test sim ci signoff clean
+
+all: design rtl
+
+# Run the loop design into build/design
+design:
+	$(PYTHON) design/livaro_design.py build/design
+
+# Copy the generated design files to their committed places
+update-design: design
+	cp build/design/coefficients.toml design/coefficients.toml
+	cp build/design/values.spice cells/values.spice
+
+# Compile the calibration logic for d_cosim
+rtl: build/rtl/cal_fsm
+
+build/rtl/cal_fsm: rtl/cal_fsm.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $<
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# Run one testbench at one corner
+sim: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: all
+	signoff run $(CONFIG)
+
+ci:
+	bash .ci/run
+
+clean:
+	rm -rf build spec
+
+# Install the Python packages the design and the tests import
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt

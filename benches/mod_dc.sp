@@ -1,0 +1,46 @@
+* Livaro whole modulator, supply ramp and DC input at 1/8 of full scale
+.include cells/values.spice
+.include cells/int1.spice
+.include cells/int2.spice
+.include cells/sh.spice
+.include cells/quantizer.spice
+.include cells/livaro.spice
+.include benches/fsm_bridge.inc
+.param trst=1.2u vdc=0.125
+.include benches/bench_common.inc
+
+* supply ramp from zero over 1 us
+vsupply vsup 0 pwl(0 0 1u {vdd})
+rsupply vsup vdd 0.05
+
+* DC source, 100 ohm a side, common mode VDD/2
+einp inp_src 0 vdd 0 0.5
+einn inn_src 0 vdd 0 0.5
+vinp inp_src inp_off {vdc/2}
+vinn inn_src inn_off {-vdc/2}
+rinp inp_off inp 100
+rinn inn_off inn 100
+
+xdut vdd 0 inp inn clk iref vcm d2 d1 d0 q2 q1 q0
++ t0_4 t0_3 t0_2 t0_1 t0_0 t1_4 t1_3 t1_2 t1_1 t1_0 t2_4 t2_3 t2_2 t2_1 t2_0
++ half cal rst1 rst2 dump livaro
+
+.save v(q0) v(q1) v(q2) v(rst1) v(done) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.yp) v(xdut.yn)
++ v(xdut.shp) v(xdut.shn)
+.options method=gear
+.tran 0.1n {trst+260*tclk}
+
+.control
+set num_threads=1
+run
+meas tran vdd_seen find v(vdd) at=1.1u
+let half_rail = vdd_seen / 2
+meas tran t_release when v(rst1)=$&half_rail fall=1
+let cm_int1 = (v(xdut.x1p) + v(xdut.x1n)) / 2
+let cm_int2 = (v(xdut.yp) + v(xdut.yn)) / 2
+let cm_sh = (v(xdut.shp) + v(xdut.shn)) / 2
+set wr_singlescale
+set wr_vecnames
+wrdata mod_dc.txt v(q0) v(q1) v(q2) v(rst1) cm_int1 cm_int2 cm_sh
+.endc
+.end

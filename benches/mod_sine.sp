@@ -1,0 +1,48 @@
+* Livaro whole modulator, -3 dBFS sine, 512 cycles from calibration release
+.include cells/values.spice
+.include cells/int1.spice
+.include cells/int2.spice
+.include cells/sh.spice
+.include cells/quantizer.spice
+.include cells/livaro.spice
+.include benches/fsm_bridge.inc
+.param trst=0.4u
+.param fin={5/(512*tclk)} ain=0.70711
+.include benches/bench_common.inc
+
+* supply through its wiring resistance
+vsupply vsup 0 {vdd}
+rsupply vsup vdd 0.05
+
+* differential source, 100 ohm a side, common mode VDD/2
+vinp inp_src 0 sin({vdd/2} {ain/2} {fin})
+vinn inn_src 0 sin({vdd/2} {-ain/2} {fin})
+rinp inp_src inp 100
+rinn inn_src inn 100
+
+xdut vdd 0 inp inn clk iref vcm d2 d1 d0 q2 q1 q0
++ t0_4 t0_3 t0_2 t0_1 t0_0 t1_4 t1_3 t1_2 t1_1 t1_0 t2_4 t2_3 t2_2 t2_1 t2_0
++ half cal rst1 rst2 dump livaro
+
+.save v(q0) v(q1) v(q2) v(rst1) v(done) v(vdd) v(vcm) i(vsupply)
+.options method=gear
+.tran 0.1n {trst+570*tclk}
+
+.control
+set num_threads=1
+run
+meas tran vdd_seen find v(vdd) at=100n
+let half_rail = vdd_seen / 2
+meas tran t_release when v(rst1)=$&half_rail fall=1
+meas tran t_done when v(done)=$&half_rail rise=1
+let cal_cycles_seen = (t_done - trst) / tclk
+print cal_cycles_seen
+let t_end = t_release + 512 * tclk
+meas tran idd_avg avg i(vsupply) from=t_release to=t_end
+let power_mw = -idd_avg * vdd_seen * 1e3
+print power_mw
+set wr_singlescale
+set wr_vecnames
+wrdata mod_sine.txt v(q0) v(q1) v(q2) v(rst1)
+.endc
+.end

@@ -1,0 +1,25 @@
+* Livaro modulator top level
+.subckt livaro vdd vss inp inn clk iref vcm d2 d1 d0 q2 q1 q0
++ t0_4 t0_3 t0_2 t0_1 t0_0 t1_4 t1_3 t1_2 t1_1 t1_0 t2_4 t2_3 t2_2 t2_1 t2_0
++ half cal rst1 rst2 dump
+
+* bias and common mode
+xbias iref ib_int1 ib_int2 ib_sh ib_q ib_dac1 ib_dac2 ib_dac0 vcm vdd vss bias
+
+* first integrator with the resonator fed from y, crossed for -g
+xint1 inp inn yn yp s1p s1n x1p x1n rst1 vcm ib_int1 vdd vss int1
+
+* adder with b1 fed in crossed, the S/H on C_a and DAC0 on C_0
+xint2 x1p x1n inn inp s2p s2n shp shn k0p k0n yp yn rst2 vcm ib_int2 vdd vss int2
+xsh yp yn shp shn clk rst2 vcm ib_sh vdd vss sh
+
+* quantizer and retiming to 1.5 T
+xquant yp yn clk cal t0_4 t0_3 t0_2 t0_1 t0_0 t1_4 t1_3 t1_2 t1_1 t1_0
++ t2_4 t2_3 t2_2 t2_1 t2_0 half q0 q1 q2 ib_q vdd vss quantizer
+xretime q2 q1 q0 clk d2 d1 d0 db2 db1 db0 vdd vss retime
+
+* feedback DACs; DAC1 is wired opposite to DAC2 and DAC0
+xdac1 d2 d1 d0 db2 db1 db0 dump s1n s1p ib_dac1 vdd vss dac
+xdac2 d2 d1 d0 db2 db1 db0 dump s2p s2n ib_dac2 vdd vss dac
+xdac0 d2 d1 d0 db2 db1 db0 dump k0p k0n ib_dac0 vdd vss dac
+.ends

@@ -1,0 +1,339 @@
+#!/usr/bin/env python3
+# Livaro loop design
+"""Pick NTF(z), take a = l[1], refit k0, k1, k2 and g under impulse invariance with
+the NRZ pulses delayed 1.5 T, pick b1, scale the states and write the component
+values. Usage: livaro_design.py OUTDIR (writes OUTDIR/coefficients.toml and
+OUTDIR/values.spice)."""
+
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize, signal
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from loop import Loop, simulate, quantize  # noqa: E402
+
+T = 1.0 / 64e6
+OSR = 16
+BAND = 0.5 / OSR
+RECORD = 4096
+SEED = 20261219
+
+# Electrical scaling
+V_Q = 0.375         # y volts per quantizer unit (levels +-0.375 V, +-0.125 V)
+V_FS = 1.0          # input volts (differential peak) per full-scale unit
+X1_PEAK = 0.5       # INT1 differential swing at the largest stable input
+C2 = 0.5e-12
+C1_TARGET_R_IN = 40e3
+R_0 = 2.0e3
+C_0 = 0.5e-12
+C_H = 0.25e-12
+RC_SWEEP = (0.70, 1.36)
+RC_RESIDUAL = 0.05
+POLE_LIMIT = 0.9
+STF_PEAK_BUDGET = 2.0
+STRESS_DC = 0.8     # DC step from rest that the loop must survive, in full scale
+B1_TRIAL = 0.6      # feed-in used while the NTF is chosen
+WATCH_MARGIN = 3
+
+HERE = Path(__file__).resolve().parent
+
+
+def log(text):
+    print(f"design: {text}", flush=True)
+
+
+def ntf_order2(obg, zero_freq):
+    """NTF with a zero pair at zero_freq and Butterworth poles scaled to reach obg."""
+    theta = 2 * np.pi * zero_freq
+    num = np.array([1.0, -2 * np.cos(theta), 1.0])
+
+    def gain_error(cutoff):
+        _, den = signal.butter(2, cutoff, "high")
+        _, resp = signal.freqz(num, den, worN=2048)
+        return np.max(np.abs(resp)) - obg
+
+    cutoff = optimize.brentq(gain_error, 0.1, 0.9)
+    _, den = signal.butter(2, cutoff, "high")
+    return num, den / den[0]
+
+
+def error_feedback_sqnr(num, den, amplitude, freq, length=RECORD):
+    """SQNR of an NTF with a 4-level quantizer (error-feedback form, STF = 1)."""
+    b = num - den
+    u = amplitude * np.sin(2 * np.pi * freq * np.arange(length))
+    err = np.zeros(length)
+    filt = np.zeros(length)
+    v = np.zeros(length)
+    for n in range(length):
+        acc = 0.0
+        for i in range(1, len(den)):
+            if n - i >= 0:
+                acc += b[i] * err[n - i] - den[i] * filt[n - i]
+        filt[n] = acc
+        q_in = u[n] + acc
+        if abs(q_in) > 4:
+            return -np.inf
+        v[n] = quantize(q_in)
+        err[n] = v[n] - q_in
+    return sndr_of(v, freq)
+
+
+def sndr_of(v, freq):
+    length = len(v)
+    window = np.hanning(length + 1)[:-1]
+    spectrum = np.abs(np.fft.rfft(v * window)) ** 2
+    bin_sig = int(round(freq * length))
+    band = int(length * BAND)
+    signal_power = spectrum[bin_sig - 2:bin_sig + 3].sum()
+    noise = spectrum[1:band + 1].sum() - signal_power
+    return 10 * np.log10(signal_power / noise)
+
+
+def coherent_freq(target, length=RECORD):
+    k = int(round(target * length))
+    if k % 2 == 0:
+        k += 1
+    return k / length
+
+
+def ntf_candidates():
+    """Every NTF of the grid with its ideal SQNR at -3 dBFS, best first."""
+    freqs = [coherent_freq(BAND / 3), coherent_freq(BAND / 5)]
+    out = []
+    for obg in (1.7, 1.8, 1.9, 2.0, 2.1):
+        for zero in (0.0, 0.012, 0.016, 0.020, 0.024):
+            num, den = ntf_order2(obg, zero)
+            a = den[1] - num[1]
+            num_new = np.convolve(num, [1.0, a])
+            den_new = np.concatenate([den, [0.0]])
+            sqnr = np.mean([error_feedback_sqnr(num_new, den_new, 10 ** (-3 / 20), f) for f in freqs])
+            out.append((sqnr, obg, zero, num, den, a))
+    return sorted(out, key=lambda c: -c[0])
+
+
+def stress_runs(loop):
+    """Longest end-code run and finiteness for the inputs that stress the loop most:
+    DC steps from rest up to the margin level and slow -3 dBFS tones at both phases."""
+    longest = 0
+    stable = True
+    cases = [np.full(2 * 4000, level) for level in (STRESS_DC, -STRESS_DC, 10 ** (-3 / 20))]
+    half = np.arange(2 * 8192) / 2 + 0.25
+    for f_target in (BAND / 200, BAND / 40, BAND / 3, BAND * 0.9):
+        f_tone = coherent_freq(f_target, 8192)
+        for phase in (0.0, np.pi / 2):
+            cases.append(10 ** (-3 / 20) * np.sin(2 * np.pi * f_tone * half + phase))
+    for u in cases:
+        _, y, _, run = simulate(loop, u)
+        if not np.all(np.isfinite(y)) or np.max(np.abs(y)) > 4.0:
+            stable = False
+            break
+        if np.max(np.abs(u)) <= 10 ** (-3 / 20) + 1e-9:
+            longest = max(longest, run)
+    return stable, longest
+
+
+def loop_response(num, den, length):
+    """Impulse response l[n] of L = 1/NTF - 1."""
+    imp = np.zeros(length)
+    imp[0] = 1.0
+    return signal.lfilter(den - num, num, imp)
+
+
+def fit_loop(num, den, a, taus, length=24):
+    """Fit the DAC paths, fast loop open, to L minus the real S/H path.
+
+    With the fast loop's sampled response P (about a z^-1, spread by the S/H settling
+    and INT2's pole) the NTF is (1 + P) / (1 + P + Lc), so Lc = L - P keeps the poles
+    of NTF and leaves 1 + P as the extra zero.
+    """
+    fast = -Loop(a=a, k0=0.0, k1=0.0, k2=0.0, g=0.0, **taus).fast_path(length)
+    target = loop_response(num, den, length) - fast
+
+    def residual(p):
+        loop = Loop(a=a, k0=p[0], k1=p[1], k2=p[2], g=p[3], **taus)
+        return -loop.impulse(length, fast_loop=False) - target
+
+    sol = optimize.least_squares(residual, x0=[1.0, 0.3, 1.0, 0.0], xtol=1e-12, ftol=1e-12)
+    k0, k1, k2, g = sol.x
+    return Loop(a=a, k0=k0, k1=k1, k2=k2, g=g, **taus), float(np.max(np.abs(sol.fun)))
+
+
+def stf_db(loop, freqs, periods=120):
+    """|STF| in dB: the closed loop with a unity-gain quantizer (v = y) driven by
+    u = exp(j 2 pi f t), read in steady state at the sampling instants."""
+    out = []
+    for f in freqs:
+        state = np.zeros(6, dtype=complex)
+        v_hist = [0.0, 0.0]
+        for n in range(periods):
+            v_now = state[2]
+            u_first = np.exp(2j * np.pi * f * (n + 0.25))
+            u_second = np.exp(2j * np.pi * f * (n + 0.75))
+            state = loop.period(state, v_hist[-2], v_hist[-1], u_first, u_second)
+            v_hist.append(v_now)
+        out.append(abs(v_hist[-1] / np.exp(2j * np.pi * f * (periods - 1))))
+    return 20 * np.log10(np.array(out))
+
+
+def stf_peaking(loop, freqs):
+    stf = stf_db(loop, freqs)
+    return float(np.max(stf) - np.mean(stf[freqs <= BAND]))
+
+
+def ct_run(loop, amplitude, freq, length=RECORD, watch=0):
+    half = np.arange(2 * length) / 2 + 0.25
+    u = amplitude * np.sin(2 * np.pi * freq * half)
+    return simulate(loop, u, watch)
+
+
+def main(outdir):
+    outdir.mkdir(parents=True, exist_ok=True)
+    measured = tomllib.loads((HERE / "measured_tt.toml").read_text())
+    taus = {
+        "tau_int2": measured["int2"]["tau_ns"] * 1e-9 / T,
+        "tau_sh": measured["sh"]["tau_ns"] * 1e-9 / T,
+        "tau_dac0": R_0 * C_0 / T,
+    }
+    log(f"block figures at tt: INT2 pole tau {measured['int2']['tau_ns']:.2f} ns, "
+        f"S/H tau {measured['sh']['tau_ns']:.2f} ns")
+
+    # best NTF whose fitted loop stays stable under the stress inputs
+    for sqnr_ideal, obg, zero, num, den, a in ntf_candidates():
+        loop, fit_error = fit_loop(num, den, a, taus)
+        loop = Loop(**{**loop.__dict__, "b1": B1_TRIAL, "halves": {}})
+        stable, _ = stress_runs(loop)
+        log(f"candidate OBG {obg}, zeros at {zero:.3f} fs: ideal SQNR {sqnr_ideal:.1f} dB, "
+            f"{'stable' if stable else 'unstable'} under stress")
+        if stable:
+            break
+    else:
+        sys.exit("design: no NTF of the grid is stable under the stress inputs")
+    log(f"NTF order 2: OBG {obg}, zeros at {zero:.3f} fs, poles |z| {np.abs(np.roots(den)).round(3)}")
+    log(f"a = l[1] = {a:.4f}")
+    log(f"ideal SQNR of NTF_new at -3 dBFS: {sqnr_ideal:.1f} dB")
+    loop = Loop(**{**loop.__dict__, "b1": 0.0, "halves": {}})
+    log(f"fit k0 {loop.k0:.4f} k1 {loop.k1:.4f} k2 {loop.k2:.4f} g {loop.g:.5f} "
+        f"(largest impulse error {fit_error:.2e})")
+    poles = loop.ntf_poles()
+    log(f"loop poles at RC 1.0: {np.sort(np.abs(poles))[::-1].round(3)}")
+
+    # feed-in b1: the largest that keeps the STF peaking within its budget
+    freqs = np.linspace(0.002, 0.5, 100)
+    best_b1 = (0.0, stf_peaking(loop, freqs))
+    log(f"STF peaking without b1: {best_b1[1]:.2f} dB")
+    for b1 in np.arange(0.05, loop.k2, 0.05):
+        peak = stf_peaking(Loop(**{**loop.__dict__, "b1": b1, "halves": {}}), freqs)
+        if peak > STF_PEAK_BUDGET:
+            break
+        best_b1 = (b1, peak)
+    loop = Loop(**{**loop.__dict__, "b1": best_b1[0], "halves": {}})
+    log(f"b1 {loop.b1:.3f}: STF peaking {best_b1[1]:.2f} dB (budget {STF_PEAK_BUDGET} dB)")
+
+    # modulator figures
+    freq = coherent_freq(BAND / 3)
+    v, y, x1, _ = ct_run(loop, 10 ** (-3 / 20), freq)
+    sqnr_ct = sndr_of(v, freq)
+    y_peak_3db = np.max(np.abs(y))
+    log(f"CT loop SQNR at -3 dBFS: {sqnr_ct:.1f} dB; y peak {y_peak_3db:.2f} quantizer units "
+        f"({y_peak_3db * V_Q:.2f} V differential)")
+    max_stable = 0.0
+    x1_peak = y_peak = 0.0
+    for amp_db in np.arange(-6.0, 0.01, 0.5):
+        amp = 10 ** (amp_db / 20)
+        v, y, x1, _ = ct_run(loop, amp, freq)
+        if np.max(np.abs(y)) < 3.0 and sndr_of(v, freq) > sqnr_ct - 10:
+            max_stable = amp
+            x1_peak = max(x1_peak, np.max(np.abs(x1)))
+            y_peak = max(y_peak, np.max(np.abs(y)))
+        else:
+            break
+    log(f"maximum stable amplitude: {20*np.log10(max_stable):.1f} dBFS; peaks x1 {x1_peak:.3f}, "
+        f"y {y_peak:.3f} quantizer units")
+
+    # overload watch: longest end-code run for in-band inputs up to -3 dBFS
+    stable, longest = stress_runs(loop)
+    if not stable:
+        sys.exit("design: the loop with its final b1 is unstable under the stress inputs")
+    watch_count = longest + WATCH_MARGIN
+    log(f"longest end-code run in band up to -3 dBFS: {longest}; overload watch count {watch_count}")
+
+    # RC spread with the tuning residual
+    worst_pole = max(np.max(np.abs(loop.scaled(1 + resid).ntf_poles()))
+                     for resid in np.linspace(-RC_RESIDUAL, RC_RESIDUAL, 5))
+    raw_worst = max(np.max(np.abs(loop.scaled(rc).ntf_poles())) for rc in RC_SWEEP)
+    log(f"largest NTF pole with tuning residual +-{RC_RESIDUAL:.0%}: {worst_pole:.3f} "
+        f"(untuned RC {RC_SWEEP[0]}-{RC_SWEEP[1]}: {raw_worst:.3f}); limit {POLE_LIMIT}")
+
+    # component values
+    v_x1 = X1_PEAK / x1_peak
+    c1 = T / (loop.k1 * v_x1 * C1_TARGET_R_IN)
+    c1 = round(c1 * 1e15 / 10) * 10e-15
+    r_in = T / ((loop.k1 + loop.g) * v_x1 * c1)
+    r_g = V_Q * T / (loop.g * v_x1 * c1) if abs(loop.g) > 1e-9 else float("inf")
+    r_12 = v_x1 * T / (loop.c * V_Q * C2)
+    r_b1 = T / (loop.b1 * V_Q * C2 / V_FS) if loop.b1 > 1e-9 else float("inf")
+    i_dac1 = loop.k1 * v_x1 * c1 / (6 * T)
+    i_dac2 = V_Q * loop.k2 * C2 / (6 * T)
+    c_a = loop.a * C2
+    c_0 = C_0
+    i_dac0 = V_Q * loop.k0 * C2 / (c_0 * 6 * R_0)
+    values = {
+        "r_in": r_in, "r_g": r_g, "c1": c1, "r_12": r_12, "r_b1": r_b1, "c2": C2,
+        "c_a": c_a, "c_0": c_0, "r_0": R_0, "c_h": C_H,
+        "i_dac1": i_dac1, "i_dac2": i_dac2, "i_dac0": i_dac0, "v_thr": 2 * V_Q / 3,
+    }
+    log("values: " + ", ".join(f"{k} {v:.4g}" for k, v in values.items()))
+
+    write_outputs(outdir, loop, values, {
+        "obg": obg, "zero_freq": zero, "ntf_num": list(num), "ntf_den": list(den),
+        "sqnr_ideal_db": sqnr_ideal, "sqnr_ct_db": sqnr_ct, "stf_peak_db": best_b1[1],
+        "max_stable_dbfs": 20 * np.log10(max_stable), "x1_peak": x1_peak, "y_peak": y_peak,
+        "y_peak_at_minus3_dbfs": y_peak_3db,
+        "v_x1": v_x1, "worst_pole": worst_pole, "watch_count": watch_count,
+        "longest_end_run": longest,
+    })
+    print(f"ideal SQNR of NTF_new at -3 dBFS = {sqnr_ideal:.1f} dB")
+    print(f"maximum stable amplitude = {20*np.log10(max_stable):.1f} dBFS")
+    print(f"STF peaking = {best_b1[1]:.2f} dB")
+
+
+def fmt(x):
+    return f"{x:.6g}"
+
+
+def write_outputs(outdir, loop, values, figures):
+    lines = ["# Livaro loop coefficients",
+             "# Generated by design/livaro_design.py (make design); do not edit.",
+             "", "[loop]"]
+    for key in ("a", "k0", "k1", "k2", "g", "b1", "c", "tau_int2", "tau_dac0", "tau_sh"):
+        lines.append(f"{key} = {fmt(getattr(loop, key))}")
+    lines += ["", "[figures]"]
+    for key, val in figures.items():
+        if isinstance(val, list):
+            lines.append(f"{key} = [{', '.join(fmt(x) for x in val)}]")
+        else:
+            lines.append(f"{key} = {fmt(val)}")
+    lines += ["", "[values]"]
+    lines += [f"{key} = {fmt(val)}" for key, val in values.items()]
+    (outdir / "coefficients.toml").write_text("\n".join(lines) + "\n")
+
+    spice = ["* Livaro loop component values",
+             "* Generated by design/livaro_design.py (make design); do not edit.",
+             f".param r_in={fmt(values['r_in'])} r_g={fmt(values['r_g'])} c1={fmt(values['c1'])}",
+             f".param r_12={fmt(values['r_12'])} r_b1={fmt(values['r_b1'])} c2={fmt(values['c2'])}",
+             f".param c_a={fmt(values['c_a'])} c_0={fmt(values['c_0'])} r_0={fmt(values['r_0'])}",
+             f".param c_h={fmt(values['c_h'])}",
+             f".param i_dac1={fmt(values['i_dac1'])} i_dac2={fmt(values['i_dac2'])} "
+             f"i_dac0={fmt(values['i_dac0'])}",
+             f".param v_thr={fmt(values['v_thr'])}",
+             f".param watch_count={figures['watch_count']}"]
+    (outdir / "values.spice").write_text("\n".join(spice) + "\n")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: livaro_design.py OUTDIR")
+    main(Path(sys.argv[1]))

@@ -1,0 +1,75 @@
+# DC record post-processing
+"""Reads the record a DC testbench wrote with wrdata (time, q0, q1, q2, rst1 and the
+amplifier output common modes cm_*), prints the DC error of the mean code over the
+window after the calibration release and the start-up time after the supply ramp."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure.mod_post import codes_after_release, read_record
+from measure.spectrum import MeasurementError
+
+
+def dc_error_pct(codes, expected):
+    """|mean code - expected| in % of full scale (codes and expected in full scale)."""
+    codes = np.asarray(codes, dtype=float)
+    if codes.size == 0 or not np.all(np.isfinite(codes)):
+        raise MeasurementError("no usable codes")
+    return 100.0 * abs(np.mean(codes) - expected)
+
+
+def settle_time(time, waves, target, tolerance, start=0.0):
+    """Time from start until every wave stays within tolerance of target to the end.
+
+    Raises if a wave is still outside at the end of the record.
+    """
+    time = np.asarray(time, dtype=float)
+    latest = start
+    for name, wave in waves.items():
+        wave = np.asarray(wave, dtype=float)
+        outside = np.abs(wave - target) > tolerance
+        if outside[-1]:
+            raise MeasurementError(f"{name} is {wave[-1] - target:+.4f} V from its target at the end")
+        idx = np.nonzero(outside)[0]
+        if len(idx):
+            latest = max(latest, time[idx[-1] + 1])
+    return latest - start
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--record", default="mod_dc.txt")
+    parser.add_argument("--period", type=float, default=15.625e-9)
+    parser.add_argument("--clock-delay", type=float, default=1e-9)
+    parser.add_argument("--length", type=int, default=200)
+    parser.add_argument("--input", type=float, default=0.125, help="DC input in full scale")
+    parser.add_argument("--ramp-start", type=float, default=0.0)
+    parser.add_argument("--tolerance", type=float, default=0.05)
+    args = parser.parse_args(argv)
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    print(f"dc_post: reading {folder / args.record} at VDD {vdd} V", flush=True)
+    header, data = read_record(folder / args.record)
+    codes, release = codes_after_release(header, data, args.period, args.clock_delay,
+                                         args.length, vdd)
+    print(f"dc_post: release at {release * 1e6:.4f} us, mean code {np.mean(codes):+.5f}", flush=True)
+    cm = {name: data[:, k] for k, name in enumerate(header) if name.startswith("cm_")}
+    if not cm:
+        raise MeasurementError("record holds no amplifier common-mode column")
+    startup = settle_time(data[:, 0], cm, vdd / 2, args.tolerance, args.ramp_start)
+    print(f"dc_error_pct = {dc_error_pct(codes, args.input):.4f}")
+    print(f"startup_us = {startup * 1e6:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MeasurementError as err:
+        print(f"dc_post: error: {err}", file=sys.stderr)
+        sys.exit(1)

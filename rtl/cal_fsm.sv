@@ -1,0 +1,132 @@
+// Livaro calibration and overload watch
+`timescale 1ns / 1ps
+
+module cal_fsm #(
+    parameter int SETTLE_START = 8,
+    parameter int SETTLE_STEP = 6,
+    parameter int RELEASE_DELAY = 2,
+    parameter int WATCH_COUNT = 9
+) (
+    // {rc_cmp, cmp[2:0], rst_n, clk}
+    input  logic [5:0]  pins_in,
+    // {done, dump, rst2, rst1, cal, rc[2:0], half, t2[4:0], t1[4:0], t0[4:0]}
+    output logic [23:0] pins_out
+);
+
+  logic clk, rst_n;
+  logic [2:0] cmp;
+  assign clk = pins_in[0];
+  assign rst_n = pins_in[1];
+  assign cmp = pins_in[4:2];
+
+  typedef enum logic [2:0] {
+    START,
+    TRIAL,
+    DECIDE,
+    RELEASE,
+    RUN
+  } state_t;
+
+  state_t state;
+  logic [4:0] trim[3];
+  logic [2:0] bit_index;
+  logic [5:0] count;
+  logic [5:0] end_run;
+  logic cal, hold, watch, half, done;
+
+  // Registers change on the falling edge, as the retime latches do, so the loop
+  // closes on a retime edge and the comparator outputs are sampled once settled.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state <= START;
+      trim[0] <= 5'd16;
+      trim[1] <= 5'd16;
+      trim[2] <= 5'd16;
+      bit_index <= 3'd4;
+      count <= '0;
+      end_run <= '0;
+      cal <= 1'b1;
+      hold <= 1'b1;
+      half <= 1'b1;
+      watch <= 1'b0;
+      done <= 1'b0;
+    end else begin
+      case (state)
+        // let the shorted loop and the preamps settle
+        START: begin
+          count <= count + 1'b1;
+          if (count == 6'(SETTLE_START - 1)) begin
+            count <= '0;
+            for (int k = 0; k < 3; k++) trim[k] <= 5'd16;
+            state <= DECIDE;
+          end
+        end
+
+        // set the trial bit of all three codes
+        TRIAL: begin
+          for (int k = 0; k < 3; k++) trim[k][bit_index] <= 1'b1;
+          count <= '0;
+          state <= DECIDE;
+        end
+
+        // keep the bit while the comparator still reads its input as above its trip point
+        DECIDE: begin
+          count <= count + 1'b1;
+          if (count == 6'(SETTLE_STEP - 1)) begin
+            count <= '0;
+            for (int k = 0; k < 3; k++)
+              if (!cmp[k]) trim[k][bit_index] <= 1'b0;
+            if (bit_index == 3'd0) begin
+              cal <= 1'b0;
+              half <= 1'b0;
+              state <= RELEASE;
+            end else begin
+              bit_index <= bit_index - 1'b1;
+              state <= TRIAL;
+            end
+          end
+        end
+
+        // release shorts and dump once the first DAC code comes from a conversion
+        RELEASE: begin
+          count <= count + 1'b1;
+          if (count == 6'(RELEASE_DELAY - 1)) begin
+            count <= '0;
+            hold <= 1'b0;
+            done <= 1'b1;
+            state <= RUN;
+          end
+        end
+
+        // reset INT2 and the S/H after a run of end codes (000 and 111 alike)
+        RUN: begin
+          watch <= 1'b0;
+          if (cmp == 3'b000 || cmp == 3'b111) begin
+            if (end_run == 6'(WATCH_COUNT - 1)) begin
+              watch <= 1'b1;
+              end_run <= '0;
+            end else begin
+              end_run <= end_run + 1'b1;
+            end
+          end else begin
+            end_run <= '0;
+          end
+        end
+
+        default: state <= START;
+      endcase
+    end
+  end
+
+  assign pins_out[4:0] = trim[0];
+  assign pins_out[9:5] = trim[1];
+  assign pins_out[14:10] = trim[2];
+  assign pins_out[15] = half;
+  assign pins_out[18:16] = 3'b100;
+  assign pins_out[19] = cal;
+  assign pins_out[20] = hold;
+  assign pins_out[21] = hold | watch;
+  assign pins_out[22] = hold;
+  assign pins_out[23] = done;
+
+endmodule
