@@ -5,7 +5,7 @@ CONFIG := signoff/livaro.toml
 BENCH ?= mod_sine
 CORNER ?= tt
 
-.PHONY: all setup design update-design rtl test sim ci signoff clean
+.PHONY: blockfit all setup design update-design rtl test sim ci signoff clean
 
 all: design rtl
 
@@ -44,3 +44,7 @@ clean:
 # Install the Python packages the design and the tests import
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
+
+# Refresh the block figures the loop fit takes from the tt testbenches
+blockfit:
+	$(PYTHON) design/blockfit.py

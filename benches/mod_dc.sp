@@ -3,6 +3,7 @@
 .include cells/int1.spice
 .include cells/int2.spice
 .include cells/sh.spice
+.include cells/comparator.spice
 .include cells/quantizer.spice
 .include cells/livaro.spice
 .include benches/fsm_bridge.inc
@@ -26,9 +27,10 @@ xdut vdd 0 inp inn clk iref vcm d2 d1 d0 q2 q1 q0
 + half cal rst1 rst2 dump livaro
 
 .save v(q0) v(q1) v(q2) v(rst1) v(done) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.yp) v(xdut.yn)
-+ v(xdut.shp) v(xdut.shn)
-.options method=gear
-.tran 0.1n {trst+260*tclk}
++ v(xdut.xsh.op) v(xdut.xsh.on)
+* looser truncation control and a 1 ns step cap: 2 s a cycle instead of 9
+.options method=gear trtol=15 chgtol=1e-13 klu
+.tran 1n {trst+260*tclk} 0 1n
 
 .control
 set num_threads=1
@@ -38,7 +40,7 @@ let half_rail = vdd_seen / 2
 meas tran t_release when v(rst1)=$&half_rail fall=1
 let cm_int1 = (v(xdut.x1p) + v(xdut.x1n)) / 2
 let cm_int2 = (v(xdut.yp) + v(xdut.yn)) / 2
-let cm_sh = (v(xdut.shp) + v(xdut.shn)) / 2
+let cm_sh = (v(xdut.xsh.op) + v(xdut.xsh.on)) / 2
 set wr_singlescale
 set wr_vecnames
 wrdata mod_dc.txt v(q0) v(q1) v(q2) v(rst1) cm_int1 cm_int2 cm_sh

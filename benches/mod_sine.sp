@@ -3,6 +3,7 @@
 .include cells/int1.spice
 .include cells/int2.spice
 .include cells/sh.spice
+.include cells/comparator.spice
 .include cells/quantizer.spice
 .include cells/livaro.spice
 .include benches/fsm_bridge.inc
@@ -24,21 +25,23 @@ xdut vdd 0 inp inn clk iref vcm d2 d1 d0 q2 q1 q0
 + t0_4 t0_3 t0_2 t0_1 t0_0 t1_4 t1_3 t1_2 t1_1 t1_0 t2_4 t2_3 t2_2 t2_1 t2_0
 + half cal rst1 rst2 dump livaro
 
-.save v(q0) v(q1) v(q2) v(rst1) v(done) v(vdd) v(vcm) i(vsupply)
-.options method=gear
-.tran 0.1n {trst+570*tclk}
+.save v(q0) v(q1) v(q2) v(rst1) v(rst_n) v(done) v(vdd) v(vcm) i(vsupply)
+* looser truncation control and a 1 ns step cap: 2 s a cycle instead of 9
+.options method=gear trtol=15 chgtol=1e-13 klu
+.tran 1n {trst+570*tclk} 0 1n
 
 .control
 set num_threads=1
 run
 meas tran vdd_seen find v(vdd) at=100n
 let half_rail = vdd_seen / 2
+meas tran t_reset when v(rst_n)=$&half_rail rise=1
 meas tran t_release when v(rst1)=$&half_rail fall=1
 meas tran t_done when v(done)=$&half_rail rise=1
-let cal_cycles_seen = (t_done - trst) / tclk
+let cal_cycles_seen = (t_done - t_reset) / 15.625e-9
 print cal_cycles_seen
-let t_end = t_release + 512 * tclk
-meas tran idd_avg avg i(vsupply) from=t_release to=t_end
+let t_end = t_release + 512 * 15.625e-9
+meas tran idd_avg avg i(vsupply) from=$&t_release to=$&t_end
 let power_mw = -idd_avg * vdd_seen * 1e3
 print power_mw
 set wr_singlescale

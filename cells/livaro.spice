@@ -19,7 +19,7 @@ xquant yp yn clk cal t0_4 t0_3 t0_2 t0_1 t0_0 t1_4 t1_3 t1_2 t1_1 t1_0
 xretime q2 q1 q0 clk d2 d1 d0 db2 db1 db0 vdd vss retime
 
 * feedback DACs; DAC1 is wired opposite to DAC2 and DAC0
-xdac1 d2 d1 d0 db2 db1 db0 dump s1n s1p ib_dac1 vdd vss dac
-xdac2 d2 d1 d0 db2 db1 db0 dump s2p s2n ib_dac2 vdd vss dac
-xdac0 d2 d1 d0 db2 db1 db0 dump k0p k0n ib_dac0 vdd vss dac
+xdac1 d2 d1 d0 db2 db1 db0 dump s1n s1p ib_dac1 vdd vss dac iu={i_dac1}
+xdac2 d2 d1 d0 db2 db1 db0 dump s2p s2n ib_dac2 vdd vss dac iu={i_dac2}
+xdac0 d2 d1 d0 db2 db1 db0 dump k0p k0n ib_dac0 vdd vss dac iu={i_dac0}
 .ends

@@ -144,7 +144,9 @@ def quantize(y):
 def simulate(loop, u_samples, watch_count=0):
     """Run the modulator on u sampled at half periods (2 values a period).
 
-    Returns v, y and x1 at the sampling instants, and the longest run of end codes.
+    Returns v, y and x1 at the sampling instants and the longest run of end codes.
+    With watch_count set, INT2 and the S/H are reset after that many end codes in a
+    row (000 and 111 alike), as the logic does; resets counts how often.
     """
     periods = len(u_samples) // 2
     state = np.zeros(NSTATE)
@@ -152,6 +154,7 @@ def simulate(loop, u_samples, watch_count=0):
     y = np.zeros(periods)
     x1 = np.zeros(periods)
     run = longest = 0
+    resets = 0
     for n in range(periods):
         y[n] = state[Y]
         x1[n] = state[X1]
@@ -161,7 +164,9 @@ def simulate(loop, u_samples, watch_count=0):
         if watch_count and run >= watch_count:
             state[[Z, Y, S, M]] = 0.0
             run = 0
+            resets += 1
         d_first = v[n - 2] if n >= 2 else 0.0
         d_second = v[n - 1] if n >= 1 else 0.0
         state = loop.period(state, d_first, d_second, u_samples[2 * n], u_samples[2 * n + 1])
+    simulate.resets = resets
     return v, y, x1, longest

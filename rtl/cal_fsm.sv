@@ -2,8 +2,8 @@
 `timescale 1ns / 1ps
 
 module cal_fsm #(
-    parameter int SETTLE_START = 8,
-    parameter int SETTLE_STEP = 6,
+    parameter int SETTLE_START = 4,
+    parameter int SETTLE_STEP = 3,
     parameter int RELEASE_DELAY = 2,
     parameter int WATCH_COUNT = 9
 ) (
@@ -45,15 +45,17 @@ module cal_fsm #(
       bit_index <= 3'd4;
       count <= '0;
       end_run <= '0;
-      cal <= 1'b1;
+      cal <= 1'b0;
       hold <= 1'b1;
-      half <= 1'b1;
+      half <= 1'b0;
       watch <= 1'b0;
       done <= 1'b0;
     end else begin
       case (state)
-        // let the shorted loop and the preamps settle
+        // connect the comparators to their thresholds and let them settle
         START: begin
+          cal <= 1'b1;
+          half <= 1'b1;
           count <= count + 1'b1;
           if (count == 6'(SETTLE_START - 1)) begin
             count <= '0;

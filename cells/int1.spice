@@ -1,0 +1,41 @@
+* First integrator
+.subckt int1 inp inn yp yn sump sumn outp outn rst vcm ib vdd vss
+
+* connect input and resonator resistors
+xrinp inp sump vss sky130_fd_pr__res_high_po w=1 l={(r_in-299.4)/325.3-0.247}
+xrinn inn sumn vss sky130_fd_pr__res_high_po w=1 l={(r_in-299.4)/325.3-0.247}
+xrgp yp sump vss sky130_fd_pr__res_high_po w=1 l={(r_g-299.4)/325.3-0.247}
+xrgn yn sumn vss sky130_fd_pr__res_high_po w=1 l={(r_g-299.4)/325.3-0.247}
+
+* place integrating capacitors, bottom plate on the output
+xc1p sump outp sky130_fd_pr__cap_mim_m3_1 w={sqrt(c1/2e-15)-0.15} l={sqrt(c1/2e-15)-0.15}
+xc1n sumn outn sky130_fd_pr__cap_mim_m3_1 w={sqrt(c1/2e-15)-0.15} l={sqrt(c1/2e-15)-0.15}
+cwbp outp vss {0.05*c1}
+cwbn outn vss {0.05*c1}
+
+* short C1 during reset
+xmri rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ minimum inverter for the complement
+xmrip rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ twice the nmos for equal edges
+xmsnp sump rst outp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 kohm with the pmos, empties C1 in a few ns
+xmspp sump rstb outp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ covers the mid-rail gap of the nmos
+xmsnn sumn rst outn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmsnp
+xmspn sumn rstb outn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xmspp
+
+* insert loop probes, zero in normal operation
+vdp ap sumn dc 0 ac 0
+idp vss sumn dc 0 ac 0
+vdn an sump dc 0 ac 0
+idn vss sump dc 0 ac 0
+vc1 cm1c cm1s dc 0 ac 0
+ic1 vss cm1s dc 0 ac 0
+vc2 cm2c cm2s dc 0 ac 0
+ic2 vss cm2s dc 0 ac 0
+
+xota ap an outp outn cm1s cm1c cm2s cm2c vcm ib vdd vss ota
+
+* add wire loads
+cwsp sump vss 5f
+cwsn sumn vss 5f
+cwop outp vss 5f
+cwon outn vss 5f
+.ends int1

@@ -1,0 +1,55 @@
+* Second integrator and adder
+.subckt int2 x1p x1n up un sump sumn shp shn k0p k0n yp yn rst vcm ib vdd vss
+
+* connect integrator and feed-in resistors
+xr12p x1p sump vss sky130_fd_pr__res_high_po w=1 l={(r_12-299.4)/325.3-0.247}
+xr12n x1n sumn vss sky130_fd_pr__res_high_po w=1 l={(r_12-299.4)/325.3-0.247}
+xrb1p up sump vss sky130_fd_pr__res_high_po w=1 l={(r_b1-299.4)/325.3-0.247}
+xrb1n un sumn vss sky130_fd_pr__res_high_po w=1 l={(r_b1-299.4)/325.3-0.247}
+
+* place integrating capacitors, bottom plate on the output
+xc2p sump yp sky130_fd_pr__cap_mim_m3_1 w={sqrt(c2/2e-15)-0.15} l={sqrt(c2/2e-15)-0.15}
+xc2n sumn yn sky130_fd_pr__cap_mim_m3_1 w={sqrt(c2/2e-15)-0.15} l={sqrt(c2/2e-15)-0.15}
+cwbp yp vss {0.05*c2}
+cwbn yn vss {0.05*c2}
+
+* couple the sample-and-hold through C_a, bottom plate on its driver
+xcap sump shp sky130_fd_pr__cap_mim_m3_1 w={sqrt(c_a/2e-15)-0.15} l={sqrt(c_a/2e-15)-0.15}
+xcan sumn shn sky130_fd_pr__cap_mim_m3_1 w={sqrt(c_a/2e-15)-0.15} l={sqrt(c_a/2e-15)-0.15}
+cwap shp vss {0.05*c_a}
+cwan shn vss {0.05*c_a}
+
+* couple DAC0 through C_0; R_0 returns to vcm because DAC0 carries no common-mode current
+xc0p sump k0p sky130_fd_pr__cap_mim_m3_1 w={sqrt(c_0/2e-15)-0.15} l={sqrt(c_0/2e-15)-0.15}
+xc0n sumn k0n sky130_fd_pr__cap_mim_m3_1 w={sqrt(c_0/2e-15)-0.15} l={sqrt(c_0/2e-15)-0.15}
+xr0p k0p vcm vss sky130_fd_pr__res_high_po w=1 l={(r_0-299.4)/325.3-0.247}
+xr0n k0n vcm vss sky130_fd_pr__res_high_po w=1 l={(r_0-299.4)/325.3-0.247}
+cw0p k0p vss {0.05*c_0}
+cw0n k0n vss {0.05*c_0}
+
+* short C2 during reset
+xmri rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ minimum inverter for the complement
+xmrip rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ twice the nmos for equal edges
+xmsnp sump rst yp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ C2 is a third of C1, so half the int1 switch
+xmspp sump rstb yp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ covers the mid-rail gap of the nmos
+xmsnn sumn rst yn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xmsnp
+xmspn sumn rstb yn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmspp
+
+* insert loop probes, zero in normal operation
+vdp ap sumn dc 0 ac 0
+idp vss sumn dc 0 ac 0
+vdn an sump dc 0 ac 0
+idn vss sump dc 0 ac 0
+vc1 cm1c cm1s dc 0 ac 0
+ic1 vss cm1s dc 0 ac 0
+vc2 cm2c cm2s dc 0 ac 0
+ic2 vss cm2s dc 0 ac 0
+
+xota ap an yp yn cm1s cm1c cm2s cm2c vcm ib vdd vss ota
+
+* add wire loads
+cwsp sump vss 8f
+cwsn sumn vss 8f
+cwop yp vss 8f
+cwon yn vss 8f
+.ends int2

@@ -1,0 +1,107 @@
+* Unity-gain master-slave sample-and-hold
+.subckt sh inp inn outp outn clk rst vcm ib vdd vss
+
+* make the clock complement and a delayed copy for the hold gate
+xi1n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ minimum inverter
+xi1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ twice the nmos for equal edges
+xi2n clk2 clkb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ minimum inverter
+xi2p clk2 clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ twice the nmos for equal edges
+xi3n clkbd clk2 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ minimum inverter
+xi3p clkbd clk2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ twice the nmos for equal edges
+
+* make track phase a = nor(clk, bd), early edge for the autozero switch
+xnan a clk vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ minimum nor
+xnbn a bd vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ minimum nor
+xnap na1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.75 as=0.75 pd=5.78 ps=5.78 $ series pmos at four times the nmos
+xnbp a bd na1 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.75 as=0.75 pd=5.78 ps=5.78 $ series pmos at four times the nmos
+xa1n ab a vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ minimum inverter
+xa1p ab a vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ twice the nmos for equal edges
+xa2n ad ab vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ minimum inverter
+xa2p ad ab vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ twice the nmos for equal edges
+xa3n adb ad vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ minimum inverter
+xa3p adb ad vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ twice the nmos for equal edges
+
+* make hold phase b = nor(clkbd, ad), falling late so the slave opens first
+xnen b clkbd vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ minimum nor
+xnfn b ad vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ minimum nor
+xnep nb1 clkbd vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.75 as=0.75 pd=5.78 ps=5.78 $ series pmos at four times the nmos
+xnfp b ad nb1 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.75 as=0.75 pd=5.78 ps=5.78 $ series pmos at four times the nmos
+xb1n bb b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ minimum inverter
+xb1p bb b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ twice the nmos for equal edges
+xb2n bd bb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ minimum inverter
+xb2p bd bb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ twice the nmos for equal edges
+xb3n bdb bd vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ minimum inverter
+xb3p bdb bd vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ twice the nmos for equal edges
+
+* enable the slave one inverter after the flip-around switch closes
+xd1n e1 bd vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ minimum inverter
+xd1p e1 bd vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ twice the nmos for equal edges
+
+* make slave phase s = nor(clkb, e1), rising after bd and falling ahead of bd
+xnsn s clkb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ minimum nor
+xntn s e1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ minimum nor
+xnsp ns1 clkb vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.75 as=0.75 pd=5.78 ps=5.78 $ series pmos at four times the nmos
+xntp s e1 ns1 vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.75 as=0.75 pd=5.78 ps=5.78 $ series pmos at four times the nmos
+xs1n sb s vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ minimum inverter
+xs1p sb s vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ twice the nmos for equal edges
+
+* make the reset complement
+xr1n rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ minimum inverter
+xr1p rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ twice the nmos for equal edges
+
+* sample the input, opening just after the autozero switch
+xs1np inp ad hap vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 kohm with the pmos, 0.2 ns with c_h
+xs1pp inp adb hap vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ covers the mid-rail gap of the nmos
+xs1nn inn ad han vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xs1np
+xs1pn inn adb han vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xs1pp
+
+* place hold capacitors, plate b on the op-amp input
+xchp hap hbp sky130_fd_pr__cap_mim_m3_1 w={sqrt(c_h/2e-15)-0.15} l={sqrt(c_h/2e-15)-0.15}
+xchn han hbn sky130_fd_pr__cap_mim_m3_1 w={sqrt(c_h/2e-15)-0.15} l={sqrt(c_h/2e-15)-0.15}
+cwap hap vss {0.05*c_h}
+cwan han vss {0.05*c_h}
+
+* short input to output while tracking
+xs3np an a op vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 kohm so plate b settles in track, its charge is common mode
+xs3pp an ab op vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cancels part of the nmos charge
+xs3nn ap a on vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xs3np
+xs3pn ap ab on vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xs3pp
+
+* flip plate a to the output while holding
+xs4np hap bd op vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt and wide, its resistance sits in the hold loop and grows at 1.7 V, ss, cold
+xs4pp hap bb op vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt, covers the mid-rail gap of the nmos
+xs4nn han bd on vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xs4np
+xs4pn han bb on vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xs4pp
+
+* pass the held value into C_a, about 300 ohm
+xs5np op s outp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.2 ns with C_a
+xs5pp op sb outp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ covers the mid-rail gap of the nmos
+xs5nn on s outn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xs5np
+xs5pn on sb outn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xs5pp
+
+* short the hold capacitors during reset
+xsrnp hap rst hbp vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ small, only has to empty c_h
+xsrpp hap rstb hbp vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ covers the mid-rail gap of the nmos
+xsrnn han rst hbn vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ matched to xsrnp
+xsrpn han rstb hbn vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ matched to xsrpp
+
+* insert loop probes, zero in normal operation
+vdp ap hbn dc 0 ac 0
+idp vss hbn dc 0 ac 0
+vdn an hbp dc 0 ac 0
+idn vss hbp dc 0 ac 0
+vc1 cm1c cm1s dc 0 ac 0
+ic1 vss cm1s dc 0 ac 0
+vc2 cm2c cm2s dc 0 ac 0
+ic2 vss cm2s dc 0 ac 0
+
+xota ap an op on cm1s cm1c cm2s cm2c vcm ib vdd vss ota ccomp=0.07p
+
+* add wire loads
+cwbp hbp vss 5f
+cwbn hbn vss 5f
+cwop op vss 8f
+cwon on vss 8f
+cwsp outp vss 5f
+cwsn outn vss 5f
+.ends sh

@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by working concrete cases
+through it. Each row below is one finding: the case that fails, its severity, the
+fix now in the design, and the test or run that covers it with that run's result.
+Figures marked *design* come from ``make design`` (the sampled loop model in
+``design/loop.py``), *schematic* from the transistor testbenches at tt with estimated
+wire loads, and *model* from the real-number model. Runs are named by the testbench
+and corner they come from; a row that no run covers yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 28 35
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - R1
+     - (1 + a z^-1) costs 5 to 9 dB in band and an out-of-band gain above about 2.3
+       overloads four levels, so the ideal SQNR at -3 dBFS is near 46 dB, short of 52.
+     - high
+     - Resonator g through R_g moves the NTF zeros to their optimum. The sndr row stays
+       binding and pending with its best figure.
+     - ``make design`` prints the ideal SQNR of NTF_new at -3 dBFS: 46.1 dB (design).
+       The sndr row needs the model, which is not built yet.
+   * - R2
+     - RC spread of 0.74x to 1.33x moves k1, k2, g and b1 and puts an NTF pole at
+       the unit circle.
+     - high
+     - One 3-bit capacitor bank code on C1, C2, C_a and C_0, tuned by the logic before
+       the comparator search.
+     - ``make design`` keeps every NTF pole under 0.9 with a 5 % tuning residual
+       (largest 0.60, design); untuned at 0.70x or 1.36x the largest pole is 1.04. The
+       bank and the tuning are not built yet, so the corners run untuned.
+   * - R3
+     - C_a and C_0 load INT2's virtual ground, so its closed-loop pole delays the
+       direct paths and a fit with ideal steps moves a pole to 1.0.
+     - high
+     - The fit takes INT2's loop crossover and the S/H's from ``int2_loop`` and
+       ``sh_loop`` at tt (``make blockfit``) and fits the DAC paths to L minus the real
+       fast-loop response.
+     - ``make design`` prints the loop poles with the measured poles: 0.50, 0.21 and
+       below (design), from INT2 at 171 MHz and the S/H at 639 MHz (schematic,
+       ``int2_loop`` and ``sh_loop`` at tt).
+   * - R4
+     - A gain-a S/H needs about 500 MHz and swings beyond the op-amp.
+     - high
+     - Unity-gain flip-around master with a passive slave into C_a, so a = C_a/C2.
+     - S/H gain 1.002 and settling to 0.5 % by 6.4 ns after the edge in a transient of
+       the S/H alone (schematic, tt). y peaks at 0.52 V differential at -3 dBFS
+       (design).
+   * - R5
+     - The 3-unit DAC has no zero level, so the open loop rails the integrators during
+       calibration.
+     - high
+     - While the logic holds, C1, C2 and the S/H capacitors are shorted and the DAC units
+       dumped. The hold is released two cycles after the comparators leave their
+       threshold taps, on a falling clock edge, so the first DAC code comes from a
+       conversion.
+     - ``mod_dc`` and ``mod_sine`` start their records at the release.
+   * - R6
+     - A one-polarity DAC sinks 1.5 units a side through R_in and moves the summing
+       nodes 0.5 V.
+     - high
+     - Push-pull DAC units with no common-mode output current. DAC1 is wired opposite to
+       DAC2 and DAC0.
+     - ``dac_check`` at tt prints the common-mode output current at every code.
+   * - R7
+     - A differential-difference preamp at +-2 units is steered fully at ss_cold.
+     - high
+     - Thresholds are IREF-mirrored level shifts in res_high_po ahead of each
+       comparator, so each preamp works at 0 V differential at its threshold. In
+       calibration the shift currents are steered away and y is held at 0.
+     - ``cal`` measures each comparator's own input at its trip point.
+   * - R8
+     - A sign-only search ends up to one LSB (2.58 mV) from zero.
+     - medium
+     - The search runs with a half-LSB offset that is removed afterwards, and the trim
+       current is taken from the preamp's tail.
+     - ``cal`` prints the offset after calibration and ``comp_trim`` the LSB and half
+       step.
+   * - R9
+     - An integrator has no DC feedback, so ``.op`` rails and a balun misses the CM loops.
+     - high
+     - Each loop testbench adds a DC-only feedback path and prints no figure unless both
+       outputs sit within 10 mV of VCM. Tian probes sit at the op-amp inputs and in each
+       CM loop of the ota.
+     - ``int1_loop``, ``int2_loop`` and ``sh_loop`` at tt print op_ok = 1 with the outputs
+       within 5 mV of VCM (schematic).
+   * - R10
+     - The DC error budget gave the whole limit to gain error.
+     - medium
+     - The window starts at the release, and the resonator's DC gain loss is removed by
+       weighting the input with k1 + g.
+     - ``mod_dc`` prints dc_error_pct over the 200 cycles after release.
+   * - R11
+     - Overload can lock the loop.
+     - medium
+     - The logic resets INT2 and the S/H after a run of end codes (see R13 for the count).
+     - The recovery testbench at +6 dBFS is not built yet.
+   * - R12
+     - Whole-circuit runs take 1.2 s a cycle.
+     - medium
+     - 512-cycle record, retime with its own latches, only measured nodes saved.
+     - The CI time of each long testbench is in the README.
+   * - R13
+     - Four end codes in a row also occur for a valid -3 dBFS input: from rest at the
+       crest of a slow tone the loop gives six in a row, so a watch at four resets a
+       valid conversion.
+     - medium
+     - ``make design`` finds the longest end-code run over DC steps at -3 dBFS and
+       slow and fast in-band tones at both phases, and sets the watch count three above
+       it. The logic counts 000 and 111 alike.
+     - ``make design`` prints the longest run (6) and the count (9) (design). The model,
+       which must carry the same watch, is not built yet.
+   * - R14
+     - The out-of-band gain that gives the best SQNR (2.1) is unstable for slow -3 dBFS
+       tones and for DC inputs from 0.72 of full scale.
+     - high
+     - ``make design`` takes the best NTF of its grid that stays stable for DC steps to
+       0.8 of full scale and for slow and fast tones at -3 dBFS.
+     - ``make design`` rejects OBG 2.1 and 2.0 and keeps OBG 1.9 (design).
+   * - R15
+     - With the input weighted as DAC1, the resonator makes the DC gain k1/(k1 + g), a
+       1.8 % gain error.
+     - medium
+     - The input resistor is sized for k1 + g.
+     - The STF of ``make design`` starts at 0 dB.
+   * - R16
+     - In this feedback loop the STF has no out-of-band peak without b1, so b1 is not
+       needed against peaking. b1 instead takes the signal off INT1 and adds peaking.
+     - low
+     - b1 is the largest feed-in that keeps the STF peaking under 2 dB, inside the
+       4 dB row.
+     - ``make design`` prints the STF peaking: 1.81 dB with b1 = 0.65 (design).

@@ -1,0 +1,69 @@
+# Livaro
+
+Livaro is a second-order continuous-time delta-sigma modulator on SKY130, the
+wideband ADC channel of a mixed-signal microcontroller. It samples at 64 MS/s over a
+2 MHz band (OSR 16) with a 2-bit flash quantizer whose decisions reach the feedback
+DACs 1.5 clock cycles after sampling. A sample-and-hold fast loop of gain a around the
+second integrator and an extra NRZ DAC k0 compensate that delay, a resonator g places
+the NTF zeros in band, and a feed-in b1 takes the signal off the first integrator.
+A calibration state machine trims the three comparators after reset and then watches
+for overload.
+
+```
+          R_in                        R_12                              y
+INP/INN --/\/\--+--[INT1: ota, C1]-- x1 --/\/\--+--[INT2: ota, C2]--+-----> QUANTIZER --q--> RETIME --d--> DACs
+                | sum1                    R_b1  | sum2 (adder)      |      3 comparators     T/2 and 1.5T      |
+                +-- DAC1 (k1)     u ----/\/\----+                   |      with 5-bit trim                     |
+                +-- R_g <-- y (resonator)       +-- DAC2 (k2)       |                                          |
+                                                +-- C_0 <-- DAC0 (k0) across R_0                               |
+                                                +-- C_a <-- S/H(y), unity gain, held one period                |
+                        thermometer code d, NRZ from nT + 1.5T, to DAC1, DAC2 and DAC0 <-----------------------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up
+
+Two commands set up a fresh machine and run everything:
+
+| Command | What it does |
+|---|---|
+| `bash .ci/run` | The main job: installs what it uses, runs the tests, builds the design and the logic, and runs the whole sign-off, then prints the open items |
+| `make test` | Installs the Python packages the project imports and runs the tests |
+
+The project needs these tools on the machine:
+
+- `signoff` (`signoff help`) judges the design against the locked specification
+  rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+  OPEN means that everything that failed is listed in `signoff/pending`.
+- ngspice 45 with the d_cosim code model and Icarus Verilog 13, the SKY130 kit under
+  `$PDK_ROOT`, and Python 3 with numpy, scipy, matplotlib and pytest.
+
+## Loop design
+
+`make design` picks the NTF, takes a as the second sample of the loop impulse
+response, refits k0, k1, k2 and g with the NRZ pulses delayed 1.5 T, INT2's loaded
+closed-loop pole and the S/H settling, and writes `design/coefficients.toml` and
+`cells/values.spice`. It prints the ideal SQNR of NTF_new at -3 dBFS (46.1 dB), the
+maximum stable amplitude (-0.5 dBFS) and the STF peaking (1.81 dB). The block
+figures it uses come from `int2_loop` and `sh_loop` at tt through `make blockfit`.
+`make update-design` copies the generated files into place, and the sign-off checks
+that the committed copies equal a fresh build.
+
+## Working on a block
+
+`make sim BENCH=int1_loop CORNER=tt` runs one testbench at one corner. The whole
+modulator testbenches (`mod_sine`, `mod_dc`) and the calibration testbench (`cal`)
+run the logic through d_cosim, compiled by `make rtl`.
+
+| Folder | Contents |
+|---|---|
+| `cells/` | One hand-written SPICE subcircuit a block, `livaro.spice` at the top |
+| `rtl/` | The calibration and overload-watch logic |
+| `benches/` | ngspice testbenches, one a locked figure group |
+| `design/` | The loop design and its sampled-loop model |
+| `measure/` | Post-processing of the testbench records |
+| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `doc/` | The design review table and the design failures met |
