@@ -17,8 +17,8 @@ rsupply vsup vdd 0.05
 * DC source, 100 ohm a side, common mode VDD/2
 einp inp_src 0 vdd 0 0.5
 einn inn_src 0 vdd 0 0.5
-vinp inp_src inp_off {vdc/2}
-vinn inn_src inn_off {-vdc/2}
+vinp inp_off inp_src {vdc/2}
+vinn inn_off inn_src {-vdc/2}
 rinp inp_off inp 100
 rinn inn_off inn 100
 
@@ -27,7 +27,7 @@ xdut vdd 0 inp inn clk iref vcm d2 d1 d0 q2 q1 q0
 + half cal rst1 rst2 dump livaro
 
 .save v(q0) v(q1) v(q2) v(rst1) v(done) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.yp) v(xdut.yn)
-+ v(xdut.xsh.op) v(xdut.xsh.on)
++ v(xdut.xsh.op) v(xdut.xsh.on) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
 * looser truncation control and a 1 ns step cap: 2 s a cycle instead of 9
 .options method=gear trtol=15 chgtol=1e-13 klu
 .tran 1n {trst+260*tclk} 0 1n
@@ -38,6 +38,27 @@ run
 meas tran vdd_seen find v(vdd) at=1.1u
 let half_rail = vdd_seen / 2
 meas tran t_release when v(rst1)=$&half_rail fall=1
+let t_end = t_release + 200 * 15.625e-9
+
+* integrators at VCM at the release (R5) and summing-node common mode over every code (R6)
+let x1_diff = v(xdut.x1p) - v(xdut.x1n)
+let y_diff = v(xdut.yp) - v(xdut.yn)
+meas tran x1_release find x1_diff at=$&t_release
+meas tran y_release find y_diff at=$&t_release
+let x1_release_mv = x1_release * 1e3
+let y_release_mv = y_release * 1e3
+print x1_release_mv y_release_mv
+let sum1_cm = (v(xdut.s1p) + v(xdut.s1n)) / 2 - half_rail
+let sum2_cm = (v(xdut.s2p) + v(xdut.s2n)) / 2 - half_rail
+meas tran sum1_cm_lo min sum1_cm from=$&t_release to=$&t_end
+meas tran sum1_cm_hi max sum1_cm from=$&t_release to=$&t_end
+meas tran sum2_cm_lo min sum2_cm from=$&t_release to=$&t_end
+meas tran sum2_cm_hi max sum2_cm from=$&t_release to=$&t_end
+let sum1_cm_lo_mv = sum1_cm_lo * 1e3
+let sum1_cm_hi_mv = sum1_cm_hi * 1e3
+let sum2_cm_lo_mv = sum2_cm_lo * 1e3
+let sum2_cm_hi_mv = sum2_cm_hi * 1e3
+print sum1_cm_lo_mv sum1_cm_hi_mv sum2_cm_lo_mv sum2_cm_hi_mv
 let cm_int1 = (v(xdut.x1p) + v(xdut.x1n)) / 2
 let cm_int2 = (v(xdut.yp) + v(xdut.yn)) / 2
 let cm_sh = (v(xdut.xsh.op) + v(xdut.xsh.on)) / 2

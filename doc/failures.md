@@ -28,3 +28,70 @@ Each entry is a failure met while designing Livaro, with its cause and its fix.
   most significant bit of the Verilog port. Listed least significant first, reset
   and clock landed on constant inputs and every output stayed unknown. The bridge
   now lists the nodes most significant first.
+- **Logic clocked twice a period.** The clock entered the logic through an adc_bridge
+  with an unknown band between its two thresholds, so each falling edge gave two
+  negative edges (1 to unknown, unknown to 0) and calibration finished in half the
+  cycles. The bridge now has one threshold at mid-rail.
+- **Whole modulator at 9 s a cycle.** The transient step was capped by the print step
+  of 0.1 ns, so quiet stretches took 160 points a cycle. The modulator testbenches now
+  give a 1 ns cap, gear integration with a looser truncation factor and KLU: about
+  2 s a cycle, with the calibration trip points equal to 0.01 mV.
+- **Trip point outside its window.** The level-shift mismatch moves an outer threshold
+  in y by up to 4 mV after calibration, so a +-6 mV window after calibration missed
+  the trip in three of ten samples. The windows after calibration are +-10 mV.
+- **DC testbench input reversed.** The offset sources of the DC input were written with
+  their nodes swapped, so the input was -1/8 of full scale and the error read 25 %.
+
+## Amplifiers
+
+- **Second-stage current set by the first-stage level.** A common-source second stage
+  gated by o1 ran at 350 to 440 uA instead of 100 to 150 uA because of the first
+  stage's CM error, and the outputs fell to 0.33 V. The second stage is now a pair with
+  its own tail, and the first-stage CMFB compares o1 with vcm.
+- **Output common mode 70 mV high.** A diode-loaded CMFB error amplifier had too little
+  gain. It is now a high-gain error amplifier compensated by R_z and C_c (error 4 mV).
+- **First-stage gain 47 dB.** The pmos loads are now 1 um long and the second-stage pair
+  wider (51 to 52 dB).
+- **S/H gain 0.96.** The gate-drain capacitance of the feed-forward pair acts as a
+  feedback capacitor in hold. Shorted half-size dummies on the opposite outputs cancel
+  it.
+- **S/H slow settling.** A small autozero switch left plate b charging when sampled,
+  and a 0.4 pF ccomp left a slow doublet near 70 MHz. The autozero switch is 2/4 um
+  and the S/H ota uses ccomp = 0.07 pF.
+- **S/H slave 1.45 ns late.** A long-channel delay chain delayed the slave. One inverter
+  after bd now drives it.
+- **S/H phase margin 18 deg at ss_cold.** The flip-around switch's resistance sat in the
+  hold loop. It is now a 10/0.35 um LVT n and p pair (65 deg).
+- **S/H loop read 440 deg of margin at ss_hot.** The loop gain phase turned up below
+  1 MHz and the measure wrapped. The decks and `measure/margins.py` now refuse a margin
+  above 180 deg, so the figure is missing rather than false.
+
+## Quantizer
+
+- **Threshold drift after a large step in y.** The taps swing 0.45 V and kicked the
+  mirror gates through their gate-drain capacitance, leaving the threshold 5 mV off
+  7 ns later. Wide-swing cascodes hold the threshold sinks and sources.
+- **Thresholds 3.5 % low with the cascodes.** The mirror diodes sat at a different
+  drain voltage from their copies. The diodes now have the same cascode.
+- **Tap settling.** 10 uA into 13.3 kohm against 50 fF of preamp input left 0.5 mV at the
+  clock edge. The shifts now use 40 uA into 3.1 kohm.
+- **6.5 mV of hysteresis.** The NAND set-reset latch loaded the two latch outputs
+  unequally with its stored state. Inverters buffer both outputs into a NOR latch.
+- **Preamp tail at 0.04 V.** Two new net names collided with the preamp source nodes.
+  The nets were renamed.
+- **Thresholds 4 % off.** The resistor length came from the sheet resistance alone. It
+  now comes from a length fitted in simulation.
+
+## DACs, bias and retiming
+
+- **Parameter named ln.** ngspice read it as its logarithm function. The size
+  parameters were renamed.
+- **Channels over 20 um.** The kit's models end at l = 20 um. Lengths are capped there
+  and the widths rebalanced.
+- **Mixed channel lengths in bias.** Outputs at l = 2 and 4 against an l = 8 diode came
+  out 16 % and 8 % high. Their widths are trimmed, which holds at tt only.
+- **Retime skew 162 ps.** A weak pull-up launched one inverter late. Stronger clock
+  buffers and a 5/1 output stage bring it to 9 ps.
+- **Retime overshoot 190 mV.** Clock devices moved to the rails let the hold-phase
+  node changes couple into the floating output. They were moved back and a weak keeper
+  added (86 mV).
