@@ -49,9 +49,9 @@ and corner they come from; a row that no run covers yet says so.
      - A gain-a S/H needs about 500 MHz and swings beyond the op-amp.
      - high
      - Unity-gain flip-around master with a passive slave into C_a, so a = C_a/C2.
-     - S/H gain 1.002 and settling to 0.5 % by 6.4 ns after the edge in a transient of
-       the S/H alone (schematic, tt). y peaks at 0.52 V differential at -3 dBFS
-       (design).
+     - ``sh_step`` at tt (``make sim BENCH=sh_step``): gain error at most 0.54 % and
+       every step within 0.5 % by 7.95 ns after the edge, half a period before the next
+       (schematic). y peaks at 0.52 V differential at -3 dBFS (design).
    * - R5
      - The 3-unit DAC has no zero level, so the open loop rails the integrators during
        calibration.
@@ -60,42 +60,52 @@ and corner they come from; a row that no run covers yet says so.
        dumped. The hold is released two cycles after the comparators leave their
        threshold taps, on a falling clock edge, so the first DAC code comes from a
        conversion.
-     - ``mod_dc`` and ``mod_sine`` start their records at the release.
+     - ``mod_dc`` prints the integrator outputs at the release: x1 within 16 mV and
+       y within 35 mV of zero differential at tt over three samples (schematic).
+       ``mod_dc`` and ``mod_sine`` start their records at the release.
    * - R6
      - A one-polarity DAC sinks 1.5 units a side through R_in and moves the summing
        nodes 0.5 V.
      - high
      - Push-pull DAC units with no common-mode output current. DAC1 is wired opposite to
        DAC2 and DAC0.
-     - ``dac_check`` at tt prints the common-mode output current at every code.
+     - ``dac_check`` at tt: at most 107 nA of common-mode output current at any code
+       (schematic). ``mod_dc`` prints the summing-node common mode over the 200 cycles
+       after release: within 45 mV of VCM at tt (schematic).
    * - R7
      - A differential-difference preamp at +-2 units is steered fully at ss_cold.
      - high
      - Thresholds are IREF-mirrored level shifts in res_high_po ahead of each
        comparator, so each preamp works at 0 V differential at its threshold. In
        calibration the shift currents are steered away and y is held at 0.
-     - ``cal`` measures each comparator's own input at its trip point.
+     - ``cal`` measures each comparator's own input at its trip point: before
+       calibration up to 11.1 mV, after it at most 1.5 mV over ten samples at each
+       corner (schematic). The level-shift mismatch itself is not trimmed and moves an
+       outer threshold in y by several mV (R17).
    * - R8
      - A sign-only search ends up to one LSB (2.58 mV) from zero.
      - medium
      - The search runs with a half-LSB offset that is removed afterwards, and the trim
        current is taken from the preamp's tail.
-     - ``cal`` prints the offset after calibration and ``comp_trim`` the LSB and half
-       step.
+     - ``comp_trim`` at tt: LSB 2.63 mV, half step 1.30 mV, range -40.4 to +41.0 mV
+       (schematic). ``cal``: residual at most 1.5 mV, inside half an LSB plus the
+       0.3 LSB DNL budget.
    * - R9
      - An integrator has no DC feedback, so ``.op`` rails and a balun misses the CM loops.
      - high
      - Each loop testbench adds a DC-only feedback path and prints no figure unless both
        outputs sit within 10 mV of VCM. Tian probes sit at the op-amp inputs and in each
        CM loop of the ota.
-     - ``int1_loop``, ``int2_loop`` and ``sh_loop`` at tt print op_ok = 1 with the outputs
-       within 5 mV of VCM (schematic).
+     - ``int1_loop``, ``int2_loop`` and ``sh_loop`` print op_ok = 1 at every corner, with
+       the outputs within 5 mV of VCM at tt (schematic). ``sh_loop`` reads no margin
+       at ss_hot, which stays pending.
    * - R10
      - The DC error budget gave the whole limit to gain error.
      - medium
      - The window starts at the release, and the resonator's DC gain loss is removed by
        weighting the input with k1 + g.
-     - ``mod_dc`` prints dc_error_pct over the 200 cycles after release.
+     - ``mod_dc``: 0.17 % of full scale at tt and at most 0.5 % at any corner over
+       three samples each (schematic).
    * - R11
      - Overload can lock the loop.
      - medium
@@ -105,7 +115,9 @@ and corner they come from; a row that no run covers yet says so.
      - Whole-circuit runs take 1.2 s a cycle.
      - medium
      - 512-cycle record, retime with its own latches, only measured nodes saved.
-     - The CI time of each long testbench is in the README.
+     - The whole sign-off took 44 min on 8 cores (310 CPU minutes): ``cal`` about
+       3.5 min a run (40 runs), ``mod_dc`` about 12 min a run (12 runs), ``mod_sine``
+       about 24 min (one run). The README gives the CI figures.
    * - R13
      - Four end codes in a row also occur for a valid -3 dBFS input: from rest at the
        crest of a slow tone the loop gives six in a row, so a watch at four resets a
@@ -114,8 +126,10 @@ and corner they come from; a row that no run covers yet says so.
      - ``make design`` finds the longest end-code run over DC steps at -3 dBFS and
        slow and fast in-band tones at both phases, and sets the watch count three above
        it. The logic counts 000 and 111 alike.
-     - ``make design`` prints the longest run (6) and the count (9) (design). The model,
-       which must carry the same watch, is not built yet.
+     - ``make design`` prints the longest run (6) and the count (9). The ``watch`` row
+       (watch_valid_inputs) runs the sampled loop with the watch on those inputs: 0
+       resets (design). ``tests/test_watch.py`` shows a count of four resetting a valid
+       input. The model, which must carry the same watch, is not built yet.
    * - R14
      - The out-of-band gain that gives the best SQNR (2.1) is unstable for slow -3 dBFS
        tones and for DC inputs from 0.72 of full scale.
@@ -136,3 +150,18 @@ and corner they come from; a row that no run covers yet says so.
      - b1 is the largest feed-in that keeps the STF peaking under 2 dB, inside the
        4 dB row.
      - ``make design`` prints the STF peaking: 1.81 dB with b1 = 0.65 (design).
+   * - R17
+     - The threshold level shifts mismatch by several mV in y, and calibration, which
+       holds y at 0 with the shift currents dumped, cannot see that.
+     - low
+     - None in this revision: a threshold error of a few mV is 2 % of the quantizer
+       step and is shaped by the loop. The comparator offset row is measured at each
+       preamp's own input.
+     - ``cal`` prints threshold_error_after_mv beside the comparator offsets.
+   * - R18
+     - The S/H amplifier's loop testbench reads no phase margin at ss_hot: the loop
+       phase turns up below 1 MHz, where the floating hold plates are set by leakage.
+     - medium
+     - Not fixed yet. The bench refuses a margin above 180 deg, so the row is not
+       measured rather than falsely met.
+     - ``sh_loop`` at ss_hot; pm_sh and cm_pm_sh stay pending.

@@ -22,21 +22,41 @@ def dc_error_pct(codes, expected):
     return 100.0 * abs(np.mean(codes) - expected)
 
 
-def settle_time(time, waves, target, tolerance, start=0.0):
+def period_average(time, wave, period, points=32):
+    """Wave averaged over one clock period, on a uniform grid of points a period.
+
+    Switching ripple inside a period is not common-mode settling, so the settling
+    test reads the average.
+    """
+    step = period / points
+    grid = np.arange(time[0], time[-1], step)
+    if len(grid) < 2 * points:
+        raise MeasurementError("record shorter than two clock periods")
+    uniform = np.interp(grid, time, wave)
+    kernel = np.ones(points) / points
+    averaged = np.convolve(uniform, kernel, mode="valid")
+    return grid[points - 1:], averaged
+
+
+def settle_time(time, waves, target, tolerance, start=0.0, period=None):
     """Time from start until every wave stays within tolerance of target to the end.
 
-    Raises if a wave is still outside at the end of the record.
+    With period given, each wave is averaged over one period first. Raises if a wave
+    is still outside at the end of the record.
     """
     time = np.asarray(time, dtype=float)
     latest = start
     for name, wave in waves.items():
         wave = np.asarray(wave, dtype=float)
+        wave_time = time
+        if period is not None:
+            wave_time, wave = period_average(time, wave, period)
         outside = np.abs(wave - target) > tolerance
         if outside[-1]:
             raise MeasurementError(f"{name} is {wave[-1] - target:+.4f} V from its target at the end")
         idx = np.nonzero(outside)[0]
         if len(idx):
-            latest = max(latest, time[idx[-1] + 1])
+            latest = max(latest, wave_time[idx[-1] + 1])
     return latest - start
 
 
@@ -61,7 +81,7 @@ def main(argv=None):
     cm = {name: data[:, k] for k, name in enumerate(header) if name.startswith("cm_")}
     if not cm:
         raise MeasurementError("record holds no amplifier common-mode column")
-    startup = settle_time(data[:, 0], cm, vdd / 2, args.tolerance, args.ramp_start)
+    startup = settle_time(data[:, 0], cm, vdd / 2, args.tolerance, args.ramp_start, args.period)
     print(f"dc_error_pct = {dc_error_pct(codes, args.input):.4f}")
     print(f"startup_us = {startup * 1e6:.4f}")
     return 0

@@ -78,3 +78,15 @@ def test_settle_time_picks_the_slowest_wave():
     assert settle_time(time, {"slow": slow, "fast": fast}, 0.9, 0.05) == pytest.approx(expected, rel=0.01)
     with pytest.raises(MeasurementError):
         settle_time(time, {"stuck": np.zeros_like(time)}, 0.9, 0.05)
+
+
+def test_settle_time_reads_the_period_average():
+    period = 15.625e-9
+    time = np.linspace(0, 4e-6, 40001)
+    settling = 0.9 - 0.9 * np.exp(-time / 0.4e-6)
+    ripple = 0.08 * np.cos(2 * np.pi * time / period)
+    expected = 0.4e-6 * np.log(0.9 / 0.05)
+    got = settle_time(time, {"sh": settling + ripple}, 0.9, 0.05, period=period)
+    assert got == pytest.approx(expected, rel=0.03)
+    with pytest.raises(MeasurementError):
+        settle_time(time, {"sh": settling + ripple}, 0.9, 0.05)

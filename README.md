@@ -22,7 +22,36 @@ INP/INN --/\/\--+--[INT1: ota, C1]-- x1 --/\/\--+--[INT2: ota, C2]--+-----> QUAN
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the sign-off run of this revision
+(`signoff run signoff/livaro.toml`, its spec/table.md). Every figure is from the
+schematic with estimated wire loads; nothing is drawn or extracted yet, and the model
+rows wait for the real-number model. The worst corner is named where the row runs at
+every corner.
+
+| Row | Limit | Result | Where | Status |
+|---|---|---|---|---|
+| main_sndr_tt: SNDR in 2 MHz, -3 dBFS, 512 points | at least 40 dB | 45.6 dB | tt | met (schematic) |
+| power while converting | at most 28 mW | 4.68 mW | tt | met (schematic) |
+| main_dc: DC error at 1/8 of full scale, 3 samples | at most 1 % | 0.5 % | ss_hot, ss_cold, ff_cold | met (schematic) |
+| startup: amplifier CM within 50 mV after the supply ramp | at most 2 us | 1.30 us | ss_cold | met (schematic) |
+| offset_after_cal: comparator offset, 10 samples | at most 3 mV | 1.5 mV | every corner | met (schematic) |
+| cal_cycles: reset release to calibration done | at most 200 | 25 | every corner | met (schematic) |
+| offset_before_cal (quoted) | no limit | 11.1 mV | tt | quoted (schematic) |
+| gbw_int1, gbw_int2 | at least 150 MHz | 925, 410 MHz | ss_hot | met (schematic) |
+| pm_int1, pm_int2 | at least 55 deg | 87.9, 91.9 deg | ss_cold, ff_cold | met (schematic) |
+| cm_pm_int1, cm_pm_int2 | at least 50 deg | 81.5, 78.5 deg | ff_cold | met (schematic) |
+| pm_sh, cm_pm_sh | at least 55, 50 deg | 64.9, 63.7 deg at tt, ss_cold, ff_cold | ss_hot not measured | pending |
+| quantizer_delay at 1 mV overdrive | at most 6 ns (stretch 4) | 0.62 ns | ss_hot | met (schematic) |
+| watch_valid_inputs: watch resets for valid inputs | at most 0 | 0 | model of the loop | met (design) |
+| sndr, stf_peaking, model_agreement | 52 dB, 4 dB, 15 % | | | pending: model not built |
+| logic_bench, logic_reset, flow_violations, flow_slack | 0, 0, 0, 0 ns | | | pending: not built |
+
+The loop design prints an ideal SQNR of NTF_new at -3 dBFS of 46.1 dB, so the 52 dB
+model row is expected to stay short of its limit (see the design review, R1).
+
+![Output spectrum at tt](doc/spectrum_tt.png)
+
+Everything that is not met is listed, with its reason, in `signoff/pending`.
 
 ## Set-up
 

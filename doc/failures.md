@@ -37,8 +37,9 @@ Each entry is a failure met while designing Livaro, with its cause and its fix.
   give a 1 ns cap, gear integration with a looser truncation factor and KLU: about
   2 s a cycle, with the calibration trip points equal to 0.01 mV.
 - **Trip point outside its window.** The level-shift mismatch moves an outer threshold
-  in y by up to 4 mV after calibration, so a +-6 mV window after calibration missed
-  the trip in three of ten samples. The windows after calibration are +-10 mV.
+  in y by several mV, which calibration does not see. A +-6 mV window after
+  calibration missed the trip in three of ten samples at tt, and a +-10 mV window in
+  one sample at ss_cold. The windows after calibration are now +-16 mV.
 - **DC testbench input reversed.** The offset sources of the DC input were written with
   their nodes swapped, so the input was -1/8 of full scale and the error read 25 %.
 
