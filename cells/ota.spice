@@ -43,8 +43,8 @@ xm6cb outn cm2c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd
 xm7a outn inp t7 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 200 uA at 5 uA/um, sets the loaded GBW
 xm7b outp inn t7 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to xm7a
 xmt7 t7 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=40 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 40 units, 400 uA
-xm7na outp inp outp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ off, half of xm7a with drain and source shorted, cancels its gate-drain charge
-xm7nb outn inn outn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to xm7na
+xm7na outp inp outp vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.35 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ off, drain and source shorted, cancels most of the gate-drain charge of xm7a; under half so the input capacitance stays positive at ss, 105 C
+xm7nb outn inn outn vss sky130_fd_pr__nfet_01v8_lvt w=18 l=0.35 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ matched to xm7na
 
 * sense the output common mode and amplify its error
 xrsa outp cms vss sky130_fd_pr__res_high_po w=1 l=184

@@ -126,7 +126,9 @@ def stress_runs(loop):
         for phase in (0.0, np.pi / 2):
             cases.append(10 ** (-3 / 20) * np.sin(2 * np.pi * f_tone * half + phase))
     for u in cases:
-        _, y, _, run = simulate(loop, u)
+        # an unstable candidate overflows; that is its verdict, not an error
+        with np.errstate(over="ignore", invalid="ignore"):
+            _, y, _, run = simulate(loop, u)
         if not np.all(np.isfinite(y)) or np.max(np.abs(y)) > 4.0:
             stable = False
             break
@@ -243,7 +245,8 @@ def main(outdir):
     x1_peak = y_peak = 0.0
     for amp_db in np.arange(-6.0, 0.01, 0.5):
         amp = 10 ** (amp_db / 20)
-        v, y, x1, _ = ct_run(loop, amp, freq)
+        with np.errstate(over="ignore", invalid="ignore"):
+            v, y, x1, _ = ct_run(loop, amp, freq)
         if np.max(np.abs(y)) < 3.0 and sndr_of(v, freq) > sqnr_ct - 10:
             max_stable = amp
             x1_peak = max(x1_peak, np.max(np.abs(x1)))

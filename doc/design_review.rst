@@ -97,8 +97,7 @@ and corner they come from; a row that no run covers yet says so.
        outputs sit within 10 mV of VCM. Tian probes sit at the op-amp inputs and in each
        CM loop of the ota.
      - ``int1_loop``, ``int2_loop`` and ``sh_loop`` print op_ok = 1 at every corner, with
-       the outputs within 5 mV of VCM at tt (schematic). ``sh_loop`` reads no margin
-       at ss_hot, which stays pending.
+       the outputs within 5 mV of VCM at tt (schematic).
    * - R10
      - The DC error budget gave the whole limit to gain error.
      - medium
@@ -159,9 +158,21 @@ and corner they come from; a row that no run covers yet says so.
        preamp's own input.
      - ``cal`` prints threshold_error_after_mv beside the comparator offsets.
    * - R18
-     - The S/H amplifier's loop testbench reads no phase margin at ss_hot: the loop
-       phase turns up below 1 MHz, where the floating hold plates are set by leakage.
+     - The S/H amplifier's loop testbench read no phase margin at ss_hot: the neutralising
+       dummies of the op-amp's feed-forward pair over-cancel at 105 C, the op-amp input
+       capacitance turns negative (-390 fF) and outweighs C_h, so a local loop inside the
+       op-amp gives the measured loop gain a right-half-plane pole near 1 kHz.
      - medium
-     - Not fixed yet. The bench refuses a margin above 180 deg, so the row is not
-       measured rather than falsely met.
-     - ``sh_loop`` at ss_hot; pm_sh and cm_pm_sh stay pending.
+     - The dummies are 18 um instead of half of the 40 um pair, so the input capacitance
+       stays positive at every corner.
+     - ``sh_loop`` at every corner: pm_sh at least 65.2 deg (ss_cold), cm_pm_sh at least
+       63.7 deg (ff_cold), 81 deg at ss_hot (schematic).
+   * - R19
+     - The retime's first latch closes on the next rising edge, while the comparators'
+       set-reset outputs still hold q[n]; their clock-to-output delay (0.32 ns at
+       ff_cold) is the hold margin, less the retime's own clock buffer delay.
+     - medium
+     - Not changed yet: a capture at the falling edge, as planned, would remove the
+       race.
+     - ``mod_sine`` at tt converts correctly; no corner or mismatch run of the
+       whole loop checks this margin yet.

@@ -40,7 +40,7 @@ every corner.
 | gbw_int1, gbw_int2 | at least 150 MHz | 925, 410 MHz | ss_hot | met (schematic) |
 | pm_int1, pm_int2 | at least 55 deg | 87.9, 91.9 deg | ss_cold, ff_cold | met (schematic) |
 | cm_pm_int1, cm_pm_int2 | at least 50 deg | 81.5, 78.5 deg | ff_cold | met (schematic) |
-| pm_sh, cm_pm_sh | at least 55, 50 deg | 64.9, 63.7 deg at tt, ss_cold, ff_cold | ss_hot not measured | pending |
+| pm_sh, cm_pm_sh | at least 55, 50 deg | 65.2, 63.7 deg | ss_cold, ff_cold | met (schematic) |
 | quantizer_delay at 1 mV overdrive | at most 6 ns (stretch 4) | 0.62 ns | ss_hot | met (schematic) |
 | watch_valid_inputs: watch resets for valid inputs | at most 0 | 0 | model of the loop | met (design) |
 | sndr, stf_peaking, model_agreement | 52 dB, 4 dB, 15 % | | | pending: model not built |

@@ -66,6 +66,12 @@ Each entry is a failure met while designing Livaro, with its cause and its fix.
 - **S/H loop read 440 deg of margin at ss_hot.** The loop gain phase turned up below
   1 MHz and the measure wrapped. The decks and `measure/margins.py` now refuse a margin
   above 180 deg, so the figure is missing rather than false.
+- **No S/H margin at ss_hot.** The dummies that neutralise the feed-forward pair's
+  gate-drain charge over-cancel at 105 C, where their gate-to-output capacitance
+  triples. About 1 fF of net output-to-input capacitance times the op-amp gain made the
+  input capacitance -390 fF, which outweighs C_h and closes a local loop inside the
+  op-amp around the probe. The dummies are now 18 um instead of 20 um, and pm_sh at
+  ss_hot is 81 deg.
 
 ## Quantizer
 
