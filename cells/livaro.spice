@@ -22,4 +22,28 @@ xretime q2 q1 q0 clk d2 d1 d0 db2 db1 db0 vdd vss retime
 xdac1 d2 d1 d0 db2 db1 db0 dump s1n s1p ib_dac1 vdd vss dac iu={i_dac1}
 xdac2 d2 d1 d0 db2 db1 db0 dump s2p s2n ib_dac2 vdd vss dac iu={i_dac2}
 xdac0 d2 d1 d0 db2 db1 db0 dump k0p k0n ib_dac0 vdd vss dac iu={i_dac0}
+
+* add wire loads between the blocks
+cwyp yp vss 20f
+cwyn yn vss 20f
+cwx1p x1p vss 10f
+cwx1n x1n vss 10f
+cws1p s1p vss 8f
+cws1n s1n vss 8f
+cws2p s2p vss 8f
+cws2n s2n vss 8f
+cwshp shp vss 8f
+cwshn shn vss 8f
+cwk0p k0p vss 8f
+cwk0n k0n vss 8f
+cwclk clk vss 40f
+cwd2 d2 vss 15f
+cwd1 d1 vss 15f
+cwd0 d0 vss 15f
+cwdb2 db2 vss 15f
+cwdb1 db1 vss 15f
+cwdb0 db0 vss 15f
+cwq2 q2 vss 5f
+cwq1 q1 vss 5f
+cwq0 q0 vss 5f
 .ends
