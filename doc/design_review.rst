@@ -61,7 +61,7 @@ and corner they come from; a row that no run covers yet says so.
        threshold taps, on a falling clock edge, so the first DAC code comes from a
        conversion.
      - ``mod_dc`` prints the integrator outputs at the release: x1 within 16 mV and
-       y within 35 mV of zero differential at tt over three samples (schematic).
+       y within 36 mV of zero differential at tt over three samples (schematic).
        ``mod_dc`` and ``mod_sine`` start their records at the release.
    * - R6
      - A one-polarity DAC sinks 1.5 units a side through R_in and moves the summing
@@ -79,7 +79,7 @@ and corner they come from; a row that no run covers yet says so.
        comparator, so each preamp works at 0 V differential at its threshold. In
        calibration the shift currents are steered away and y is held at 0.
      - ``cal`` measures each comparator's own input at its trip point: before
-       calibration up to 11.1 mV, after it at most 1.5 mV over ten samples at each
+       calibration up to 11.1 mV, after it at most 1.63 mV over ten samples at each
        corner (schematic). The level-shift mismatch itself is not trimmed and moves an
        outer threshold in y by several mV (R17).
    * - R8
@@ -88,7 +88,7 @@ and corner they come from; a row that no run covers yet says so.
      - The search runs with a half-LSB offset that is removed afterwards, and the trim
        current is taken from the preamp's tail.
      - ``comp_trim`` at tt: LSB 2.63 mV, half step 1.30 mV, range -40.4 to +41.0 mV
-       (schematic). ``cal``: residual at most 1.5 mV, inside half an LSB plus the
+       (schematic). ``cal``: residual at most 1.63 mV, inside half an LSB plus the
        0.3 LSB DNL budget.
    * - R9
      - An integrator has no DC feedback, so ``.op`` rails and a balun misses the CM loops.
@@ -103,8 +103,8 @@ and corner they come from; a row that no run covers yet says so.
      - medium
      - The window starts at the release, and the resonator's DC gain loss is removed by
        weighting the input with k1 + g.
-     - ``mod_dc``: 0.17 % of full scale at tt and at most 0.5 % at any corner over
-       three samples each (schematic).
+     - ``mod_dc``: 0.17 to 0.5 % of full scale at tt and at most 0.83 % at any corner
+       over three samples each (schematic).
    * - R11
      - Overload can lock the loop.
      - medium
@@ -114,9 +114,9 @@ and corner they come from; a row that no run covers yet says so.
      - Whole-circuit runs take 1.2 s a cycle.
      - medium
      - 512-cycle record, retime with its own latches, only measured nodes saved.
-     - The whole sign-off took 44 min on 8 cores (310 CPU minutes): ``cal`` about
-       3.5 min a run (40 runs), ``mod_dc`` about 12 min a run (12 runs), ``mod_sine``
-       about 24 min (one run). The README gives the CI figures.
+     - The CI run took 48 min on 8 cores (about 310 CPU minutes): ``cal`` about
+       4.5 min a run (40 runs), ``mod_dc`` about 12 min a run (12 runs), ``mod_sine``
+       about 24 min (one run). This is over the 30 min aim.
    * - R13
      - Four end codes in a row also occur for a valid -3 dBFS input: from rest at the
        crest of a slow tone the loop gives six in a row, so a watch at four resets a

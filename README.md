@@ -22,27 +22,27 @@ INP/INN --/\/\--+--[INT1: ota, C1]-- x1 --/\/\--+--[INT2: ota, C2]--+-----> QUAN
 
 ## Results
 
-The figures below come from the sign-off run of this revision
-(`signoff run signoff/livaro.toml`, its spec/table.md). Every figure is from the
-schematic with estimated wire loads; nothing is drawn or extracted yet, and the model
-rows wait for the real-number model. The worst corner is named where the row runs at
-every corner.
+The figures below come from the CI run of this revision (`bash .ci/run` on a clean
+clone, `signoff run signoff/livaro.toml`, its spec/table.md), which ends SIGNOFF OPEN
+with only the rows of parts not built yet open. Every figure is from the schematic with
+estimated wire loads; nothing is drawn or extracted yet, and the model rows wait for
+the real-number model. The worst corner is named where the row runs at every corner.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| main_sndr_tt: SNDR in 2 MHz, -3 dBFS, 512 points | at least 40 dB | 45.6 dB | tt | met (schematic) |
+| main_sndr_tt: SNDR in 2 MHz, -3 dBFS, 512 points | at least 40 dB | 44.7 dB | tt | met (schematic) |
 | power while converting | at most 28 mW | 4.68 mW | tt | met (schematic) |
-| main_dc: DC error at 1/8 of full scale, 3 samples | at most 1 % | 0.5 % | ss_hot, ss_cold, ff_cold | met (schematic) |
+| main_dc: DC error at 1/8 of full scale, 3 samples | at most 1 % | 0.83 % | ss_hot | met (schematic) |
 | startup: amplifier CM within 50 mV after the supply ramp | at most 2 us | 1.30 us | ss_cold | met (schematic) |
-| offset_after_cal: comparator offset, 10 samples | at most 3 mV | 1.5 mV | every corner | met (schematic) |
+| offset_after_cal: comparator offset, 10 samples | at most 3 mV | 1.63 mV | ff_cold | met (schematic) |
 | cal_cycles: reset release to calibration done | at most 200 | 25 | every corner | met (schematic) |
 | offset_before_cal (quoted) | no limit | 11.1 mV | tt | quoted (schematic) |
-| gbw_int1, gbw_int2 | at least 150 MHz | 925, 410 MHz | ss_hot | met (schematic) |
-| pm_int1, pm_int2 | at least 55 deg | 87.9, 91.9 deg | ss_cold, ff_cold | met (schematic) |
+| gbw_int1, gbw_int2 | at least 150 MHz | 927, 411 MHz | ss_hot | met (schematic) |
+| pm_int1, pm_int2 | at least 55 deg | 87.8, 92.1 deg | ss_cold, ff_cold | met (schematic) |
 | cm_pm_int1, cm_pm_int2 | at least 50 deg | 81.5, 78.5 deg | ff_cold | met (schematic) |
 | pm_sh, cm_pm_sh | at least 55, 50 deg | 65.2, 63.7 deg | ss_cold, ff_cold | met (schematic) |
 | quantizer_delay at 1 mV overdrive | at most 6 ns (stretch 4) | 0.62 ns | ss_hot | met (schematic) |
-| watch_valid_inputs: watch resets for valid inputs | at most 0 | 0 | model of the loop | met (design) |
+| watch_valid_inputs: watch resets for valid inputs | at most 0 | 0 | sampled loop | met (design) |
 | sndr, stf_peaking, model_agreement | 52 dB, 4 dB, 15 % | | | pending: model not built |
 | logic_bench, logic_reset, flow_violations, flow_slack | 0, 0, 0, 0 ns | | | pending: not built |
 
@@ -80,6 +80,14 @@ maximum stable amplitude (-0.5 dBFS) and the STF peaking (1.81 dB). The block
 figures it uses come from `int2_loop` and `sh_loop` at tt through `make blockfit`.
 `make update-design` copies the generated files into place, and the sign-off checks
 that the committed copies equal a fresh build.
+
+## CI time
+
+The CI run took 48 minutes on 8 cores (about 310 CPU minutes). The long testbenches
+set it: `cal` takes about 4.5 minutes a run for 40 runs (ten mismatch samples at four
+corners), `mod_dc` about 12 minutes a run for 12 runs, `mod_sine` about 24 minutes for
+its one run, and `qdelay` about 5 minutes a corner. Every other testbench takes
+seconds.
 
 ## Working on a block
 
