@@ -49,7 +49,7 @@ and corner they come from; a row that no run covers yet says so.
      - A gain-a S/H needs about 500 MHz and swings beyond the op-amp.
      - high
      - Unity-gain flip-around master with a passive slave into C_a, so a = C_a/C2.
-     - ``sh_step`` at tt (``make sim BENCH=sh_step``): gain error at most 0.54 % and
+     - ``sh_step`` at tt (``make sim BENCH=sh_step``, not run in CI): gain error -0.37 % and
        every step within 0.5 % by 7.95 ns after the edge, half a period before the next
        (schematic). y peaks at 0.52 V differential at -3 dBFS (design).
    * - R5
