@@ -8,10 +8,12 @@ vclk clks 0 pulse(0 {vdd} 0 100p 100p {tclk/2-100p} {tclk})
 rclk clks clk 200
 cwclk clk 0 10f
 
-* drive q as the comparators' SR latches do, settling at nT + 6 ns
-vq0 f0 0 pwl(0n 0 21.525n 0 21.625n 1 84.025n 1 84.125n 0 99.65n 0 99.75n 1 115.275n 1 115.375n 0 130.9n 0 131n 1 177.775n 1 177.875n 0 193.4n 0 193.5n 1 255.9n 1 256n 0 271.525n 0 271.625n 1)
-vq1 f1 0 pwl(0n 0 21.525n 0 21.625n 1 37.15n 1 37.25n 0 52.775n 0 52.875n 1 84.025n 1 84.125n 0 99.65n 0 99.75n 1 115.275n 1 115.375n 0 146.525n 0 146.625n 1 177.775n 1 177.875n 0 224.65n 0 224.75n 1 255.9n 1 256n 0 271.525n 0 271.625n 1)
-vq2 f2 0 pwl(0n 0 21.525n 0 21.625n 1 37.15n 1 37.25n 0 68.4n 0 68.5n 1 84.025n 1 84.125n 0 146.525n 0 146.625n 1 177.775n 1 177.875n 0 240.275n 0 240.375n 1 255.9n 1 256n 0)
+* drive q as the comparators' SR latches do, changing 0.15 ns after the edge in even
+* cycles (half the comparators' fastest) and 7.0 ns after it in odd ones (beyond their
+* 6 ns limit)
+vq0 f0 0 pwl(0n 0 22.625n 0 22.725n 1 85.125n 1 85.225n 0 93.9n 0 94n 1 116.375n 1 116.475n 0 125.15n 0 125.25n 1 178.875n 1 178.975n 0 187.65n 0 187.75n 1 250.15n 1 250.25n 0 272.625n 0 272.725n 1)
+vq1 f1 0 pwl(0n 0 22.625n 0 22.725n 1 31.4n 1 31.5n 0 53.875n 0 53.975n 1 85.125n 1 85.225n 0 93.9n 0 94n 1 116.375n 1 116.475n 0 147.625n 0 147.725n 1 178.875n 1 178.975n 0 218.9n 0 219n 1 250.15n 1 250.25n 0 272.625n 0 272.725n 1)
+vq2 f2 0 pwl(0n 0 22.625n 0 22.725n 1 31.4n 1 31.5n 0 62.65n 0 62.75n 1 85.125n 1 85.225n 0 147.625n 0 147.725n 1 178.875n 1 178.975n 0 241.375n 0 241.475n 1 250.15n 1 250.25n 0)
 bq0 q0s 0 v=v(vdd)*v(f0)
 bq1 q1s 0 v=v(vdd)*v(f1)
 bq2 q2s 0 v=v(vdd)*v(f2)
@@ -25,9 +27,9 @@ xretime q2 q1 q0 clk d2 d1 d0 db2 db1 db0 vdd 0 retime
 * load d and db with DAC1, DAC2 and DAC0, outputs held at VCM
 vcm cm 0 {vdd/2}
 vdump dump 0 0
-ib1 vdd ib1 {i_dac1}
-ib2 vdd ib2 {i_dac2}
-ib0 vdd ib0 {i_dac0}
+ib1 vdd ib1 {4*i_dac1}
+ib2 vdd ib2 {4*i_dac2}
+ib0 vdd ib0 {4*i_dac0}
 xdac1 d2 d1 d0 db2 db1 db0 dump cm cm ib1 vdd 0 dac iu={i_dac1}
 xdac2 d2 d1 d0 db2 db1 db0 dump cm cm ib2 vdd 0 dac iu={i_dac2}
 xdac0 d2 d1 d0 db2 db1 db0 dump cm cm ib0 vdd 0 dac iu={i_dac0}
@@ -41,7 +43,7 @@ cwdb2 db2 0 10f
 .control
 set num_threads=1
 save v(vdd) v(clk) v(d0) v(d1) v(d2) v(db0) v(db1) v(db2)
-tran 2p 310n 0 10p
+tran 5p 310n 0 25p
 let t = 15.625n
 meas tran vdd_v avg v(vdd)
 let mid = vdd_v/2
