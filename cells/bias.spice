@@ -4,6 +4,7 @@
 * Keep l = 8 on the diode and the DAC1 and DAC2 outputs, whose ratio sets the loop
 * gain. The 10 uA outputs take l = 2 and DAC0 l = 4, which keeps the gate area (and
 * so the start-up slew on IREF) small. Their w is trimmed for the shorter channel.
+* Each DAC output gives four unit currents, into the DAC's four-unit diode.
 .param wd=60 ld=8 ws=6.44 ls=2 w0={27.8*i_dac0/20u} l0=4
 
 * mirror IREF
@@ -12,9 +13,9 @@ xint1 ib_int1 iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w={ws} l={ls} ad={ws*0.29
 xint2 ib_int2 iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w={ws} l={ls} ad={ws*0.29} as={ws*0.29} pd={2*(ws+0.29)} ps={2*(ws+0.29)}  $ 10 uA
 xsh ib_sh iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w={ws} l={ls} ad={ws*0.29} as={ws*0.29} pd={2*(ws+0.29)} ps={2*(ws+0.29)}  $ 10 uA
 xq ib_q iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w={ws} l={ls} ad={ws*0.29} as={ws*0.29} pd={2*(ws+0.29)} ps={2*(ws+0.29)}  $ 10 uA
-xdac1 ib_dac1 iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wd*i_dac1/20u} l={ld} ad={wd*i_dac1/20u*0.29} as={wd*i_dac1/20u*0.29} pd={2*(wd*i_dac1/20u+0.29)} ps={2*(wd*i_dac1/20u+0.29)}  $ ratio i_dac1/IREF at the diode's l, 100 um2 for 0.6 % gain sigma
-xdac2 ib_dac2 iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wd*i_dac2/20u} l={ld} ad={wd*i_dac2/20u*0.29} as={wd*i_dac2/20u*0.29} pd={2*(wd*i_dac2/20u+0.29)} ps={2*(wd*i_dac2/20u+0.29)}  $ ratio i_dac2/IREF at the diode's l
-xdac0 ib_dac0 iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w0} l={l0} ad={w0*0.29} as={w0*0.29} pd={2*(w0+0.29)} ps={2*(w0+0.29)}  $ ratio i_dac0/IREF, w trimmed for l = 4, k0 tolerates a few percent
+xdac1 ib_dac1 iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wd*i_dac1/20u} l={ld} ad={wd*i_dac1/20u*0.29} as={wd*i_dac1/20u*0.29} pd={2*(wd*i_dac1/20u+0.29)} ps={2*(wd*i_dac1/20u+0.29)} m=4 mult=4  $ four copies of i_dac1/IREF at the diode's l, 400 um2 for 0.3 % gain sigma
+xdac2 ib_dac2 iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wd*i_dac2/20u} l={ld} ad={wd*i_dac2/20u*0.29} as={wd*i_dac2/20u*0.29} pd={2*(wd*i_dac2/20u+0.29)} ps={2*(wd*i_dac2/20u+0.29)} m=4 mult=4  $ four copies of i_dac2/IREF at the diode's l
+xdac0 ib_dac0 iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w0} l={l0} ad={w0*0.29} as={w0*0.29} pd={2*(w0+0.29)} ps={2*(w0+0.29)} m=4 mult=4  $ four copies of i_dac0/IREF, w trimmed for l = 4, k0 tolerates a few percent
 cwiref iref vdd 10f
 
 * divide VDD in half

@@ -9,9 +9,12 @@
 .param wsp={max(0.42, 1.0*iu/4u)} wsn={max(0.42, 0.5*iu/4u)}
 
 * end ib in the nmos diode and copy it into the pmos diode
-xnd ib ib vss vss sky130_fd_pr__nfet_01v8 w={wk} l={lk} ad={wk*0.29} as={wk*0.29} pd={2*(wk+0.29)} ps={2*(wk+0.29)}  $ unit sink size, 1:1 with every sink
-xnm pg ib vss vss sky130_fd_pr__nfet_01v8 w={wk} l={lk} ad={wk*0.29} as={wk*0.29} pd={2*(wk+0.29)} ps={2*(wk+0.29)}  $ unit sink size, feeds the pmos diode
-xpd pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wj} l={lj} ad={wj*0.29} as={wj*0.29} pd={2*(wj+0.29)} ps={2*(wj+0.29)}  $ unit source size, lvt keeps Vsg near 1 V so xnm stays saturated at 1.7 V
+* Both diodes run at four unit currents in four unit devices. Gate area per unit
+* current is what sets the settling after the supply ramp; at one unit each, DAC2's
+* pmos gate took 3.1 us to reach 0.2 %.
+xnd ib ib vss vss sky130_fd_pr__nfet_01v8 w={wk} l={lk} m=4 mult=4 ad={wk*0.29} as={wk*0.29} pd={2*(wk+0.29)} ps={2*(wk+0.29)}  $ four unit sinks, takes 4 iu from bias
+xnm pg ib vss vss sky130_fd_pr__nfet_01v8 w={wk} l={lk} m=4 mult=4 ad={wk*0.29} as={wk*0.29} pd={2*(wk+0.29)} ps={2*(wk+0.29)}  $ four unit sinks, feeds the pmos diode 4 iu
+xpd pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wj} l={lj} m=4 mult=4 ad={wj*0.29} as={wj*0.29} pd={2*(wj+0.29)} ps={2*(wj+0.29)}  $ four unit sources, lvt keeps Vsg near 1 V so xnm stays saturated at 1.7 V
 cwng ib vss 5f
 cwpg pg vdd 5f
 
