@@ -36,7 +36,7 @@ cban outn 0 {0.05*c_a}
 
 xdut inp inn outp outn clk rst vcm ib vdd 0 sh
 
-.save v(outp) v(outn) v(inp) v(inn) v(clk)
+.save v(outp) v(outn) v(inp) v(inn) v(clk) v(xdut.op) v(xdut.on)
 .options method=gear klu
 .tran 5p {8*tclk} 0 20p
 
@@ -45,6 +45,6 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata sh_step.txt v(outp) v(outn) v(inp) v(inn)
+wrdata sh_step.txt v(outp) v(outn) v(inp) v(inn) v(xdut.op) v(xdut.on)
 .endc
 .end

@@ -50,10 +50,10 @@ xr1n rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1
 xr1p rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ twice the nmos for equal edges
 
 * sample the input, opening just after the autozero switch
-xs1np inp ad hap vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 kohm with the pmos, 0.2 ns with c_h
-xs1pp inp adb hap vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ covers the mid-rail gap of the nmos
-xs1nn inn ad han vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xs1np
-xs1pn inn adb han vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xs1pp
+xs1np inp ad hap vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, a std-Vt gate left the input untracked at 1.7 V, ss, cold
+xs1pp inp adb hap vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt at its shortest l, carries mid-rail when body effect turns the nmos off
+xs1nn inn ad han vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xs1np
+xs1pn inn adb han vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xs1pp
 
 * place hold capacitors, plate b on the op-amp input
 xchp hap hbp sky130_fd_pr__cap_mim_m3_1 w={sqrt(c_h/2e-15)-0.15} l={sqrt(c_h/2e-15)-0.15}
@@ -62,10 +62,10 @@ cwap hap vss {0.05*c_h}
 cwan han vss {0.05*c_h}
 
 * short input to output while tracking
-xs3np an a op vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 kohm so plate b settles in track, its charge is common mode
-xs3pp an ab op vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cancels part of the nmos charge
-xs3nn ap a on vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xs3np
-xs3pn ap ab on vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xs3pp
+xs3np an a op vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, about 1 kohm so plate b settles in track at every corner, its charge is common mode
+xs3pp an ab op vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cancels part of the nmos charge, lvt for ss, cold
+xs3nn ap a on vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xs3np
+xs3pn ap ab on vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xs3pp
 
 * flip plate a to the output while holding
 xs4np hap bd op vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt and wide, its resistance sits in the hold loop and grows at 1.7 V, ss, cold
@@ -74,10 +74,17 @@ xs4nn han bd on vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.
 xs4pn han bb on vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xs4pp
 
 * pass the held value into C_a, about 300 ohm
-xs5np op s outp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.2 ns with C_a
-xs5pp op sb outp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ covers the mid-rail gap of the nmos
-xs5nn on s outn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xs5np
-xs5pn on sb outn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xs5pp
+xs5np op s outp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt and wide, at ss, cold the nmos is nearly off at mid-rail and the pmos carries the step
+xs5pp op sb outp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, settles the slave to 0.3 % of its step by T/2 at ss, cold
+xs5nn on s outn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xs5np
+xs5pn on sb outn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xs5pp
+
+* absorb the slave switches' channel charge in half-size dummies
+* Without them the wide lvt slave switch put 1.4 % of gain error on the held value at tt.
+xs6np outp sb outp vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of xs5np, turns on as it turns off
+xs6pp outp s outp vdd sky130_fd_pr__pfet_01v8_lvt w=4.0 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of xs5pp
+xs6nn outn sb outn vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xs6np
+xs6pn outn s outn vdd sky130_fd_pr__pfet_01v8_lvt w=4.0 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xs6pp
 
 * short the hold capacitors during reset
 xsrnp hap rst hbp vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ small, only has to empty c_h

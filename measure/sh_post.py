@@ -1,7 +1,8 @@
 # Sample-and-hold step post-processing
-"""Reads the S/H step record (time, outp, outn, inp, inn) and prints the worst gain
-error of the held value against the input at the sampling edge and the worst
-settling time to 0.5 % of each step after that edge."""
+"""Reads the S/H step record (time, outp, outn, inp, inn and the master's output
+op, on) and prints the worst gain error of the held value against the input at the
+sampling edge, the slave's worst remaining error against the master at the end of
+its half period, and the worst settling time to 0.5 % of each step."""
 
 import argparse
 import os
@@ -40,6 +41,26 @@ def held_steps(time, out, inp, edges, period, tolerance=0.005):
     return np.array(gains), np.array(settles)
 
 
+def slave_errors(time, out, master, edges, period, end=0.1e-9):
+    """Slave output's distance from the master output at the end of the slave's half
+    period, as a fraction of each step.
+
+    The slave copies the master while the clock is high; what is left at the falling
+    edge is held, so this is the settling error that the held value carries.
+    """
+    errors = []
+    for edge in edges:
+        before = np.interp(edge, time, out)
+        at_end = edge + period / 2 - end
+        step = np.interp(at_end, time, master) - before
+        if abs(step) < 0.02:
+            continue
+        errors.append(abs(np.interp(at_end, time, out) - np.interp(at_end, time, master)) / abs(step))
+    if not errors:
+        raise MeasurementError("no step large enough to judge")
+    return np.array(errors)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--record", default="sh_step.txt")
@@ -53,6 +74,7 @@ def main(argv=None):
     try:
         out = cols["v(outp)"] - cols["v(outn)"]
         inp = cols["v(inp)"] - cols["v(inn)"]
+        master = cols["v(xdut.op)"] - cols["v(xdut.on)"]
     except KeyError as err:
         raise MeasurementError(f"record lacks column {err}") from err
     edges = (args.first + np.arange(args.count)) * args.period + 0.05e-9
@@ -60,7 +82,9 @@ def main(argv=None):
     for g, s in zip(gains, settles):
         print(f"sh_post: gain error {100 * g:+.3f} %, settled in {s * 1e9:.2f} ns", flush=True)
     worst = gains[np.argmax(np.abs(gains))]
+    slave = slave_errors(data[:, 0], out, master, edges, args.period)
     print(f"sh_gain_error_pct = {100 * worst:.4f}")
+    print(f"sh_slave_error_pct = {100 * np.max(slave):.4f}")
     print(f"sh_settle_ns = {1e9 * np.max(settles):.3f}")
     return 0
 

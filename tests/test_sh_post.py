@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from measure.sh_post import held_steps
+from measure.sh_post import held_steps, slave_errors
 from measure.spectrum import MeasurementError
 
 PERIOD = 15.625e-9
@@ -46,3 +46,20 @@ def test_dead_output_raises():
     time, out, inp, edges = record(1.0, 1e-9, [0.25, -0.25])
     with pytest.raises(MeasurementError):
         held_steps(time, np.zeros_like(out), inp, edges[:1], PERIOD)
+
+
+def test_slave_error_at_half_period():
+    print("checking the slave's remaining error at the falling edge")
+    values = [0.25, -0.25, 0.1]
+    for tau in (1e-9, 2e-9):
+        time, out, inp, edges = record(1.0, tau, values)
+        master = np.zeros_like(time)
+        for k, value in enumerate(values):
+            master[time >= (k + 1) * PERIOD] = value
+        errors = slave_errors(time, out, master, edges, PERIOD)
+        expected = np.exp(-(PERIOD / 2 - 0.05e-9 - 0.1e-9) / tau)
+        assert np.max(errors) == pytest.approx(expected, rel=0.05)
+    # a slave twice as slow leaves far more than twice the error
+    assert expected > 20 * np.exp(-(PERIOD / 2 - 0.15e-9) / 1e-9)
+    with pytest.raises(MeasurementError):
+        slave_errors(time, out, np.zeros_like(out) + out[0], edges[:1], PERIOD)
