@@ -16,12 +16,12 @@ xih halfb half vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 xjh halfb half vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nfet for balanced edges
 
 * Sink the binary-weighted units from the tail reference
-xu4 s4 nbias vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=8 m=16 mult=16 ad=0.33 as=0.33 pd=2.88 ps=2.88 $ 16 units, long l gives a 0.27 uA unit off the tail diode and keeps units matched
-xu3 s3 nbias vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=8 m=8 mult=8 ad=0.33 as=0.33 pd=2.88 ps=2.88 $ 8 units
-xu2 s2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=8 m=4 mult=4 ad=0.33 as=0.33 pd=2.88 ps=2.88 $ 4 units
-xu1 s1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=8 m=2 mult=2 ad=0.33 as=0.33 pd=2.88 ps=2.88 $ 2 units
-xu0 s0 nbias vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=8 ad=0.33 as=0.33 pd=2.88 ps=2.88 $ 1 unit, the LSB is two units differential
-xuh sh nbias vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=8 ad=0.33 as=0.33 pd=2.88 ps=2.88 $ 1 unit moved between outn and vdd, half an LSB
+xu4 s4 nbias vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=8 m=16 mult=16 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ 16 units, long l keeps units matched, w sized for +-42 mV at ss_cold
+xu3 s3 nbias vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=8 m=8 mult=8 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ 8 units
+xu2 s2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=8 m=4 mult=4 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ 4 units
+xu1 s1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=8 m=2 mult=2 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ 2 units
+xu0 s0 nbias vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=8 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ 1 unit, the LSB is two units differential
+xuh sh nbias vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=8 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ 1 unit moved between outn and vdd, half an LSB
 
 * Steer each unit to one preamp output
 xp4 outp t4 s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch only, smallest drain cap on the preamp output
