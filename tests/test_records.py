@@ -1,10 +1,17 @@
 # Record reading, release, DC error and settling tests
+import sys
+import tomllib
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from measure.dc_post import dc_error_pct, settle_time
+from measure.dc_post import dc_error_pct, settle_time, sinc_weights, weighted_mean
 from measure.mod_post import codes_after_release, read_record, release_time
 from measure.spectrum import MeasurementError
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "design"))
+from loop import Loop, simulate  # noqa: E402
 
 PERIOD = 15.625e-9
 DELAY = 1e-9
@@ -60,12 +67,51 @@ def test_never_released_raises():
 
 
 def test_dc_error_sign_and_scale():
-    codes = np.array([1 / 3] * 3 + [-1 / 3] * 5)
-    # mean -1/12 against +1/8 is 20.83 % of full scale
+    print("checking the DC error of constant and split code records")
+    codes = np.full(200, 1 / 3)
     assert dc_error_pct(codes, 0.125) == pytest.approx(20.8333, abs=1e-3)
-    assert dc_error_pct(-codes, 0.125) == pytest.approx(4.1667, abs=1e-3)
+    assert dc_error_pct(-codes, 0.125) == pytest.approx(45.8333, abs=1e-3)
+    # the weights are symmetric, so two equal halves average to their midpoint
+    split = np.concatenate([np.full(100, 1.0), np.full(100, -1 / 3)])
+    assert weighted_mean(split) == pytest.approx(1 / 3, abs=1e-12)
+    assert weighted_mean(split[::-1]) == pytest.approx(1 / 3, abs=1e-12)
+
+
+def test_dc_error_weights_the_middle():
+    print("checking that the window ends weigh less than its middle")
+    weights = sinc_weights(200)
+    assert weights.sum() == pytest.approx(1.0)
+    assert weights[99] == pytest.approx(100 * weights[0], rel=1e-9)
+    assert weights[99] == pytest.approx(weights[100])
+    assert weights[0] == pytest.approx(weights[199])
+    # one full-scale code at the middle moves the estimate 100 times more than at an end
+    middle = np.zeros(200)
+    middle[99] = 1.0
+    end = np.zeros(200)
+    end[0] = 1.0
+    assert weighted_mean(middle) == pytest.approx(100 * weighted_mean(end))
+
+
+def test_dc_error_refuses_bad_records():
+    for codes in ([], [0.1, np.nan] * 100, np.zeros((10, 20))):
+        with pytest.raises(MeasurementError):
+            dc_error_pct(codes, 0.125)
     with pytest.raises(MeasurementError):
-        dc_error_pct([], 0.125)
+        dc_error_pct([0.125], 0.125)
+
+
+def test_dc_estimate_on_the_sampled_loop():
+    print("running the sampled loop at 1/8 of full scale from rest")
+    coefficients = tomllib.loads(Path("design/coefficients.toml").read_text())
+    loop = Loop(**coefficients["loop"])
+    codes, _, _, _ = simulate(loop, np.full(2 * 20200, 0.125))
+    long_run = np.mean(codes[200:])
+    window = codes[:200]
+    print(f"long-run mean {long_run:+.5f}, plain {np.mean(window):+.5f}, "
+          f"weighted {weighted_mean(window):+.5f}")
+    assert abs(weighted_mean(window) - long_run) < 0.0005
+    # the plain mean of the same window is off by more than the whole budget
+    assert abs(np.mean(window) - long_run) > 0.002
 
 
 def test_settle_time_picks_the_slowest_wave():
