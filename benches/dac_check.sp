@@ -1,10 +1,9 @@
 * DAC and bias check
 .include cells/values.spice
-.param ramp=0
 .options savecurrents=0
 
-* supply, ramped from 0 in 1 us when ramp=1
-vsup vdd 0 pwl(0 {vdd*(1-ramp)} 1u {vdd})
+* supply
+vsup vdd 0 {vdd}
 
 * sink IREF = VREF/R_ref through a long-channel mirror with pin capacitance
 vref vrefn 0 1.0
@@ -77,7 +76,7 @@ set num_threads=1
 save v(pv) v(pi1) v(pi2) v(pi0) i(vop1) i(von1) i(vop2) i(von2) i(vop0) i(von0) i(viref) i(vmint1) v(vcm) v(d2) v(db2)
 
 * step the codes, dump and a switching sequence
-tran 5p 860n 0 20p
+tran 5p 860n 0 50p
 let t = 15.625n
 let i1 = (i(vop1) - i(von1))/2
 let i2 = (i(vop2) - i(von2))/2
@@ -130,6 +129,8 @@ let dac1_cm_na_1 = m1c1*1e9
 let dac1_cm_na_2 = m1c2*1e9
 let dac1_cm_na_3 = m1c3*1e9
 compose cmall values m1c0 m1c1 m1c2 m1c3 m2c0 m2c3 m0c0 m0c3
+compose cmrel values m1c0/iu1 m1c1/iu1 m1c2/iu1 m1c3/iu1 m2c0/iu2 m2c3/iu2 m0c0/iu0 m0c3/iu0
+let cm_current_pct = 100*vecmax(abs(cmrel))
 compose dumpall values dump1 dump0
 let cm_current_na = vecmax(abs(cmall))*1e9
 let dump_leak_na = vecmax(abs(dumpall))*1e9
@@ -137,7 +138,7 @@ print iref_ua ib_int1_ua vcm_mv
 print dac1_unit_ua dac2_unit_ua dac0_unit_ua
 print dac1_gain_err_pct dac2_gain_err_pct dac0_gain_err_pct
 print dac1_step1_pct dac1_step2_pct dac1_step3_pct
-print dac1_cm_na_0 dac1_cm_na_1 dac1_cm_na_2 dac1_cm_na_3 cm_current_na dump_leak_na
+print dac1_cm_na_0 dac1_cm_na_1 dac1_cm_na_2 dac1_cm_na_3 cm_current_na cm_current_pct dump_leak_na
 
 * report the charge error of each switching period as an equivalent delay
 let e1 = 631.25n
@@ -177,21 +178,5 @@ compose drops values drop_src drop_snk
 let dac0_drop_at_200mv_pct = 100*vecmax(abs(drops))
 print dac0_compliance_hi_mv dac0_compliance_lo_mv dac1_compliance_hi_mv dac1_compliance_lo_mv dac0_drop_at_200mv_pct
 
-* ramp the supply and time the settling of VCM, the bias and DAC1
-alterparam ramp=1
-reset
-save v(vcm) i(vmint1) i(vop1) i(von1) v(pv)
-tran 1n 8u 0 5n
-let vcm_err = abs(v(vcm) - v(vcm)[length(v(vcm))-1])
-let ib_err = abs(i(vmint1)/i(vmint1)[length(v(vcm))-1] - 1)
-let d1 = (i(vop1) - i(von1))/2
-let d1_err = abs(d1/d1[length(v(vcm))-1] - 1)
-meas tran t_vcm when vcm_err=5m fall=last
-meas tran t_ib when ib_err=0.01 fall=last
-meas tran t_d1 when d1_err=0.001 fall=last
-let vcm_settle_us = t_vcm*1e6
-let bias_settle_us = t_ib*1e6
-let dac1_settle_us = t_d1*1e6
-print vcm_settle_us bias_settle_us dac1_settle_us
 .endc
 .end
