@@ -5,7 +5,7 @@ CONFIG := signoff/livaro.toml
 BENCH ?= mod_sine
 CORNER ?= tt
 
-.PHONY: blockfit all setup design update-design rtl test sim ci signoff clean
+.PHONY: blockfit all setup design update-design rtl test sim ci signoff clean crossed
 
 all: design rtl
 
@@ -48,3 +48,7 @@ setup:
 # Refresh the block figures the loop fit takes from the tt testbenches
 blockfit:
 	$(PYTHON) design/blockfit.py
+
+# Run each block's shortest testbench at the crossed corners (outside CI)
+crossed: all
+	bash sweeps/crossed.sh
