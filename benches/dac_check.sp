@@ -153,7 +153,7 @@ let dac0_fall_delay_ps = (p0c0*t - q0f)/(p0c0 - p0c3)*1e12
 print dac1_rise_delay_ps dac1_fall_delay_ps dac0_rise_delay_ps dac0_fall_delay_ps
 
 * sweep the output common mode at code 0 and find where a current drops 1 %
-dc vx -0.45 0.45 5m
+dc vx -0.7 0.7 5m
 let isrc = i(von0)
 let isnk = -i(vop0)
 let isrc1 = i(von1)

@@ -11,9 +11,9 @@ summary="$out/summary.txt"
 run() {
   local bench=$1 corner=$2
   echo "crossed: $bench at $corner" >&2
-  if ! signoff sim sweeps/crossed.toml "$bench" --corner "$corner" --out "$out/${bench}_$corner" > "$out/${bench}_$corner.log" 2>&1; then
-    echo "$bench $corner: the run failed, see $out/${bench}_$corner.log" >> "$summary"
-    return
+  signoff sim sweeps/crossed.toml "$bench" --corner "$corner" --out "$out/${bench}_$corner" > "$out/${bench}_$corner.log" 2>&1
+  if ! grep -qE "^$bench $corner: [a-z_0-9]+=" "$out/${bench}_$corner.log"; then
+    echo "$bench $corner: the run gave no figures, see $out/${bench}_$corner.log" >> "$summary"
   fi
   grep -E "^($bench $corner:|row )" "$out/${bench}_$corner.log" >> "$summary"
 }
@@ -37,5 +37,5 @@ for job in "${jobs[@]}"; do
   run $job &
 done
 wait
-grep -c "not met\|failed" "$summary" | sed 's/^/crossed: rows not met or runs failed: /' >&2
+grep -cE "missed|not measured|no figures" "$summary" | sed 's/^/crossed: rows missed or not measured: /' >&2
 cat "$summary"

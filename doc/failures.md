@@ -40,6 +40,11 @@ Each entry is a failure met while designing Livaro, with its cause and its fix.
   in y by several mV, which calibration does not see. A +-6 mV window after
   calibration missed the trip in three of ten samples at tt, and a +-10 mV window in
   one sample at ss_cold. The windows after calibration are now +-16 mV.
+- **DC error read off a plain mean.** The mean of 200 four-level codes steps in 0.33 %
+  of full scale and carries the integrator states at the window's ends. On the sampled
+  loop at 1/8 of full scale from rest it was 0.23 % away from the loop's own long-run
+  mean; a symmetric sinc-squared weighting over the same 200 codes is 0.018 % away, and
+  `mod_dc` now uses it at every corner.
 - **DC testbench input reversed.** The offset sources of the DC input were written with
   their nodes swapped, so the input was -1/8 of full scale and the error read 25 %.
 
@@ -66,6 +71,21 @@ Each entry is a failure met while designing Livaro, with its cause and its fix.
 - **S/H loop read 440 deg of margin at ss_hot.** The loop gain phase turned up below
   1 MHz and the measure wrapped. The decks and `measure/margins.py` now refuse a margin
   above 180 deg, so the figure is missing rather than false.
+- **S/H dead at 1.7 V, ss, cold.** With y at mid-rail, the standard-Vt sampling and
+  slave switches were nearly off, so the held value reached 10 % of the input at ss_cold
+  and 92 % at ss_hot (`sh_step`, which had run at tt only). The sampling, autozero and
+  slave switches are now lvt. Three attempts at the held gain:
+  1. lvt switches at the old widths, pmos at its shortest l of 0.35 um: ss_cold -0.14 %,
+     but tt +1.38 %, because the larger lvt pmos channel injects signal-dependent charge
+     into C_a when the slave opens;
+  2. smaller pmos switches to balance the channel charge: tt -0.11 %, but ss_cold -17 %,
+     because at mid-rail and 1.7 V the body effect leaves the nmos off and the pmos
+     carries the step;
+  3. 8 um lvt slave switches with half-size dummies that take back the channel charge:
+     tt -0.50 %, ff_cold -0.35 %, but ss_cold -1.53 % and ss_hot +1.42 %. At ss_cold the
+     master itself holds 1.1 to 1.7 % low; at ss_hot the error follows the previous step.
+     A stronger autozero switch made both worse (-1.80 %, +1.65 %).
+  The sh_gain row stays open at the slow corners with these figures.
 - **No S/H margin at ss_hot.** The dummies that neutralise the feed-forward pair's
   gate-drain charge over-cancel at 105 C, where their gate-to-output capacitance
   triples. About 1 fF of net output-to-input capacitance times the op-amp gain made the
@@ -90,6 +110,21 @@ Each entry is a failure met while designing Livaro, with its cause and its fix.
   now comes from a length fitted in simulation.
 
 ## DACs, bias and retiming
+
+- **DAC currents still moving at 3 us.** Each DAC's pmos diode and its three unit sources
+  share one gate of about 900 um2, fed by a single unit current, so the gate of DAC2
+  (3.3 uA) took 3.1 us after the supply ramp to bring the unit current within 0.2 %
+  (`bias_settle` at tt), while calibration was released at 1.2 us. Both DAC diodes and
+  the bias outputs now run at four unit currents in four unit devices, so the gate
+  settles in about 0.45 of the time: 1.63 us at tt and 1.70 us at ss_hot, with the same
+  unit sizes and so the same mismatch.
+- **Trim range short at the slow corners.** `comp_trim`, run at every corner for the
+  first time, gave -37.1 to +37.6 mV at ss_cold and -39.5 to +40.0 mV at ss_hot against
+  the +-40 mV the calibration needs. The trim units are now 1.3 um wide instead of
+  1.15 um: -43.9 to +44.3 mV at ss_cold, LSB 3.07 mV at tt.
+- **DAC compliance sweep ran out of range at ff_cold.** At 1.9 V the DAC1 sink stays
+  within 1 % beyond -0.45 V, so the measure found no edge and voided the run. The sweep
+  now spans +-0.7 V.
 
 - **Parameter named ln.** ngspice read it as its logarithm function. The size
   parameters were renamed.
