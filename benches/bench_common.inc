@@ -18,4 +18,4 @@ vreset rst_n 0 pwl(0 0 {trst} 0 {trst+1n} {vdd})
 
 * calibration logic
 xlogic clk rst_n q2 q1 q0 t0_4 t0_3 t0_2 t0_1 t0_0 t1_4 t1_3 t1_2 t1_1 t1_0
-+ t2_4 t2_3 t2_2 t2_1 t2_0 half cal rst1 rst2 dump done vdd 0 fsm_bridge
++ t2_4 t2_3 t2_2 t2_1 t2_0 half cal rst1 rst2 dump done rc_cmp rc_start rc2 rc1 rc0 vdd 0 fsm_bridge

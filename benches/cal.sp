@@ -21,18 +21,18 @@ fib 0 ib vrefmeas 0.5
 
 vreset rst_n 0 pwl(0 0 {trst} 0 {trst+1n} {vdd})
 xlogic clk rst_n q2 q1 q0 t0_4 t0_3 t0_2 t0_1 t0_0 t1_4 t1_3 t1_2 t1_1 t1_0
-+ t2_4 t2_3 t2_2 t2_1 t2_0 half cal rst1 rst2 dump done vdd 0 fsm_bridge
++ t2_4 t2_3 t2_2 t2_1 t2_0 half cal rst1 rst2 dump done 0 rc_start rc2 rc1 rc0 vdd 0 fsm_bridge
 
 * y: ramps through -v_thr, 0 and +v_thr at reset, 0 during calibration, finer ramps after;
 * the windows after stay wide because the level-shift mismatch moves each threshold in y
-* window starts (cycles): before 0 34 68, after 136 188 240; 4 cycles of settling each
+* window starts (cycles): before 0 34 68, after 210 262 314; 4 cycles of settling each
 vydiff ydiff 0 pwl(0 {-v_thr-vb} {4*tclk} {-v_thr-vb} {34*tclk} {-v_thr+vb}
 + {34.01*tclk} {-vb} {38*tclk} {-vb} {68*tclk} {vb}
 + {68.01*tclk} {v_thr-vb} {72*tclk} {v_thr-vb} {102*tclk} {v_thr+vb}
-+ {102.01*tclk} 0 {136*tclk} 0
-+ {136.01*tclk} {-v_thr-va} {140*tclk} {-v_thr-va} {188*tclk} {-v_thr+va}
-+ {188.01*tclk} {-va} {192*tclk} {-va} {240*tclk} {va}
-+ {240.01*tclk} {v_thr-va} {244*tclk} {v_thr-va} {292*tclk} {v_thr+va} {298*tclk} {v_thr+va})
++ {102.01*tclk} 0 {210*tclk} 0
++ {210.01*tclk} {-v_thr-va} {214*tclk} {-v_thr-va} {262*tclk} {-v_thr+va}
++ {262.01*tclk} {-va} {266*tclk} {-va} {314*tclk} {va}
++ {314.01*tclk} {v_thr-va} {318*tclk} {v_thr-va} {366*tclk} {v_thr+va} {372*tclk} {v_thr+va})
 
 * INT2 output stand-in: 200 ohm a side around VDD/2
 vycm ycm 0 {vdd/2}
@@ -51,7 +51,7 @@ xload q2 q1 q0 clk d2 d1 d0 db2 db1 db0 vdd 0 retime
 + v(xq.a0p) v(xq.a0n) v(xq.a1p) v(xq.a1n) v(xq.a2p) v(xq.a2n)
 * looser truncation control: the trip points agree to 0.01 mV with the defaults at tt
 .options method=gear trtol=15 chgtol=1e-13 klu
-.tran 1n {1n+294*tclk} 0 1n
+.tran 1n {1n+368*tclk} 0 1n
 
 .control
 set num_threads=1

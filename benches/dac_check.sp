@@ -18,12 +18,13 @@ rref irefb irefm 1k
 viref iref irefm 0
 
 * bias under test, with the amplifiers' nmos diodes on the 10 uA pins
-xbias iref ib_int1 ib_int2 ib_sh ib_q ib_dac1 ib_dac2 ib_dac0 vcm vdd 0 bias
+xbias iref ib_int1 ib_int2 ib_sh ib_q ib_dac1 ib_dac2 ib_dac0 ib_rc vcm vdd 0 bias
 vmint1 ib_int1 nd1 0
 xl1 nd1 nd1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xl2 ib_int2 ib_int2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xl3 ib_sh ib_sh 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xl4 ib_q ib_q 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xl5 ib_rc ib_rc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * drive the thermometer code and dump as full-swing levels through 1 kohm
 bd0 d0s 0 v=v(vdd)*v(f0)

@@ -35,7 +35,8 @@ cnn outn 0 20f
 rdcp outp sump 100meg
 rdcn outn sumn 100meg
 
-xdut inp inn yp yn sump sumn outp outn rst vcm ib vdd 0 int1
+* RC code 000: the largest banks, with every bank switch in the loop
+xdut inp inn yp yn sump sumn outp outn 0 0 0 rst vcm ib vdd 0 int1
 
 .control
 op

@@ -63,7 +63,8 @@ xrgn yn vg 0 sky130_fd_pr__res_high_po w=1 l={(r_g-299.4)/325.3-0.247}
 rdcp yp sump 100meg
 rdcn yn sumn 100meg
 
-xdut x1p x1n up un sump sumn shp shn k0p k0n yp yn rst vcm ib vdd 0 int2
+* RC code 000: the largest banks, with every bank switch in the loop
+xdut x1p x1n up un sump sumn shp shn k0p k0n yp yn 0 0 0 rst vcm ib vdd 0 int2
 
 .control
 op

@@ -5,6 +5,7 @@
 .include cells/sh.spice
 .include cells/comparator.spice
 .include cells/quantizer.spice
+.include cells/rctune.spice
 .include cells/livaro.spice
 .include benches/fsm_bridge.inc
 .param trst=0.4u
@@ -23,12 +24,12 @@ rinn inn_src inn 100
 
 xdut vdd 0 inp inn clk iref vcm d2 d1 d0 q2 q1 q0
 + t0_4 t0_3 t0_2 t0_1 t0_0 t1_4 t1_3 t1_2 t1_1 t1_0 t2_4 t2_3 t2_2 t2_1 t2_0
-+ half cal rst1 rst2 dump livaro
++ half cal rst1 rst2 dump rc_start rc2 rc1 rc0 rc_cmp livaro
 
 .save v(q0) v(q1) v(q2) v(rst1) v(rst_n) v(done) v(vdd) v(vcm) i(vsupply)
 * looser truncation control and a 1 ns step cap: 2 s a cycle instead of 9
 .options method=gear trtol=15 chgtol=1e-13 klu
-.tran 1n {trst+570*tclk} 0 1n
+.tran 1n {trst+644*tclk} 0 1n
 
 .control
 set num_threads=1

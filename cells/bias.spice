@@ -1,5 +1,5 @@
 * IREF mirrors and VCM divider
-.subckt bias iref ib_int1 ib_int2 ib_sh ib_q ib_dac1 ib_dac2 ib_dac0 vcm vdd vss
+.subckt bias iref ib_int1 ib_int2 ib_sh ib_q ib_dac1 ib_dac2 ib_dac0 ib_rc vcm vdd vss
 
 * Keep l = 8 on the diode and the DAC1 and DAC2 outputs, whose ratio sets the loop
 * gain. The 10 uA outputs take l = 2 and DAC0 l = 4, which keeps the gate area (and
@@ -15,6 +15,7 @@ xq ib_q iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w={ws} l={ls} ad={ws*0.29} as={
 xdac1 ib_dac1 iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wd*i_dac1/20u} l={ld} ad={wd*i_dac1/20u*0.29} as={wd*i_dac1/20u*0.29} pd={2*(wd*i_dac1/20u+0.29)} ps={2*(wd*i_dac1/20u+0.29)}  $ ratio i_dac1/IREF at the diode's l, 100 um2 for 0.6 % gain sigma
 xdac2 ib_dac2 iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wd*i_dac2/20u} l={ld} ad={wd*i_dac2/20u*0.29} as={wd*i_dac2/20u*0.29} pd={2*(wd*i_dac2/20u+0.29)} ps={2*(wd*i_dac2/20u+0.29)}  $ ratio i_dac2/IREF at the diode's l
 xdac0 ib_dac0 iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w={w0} l={l0} ad={w0*0.29} as={w0*0.29} pd={2*(w0+0.29)} ps={2*(w0+0.29)}  $ ratio i_dac0/IREF, w trimmed for l = 4, k0 tolerates a few percent
+xrc ib_rc iref vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wd*i_rc/20u} l={ld} ad={wd*i_rc/20u*0.29} as={wd*i_rc/20u*0.29} pd={2*(wd*i_rc/20u+0.29)} ps={2*(wd*i_rc/20u+0.29)}  $ i_rc/IREF for the RC replica; only the ratio to its own tap counts
 cwiref iref vdd 10f
 
 * divide VDD in half

@@ -1,5 +1,5 @@
 * First integrator
-.subckt int1 inp inn yp yn sump sumn outp outn rst vcm ib vdd vss
+.subckt int1 inp inn yp yn sump sumn outp outn rc2 rc1 rc0 rst vcm ib vdd vss
 
 * connect input and resonator resistors
 xrinp inp sump vss sky130_fd_pr__res_high_po w=1 l={(r_in-299.4)/325.3-0.247}
@@ -7,13 +7,19 @@ xrinn inn sumn vss sky130_fd_pr__res_high_po w=1 l={(r_in-299.4)/325.3-0.247}
 xrgp yp sump vss sky130_fd_pr__res_high_po w=1 l={(r_g-299.4)/325.3-0.247}
 xrgn yn sumn vss sky130_fd_pr__res_high_po w=1 l={(r_g-299.4)/325.3-0.247}
 
-* place integrating capacitors, bottom plate on the output
-xc1p sump outp sky130_fd_pr__cap_mim_m3_1 w={sqrt(c1/2e-15)-0.15} l={sqrt(c1/2e-15)-0.15}
-xc1n sumn outn sky130_fd_pr__cap_mim_m3_1 w={sqrt(c1/2e-15)-0.15} l={sqrt(c1/2e-15)-0.15}
-cwbp outp vss {0.05*c1}
-cwbn outn vss {0.05*c1}
+* place the C1 banks, bottom plate on the output
+xc1p sump outp en2 en1 en0 vss capbank c={c1}
+xc1n sumn outn en2 en1 en0 vss capbank c={c1}
 
-* short C1 during reset
+* invert the RC code: a bank part is connected while its bit is low
+xmi2n en2 rc2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static after tuning, minimum
+xmi2p en2 rc2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nmos
+xmi1n en1 rc1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xmi2n
+xmi1p en1 rc1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xmi2p
+xmi0n en0 rc0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xmi2n
+xmi0p en0 rc0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xmi2p
+
+* short the C1 banks during reset
 xmri rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ minimum inverter for the complement
 xmrip rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ twice the nmos for equal edges
 xmsnp sump rst outp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 kohm with the pmos, empties C1 in a few ns

@@ -1,16 +1,19 @@
 * Livaro modulator top level
 .subckt livaro vdd vss inp inn clk iref vcm d2 d1 d0 q2 q1 q0
 + t0_4 t0_3 t0_2 t0_1 t0_0 t1_4 t1_3 t1_2 t1_1 t1_0 t2_4 t2_3 t2_2 t2_1 t2_0
-+ half cal rst1 rst2 dump
++ half cal rst1 rst2 dump rc_start rc2 rc1 rc0 rc_cmp
 
 * bias and common mode
-xbias iref ib_int1 ib_int2 ib_sh ib_q ib_dac1 ib_dac2 ib_dac0 vcm vdd vss bias
+xbias iref ib_int1 ib_int2 ib_sh ib_q ib_dac1 ib_dac2 ib_dac0 ib_rc vcm vdd vss bias
+
+* RC replica, tuned by the logic before the comparator search
+xrctune clk rc_start rc2 rc1 rc0 rc_cmp ib_rc vdd vss rctune
 
 * first integrator with the resonator fed from y, crossed for -g
-xint1 inp inn yn yp s1p s1n x1p x1n rst1 vcm ib_int1 vdd vss int1
+xint1 inp inn yn yp s1p s1n x1p x1n rc2 rc1 rc0 rst1 vcm ib_int1 vdd vss int1
 
 * adder with b1 fed in crossed, the S/H on C_a and DAC0 on C_0
-xint2 x1p x1n inn inp s2p s2n shp shn k0p k0n yp yn rst2 vcm ib_int2 vdd vss int2
+xint2 x1p x1n inn inp s2p s2n shp shn k0p k0n yp yn rc2 rc1 rc0 rst2 vcm ib_int2 vdd vss int2
 xsh yp yn shp shn clk rst2 vcm ib_sh vdd vss sh
 
 * quantizer and retiming to 1.5 T
@@ -46,4 +49,9 @@ cwdb0 db0 vss 15f
 cwq2 q2 vss 5f
 cwq1 q1 vss 5f
 cwq0 q0 vss 5f
+cwrc2 rc2 vss 15f
+cwrc1 rc1 vss 15f
+cwrc0 rc0 vss 15f
+cwrcs rc_start vss 5f
+cwrcc rc_cmp vss 5f
 .ends

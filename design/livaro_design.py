@@ -14,6 +14,7 @@ from scipy import optimize, signal
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from loop import Loop, simulate, quantize  # noqa: E402
+from rcbank import Bank, sweep_residual  # noqa: E402
 
 T = 1.0 / 64e6
 OSR = 16
@@ -32,6 +33,20 @@ C_0 = 0.5e-12
 C_H = 0.25e-12
 RC_SWEEP = (0.70, 1.36)
 RC_RESIDUAL = 0.05
+# Three bits cannot hold 5 % over the whole sweep with any margin for a wrong
+# decision, because the steps themselves must be near 10 %. The fixed part and the
+# threshold are placed so that every kit corner sits at least 2 % of R*C away from a
+# decision. The ideal sweep then peaks at 5.8 % in narrow bands near RC 0.70 and 1.27.
+RC_STEP = 1.105
+RC_BANK_MIN = 0.752
+RC_THRESHOLD = 0.9575
+RC_CHARGE = 8       # clocks the replica charges; the comparator fires half a clock early
+I_RC = 4e-6         # replica charge and tap current, a DAC unit
+C_REP = 1e-12       # replica bank at design capacitance
+# Ramp over tap at the deciding clock edge, relative to I*t/C against I*R_tap, from
+# the rctune testbench at tt. The comparator gates and the switch junctions add about
+# 45 fF to the ramp node.
+RAMP_GAIN = 0.954
 POLE_LIMIT = 0.9
 STF_PEAK_BUDGET = 2.0
 STRESS_DC = 0.8     # DC step from rest that the loop must survive, in full scale
@@ -263,12 +278,29 @@ def main(outdir):
     watch_count = longest + WATCH_MARGIN
     log(f"longest end-code run in band up to -3 dBFS: {longest}; overload watch count {watch_count}")
 
-    # RC spread with the tuning residual
-    worst_pole = max(np.max(np.abs(loop.scaled(1 + resid).ntf_poles()))
-                     for resid in np.linspace(-RC_RESIDUAL, RC_RESIDUAL, 5))
+    # RC spread through the tuning bank
+    bank = Bank(step=RC_STEP, c_min=RC_BANK_MIN, threshold=RC_THRESHOLD)
+    tuned = sweep_residual(bank, *RC_SWEEP)
+    over = np.mean([abs(bank.residual(rc)) > RC_RESIDUAL for rc in np.linspace(*RC_SWEEP, 661)])
+    if bank.search(1.0) != 4:
+        sys.exit("design: the bank does not pick code 4 at design R*C")
+    sweep = np.linspace(*RC_SWEEP, 67)
+    worst_pole = max(np.max(np.abs(loop.scaled(1 + bank.residual(rc)).ntf_poles())) for rc in sweep)
     raw_worst = max(np.max(np.abs(loop.scaled(rc).ntf_poles())) for rc in RC_SWEEP)
-    log(f"largest NTF pole with tuning residual +-{RC_RESIDUAL:.0%}: {worst_pole:.3f} "
+    log(f"RC bank: steps up to {RC_STEP - 1:.1%}, codes "
+        + " ".join(f"{bank.ratio(k):.3f}" for k in range(8)))
+    log(f"tuned RC residual over RC {RC_SWEEP[0]}-{RC_SWEEP[1]}: at most {tuned:.2%}, "
+        f"above {RC_RESIDUAL:.0%} over {over:.0%} of the sweep")
+    log(f"largest NTF pole after tuning: {worst_pole:.3f} "
         f"(untuned RC {RC_SWEEP[0]}-{RC_SWEEP[1]}: {raw_worst:.3f}); limit {POLE_LIMIT}")
+    if worst_pole > POLE_LIMIT:
+        sys.exit(f"design: an NTF pole reaches {worst_pole:.3f} after tuning")
+
+    # replica: the ramp I*t/C_rep meets the tap I*R_tap at the threshold
+    t_charge = (RC_CHARGE - 0.5) * T
+    r_tap = RAMP_GAIN * t_charge / (bank.threshold * C_REP)
+    log(f"RC replica: {C_REP * 1e12:.2f} pF charged by {I_RC * 1e6:.1f} uA for {t_charge * 1e9:.1f} ns, "
+        f"tap {r_tap / 1e3:.1f} kohm at {I_RC * r_tap:.3f} V")
 
     # component values
     v_x1 = X1_PEAK / x1_peak
@@ -287,6 +319,8 @@ def main(outdir):
         "r_in": r_in, "r_g": r_g, "c1": c1, "r_12": r_12, "r_b1": r_b1, "c2": C2,
         "c_a": c_a, "c_0": c_0, "r_0": R_0, "c_h": C_H,
         "i_dac1": i_dac1, "i_dac2": i_dac2, "i_dac0": i_dac0, "v_thr": 2 * V_Q / 3,
+        "bank_min": bank.c_min, "bank_w0": bank.weights[0], "bank_w1": bank.weights[1],
+        "bank_w2": bank.weights[2], "c_rep": C_REP, "r_tap": r_tap, "i_rc": I_RC,
     }
     log("values: " + ", ".join(f"{k} {v:.4g}" for k, v in values.items()))
 
@@ -296,7 +330,8 @@ def main(outdir):
         "max_stable_dbfs": 20 * np.log10(max_stable), "x1_peak": x1_peak, "y_peak": y_peak,
         "y_peak_at_minus3_dbfs": y_peak_3db,
         "v_x1": v_x1, "worst_pole": worst_pole, "watch_count": watch_count,
-        "longest_end_run": longest,
+        "longest_end_run": longest, "rc_residual_max": tuned,
+        "rc_threshold": bank.threshold, "rc_charge_cycles": RC_CHARGE,
     })
     print(f"ideal SQNR of NTF_new at -3 dBFS = {sqnr_ideal:.1f} dB")
     print(f"maximum stable amplitude = {20*np.log10(max_stable):.1f} dBFS")
@@ -332,6 +367,9 @@ def write_outputs(outdir, loop, values, figures):
              f".param i_dac1={fmt(values['i_dac1'])} i_dac2={fmt(values['i_dac2'])} "
              f"i_dac0={fmt(values['i_dac0'])}",
              f".param v_thr={fmt(values['v_thr'])}",
+             f".param bank_min={fmt(values['bank_min'])} bank_w0={fmt(values['bank_w0'])} "
+             f"bank_w1={fmt(values['bank_w1'])} bank_w2={fmt(values['bank_w2'])}",
+             f".param c_rep={fmt(values['c_rep'])} r_tap={fmt(values['r_tap'])} i_rc={fmt(values['i_rc'])}",
              f".param watch_count={figures['watch_count']}"]
     (outdir / "values.spice").write_text("\n".join(spice) + "\n")
 

@@ -2,6 +2,8 @@
 `timescale 1ns / 1ps
 
 module cal_fsm #(
+    parameter int BIAS_WAIT = 48,
+    parameter int RC_CHARGE = 8,
     parameter int SETTLE_START = 4,
     parameter int SETTLE_STEP = 3,
     parameter int RELEASE_DELAY = 2,
@@ -9,17 +11,22 @@ module cal_fsm #(
 ) (
     // {rc_cmp, cmp[2:0], rst_n, clk}
     input  logic [5:0]  pins_in,
-    // {done, dump, rst2, rst1, cal, rc[2:0], half, t2[4:0], t1[4:0], t0[4:0]}
-    output logic [23:0] pins_out
+    // {rc_start, done, dump, rst2, rst1, cal, rc[2:0], half, t2[4:0], t1[4:0], t0[4:0]}
+    output logic [24:0] pins_out
 );
 
   logic clk, rst_n;
   logic [2:0] cmp;
+  logic rc_cmp;
   assign clk = pins_in[0];
   assign rst_n = pins_in[1];
   assign cmp = pins_in[4:2];
+  assign rc_cmp = pins_in[5];
 
   typedef enum logic [2:0] {
+    BIAS,
+    EMPTY,
+    CHARGE,
     START,
     TRIAL,
     DECIDE,
@@ -32,13 +39,18 @@ module cal_fsm #(
   logic [2:0] bit_index;
   logic [5:0] count;
   logic [5:0] end_run;
-  logic cal, hold, watch, half, done;
+  logic [2:0] rc;
+  logic [1:0] rc_index;
+  logic cal, hold, watch, half, done, rc_start;
 
   // Registers change on the falling edge, as the retime latches do, so the loop
   // closes on a retime edge and the comparator outputs are sampled once settled.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state <= START;
+      state <= BIAS;
+      rc <= 3'b100;
+      rc_index <= 2'd2;
+      rc_start <= 1'b1;
       trim[0] <= 5'd16;
       trim[1] <= 5'd16;
       trim[2] <= 5'd16;
@@ -52,6 +64,41 @@ module cal_fsm #(
       done <= 1'b0;
     end else begin
       case (state)
+        // hold the RC replica empty while the bias settles
+        BIAS: begin
+          count <= count + 1'b1;
+          if (count == 6'(BIAS_WAIT - 1)) begin
+            count <= '0;
+            rc <= 3'b100;
+            state <= CHARGE;
+            rc_start <= 1'b0;
+          end
+        end
+
+        // empty the replica for one cycle with the next trial bit set
+        EMPTY: begin
+          rc_start <= 1'b0;
+          state <= CHARGE;
+        end
+
+        // charge the replica; a high rc_cmp reads R*C above target, so the bit stays
+        // and the bank shrinks
+        CHARGE: begin
+          count <= count + 1'b1;
+          if (count == 6'(RC_CHARGE - 1)) begin
+            count <= '0;
+            rc_start <= 1'b1;
+            if (!rc_cmp) rc[rc_index] <= 1'b0;
+            if (rc_index == 2'd0) begin
+              state <= START;
+            end else begin
+              rc[rc_index - 1'b1] <= 1'b1;
+              rc_index <= rc_index - 1'b1;
+              state <= EMPTY;
+            end
+          end
+        end
+
         // connect the comparators to their thresholds and let them settle
         START: begin
           cal <= 1'b1;
@@ -115,7 +162,7 @@ module cal_fsm #(
           end
         end
 
-        default: state <= START;
+        default: state <= BIAS;
       endcase
     end
   end
@@ -124,11 +171,12 @@ module cal_fsm #(
   assign pins_out[9:5] = trim[1];
   assign pins_out[14:10] = trim[2];
   assign pins_out[15] = half;
-  assign pins_out[18:16] = 3'b100;
+  assign pins_out[18:16] = rc;
   assign pins_out[19] = cal;
   assign pins_out[20] = hold;
   assign pins_out[21] = hold | watch;
   assign pins_out[22] = hold;
   assign pins_out[23] = done;
+  assign pins_out[24] = rc_start;
 
 endmodule

@@ -102,3 +102,27 @@ Each entry is a failure met while designing Livaro, with its cause and its fix.
 - **Retime overshoot 190 mV.** Clock devices moved to the rails let the hold-phase
   node changes couple into the floating output. They were moved back and a weak keeper
   added (86 mV).
+
+## RC tuning
+
+- **Tap moved 0.15 V each clock.** The comparator's input pair kicked the bare tap
+  through its gate capacitance, and the 119 kohm tap took 5 ns to recover, where the
+  1 pF replica moved 10 mV. The first search at tt ended at code 6 (14 % low). The tap
+  now carries a MIM as large as the replica, so both inputs take the same kick.
+- **C1 bank read 1.5 % low.** The testbench first stepped the bottom plate in 100 ps,
+  and the record held too few time points across the charge spike. The step now takes
+  20 ns.
+- **Loop R*C read 3.7 % high.** Timing a step response through R_in into the bank also
+  timed the switch junctions and the resistor's own capacitance on the top plate,
+  which the integrator's virtual ground hides. R_in and the bank are now read
+  separately, each with its other end held.
+- **Code 5 at tt.** The ramp gain was first read at the logic's falling edge, half a
+  clock after the comparator decides, which put the threshold 7 % low. It is now read
+  at the deciding rising edge (0.954 of I*t/C against I*R_tap).
+- **Three bits cannot hold 5 % over RC 0.70 to 1.36 with margin.** The bank steps must
+  be near 10 % to span 1.94:1 in eight codes, so with a threshold centred in the
+  largest step the ideal residual is 4.98 %, and any decision error takes a corner on
+  a step edge past 5 %. The first placement left ff_cold 0.7 % from a decision, which
+  then gave -7 %. The fixed part (0.752) and the threshold (0.9575) now keep every kit
+  corner at least 2 % from a decision. The ideal sweep then peaks at 5.8 % in narrow
+  bands near RC 0.70 and 1.27, which are no kit corner.
