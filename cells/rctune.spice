@@ -4,12 +4,12 @@
 * receive ib and copy it into the pmos diode
 xnd ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 uA at Vgs near 0.75 V
 xnm pg ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 with xnd
-xpd pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt leaves 0.9 V for the ramp at 1.7 V
-cwpg pg vdd 3f
+xpd pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt leaves 0.9 V for the ramp at 1.7 V; its mismatch moves ramp and tap alike
+cwpg pg vdd 5f
 
 * source the ramp and the tap from one diode, so their ratio sets the decision
-xpr ramp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 um2 for 0.3 % sigma against xpt, l = 4 for output resistance
-xpt tap pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xpr
+xpr ramp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ W/L of the diode; l = 16 because 4/4 gave 1.5 % sigma of ramp over tap
+xpt tap pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to xpr
 xrt tap vss vss sky130_fd_pr__res_high_po w=1 l={(r_tap-299.4)/325.3-0.247} $ same width as the loop resistors, so it follows their spread
 
 * Load the tap with a MIM as large as the replica. The comparator kicks both inputs

@@ -44,9 +44,9 @@ RC_CHARGE = 8       # clocks the replica charges; the comparator fires half a cl
 I_RC = 4e-6         # replica charge and tap current, a DAC unit
 C_REP = 1e-12       # replica bank at design capacitance
 # Ramp over tap at the deciding clock edge, relative to I*t/C against I*R_tap, from
-# the rctune testbench at tt. The comparator gates and the switch junctions add about
-# 45 fF to the ramp node.
-RAMP_GAIN = 0.954
+# the rctune testbench at tt. The comparator gates and the junctions of the switches
+# and the current source add about 50 fF to the ramp node.
+RAMP_GAIN = 0.949
 POLE_LIMIT = 0.9
 STF_PEAK_BUDGET = 2.0
 STRESS_DC = 0.8     # DC step from rest that the loop must survive, in full scale

@@ -6,8 +6,8 @@ wideband ADC channel of a mixed-signal microcontroller. It samples at 64 MS/s ov
 DACs 1.5 clock cycles after sampling. A sample-and-hold fast loop of gain a around the
 second integrator and an extra NRZ DAC k0 compensate that delay, a resonator g places
 the NTF zeros in band, and a feed-in b1 takes the signal off the first integrator.
-A calibration state machine trims the three comparators after reset and then watches
-for overload.
+A calibration state machine tunes the loop's R*C, trims the three comparators after
+reset and then watches for overload.
 
 ```
           R_in                        R_12                              y
@@ -80,6 +80,47 @@ maximum stable amplitude (-0.5 dBFS) and the STF peaking (1.81 dB). The block
 figures it uses come from `int2_loop` and `sh_loop` at tt through `make blockfit`.
 `make update-design` copies the generated files into place, and the sign-off checks
 that the committed copies equal a fresh build.
+
+## RC tuning
+
+The kit's corners move R*C of the loop from about 0.74 (ff_cold) to 1.32 (ss_hot) of
+its design value. C1, C2, C_a and C_0 are therefore each a bank (`cells/capbank.spice`)
+of a fixed part and three switched parts, all driven by one code rc[2:0], so every
+capacitor ratio holds while R*C is tuned. A part is connected while its bit is low,
+so the capacitance falls as the code rises, and code 4 is nominal at tt. The parts
+are grown so that no step between codes exceeds 10.5 %. The switches are LVT nmos on
+the virtual-ground side, sized for R_on*C near 60 ps.
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| Bank / design capacitance | 1.347 | 1.268 | 1.181 | 1.102 | 0.997 | 0.918 | 0.831 | 0.752 |
+
+`cells/rctune.spice` measures R*C against the clock period. A DAC-unit current
+(4 uA from `bias`) charges a 1 pF replica of the bank at the trial code for 7.5
+clocks, and a clocked comparator compares the ramp with the same current in a
+res_high_po tap. The current cancels, so the decision compares R_tap*C with the charge
+time. The logic holds the replica empty for 48 clocks after reset (BIAS_WAIT) and then
+searches the code MSB first in three steps of one emptying clock and eight charging
+clocks. It keeps a bit while the comparator reads R*C above the threshold. Calibration
+then takes 99 clocks from reset release to done.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | 64 MHz clock; the comparator fires on its rising edge |
+| start | in | high empties the replica and stops the comparator clock |
+| rc2, rc1, rc0 | in | bank code of the replica |
+| cmp | out | high when the replica's R*C is above the threshold |
+| ib | in | 4 uA from the bias mirror |
+| vdd, vss | supply | |
+
+`make design` sweeps raw R*C from 0.70 to 1.36 through the search. Three bits cannot
+hold the residual within 5 % over that whole range with any margin for a wrong
+decision, so the fixed part and the threshold are placed to keep every kit corner at
+least 2 % of R*C from a decision. The ideal sweep then peaks at 5.8 % in narrow bands
+near 0.70 and 1.27, and every NTF pole stays under 0.62. The `rctune` testbench runs
+the replica with the logic through d_cosim and reads R_in and a C1 bank at the chosen
+code, each with its other end held, so `rc_residual` is |R_in*C1(code) / (r_in*c1) - 1|
+as the integrator sees it.
 
 ## CI time
 
