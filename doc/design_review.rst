@@ -32,9 +32,12 @@ and corner they come from; a row that no run covers yet says so.
      - high
      - One 3-bit capacitor bank code on C1, C2, C_a and C_0, tuned by the logic before
        the comparator search.
-     - ``make design`` keeps every NTF pole under 0.9 with a 5 % tuning residual
-       (largest 0.60, design); untuned at 0.70x or 1.36x the largest pole is 1.04. The
-       bank and the tuning are not built yet, so the corners run untuned.
+     - ``make design`` runs the three-step search over RC 0.70 to 1.36 and keeps every
+       NTF pole under 0.62 (design); untuned at 0.70x or 1.36x the largest pole is
+       1.04. The ideal residual peaks at 5.8 % in narrow bands near RC 0.70 and 1.27,
+       because three bits leave no margin for a wrong decision at 5 %. ``rctune`` with
+       the logic reads a tuned R_in*C1 within 2.45 % at every corner over 10 samples
+       (ss_cold, schematic).
    * - R3
      - C_a and C_0 load INT2's virtual ground, so its closed-loop pole delays the
        direct paths and a fit with ideal steps moves a pole to 1.0.

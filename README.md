@@ -30,12 +30,13 @@ the real-number model. The worst corner is named where the row runs at every cor
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| main_sndr_tt: SNDR in 2 MHz, -3 dBFS, 512 points | at least 40 dB | 44.7 dB | tt | met (schematic) |
-| power while converting | at most 28 mW | 4.68 mW | tt | met (schematic) |
+| main_sndr_tt: SNDR in 2 MHz, -3 dBFS, 512 points | at least 40 dB | 47.6 dB | tt | met (schematic) |
+| power while converting | at most 28 mW | 4.71 mW | tt | met (schematic) |
 | main_dc: DC error at 1/8 of full scale, 3 samples | at most 1 % | 0.83 % | ss_hot | met (schematic) |
 | startup: amplifier CM within 50 mV after the supply ramp | at most 2 us | 1.30 us | ss_cold | met (schematic) |
 | offset_after_cal: comparator offset, 10 samples | at most 3 mV | 1.63 mV | ff_cold | met (schematic) |
-| cal_cycles: reset release to calibration done | at most 200 | 25 | every corner | met (schematic) |
+| cal_cycles: reset release to calibration done | at most 200 | 99 | tt | met (schematic) |
+| rc_residual: tuned loop R*C error, 10 samples | at most 5 % | 2.45 % | ss_cold | met (schematic) |
 | offset_before_cal (quoted) | no limit | 11.1 mV | tt | quoted (schematic) |
 | gbw_int1, gbw_int2 | at least 150 MHz | 927, 411 MHz | ss_hot | met (schematic) |
 | pm_int1, pm_int2 | at least 55 deg | 87.8, 92.1 deg | ss_cold, ff_cold | met (schematic) |
@@ -45,6 +46,14 @@ the real-number model. The worst corner is named where the row runs at every cor
 | watch_valid_inputs: watch resets for valid inputs | at most 0 | 0 | sampled loop | met (design) |
 | sndr, stf_peaking, model_agreement | 52 dB, 4 dB, 15 % | | | pending: model not built |
 | logic_bench, logic_reset, flow_violations, flow_slack | 0, 0, 0, 0 ns | | | pending: not built |
+
+The rows main_sndr_tt, power, cal_cycles and rc_residual come from single-testbench
+runs made after the RC tuning was added (`signoff sim`), as do the loop rows at tt and
+ss_hot, which still hold with the banks at code 000 (gbw_int1 728 MHz, gbw_int2
+394 MHz, pm_int1 86.8 deg, pm_int2 91.0 deg, cm_pm_int2 79.4 deg, the worst of the
+two corners). The other rows, and cal_cycles at the other corners, are from the CI
+run before the tuning and wait for the next CI run. The tuning lengthens calibration
+by 74 clocks (48 of bias wait, three steps of nine), so every corner should read 99.
 
 The loop design prints an ideal SQNR of NTF_new at -3 dBFS of 46.1 dB, so the 52 dB
 model row is expected to stay short of its limit (see the design review, R1).
@@ -128,7 +137,9 @@ The CI run took 48 minutes on 8 cores (about 310 CPU minutes). The long testbenc
 set it: `cal` takes about 4.5 minutes a run for 40 runs (ten mismatch samples at four
 corners), `mod_dc` about 12 minutes a run for 12 runs, `mod_sine` about 24 minutes for
 its one run, and `qdelay` about 5 minutes a corner. Every other testbench takes
-seconds.
+seconds. The RC tuning adds 74 clocks to `cal`, `mod_dc` and `mod_sine` (a `cal` run
+at tt now takes 5.5 minutes), and the `rctune` testbench takes about 20 s a run for
+its 40 runs.
 
 ## Working on a block
 
