@@ -51,7 +51,9 @@ The rows main_sndr_tt, power, cal_cycles and rc_residual come from single-testbe
 runs made after the RC tuning was added (`signoff sim`), as do the loop rows at tt and
 ss_hot, which still hold with the banks at code 000 (gbw_int1 728 MHz, gbw_int2
 394 MHz, pm_int1 86.8 deg, pm_int2 91.0 deg, cm_pm_int2 79.4 deg, the worst of the
-two corners). The other rows, and cal_cycles at the other corners, are from the CI
+two corners). A `mod_dc` run at ff_cold, where the raw R*C is 0.74 and the logic picks
+code 000, reads a DC error of 0.17 % and a start-up of 1.05 us. The other rows, and
+cal_cycles at the other corners, are from the CI
 run before the tuning and wait for the next CI run. The tuning lengthens calibration
 by 74 clocks (48 of bias wait, three steps of nine), so every corner should read 99.
 
