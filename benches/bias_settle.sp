@@ -16,11 +16,12 @@ firef iref 0 vrefmeas 1
 rirefsrc iref 0 10meg
 cirefsrc iref 0 1p
 
-* bias under test, the amplifiers' tail diodes on their 10 uA outputs
-xbias iref ib_int1 ib_int2 ib_sh ib_q ib_dac1 ib_dac2 ib_dac0 vcm vdd 0 bias
+* bias under test, the amplifiers' tail diodes on their 10 uA outputs, a diode on the RC replica output
+xbias iref ib_int1 ib_int2 ib_sh ib_q ib_dac1 ib_dac2 ib_dac0 ib_rc vcm vdd 0 bias
 xl1 ib_int1 ib_int1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xl2 ib_int2 ib_int2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xl3 ib_sh ib_sh 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xl5 ib_rc ib_rc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * hold every DAC at code 3, its outputs at VCM through ammeters
 vd2 d2 0 0

@@ -6,8 +6,8 @@ wideband ADC channel of a mixed-signal microcontroller. It samples at 64 MS/s ov
 DACs 1.5 clock cycles after sampling. A sample-and-hold fast loop of gain a around the
 second integrator and an extra NRZ DAC k0 compensate that delay, a resonator g places
 the NTF zeros in band, and a feed-in b1 takes the signal off the first integrator.
-A calibration state machine trims the three comparators after reset and then watches
-for overload.
+A calibration state machine tunes the loop's R*C, trims the three comparators after
+reset and then watches for overload.
 
 ```
           R_in                        R_12                              y
@@ -30,12 +30,13 @@ the real-number model. The worst corner is named where the row runs at every cor
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| main_sndr_tt: SNDR in 2 MHz, -3 dBFS, 512 points | at least 40 dB | 44.7 dB | tt | met (schematic) |
-| power while converting | at most 28 mW | 4.68 mW | tt | met (schematic) |
+| main_sndr_tt: SNDR in 2 MHz, -3 dBFS, 512 points | at least 40 dB | 47.6 dB | tt | met (schematic) |
+| power while converting | at most 28 mW | 4.71 mW | tt | met (schematic) |
 | main_dc: DC error at 1/8 of full scale, 3 samples | at most 1 % | 0.83 % | ss_hot | met (schematic) |
 | startup: amplifier CM within 50 mV after the supply ramp | at most 2 us | 1.30 us | ss_cold | met (schematic) |
 | offset_after_cal: comparator offset, 10 samples | at most 3 mV | 1.63 mV | ff_cold | met (schematic) |
-| cal_cycles: reset release to calibration done | at most 200 | 25 | every corner | met (schematic) |
+| cal_cycles: reset release to calibration done | at most 200 | 99 | tt | met (schematic) |
+| rc_residual: tuned loop R*C error, 10 samples | at most 5 % | 2.45 % | ss_cold | met (schematic) |
 | offset_before_cal (quoted) | no limit | 11.1 mV | tt | quoted (schematic) |
 | gbw_int1, gbw_int2 | at least 150 MHz | 927, 411 MHz | ss_hot | met (schematic) |
 | pm_int1, pm_int2 | at least 55 deg | 87.8, 92.1 deg | ss_cold, ff_cold | met (schematic) |
@@ -45,6 +46,16 @@ the real-number model. The worst corner is named where the row runs at every cor
 | watch_valid_inputs: watch resets for valid inputs | at most 0 | 0 | sampled loop | met (design) |
 | sndr, stf_peaking, model_agreement | 52 dB, 4 dB, 15 % | | | pending: model not built |
 | logic_bench, logic_reset, flow_violations, flow_slack | 0, 0, 0, 0 ns | | | pending: not built |
+
+The rows main_sndr_tt, power, cal_cycles and rc_residual come from single-testbench
+runs made after the RC tuning was added (`signoff sim`), as do the loop rows at tt and
+ss_hot, which still hold with the banks at code 000 (gbw_int1 728 MHz, gbw_int2
+394 MHz, pm_int1 86.8 deg, pm_int2 91.0 deg, cm_pm_int2 79.4 deg, the worst of the
+two corners). A `mod_dc` run at ff_cold, where the raw R*C is 0.74 and the logic picks
+code 000, reads a DC error of 0.17 % and a start-up of 1.05 us. The other rows, and
+cal_cycles at the other corners, are from the CI
+run before the tuning and wait for the next CI run. The tuning lengthens calibration
+by 74 clocks (48 of bias wait, three steps of nine), so every corner should read 99.
 
 The loop design prints an ideal SQNR of NTF_new at -3 dBFS of 46.1 dB, so the 52 dB
 model row is expected to stay short of its limit (see the design review, R1).
@@ -81,13 +92,56 @@ figures it uses come from `int2_loop` and `sh_loop` at tt through `make blockfit
 `make update-design` copies the generated files into place, and the sign-off checks
 that the committed copies equal a fresh build.
 
+## RC tuning
+
+The kit's corners move R*C of the loop from about 0.74 (ff_cold) to 1.32 (ss_hot) of
+its design value. C1, C2, C_a and C_0 are therefore each a bank (`cells/capbank.spice`)
+of a fixed part and three switched parts, all driven by one code rc[2:0], so every
+capacitor ratio holds while R*C is tuned. A part is connected while its bit is low,
+so the capacitance falls as the code rises, and code 4 is nominal at tt. The parts
+are grown so that no step between codes exceeds 10.5 %. The switches are LVT nmos on
+the virtual-ground side, sized for R_on*C near 60 ps.
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| Bank / design capacitance | 1.347 | 1.268 | 1.181 | 1.102 | 0.997 | 0.918 | 0.831 | 0.752 |
+
+`cells/rctune.spice` measures R*C against the clock period. A DAC-unit current
+(4 uA from `bias`) charges a 1 pF replica of the bank at the trial code for 7.5
+clocks, and a clocked comparator compares the ramp with the same current in a
+res_high_po tap. The current cancels, so the decision compares R_tap*C with the charge
+time. The logic holds the replica empty for 48 clocks after reset (BIAS_WAIT) and then
+searches the code MSB first in three steps of one emptying clock and eight charging
+clocks. It keeps a bit while the comparator reads R*C above the threshold. Calibration
+then takes 99 clocks from reset release to done.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | 64 MHz clock; the comparator fires on its rising edge |
+| start | in | high empties the replica and stops the comparator clock |
+| rc2, rc1, rc0 | in | bank code of the replica |
+| cmp | out | high when the replica's R*C is above the threshold |
+| ib | in | 4 uA from the bias mirror |
+| vdd, vss | supply | |
+
+`make design` sweeps raw R*C from 0.70 to 1.36 through the search. Three bits cannot
+hold the residual within 5 % over that whole range with any margin for a wrong
+decision, so the fixed part and the threshold are placed to keep every kit corner at
+least 2 % of R*C from a decision. The ideal sweep then peaks at 5.8 % in narrow bands
+near 0.70 and 1.27, and every NTF pole stays under 0.62. The `rctune` testbench runs
+the replica with the logic through d_cosim and reads R_in and a C1 bank at the chosen
+code, each with its other end held, so `rc_residual` is |R_in*C1(code) / (r_in*c1) - 1|
+as the integrator sees it.
+
 ## CI time
 
 The CI run took 48 minutes on 8 cores (about 310 CPU minutes). The long testbenches
 set it: `cal` takes about 4.5 minutes a run for 40 runs (ten mismatch samples at four
 corners), `mod_dc` about 12 minutes a run for 12 runs, `mod_sine` about 24 minutes for
 its one run, and `qdelay` about 5 minutes a corner. Every other testbench takes
-seconds.
+seconds. The RC tuning adds 74 clocks to `cal`, `mod_dc` and `mod_sine` (a `cal` run
+at tt now takes 5.5 minutes), and the `rctune` testbench takes about 20 s a run for
+its 40 runs.
 
 ## Working on a block
 
