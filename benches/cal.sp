@@ -3,8 +3,10 @@
 .include cells/comparator.spice
 .include cells/quantizer.spice
 .include benches/fsm_bridge.inc
-.param tclk=15.625n vref=0.5 trst={1n+102*tclk}
-.param vb=0.030 va=0.016
+.param tclk=15.625n vref=0.5 trst={1n+27*tclk}
+.csparam trst={trst}
+.csparam v_thr={v_thr}
+.csparam rail={vdd}
 
 vsupply vsup 0 {vdd}
 rsupply vsup vdd 0.05
@@ -19,20 +21,17 @@ vrefmeas vref_node vref_r 0
 xrref vref_r 0 0 sky130_fd_pr__res_high_po w=1 l=76
 fib 0 ib vrefmeas 0.5
 
+* reset released after the three searches before calibration
 vreset rst_n 0 pwl(0 0 {trst} 0 {trst+1n} {vdd})
 xlogic clk rst_n q2 q1 q0 t0_4 t0_3 t0_2 t0_1 t0_0 t1_4 t1_3 t1_2 t1_1 t1_0
 + t2_4 t2_3 t2_2 t2_1 t2_0 half cal rst1 rst2 dump done vdd 0 fsm_bridge
 
-* y: ramps through -v_thr, 0 and +v_thr at reset, 0 during calibration, finer ramps after;
-* the windows after stay wide because the level-shift mismatch moves each threshold in y
-* window starts (cycles): before 0 34 68, after 136 188 240; 4 cycles of settling each
-vydiff ydiff 0 pwl(0 {-v_thr-vb} {4*tclk} {-v_thr-vb} {34*tclk} {-v_thr+vb}
-+ {34.01*tclk} {-vb} {38*tclk} {-vb} {68*tclk} {vb}
-+ {68.01*tclk} {v_thr-vb} {72*tclk} {v_thr-vb} {102*tclk} {v_thr+vb}
-+ {102.01*tclk} 0 {136*tclk} 0
-+ {136.01*tclk} {-v_thr-va} {140*tclk} {-v_thr-va} {188*tclk} {-v_thr+va}
-+ {188.01*tclk} {-va} {192*tclk} {-va} {240*tclk} {va}
-+ {240.01*tclk} {v_thr-va} {244*tclk} {v_thr-va} {292*tclk} {v_thr+va} {298*tclk} {v_thr+va})
+* y level and search mark, both set from the control section between clock edges;
+* 50 ps of filtering gives each step a real edge
+vylevel ylevel 0 dc {-v_thr}
+rylevel ylevel ydiff 1k
+cylevel ydiff 0 50f
+vcounted counted 0 dc 0
 
 * INT2 output stand-in: 200 ohm a side around VDD/2
 vycm ycm 0 {vdd/2}
@@ -47,22 +46,80 @@ xq yp yn clk cal t0_4 t0_3 t0_2 t0_1 t0_0 t1_4 t1_3 t1_2 t1_1 t1_0
 * retime input as the comparators' load
 xload q2 q1 q0 clk d2 d1 d0 db2 db1 db0 vdd 0 retime
 
-.save v(q0) v(q1) v(q2) v(yp) v(yn) v(done) v(vdd)
+.save v(q0) v(q1) v(q2) v(yp) v(yn) v(done) v(vdd) v(counted)
 + v(xq.a0p) v(xq.a0n) v(xq.a1p) v(xq.a1n) v(xq.a2p) v(xq.a2n)
-* looser truncation control: the trip points agree to 0.01 mV with the defaults at tt
-.options method=gear trtol=15 chgtol=1e-13 klu
-.tran 1n {1n+294*tclk} 0 1n
+* trapezoidal integration, looser truncation control and a 3 ns step cap: the trip
+* points equal those of gear with a 1 ns cap at tt
+.options method=trap trtol=15 chgtol=1e-13 klu
+* the stop time covers 200 cycles of calibration; the control section ends the run
+.tran 1n {1n+270*tclk} 0 3n
 
 .control
 set num_threads=1
-run
-meas tran vdd_seen find v(vdd) at=10n
-let half_rail = vdd_seen / 2
+let period = 15.625n
+let lsb = 0.25m
+let half_rail = rail / 2
+
+* Search each comparator's trip point by successive approximation in 0.25 mV steps,
+* three before the reset release and three once done has risen. y moves just after
+* a falling clock edge, is left one period to settle, and then each of 8 decisions is
+* read after the falling edge that follows it, where y moves to the next trial.
+let edge = -1
+set started = 0
+foreach phase 0 1
+  if $phase = 1
+    delete all
+    stop when v(done) > $&half_rail
+    resume
+    let edge = floor((time[length(time) - 1] - 1n) / period - 0.5)
+  end
+  foreach k 0 1 2
+    let center = v_thr * ($k - 1)
+    let code = 128
+    let bit = 128
+    let step = 0
+    alter vylevel dc = $&center
+    repeat 9
+      let edge = edge + 1
+      let t_next = 1n + (edge + 0.5) * period + 0.1n
+      delete all
+      stop when time > $&t_next
+      if $started = 0
+        set started = 1
+        run
+      else
+        resume
+      end
+      if step > 0
+        let decided = v(q$k)[length(time) - 1] gt half_rail
+        if decided
+          let code = code - bit
+        end
+        let bit = bit / 2
+        if bit >= 1
+          let code = code + bit
+        end
+      end
+      if bit >= 1
+        alter vcounted dc = $&rail
+      else
+        alter vcounted dc = 0
+      end
+      let level = center + lsb * (code - 128)
+      alter vylevel dc = $&level
+      let step = step + 1
+    end
+  end
+  if $phase = 0
+    alter vylevel dc = 0
+  end
+end
+
 meas tran t_done when v(done)=$&half_rail rise=1
-let cal_cycles = (t_done - 1n - 102 * 15.625n) / 15.625n
+let cal_cycles = (t_done - trst) / period
 print cal_cycles
 set wr_singlescale
 set wr_vecnames
-wrdata cal.txt v(q0) v(q1) v(q2) v(done) v(yp) v(yn) v(xq.a0p) v(xq.a0n) v(xq.a1p) v(xq.a1n) v(xq.a2p) v(xq.a2n)
+wrdata cal.txt v(q0) v(q1) v(q2) v(done) v(counted) v(yp) v(yn) v(xq.a0p) v(xq.a0n) v(xq.a1p) v(xq.a1n) v(xq.a2p) v(xq.a2n)
 .endc
 .end

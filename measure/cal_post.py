@@ -1,8 +1,9 @@
-# Comparator trip points from ramp windows
+# Comparator trip points from search records
 """Reads the record of the calibration testbench and prints each comparator's offset
-before and after calibration. In every window the input ramps up slowly through one
-comparator's threshold; the trip point is the comparator's own differential input
-midway between the last clock edge that decided 0 and the first that decided 1."""
+before and after calibration. The bench searches each comparator's trip point by
+successive approximation, and marks the clock edges whose decisions count. The trip
+point is the middle of the tightest bracket of those decisions, read at the
+comparator's own differential input and at y."""
 
 import argparse
 import os
@@ -15,22 +16,54 @@ from measure.mod_post import read_record
 from measure.spectrum import MeasurementError, sample_bits
 
 
-def trip_point(time, edges, decision, level, vdd, strobe):
-    """Input level at the 0-to-1 step of one comparator across a rising ramp.
+def counted_runs(counted):
+    """Index runs of consecutive marked clock edges, in order."""
+    counted = np.asarray(counted, dtype=int)
+    if counted.ndim != 1:
+        raise MeasurementError("the search marks must be one-dimensional")
+    padded = np.concatenate([[0], counted, [0]])
+    starts = np.nonzero(np.diff(padded) == 1)[0]
+    stops = np.nonzero(np.diff(padded) == -1)[0]
+    return [np.arange(a, b) for a, b in zip(starts, stops)]
 
-    edges are the clock edges of the window, decision the comparator output and
-    level the input it decides on. Raises unless the window starts at 0 and ends at 1
-    with exactly one step.
+
+def search_trip(levels, decisions, resolution):
+    """Middle of the tightest bracket of a search and its width.
+
+    Decisions are 1 above the trip point and 0 below it. Raises unless both
+    decisions occur, they are consistent with one trip point, and the bracket is no
+    wider than resolution.
     """
-    bits = sample_bits(time, [decision], edges + strobe, vdd)[:, 0]
-    if bits[0] != 0 or bits[-1] != 1:
-        raise MeasurementError(f"no trip inside the window (first {bits[0]}, last {bits[-1]})")
-    steps = np.nonzero(np.diff(bits) != 0)[0]
-    if len(steps) != 1:
-        raise MeasurementError(f"{len(steps)} output changes across a monotonic ramp")
-    k = steps[0]
-    at_edges = np.interp(edges[k:k + 2], time, level)
-    return float(np.mean(at_edges))
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions)
+    if levels.ndim != 1 or levels.shape != decisions.shape or levels.size < 2:
+        raise MeasurementError("a search needs at least two levels, each with a decision")
+    if not np.all(np.isfinite(levels)):
+        raise MeasurementError("a search level is not finite")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise MeasurementError("a search decision is neither 0 nor 1")
+    high = decisions == 1
+    if high.all() or not high.any():
+        raise MeasurementError(f"the search did not bracket the trip point "
+                               f"({int(high.sum())} of {high.size} decisions high)")
+    highest_low = levels[~high].max()
+    lowest_high = levels[high].min()
+    width = lowest_high - highest_low
+    if width <= 0:
+        raise MeasurementError(f"decisions disagree with one trip point "
+                               f"(0 at {1e3 * highest_low:+.3f} mV, 1 at {1e3 * lowest_high:+.3f} mV)")
+    if width > resolution:
+        raise MeasurementError(f"bracket of {1e3 * width:.3f} mV is wider than "
+                               f"{1e3 * resolution:.3f} mV")
+    return 0.5 * (highest_low + lowest_high), width
+
+
+def clock_edges(time, period, clock_delay, strobe):
+    """Rising clock edges whose decisions are inside the record."""
+    count = int(np.floor((time[-1] - clock_delay - strobe) / period)) + 1
+    if count < 1:
+        raise MeasurementError("record shorter than one clock period")
+    return clock_delay + np.arange(count) * period
 
 
 def read_param(path, name):
@@ -44,20 +77,13 @@ def read_param(path, name):
     raise MeasurementError(f"no parameter {name} in {path}")
 
 
-def window_edges(start_cycle, settle, ramp, period, clock_delay):
-    return clock_delay + (start_cycle + settle + np.arange(ramp)) * period
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--record", default="cal.txt")
     parser.add_argument("--period", type=float, default=15.625e-9)
     parser.add_argument("--clock-delay", type=float, default=1e-9)
-    parser.add_argument("--before", type=int, nargs=3, required=True, help="window start cycles")
-    parser.add_argument("--after", type=int, nargs=3, required=True, help="window start cycles")
-    parser.add_argument("--settle", type=int, default=4)
-    parser.add_argument("--ramp-before", type=int, default=40)
-    parser.add_argument("--ramp-after", type=int, default=48)
+    parser.add_argument("--decisions", type=int, default=8, help="decisions a search")
+    parser.add_argument("--step", type=float, default=0.25e-3, help="search step in y (V)")
     parser.add_argument("--values", default="cells/values.spice")
     args = parser.parse_args(argv)
     v_thr = read_param(args.values, "v_thr")
@@ -68,26 +94,43 @@ def main(argv=None):
     print(f"cal_post: reading {folder / args.record} at VDD {vdd} V", flush=True)
     header, data = read_record(folder / args.record)
     cols = {name: data[:, k] for k, name in enumerate(header)}
-    time = cols["time"] if "time" in cols else data[:, 0]
+    time = data[:, 0]
     try:
         y = cols["v(yp)"] - cols["v(yn)"]
         inputs = [cols[f"v(xq.a{k}p)"] - cols[f"v(xq.a{k}n)"] for k in range(3)]
         outputs = [cols[f"v(q{k})"] for k in range(3)]
+        counted = cols["v(counted)"]
+        done = cols["v(done)"]
     except KeyError as err:
         raise MeasurementError(f"record lacks column {err}") from err
 
+    # Find the six searches: three comparators before and three after calibration
     strobe = 0.45 * args.period
-    first_after = window_edges(args.after[0], 0, 1, args.period, args.clock_delay)
-    if sample_bits(time, [cols.get("v(done)", np.zeros_like(time))], first_after, vdd)[0, 0] != 1:
-        raise MeasurementError("calibration was not done before the windows after it")
+    edges = clock_edges(time, args.period, args.clock_delay, strobe)
+    runs = counted_runs(sample_bits(time, [counted], edges, vdd)[:, 0])
+    if len(runs) != 6 or any(len(run) != args.decisions for run in runs):
+        raise MeasurementError(f"expected 6 searches of {args.decisions} decisions, found "
+                               f"{[len(run) for run in runs]}")
+    if sample_bits(time, [done], edges[runs[2][-1:]], vdd)[0, 0] != 0:
+        raise MeasurementError("calibration was done before the searches before it ended")
+    if sample_bits(time, [done], edges[runs[3][:1]], vdd)[0, 0] != 1:
+        raise MeasurementError("calibration was not done before the searches after it")
+
+    # Bracket each trip point at the comparator input and at y
     results = {}
-    for phase, starts, ramp in (("before", args.before, args.ramp_before),
-                                ("after", args.after, args.ramp_after)):
+    for phase, group in (("before", runs[:3]), ("after", runs[3:])):
         offsets, errors = [], []
-        for k in range(3):
-            edges = window_edges(starts[k], args.settle, ramp, args.period, args.clock_delay)
-            offsets.append(trip_point(time, edges, outputs[k], inputs[k], vdd, strobe))
-            errors.append(trip_point(time, edges, outputs[k], y, vdd, strobe) - thresholds[k])
+        for k, run in enumerate(group):
+            at = edges[run]
+            decisions = sample_bits(time, [outputs[k]], at + strobe, vdd)[:, 0]
+            own = np.interp(at, time, inputs[k])
+            at_y = np.interp(at, time, y)
+            offset, width = search_trip(own, decisions, 1.2 * args.step)
+            trip_y, _ = search_trip(at_y, decisions, 1.2 * args.step)
+            offsets.append(offset)
+            errors.append(trip_y - thresholds[k])
+            print(f"cal_post: {phase}: comparator {k} trips at {1e3 * offset:+.3f} mV "
+                  f"(bracket {1e3 * width:.3f} mV), y at {1e3 * trip_y:+.3f} mV", flush=True)
         print(f"cal_post: {phase}: comparator offsets "
               + ", ".join(f"{1e3 * v:+.2f}" for v in offsets) + " mV; threshold errors at y "
               + ", ".join(f"{1e3 * v:+.2f}" for v in errors) + " mV", flush=True)
