@@ -1,8 +1,8 @@
 * Livaro bench: clock, reference, reset and logic
-.param tclk=15.625n vref=0.5
+.param tclk=15.625n vref=0.5 clock_start=1n
 
 * 64 MHz clock with 100 ps edges from a 50 ohm driver
-vclock clk_src 0 pulse(0 {vdd} 1n 100p 100p {tclk/2-100p} {tclk})
+vclock clk_src 0 pulse(0 {vdd} {clock_start} 100p 100p {tclk/2-100p} {tclk})
 rclock clk_src clk 50
 
 * IREF = VREF / R_ref sunk from the IP; R_ref is a kit resistor at the same corner

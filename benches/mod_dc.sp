@@ -10,6 +10,10 @@
 .param trst=1.2u vdc=0.125
 .include benches/bench_common.inc
 
+* start the clock on its usual edges once the supply is up, 13 cycles before the
+* reset release; this later definition replaces the common one
+.param clock_start={1n+64*tclk}
+
 * supply ramp from zero over 1 us
 vsupply vsup 0 pwl(0 0 1u {vdd})
 rsupply vsup vdd 0.05
@@ -28,13 +32,27 @@ xdut vdd 0 inp inn clk iref vcm d2 d1 d0 q2 q1 q0
 
 .save v(q0) v(q1) v(q2) v(rst1) v(done) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.yp) v(xdut.yn)
 + v(xdut.xsh.op) v(xdut.xsh.on) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
-* looser truncation control and a 1 ns step cap: 2 s a cycle instead of 9
-.options method=gear trtol=15 chgtol=1e-13 klu
-.tran 1n {trst+260*tclk} 0 1n
+* trapezoidal integration, looser truncation control and a 3 ns step cap
+.options method=trap trtol=15 chgtol=1e-13 klu
+* the stop time covers 200 cycles of calibration; the control section ends the run
+.tran 1n {trst+421*tclk} 0 3n
+.csparam trst={trst}
 
 .control
 set num_threads=1
+
+* End the run 201 cycles after the calibration release
+stop when time > $&trst
 run
+let release_level = v(vdd)[length(time) - 1] / 2
+delete all
+stop when v(rst1) lt $&release_level
+resume
+let t_last = time[length(time) - 1] + 201 * 15.625n
+delete all
+stop when time > $&t_last
+resume
+
 meas tran vdd_seen find v(vdd) at=1.1u
 let half_rail = vdd_seen / 2
 meas tran t_release when v(rst1)=$&half_rail fall=1

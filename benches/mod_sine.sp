@@ -26,13 +26,27 @@ xdut vdd 0 inp inn clk iref vcm d2 d1 d0 q2 q1 q0
 + half cal rst1 rst2 dump livaro
 
 .save v(q0) v(q1) v(q2) v(rst1) v(rst_n) v(done) v(vdd) v(vcm) i(vsupply)
-* looser truncation control and a 1 ns step cap: 2 s a cycle instead of 9
-.options method=gear trtol=15 chgtol=1e-13 klu
-.tran 1n {trst+570*tclk} 0 1n
+* trapezoidal integration, looser truncation control and a 3 ns step cap
+.options method=trap trtol=15 chgtol=1e-13 klu
+* the stop time covers 200 cycles of calibration; the control section ends the run
+.tran 1n {trst+733*tclk} 0 3n
+.csparam trst={trst}
 
 .control
 set num_threads=1
+
+* End the run 513 cycles after the calibration release
+stop when time > $&trst
 run
+let release_level = v(vdd)[length(time) - 1] / 2
+delete all
+stop when v(rst1) lt $&release_level
+resume
+let t_last = time[length(time) - 1] + 513 * 15.625n
+delete all
+stop when time > $&t_last
+resume
+
 meas tran vdd_seen find v(vdd) at=100n
 let half_rail = vdd_seen / 2
 meas tran t_reset when v(rst_n)=$&half_rail rise=1
