@@ -5,7 +5,6 @@
 
 .param period=15.625n
 .param tedge=2n
-.param yfrom=-0.6 yto=0
 
 * Supplies
 vdd vdd 0 {vdd}
@@ -17,8 +16,12 @@ xrref ref rsense vss sky130_fd_pr__res_high_po w=1 l=306.7
 vsense rsense 0 0
 fib vdd ib vsense 1
 
-* Drive y from the INT2 output impedance
-vy yd 0 pwl(0 {yfrom} {tedge+period/2} {yfrom} {tedge+period/2+100p} {yto})
+* Drive y from the INT2 output impedance, stepping from one level to the other in
+* 100 ps; the levels are sources that the control section alters without a reset
+vfrom from 0 -0.6
+vto to 0 0
+vstep step 0 pwl(0 0 {tedge+period/2} 0 {tedge+period/2+100p} 1)
+byd yd 0 v=v(from) + (v(to) - v(from))*v(step)
 vcm cm 0 {vdd/2}
 eyp ypi cm yd 0 0.5
 eyn yni cm yd 0 -0.5
@@ -44,6 +47,9 @@ xq yp yn clk cal hi lo lo lo lo hi lo lo lo lo hi lo lo lo lo lo q0 q1 q2 ib vdd
 * Load the outputs with the retime cell
 xrt q2 q1 q0 clk d2 d1 d0 db2 db1 db0 vdd vss retime
 
+* KLU solver
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -54,43 +60,65 @@ op
 set vthr = "$&v(vt)"
 destroy all
 
+let resolution = 0.02 / 512
 foreach k 0 1 2
+  let th = $vthr*($k - 1)
+  let trip = th
   foreach up 1 0
-    * Bisect the trip point after the opposite decision
+    * Bisect the trip point after the opposite decision; the falling edge first
+    * searches eight steps around the rising edge's trip point
     if $up = 1
       set dir = rise
-      let start = -0.6
+      alter vfrom dc = -0.6
+      let lo = th - 0.01
+      let hi = th + 0.01
+      let left = 9
+      let narrow = 0
     else
       set dir = fall
-      let start = 0.6
+      alter vfrom dc = 0.6
+      let lo = trip - 4 * resolution
+      let hi = trip + 4 * resolution
+      let left = 3
+      let narrow = 1
     end
-    let th = $vthr*($k - 1)
-    let lo = th - 0.01
-    let hi = th + 0.01
-    alterparam yfrom = $&start
-    repeat 9
-      let mid = (lo + hi)/2
-      alterparam yto = $&mid
-      reset
-      tran 50p $&tstop 0 50p
-      let over = v(q$k)[length(v(q$k)) - 1] - vecmax(v(clk))/2
-      set decided = $&over
-      destroy all
-      if $decided > 0
-        let hi = mid
-      else
-        let lo = mid
+    let lo_moved = 0
+    let hi_moved = 0
+    repeat 12
+      if left gt 0
+        let mid = (lo + hi)/2
+        alter vto dc = $&mid
+        * a decision needs no fine step: 200 ps moves a trip point by one step at most
+        tran 50p $&tstop 0 200p
+        let over = v(q$k)[length(v(q$k)) - 1] - vecmax(v(clk))/2
+        set decided = $&over
+        destroy all
+        if $decided > 0
+          let hi = mid
+          let hi_moved = 1
+        else
+          let lo = mid
+          let lo_moved = 1
+        end
+        let left = left - 1
+        * a trip outside the narrow window: search the whole window
+        if left = 0 & narrow = 1 & (lo_moved = 0 | hi_moved = 0)
+          let lo = th - 0.01
+          let hi = th + 0.01
+          let left = 9
+          let narrow = 0
+        end
       end
     end
     let trip = (lo + hi)/2
     let errmv = (trip - th)*1000
     echo "trip_{$k}_{$dir}_mv = $&errmv"
 
-    * Apply 1 mV of overdrive and record the edge
+    * Apply 1 mV of overdrive and record the edge; a 20 ps step keeps the delay
+    * within 2 ps of a 10 ps step
     let ytest = trip + 0.001*(2*$up - 1)
-    alterparam yto = $&ytest
-    reset
-    tran 10p $&tstop 0 10p
+    alter vto dc = $&ytest
+    tran 10p $&tstop 0 20p
     wrdata qdelay_{$k}_{$dir}.txt v(clk) v(q$k) v(yp)-v(yn) v(xq.a{$k}p)-v(xq.a{$k}n)
     destroy all
   end
