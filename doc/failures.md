@@ -102,3 +102,79 @@ Each entry is a failure met while designing Livaro, with its cause and its fix.
 - **Retime overshoot 190 mV.** Clock devices moved to the rails let the hold-phase
   node changes couple into the floating output. They were moved back and a weak keeper
   added (86 mV).
+
+## Testbench time
+
+The long testbenches were cut so that the whole sign-off fits its CPU budget with
+every corner, sample and row kept. Each change was checked at tt against the figure it
+gave before, with mismatch sample 1 where the row has samples. CPU times are user plus
+system time of one run on this machine, which is shared, so they scatter by about 10 %.
+
+| Testbench | Runs in CI | CPU a run before | CPU a run now | CI total before | CI total now |
+|---|---|---|---|---|---|
+| `cal` | 40 | 205 s | 62 s | 137 min | 41 min |
+| `mod_dc` | 12 | 861 s | 522 s | 172 min | 104 min |
+| `mod_sine` | 1 | about 24 min | 18.6 min | 24 min | 19 min |
+| `qdelay` | 4 | 334 s | 172 s | 22 min | 11 min |
+| Total | | | | 355 min | 175 min |
+
+- **Trip points from slow ramps.** `cal` spent 260 of its 294 cycles on ramps that
+  gave one decision a cycle. The testbench now searches each trip point by successive
+  approximation, 8 decisions of 0.25 mV a comparator, and starts the searches after
+  calibration once done has risen. The run ends after the last decision, so `cal`
+  takes 78 cycles (27 before the reset release, about 25 of calibration, 27 after).
+  CPU time fell from 205 s to 80 s. The offsets before calibration moved from +7.41,
+  +11.14 and -2.45 mV to +7.19, +10.17 and -1.92 mV, within the 2 mV steps of the old
+  ramps, and after calibration from -0.65, -0.26 and +0.82 mV to -0.81, -0.33 and
+  +0.58 mV, within the old 0.67 mV steps. cal_cycles stayed 24.575.
+- **Tester logic beside the calibration logic.** A first search ran in a second
+  d_cosim instance. Icarus runs once a process ("This VVP simulation has already run"),
+  and a second instance through Verilator crashed ngspice 45 with a segmentation fault
+  after "Duplicate value 1 in cm_irreversible()". The search now runs in the control
+  section, which stops the transient after each falling clock edge, reads the
+  decision, alters the y source and resumes.
+- **Search stepped down at every decision.** In the control section `>` redirects
+  output, so `let decided = v(q0)[n] > half_rail` wrote a file and kept the voltage.
+  The comparison is written with `gt`.
+- **Trapezoidal integration and a 3 ns step cap.** The edges set most time points,
+  but between them the 1 ns cap still added about 16 points a cycle. With `method=trap`
+  and a 3 ns cap, `cal` needs 4481 instead of 5800 time points and 19869 instead of
+  23217 Newton iterations, and CPU time fell from 80 s to 62 s with every trip point
+  equal within 0.01 mV. Trapezoidal integration with the 1 ns cap moved one trip point
+  by one 0.25 mV step. The same options apply to `mod_dc` and `mod_sine`.
+- **Device bypass gave coarse trip points.** `bypass=1` took about 20 % off `cal`, but
+  the bracket of one trip point at the comparator's own input grew to 0.41 mV for a
+  0.25 mV step in y, because bypassed devices miss sub-millivolt changes. The check on
+  the bracket width in `measure/cal_post.py` caught it, and bypass is not used.
+- **Looser tolerances did nothing.** A truncation factor of 40 instead of 15 gave the
+  same 19869 iterations, and abstol=1e-10 with vntol=1e-5 took 2.6 % off. Neither is
+  used.
+- **Modulator runs past their records.** `mod_dc` ran 260 cycles after the reset release
+  and `mod_sine` 570, whatever the length of calibration. Both now stop at the
+  calibration release and end the run 201 and 513 cycles after it, so they follow
+  the length of calibration. With the integration change, `mod_dc` fell from 861 s to
+  574 s (337 to 303 cycles). startup_us stayed 1.1133. dc_error_pct moved from 0.500
+  to 0.167 because the mean code moved from 0.1300 to 0.1267, one code step in 200.
+  The code sequences part after about 20 cycles, as a loop near a limit cycle does
+  under any numerical change, so the DC error carries this step of about 0.33 %.
+- **Clock during the supply ramp.** `mod_dc` clocked the whole modulator for 64 cycles
+  while the supply was still ramping. The clock now starts on its usual edges once the
+  supply is up, 13 cycles before the reset release, which takes 14 % of the Newton
+  iterations off: 522 s instead of 574 s. startup_us moved from 1.1133 to 1.1128 and
+  dc_error_pct read 0.500, the figure of the old testbench.
+MODSINE
+- **Trip points of the delay testbench.** `qdelay` rebuilt the netlist for each of its
+  60 transients (`alterparam` and `reset`) and bisected both edges of each comparator
+  over the whole +-10 mV window at a 50 ps step. The y levels are now sources that the
+  control section alters, the bisection runs take a 200 ps step, and the falling edge
+  is searched within four steps either side of the rising edge's trip point, which
+  falls back to the whole window if the trip lies outside. That is 42 transients. With
+  the delay runs still at 10 ps, CPU time fell from 334 s to 214 s and delay_ns stayed
+  0.4513. One trip point moved by one 39 uV step.
+- **Delay run step.** The six delay runs then took two thirds of the time at a 10 ps
+  step. A 20 ps step gives 172 s and delay_ns 0.4530 (1.7 ps more), and a 50 ps step
+  112 s and 0.4588. The testbench uses 20 ps.
+- **Search loop ran once.** In the control section `repeat $steps`, with steps set
+  inside the same loop, was expanded before the `set` ran, so each bisection took one
+  step. The loop now has a fixed count and a budget of steps.
+
