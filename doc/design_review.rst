@@ -113,10 +113,11 @@ and corner they come from; a row that no run covers yet says so.
    * - R12
      - Whole-circuit runs take 1.2 s a cycle.
      - medium
-     - 512-cycle record, retime with its own latches, only measured nodes saved.
-     - The CI run took 48 min on 8 cores (about 310 CPU minutes): ``cal`` about
-       4.5 min a run (40 runs), ``mod_dc`` about 12 min a run (12 runs), ``mod_sine``
-       about 24 min (one run). This is over the 30 min aim.
+     - 512-cycle record, retime with its own latches, only measured nodes saved, runs that
+       end after their records, and trip points searched by successive approximation.
+     - The long testbenches take about 175 CPU minutes at tt: ``cal`` about 62 s a run
+       (40 runs), ``mod_dc`` about 9 min a run (12 runs), ``mod_sine`` about 19 min
+       (one run), ``qdelay`` about 3 min a corner.
    * - R13
      - Four end codes in a row also occur for a valid -3 dBFS input: from rest at the
        crest of a slow tone the loop gives six in a row, so a watch at four resets a
