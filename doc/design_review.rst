@@ -115,9 +115,9 @@ and corner they come from; a row that no run covers yet says so.
      - medium
      - 512-cycle record, retime with its own latches, only measured nodes saved, runs that
        end after their records, and trip points searched by successive approximation.
-     - The long testbenches take about 175 CPU minutes at tt: ``cal`` about 62 s a run
+     - The long testbenches take about 171 CPU minutes at tt: ``cal`` about 62 s a run
        (40 runs), ``mod_dc`` about 9 min a run (12 runs), ``mod_sine`` about 19 min
-       (one run), ``qdelay`` about 3 min a corner.
+       (one run), ``qdelay`` about 2 min a corner.
    * - R13
      - Four end codes in a row also occur for a valid -3 dBFS input: from rest at the
        crest of a slow tone the loop gives six in a row, so a watch at four resets a

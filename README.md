@@ -86,7 +86,7 @@ that the committed copies equal a fresh build.
 The long testbenches set the CI time. Measured at tt on this machine, one run of
 `cal` takes about 62 s of CPU time (40 runs: ten mismatch samples at four corners),
 `mod_dc` about 9 minutes (12 runs), `mod_sine` about 19 minutes (one run) and `qdelay`
-about 3 minutes a corner, about 175 CPU minutes in all. Every other testbench takes
+about 2 minutes a corner, about 171 CPU minutes in all. Every other testbench takes
 seconds. `doc/failures.md` lists what each testbench does to keep its time down
 (under "Testbench time").
 

@@ -105,18 +105,19 @@ Each entry is a failure met while designing Livaro, with its cause and its fix.
 
 ## Testbench time
 
-The long testbenches were cut so that the whole sign-off fits its CPU budget with
+The long testbenches were cut to bring the whole sign-off within its CPU budget with
 every corner, sample and row kept. Each change was checked at tt against the figure it
-gave before, with mismatch sample 1 where the row has samples. CPU times are user plus
-system time of one run on this machine, which is shared, so they scatter by about 10 %.
+gave before, with mismatch seed 1 for `cal`, `mod_dc` and `qdelay` and without mismatch
+for `mod_sine`. CPU times are user plus system time of one run at tt on this machine,
+which is shared, so they scatter by about 10 %.
 
 | Testbench | Runs in CI | CPU a run before | CPU a run now | CI total before | CI total now |
 |---|---|---|---|---|---|
 | `cal` | 40 | 205 s | 62 s | 137 min | 41 min |
 | `mod_dc` | 12 | 861 s | 522 s | 172 min | 104 min |
-| `mod_sine` | 1 | about 24 min | 18.6 min | 24 min | 19 min |
-| `qdelay` | 4 | 334 s | 172 s | 22 min | 11 min |
-| Total | | | | 355 min | 175 min |
+| `mod_sine` | 1 | 1407 s | 1115 s | 23 min | 19 min |
+| `qdelay` | 4 | 334 s | 107 s | 22 min | 7 min |
+| Total | | | | 354 min | 171 min |
 
 - **Trip points from slow ramps.** `cal` spent 260 of its 294 cycles on ramps that
   gave one decision a cycle. The testbench now searches each trip point by successive
@@ -162,7 +163,10 @@ system time of one run on this machine, which is shared, so they scatter by abou
   supply is up, 13 cycles before the reset release, which takes 14 % of the Newton
   iterations off: 522 s instead of 574 s. startup_us moved from 1.1133 to 1.1128 and
   dc_error_pct read 0.500, the figure of the old testbench.
-MODSINE
+- **Sine record.** `mod_sine` now ends 513 cycles after the calibration release and
+  uses the same integration options as `mod_dc`: 564 cycles instead of 596, 44,000
+  instead of 62,000 time points, and 1115 s instead of 1407 s. sndr_db moved from
+  43.18 to 43.42 dB and power_mw from 4.677 to 4.678.
 - **Trip points of the delay testbench.** `qdelay` rebuilt the netlist for each of its
   60 transients (`alterparam` and `reset`) and bisected both edges of each comparator
   over the whole +-10 mV window at a 50 ps step. The y levels are now sources that the
@@ -174,6 +178,9 @@ MODSINE
 - **Delay run step.** The six delay runs then took two thirds of the time at a 10 ps
   step. A 20 ps step gives 172 s and delay_ns 0.4530 (1.7 ps more), and a 50 ps step
   112 s and 0.4588. The testbench uses 20 ps.
+- **Default solver in the delay testbench.** `qdelay` had no options line and factored
+  its matrix with the default sparse solver. With KLU it takes 107 s instead of 172 s,
+  delay_ns stays 0.4530, and two falling-edge trip points move by one 39 uV step.
 - **Search loop ran once.** In the control section `repeat $steps`, with steps set
   inside the same loop, was expanded before the `set` ran, so each bisection took one
   step. The loop now has a fixed count and a budget of steps.
