@@ -166,7 +166,10 @@ which is shared, so they scatter by about 10 %.
 - **Sine record.** `mod_sine` now ends 513 cycles after the calibration release and
   uses the same integration options as `mod_dc`: 564 cycles instead of 596, 44,000
   instead of 62,000 time points, and 1115 s instead of 1407 s. sndr_db moved from
-  43.18 to 43.42 dB and power_mw from 4.677 to 4.678.
+  43.18 to 43.42 dB and power_mw from 4.677 to 4.678. The new end alone, with gear
+  and the 1 ns cap, gave 1162 s and 41.37 dB: stopping and resuming the transient
+  perturbs the loop, and a 512-point record at -3 dBFS moves by about 2 dB under such
+  numerical changes, which is most of its margin to the 40 dB limit.
 - **Trip points of the delay testbench.** `qdelay` rebuilt the netlist for each of its
   60 transients (`alterparam` and `reset`) and bisected both edges of each comparator
   over the whole +-10 mV window at a 50 ps step. The y levels are now sources that the
