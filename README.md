@@ -135,22 +135,12 @@ as the integrator sees it.
 
 ## CI time
 
-<<<<<<< HEAD
-The CI run took 48 minutes on 8 cores (about 310 CPU minutes). The long testbenches
-set it: `cal` takes about 4.5 minutes a run for 40 runs (ten mismatch samples at four
-corners), `mod_dc` about 12 minutes a run for 12 runs, `mod_sine` about 24 minutes for
-its one run, and `qdelay` about 5 minutes a corner. Every other testbench takes
-seconds. The RC tuning adds 74 clocks to `cal`, `mod_dc` and `mod_sine` (a `cal` run
-at tt now takes 5.5 minutes), and the `rctune` testbench takes about 20 s a run for
-its 40 runs.
-=======
 The long testbenches set the CI time. Measured at tt on this machine, one run of
 `cal` takes about 62 s of CPU time (40 runs: ten mismatch samples at four corners),
 `mod_dc` about 9 minutes (12 runs), `mod_sine` about 19 minutes (one run) and `qdelay`
 about 2 minutes a corner, about 171 CPU minutes in all. Every other testbench takes
 seconds. `doc/failures.md` lists what each testbench does to keep its time down
 (under "Testbench time").
->>>>>>> cicost
 
 ## Working on a block
 
