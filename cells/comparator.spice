@@ -8,12 +8,10 @@ xtl tail ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=4 mult=4 ad=2.32 as=2.32 p
 * Amplify with a degenerated LVT pair into poly loads
 xm1 dn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide for gm and a low vgs, w*l of 6 um2 holds the offset near 3 mV
 xm2 dp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to xm1
-xs1 sp tail vss sky130_fd_pr__res_high_po w=1 l=4 $ about 1.7 k, a third of the pair's 1/Gm, keeps the trim steps even over the range
-xs2 sn tail vss sky130_fd_pr__res_high_po w=1 l=4 $ matched to xs1
-xl1 vdd dn vss sky130_fd_pr__res_high_po w=1 l=74 $ about 24 k, gain near 5 and a 0.5 V drop that keeps the latch pair well on
-xl2 vdd dp vss sky130_fd_pr__res_high_po w=1 l=74 $ matched to xl1
-cw1 dn vss 5f
-cw2 dp vss 5f
+xs1 sp tail vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=2.36 $ about 1.7 k, a third of the pair's 1/Gm, keeps the trim steps even over the range
+xs2 sn tail vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=2.36 $ matched to xs1
+xl1 vdd dn vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=47.74 $ about 24 k, gain near 5 and a 0.5 V drop that keeps the latch pair well on
+xl2 vdd dp vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=47.74 $ matched to xl1
 
 * Trim from the tail reference
 xtrim t4 t3 t2 t1 t0 half dp dn ib vdd vss trimdac
@@ -23,7 +21,6 @@ xc1n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 xc1p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ twice the nfet
 xc2n clki clkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the latch tail and four precharge gates
 xc2p clki clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet
-cw3 clki vss 3f
 
 * Regenerate in a StrongARM latch
 xlt tl clki vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong tail for a fast first integration
@@ -37,8 +34,6 @@ xpa rn clki vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 xpb rp clki vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ precharge
 xpc fa clki vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ precharge of the inner node clears memory
 xpd fb clki vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ precharge of the inner node
-cw4 rn vss 2f
-cw5 rp vss 2f
 
 * Buffer the latch outputs
 * The set-reset gates load rn and rp by a different capacitance in each stored
@@ -58,6 +53,4 @@ xsb1 qb latchn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xsb2 qb q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parallel partner
 xsb3 nb latchn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror of xsa3
 xsb4 qb q nb vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series partner
-cw6 q vss 2f
-cw7 qb vss 2f
 .ends comparator

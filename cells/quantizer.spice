@@ -1,7 +1,7 @@
 * Three-level flash quantizer
 *
 * Thresholds are level shifts on the signal path. Each comparator reads yp and
-* yn through its own pair of equal res_high_po resistors (r_thr, 3.1 k at v_thr = 0.25 V). For
+* yn through its own pair of equal res_high_po resistors (3.05 k each at tt). For
 * comparator 2 an IREF-mirrored sink pulls 40 uA out of the yp leg and a
 * mirrored source pushes 40 uA into the yn leg, so its preamp sees y - v_thr.
 * Comparator 0 has the same currents the other way round and sees y + v_thr.
@@ -19,8 +19,6 @@
 * on-chip reference to be compared against.
 .subckt quantizer yp yn clk cal t0_4 t0_3 t0_2 t0_1 t0_0 t1_4 t1_3 t1_2 t1_1 t1_0
 + t2_4 t2_3 t2_2 t2_1 t2_0 half q0 q1 q2 ib vdd vss
-.param r_thr = {v_thr/(2*40u)}
-.param l_thr = {(r_thr - 103.2)/81.15}
 
 * Invert cal
 xcn calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic device
@@ -65,19 +63,12 @@ xt0a a0p cal j0c vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58
 xt0b vss calb j0c vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dump switch
 
 * Shift y into each comparator
-xr2p yp a2p vss sky130_fd_pr__res_high_po w=4 l={l_thr}
-xr2n yn a2n vss sky130_fd_pr__res_high_po w=4 l={l_thr}
-xr1p yp a1p vss sky130_fd_pr__res_high_po w=4 l={l_thr}
-xr1n yn a1n vss sky130_fd_pr__res_high_po w=4 l={l_thr}
-xr0p yp a0p vss sky130_fd_pr__res_high_po w=4 l={l_thr}
-xr0n yn a0n vss sky130_fd_pr__res_high_po w=4 l={l_thr}
-cw2p a2p vss 3f
-cw2n a2n vss 3f
-cw1p a1p vss 3f
-cw1n a1n vss 3f
-cw0p a0p vss 3f
-cw0n a0n vss 3f
-cwc clk vss 10f
+xr2p yp a2p vss sky130_fd_pr__res_high_po_2p85 w=2.85 l=25.71 $ 3.05 k, the kit's 2.85 um width, drawn interdigitated with the other five
+xr2n yn a2n vss sky130_fd_pr__res_high_po_2p85 w=2.85 l=25.71 $ matched to xr2p
+xr1p yp a1p vss sky130_fd_pr__res_high_po_2p85 w=2.85 l=25.71 $ matched to xr2p
+xr1n yn a1n vss sky130_fd_pr__res_high_po_2p85 w=2.85 l=25.71 $ matched to xr2p
+xr0p yp a0p vss sky130_fd_pr__res_high_po_2p85 w=2.85 l=25.71 $ matched to xr2p
+xr0n yn a0n vss sky130_fd_pr__res_high_po_2p85 w=2.85 l=25.71 $ matched to xr2p
 
 * Compare
 xc0 a0p a0n clk t0_4 t0_3 t0_2 t0_1 t0_0 half q0 q0b ib0 vdd vss comparator
