@@ -1,11 +1,12 @@
 # Livaro build and checks
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/livaro.toml
 BENCH ?= mod_sine
 CORNER ?= tt
 
-.PHONY: blockfit all setup design update-design rtl test sim ci signoff clean
+.PHONY: blockfit all setup design update-design rtl layout test sim ci signoff clean
 
 all: design rtl
 
@@ -24,6 +25,11 @@ rtl: build/rtl/cal_fsm
 build/rtl/cal_fsm: rtl/cal_fsm.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
+
+# Draw the quantizer and its picture
+layout:
+	$(KLAYOUT_PYTHON) layout/quantizer.py build/gds/quantizer.gds
+	$(KLAYOUT_PYTHON) doc/plot_layout.py build/gds/quantizer.gds doc/quantizer_layout.png
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -1,6 +1,7 @@
 * Comparator trip point against trim code
 .include cells/values.spice
 .include cells/comparator.spice
+.include cells/trimdac.spice
 
 .param period=15.625n
 .param vin=0

@@ -8,10 +8,10 @@ xtl tail ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=4 mult=4 ad=2.32 as=2.32 p
 * Amplify with a degenerated LVT pair into poly loads
 xm1 dn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide for gm and a low vgs, w*l of 6 um2 holds the offset near 3 mV
 xm2 dp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to xm1
-xs1 sp tail vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=2.36 $ about 1.7 k, a third of the pair's 1/Gm, keeps the trim steps even over the range
-xs2 sn tail vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=2.36 $ matched to xs1
-xl1 vdd dn vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=47.74 $ about 24 k, gain near 5 and a 0.5 V drop that keeps the latch pair well on
-xl2 vdd dp vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=47.74 $ matched to xl1
+xs1 sp tail vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=2.45 $ about 1.7 k, a third of the pair's 1/Gm, keeps the trim steps even over the range
+xs2 sn tail vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=2.45 $ matched to xs1
+xl1 vdd dn vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=50.73 $ about 24 k, gain near 5 and a 0.5 V drop that keeps the latch pair well on
+xl2 vdd dp vss sky130_fd_pr__res_high_po_0p69 w=0.69 l=50.73 $ matched to xl1
 
 * Trim from the tail reference
 xtrim t4 t3 t2 t1 t0 half dp dn ib vdd vss trimdac

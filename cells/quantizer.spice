@@ -1,7 +1,7 @@
 * Three-level flash quantizer
 *
 * Thresholds are level shifts on the signal path. Each comparator reads yp and
-* yn through its own pair of equal res_high_po resistors (3.05 k each at tt). For
+* yn through its own pair of equal res_high_po resistors (3.12 k each at tt). For
 * comparator 2 an IREF-mirrored sink pulls 40 uA out of the yp leg and a
 * mirrored source pushes 40 uA into the yn leg, so its preamp sees y - v_thr.
 * Comparator 0 has the same currents the other way round and sees y + v_thr.
@@ -63,12 +63,13 @@ xt0a a0p cal j0c vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58
 xt0b vss calb j0c vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dump switch
 
 * Shift y into each comparator
-xr2p yp a2p vss sky130_fd_pr__res_high_po_2p85 w=2.85 l=25.71 $ 3.05 k, the kit's 2.85 um width, drawn interdigitated with the other five
-xr2n yn a2n vss sky130_fd_pr__res_high_po_2p85 w=2.85 l=25.71 $ matched to xr2p
-xr1p yp a1p vss sky130_fd_pr__res_high_po_2p85 w=2.85 l=25.71 $ matched to xr2p
-xr1n yn a1n vss sky130_fd_pr__res_high_po_2p85 w=2.85 l=25.71 $ matched to xr2p
-xr0p yp a0p vss sky130_fd_pr__res_high_po_2p85 w=2.85 l=25.71 $ matched to xr2p
-xr0n yn a0n vss sky130_fd_pr__res_high_po_2p85 w=2.85 l=25.71 $ matched to xr2p
+xr2p yp a2p vss sky130_fd_pr__res_high_po_2p85 w=2.85 l=26.18 $ 3.12 k, the kit's 2.85 um width, drawn interdigitated with the other five
+xr2n yn a2n vss sky130_fd_pr__res_high_po_2p85 w=2.85 l=26.18 $ matched to xr2p
+xr1p yp a1p vss sky130_fd_pr__res_high_po_2p85 w=2.85 l=26.18 $ matched to xr2p
+xr1n yn a1n vss sky130_fd_pr__res_high_po_2p85 w=2.85 l=26.18 $ matched to xr2p
+xr0p yp a0p vss sky130_fd_pr__res_high_po_2p85 w=2.85 l=26.18 $ matched to xr2p
+xr0n yn a0n vss sky130_fd_pr__res_high_po_2p85 w=2.85 l=26.18 $ matched to xr2p
+
 
 * Compare
 xc0 a0p a0n clk t0_4 t0_3 t0_2 t0_1 t0_0 half q0 q0b ib0 vdd vss comparator

@@ -277,8 +277,23 @@ def build(drawing, name, rows, devices, cells, ports, instances=None, extend_por
                 seen[net] = seen.get(net, 0) + 1
     columns = sorted(n for n in seen if seen[n] > 1 or n in ports)
     columns.sort(key=lambda n: (n not in ports, ports.index(n) if n in ports else 0))
-    column_x = {net: 0.45 + i * COLUMN for i, net in enumerate(columns)}
-    x0 = len(columns) * COLUMN + 1.0
+
+    # Put each column on the free slot nearest the middle of its stubs
+    stubs_x, blocked = {}, set()
+    for row in layout_rows:
+        for net, way, metal, x1, x2, end in row["terms"]:
+            stubs_x.setdefault(net, []).append((x1 + x2) / 2)
+            if metal == "m3":
+                blocked.update(range(int((x1 - 0.7) // COLUMN), int((x2 + 0.7) // COLUMN) + 1))
+    column_x = {}
+    columns.sort(key=lambda n: -len(stubs_x[n]))
+    for net in columns:
+        xs = sorted(stubs_x[net])
+        want = round(xs[len(xs) // 2] / COLUMN)
+        slot = min((k for k in range(0, 2000) if k not in blocked), key=lambda k: abs(k - want))
+        blocked.add(slot)
+        column_x[net] = slot * COLUMN + 0.45
+    x0 = 0.0
 
     # Stack channels and rows
     y, track_y, row_y = 0.0, {}, []
