@@ -21,8 +21,7 @@ LAYERS = {"nwell": (64, 20), "tap": (65, 44), "licon": (66, 44), "li": (67, 20),
 # Implants and wells merged over each run of devices
 COVER = {"n": ["nsdm", "lvtn"], "p": ["psdm"], "r": ["rpm", "psdm", "npc"]}
 
-MOS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__nfet_01v8_lvt": "n",
-       "sky130_fd_pr__pfet_01v8": "p"}
+MOS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8"}
 WMAX = 4.0                      # widest finger
 FINGERS = {"xm1": 4, "xm2": 4}  # input pair in four fingers each for the ABBA pattern
 GAP = 0.3                       # between device outlines, which include the implant margins

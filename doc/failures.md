@@ -102,3 +102,26 @@ Each entry is a failure met while designing Livaro, with its cause and its fix.
 - **Retime overshoot 190 mV.** Clock devices moved to the rails let the hold-phase
   node changes couple into the floating output. They were moved back and a weak keeper
   added (86 mV).
+
+## Layout
+
+- **Pfet wells without a tap.** Each generated pfet brought its own well, and the
+  implant and well boxes were first merged over each run of devices between taps, so
+  the taps sat in wells of their own. DRC found wells under 0.84 um and 1.27 um apart,
+  and LVS found 77 pfet bodies off vdd. One well now covers each pfet row with its taps.
+- **Tap contacts 0.17 um apart.** The hand-drawn taps spaced their mcons at the licon
+  pitch, under the 0.19 um rule, and gave li no 0.08 um margin. The mcon pitch is now
+  0.36 um and li overlaps the licons by 0.08 um at the sides.
+- **Latch-up reach.** Taps at the row ends left diffusions more than 15 um from a tap
+  in the long rows (LU.2, LU.3). A tap is now placed wherever a run of devices
+  would pass 25 um.
+- **Short metal3 columns.** A port column that joins one track was 0.4 um long and
+  broke the 0.24 um2 minimum area. Every column is now at least 0.8 um long.
+- **Thresholds moved 4 mV.** The kit-width resistor lengths were first fitted with
+  the kit's plain model library, whose res_high_po differs by 2 % from the models
+  that the testbenches use. The lengths were refitted with the sign-off header, which
+  brought the trip errors back to within 0.1 mV of the w = 4 um schematic.
+- **Latch nodes at 64 fF.** The first floor plan put every metal3 column in a strip
+  at the left of the cell, so each net that changes channel ran the width of the cell
+  on metal2. Each column now sits on the free slot nearest the middle of its stubs,
+  which took the latch nodes to 32 fF and the whole wiring from 4.1 to 2.7 pF.
