@@ -20,7 +20,11 @@ def main(gds="build/gds/quantizer.gds", png="doc/quantizer_layout.png"):
         if layer.source_datatype in (5, 16):
             layer.visible = False
     view.zoom_fit()
-    view.save_image(png, 1000, 700)
+
+    # Size the picture to the cell so that no margin is wasted
+    box = view.cellview(0).cell.dbbox()
+    height = 900
+    view.save_image(png, int(height * box.width() / box.height()) + 20, height)
 
 
 if __name__ == "__main__":

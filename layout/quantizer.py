@@ -49,9 +49,11 @@ COMPARATOR_ROWS = [
      "xc1p", "xc2p", "xip1", "xip2", "xsa3", "xsa4", "xsb3", "xsb4",
      "xle", "xlf", "xpa", "xpb", "xpc", "xpd", "tap"),
     ("n", "tap", "xbd", "xtl", "tap", ("dummy", "xm1"), ("pattern", "xm1 xm2", "ABBAABBA"),
-     ("dummy", "xm1"), "tap", "xlt", "xla", "xlb", "xlc", "xld", "tap"),
+     ("dummy", "xm1"), "tap", "xlc", "xla", "xlt", "xlb", "xld", "tap"),
     ("r", "xs1", "xs2", "xl1", "xl2"),
 ]
+COMPARATOR_PAIRS = [("inp", "inn"), ("sp", "sn"), ("dn", "dp"), ("fa", "fb"), ("rn", "rp"),
+                    ("latchn", "latchp")]
 COMPARATOR_PORTS = ["inp", "inn", "clk", "t4", "t3", "t2", "t1", "t0", "half", "q", "ib",
                     "vdd", "vss"]
 
@@ -66,6 +68,7 @@ QUANTIZER_ROWS = [
     ("r", ("dummy", "xr0p"), "xr0p", "xr1n", "xr2p", "xr2n", "xr1p", "xr0n", ("dummy", "xr0p")),
     ("c", "xc0", "xc1", "xc2"),
 ]
+QUANTIZER_PAIRS = [("a0p", "a0n"), ("a1p", "a1n"), ("a2p", "a2n")]
 
 
 # Read the schematic cells
@@ -202,7 +205,7 @@ def expand(item, devices):
     return [(item[0], model, nets)] * (item[2] - item[1])
 
 
-def build(drawing, name, rows, devices, cells, ports, instances=None, extend_ports=False):
+def build(drawing, name, rows, devices, cells, ports, pairs, instances=None, extend_ports=False):
     """Place rows, give every net a metal2 track in each channel it needs, join channels on metal3."""
     layout = drawing.layout
     top = layout.create_cell(name)
@@ -269,11 +272,27 @@ def build(drawing, name, rows, devices, cells, ports, instances=None, extend_por
             channel, band = (r + 1, 0) if way == "up" else (r, 1)
             if net not in bands[channel][band]:
                 bands[channel][band].append(net)
+
+    # Run each sensitive pair on neighbouring tracks between two vss tracks
+    shields = {}
+    for channel in bands:
+        for b, band in enumerate(channel):
+            for pair in pairs:
+                found = [n for n in pair if n in band]
+                if not found:
+                    continue
+                at = min(band.index(n) for n in found)
+                for n in found:
+                    band.remove(n)
+                names = [f"vss~{len(shields)}", f"vss~{len(shields) + 1}"]
+                shields.update({n: found for n in names})
+                band[at:at] = [names[0]] + found + [names[1]]
     seen = {}
     for channel in bands:
         for band in channel:
             for net in band:
-                seen[net] = seen.get(net, 0) + 1
+                if net not in shields:
+                    seen[net] = seen.get(net, 0) + 1
     columns = sorted(n for n in seen if seen[n] > 1 or n in ports)
     columns.sort(key=lambda n: (n not in ports, ports.index(n) if n in ports else 0))
 
@@ -285,6 +304,18 @@ def build(drawing, name, rows, devices, cells, ports, instances=None, extend_por
             if metal == "m3":
                 blocked.update(range(int((x1 - 0.7) // COLUMN), int((x2 + 0.7) // COLUMN) + 1))
     column_x = {}
+
+    # Give each pair two neighbouring slots with three free slots either side
+    for first, second in pairs:
+        if first not in columns or second not in columns:
+            continue
+        xs = sorted(stubs_x[first] + stubs_x[second])
+        want = round(xs[len(xs) // 2] / COLUMN)
+        slot = min((k for k in range(3, 2000) if not blocked & set(range(k - 3, k + 5))),
+                   key=lambda k: abs(k - want))
+        blocked.update(range(slot - 3, slot + 5))
+        column_x[first], column_x[second] = slot * COLUMN + 0.45, (slot + 1) * COLUMN + 0.45
+    columns = [n for n in columns if n not in column_x]
     columns.sort(key=lambda n: -len(stubs_x[n]))
     for net in columns:
         xs = sorted(stubs_x[net])
@@ -344,12 +375,17 @@ def build(drawing, name, rows, devices, cells, ports, instances=None, extend_por
 
     # Draw the tracks and the columns that join them
     for key, ty in track_y.items():
-        xs = spans[key] + ([column_x[key[2]]] if key[2] in column_x else [])
+        c, b, net = key
+        if net in shields:
+            xs = [x for n in shields[net] for x in spans[(c, b, n)]]
+            xs += [column_x[n] for n in shields[net] + ["vss"] if n in column_x]
+        else:
+            xs = spans[key] + ([column_x[net]] if net in column_x else [])
         drawing.box(top, "m2", min(xs) - 0.25, ty - 0.15, max(xs) + 0.25, ty + 0.15)
     bottom = min(track_y.values()) - 0.4
     column_stub = {}
     for net, cx in column_x.items():
-        ys = [ty for (c, b, n), ty in track_y.items() if n == net]
+        ys = [ty for (c, b, n), ty in track_y.items() if n.split("~")[0] == net]
         low = bottom if extend_ports and net in ports else min(ys) - 0.2
         drawing.box(top, "m3", cx - 0.2, low, cx + 0.2, max(max(ys) + 0.2, low + 0.8))
         for ty in ys:
@@ -392,7 +428,7 @@ def main():
 
     print("quantizer layout: comparator with trim DAC")
     core, stubs = build(drawing, "comparator_core", COMPARATOR_ROWS, comparator, device_cells,
-                        COMPARATOR_PORTS, extend_ports=True)
+                        COMPARATOR_PORTS, COMPARATOR_PAIRS, extend_ports=True)
     instances = {}
     for name, model, nodes, params in cells["quantizer"]["devices"]:
         if model == "comparator":
@@ -402,7 +438,7 @@ def main():
     print("quantizer layout: thresholds, bias and the three comparators")
     ports = cells["quantizer"]["ports"]
     top, labels = build(drawing, "quantizer", QUANTIZER_ROWS, quantizer, device_cells, ports,
-                        instances=instances)
+                        QUANTIZER_PAIRS, instances=instances)
 
     # Label every port on its metal3 column
     for net in ports:
