@@ -42,17 +42,17 @@ COMPARATOR_ROWS = [
     ("n", "tap", "xtrim_xu3", "tap"),
     ("n", "tap", "xtrim_xu2", "xtrim_xu1", "xtrim_xu0", "xtrim_xuh", "tap"),
     ("n", "tap", "xtrim_xi4", "xtrim_xi3", "xtrim_xi2", "xtrim_xi1", "xtrim_xi0", "xtrim_xih",
-     "xtrim_xp4", "xtrim_xn4", "xtrim_xp3", "xtrim_xn3", "xtrim_xp2", "xtrim_xn2",
-     "xtrim_xp1", "xtrim_xn1", "xtrim_xp0", "xtrim_xn0", "xtrim_xph", "xtrim_xnh",
      "xc1n", "xc2n", "xin1", "xin2", "xsa1", "xsa2", "xsb1", "xsb2", "tap"),
     ("p", "tap", "xtrim_xj4", "xtrim_xj3", "xtrim_xj2", "xtrim_xj1", "xtrim_xj0", "xtrim_xjh",
      "xc1p", "xc2p", "xip1", "xip2", "xsa3", "xsa4", "xsb3", "xsb4",
      "xle", "xlf", "xpa", "xpb", "xpc", "xpd", "tap"),
-    ("n", "tap", "xbd", "xtl", "tap", ("dummy", "xm1"), ("pattern", "xm1 xm2", "ABBAABBA"),
-     ("dummy", "xm1"), "tap", "xlc", "xla", "xlt", "xlb", "xld", "tap"),
-    ("r", "xs1", "xs2", "xl1", "xl2"),
+    ("n", "tap", "xbd", "xtl", "tap", "xlc", "xla", "xlt", "xlb", "xld", ("dummy", "xm1"),
+     ("pattern", "xm1 xm2", "ABBAABBA"), ("dummy", "xm1"), "xtrim_xp4", "xtrim_xn4", "xtrim_xp3",
+     "xtrim_xn3", "xtrim_xp2", "xtrim_xn2", "xtrim_xp1", "xtrim_xn1", "xtrim_xp0", "xtrim_xn0",
+     "xtrim_xph", "xtrim_xnh", "tap"),
+    ("r", ("space", 24.0), "xs1", "xl1", "xl2", "xs2"),
 ]
-COMPARATOR_PAIRS = [("inp", "inn"), ("sp", "sn"), ("dn", "dp"), ("fa", "fb"), ("rn", "rp"),
+COMPARATOR_PAIRS = [("dn", "dp"), ("inp", "inn"), ("rn", "rp"), ("fa", "fb"), ("sp", "sn"),
                     ("latchn", "latchp")]
 COMPARATOR_PORTS = ["inp", "inn", "clk", "t4", "t3", "t2", "t1", "t0", "half", "q", "ib",
                     "vdd", "vss"]
@@ -231,6 +231,9 @@ def build(drawing, name, rows, devices, cells, ports, pairs, instances=None, ext
             if item == "tap":
                 add_tap()
                 continue
+            if item[0] == "space":
+                x += item[1]
+                continue
             if kind == "c":
                 cell, stubs = instances[item]
                 bbox = cell.dbbox()
@@ -296,31 +299,33 @@ def build(drawing, name, rows, devices, cells, ports, pairs, instances=None, ext
     columns = sorted(n for n in seen if seen[n] > 1 or n in ports)
     columns.sort(key=lambda n: (n not in ports, ports.index(n) if n in ports else 0))
 
-    # Put each column on the free slot nearest the middle of its stubs
-    stubs_x, blocked = {}, set()
-    for row in layout_rows:
+    # Put each column on the free slot that adds the least track length
+    ranges, blocked = {}, set()
+    for r, row in enumerate(layout_rows):
         for net, way, metal, x1, x2, end in row["terms"]:
-            stubs_x.setdefault(net, []).append((x1 + x2) / 2)
+            key = (r + 1, 0) if way == "up" else (r, 1)
+            ranges.setdefault(net, {}).setdefault(key, []).append((x1 + x2) / 2)
             if metal == "m3":
                 blocked.update(range(int((x1 - 0.7) // COLUMN), int((x2 + 0.7) // COLUMN) + 1))
+
+    def cost(nets, k):
+        x = k * COLUMN + 0.45
+        return sum(max(max(xs), x) - min(min(xs), x) for n in nets for xs in ranges[n].values())
+
     column_x = {}
 
     # Give each pair two neighbouring slots with three free slots either side
     for first, second in pairs:
         if first not in columns or second not in columns:
             continue
-        xs = sorted(stubs_x[first] + stubs_x[second])
-        want = round(xs[len(xs) // 2] / COLUMN)
         slot = min((k for k in range(3, 2000) if not blocked & set(range(k - 3, k + 5))),
-                   key=lambda k: abs(k - want))
+                   key=lambda k: cost((first, second), k))
         blocked.update(range(slot - 3, slot + 5))
         column_x[first], column_x[second] = slot * COLUMN + 0.45, (slot + 1) * COLUMN + 0.45
     columns = [n for n in columns if n not in column_x]
-    columns.sort(key=lambda n: -len(stubs_x[n]))
+    columns.sort(key=lambda n: -sum(len(xs) for xs in ranges[n].values()))
     for net in columns:
-        xs = sorted(stubs_x[net])
-        want = round(xs[len(xs) // 2] / COLUMN)
-        slot = min((k for k in range(0, 2000) if k not in blocked), key=lambda k: abs(k - want))
+        slot = min((k for k in range(0, 2000) if k not in blocked), key=lambda k: cost((net,), k))
         blocked.add(slot)
         column_x[net] = slot * COLUMN + 0.45
     x0 = 0.0
@@ -417,7 +422,7 @@ def main():
         listed = {}
         for row in rows:
             for item in row[1:]:
-                if item == "tap" or row[0] == "c" or item[0] == "dummy":
+                if item == "tap" or row[0] == "c" or item[0] in ("dummy", "space"):
                     continue
                 for dev, _, _ in expand(item, group):
                     listed[dev] = listed.get(dev, 0) + 1
