@@ -276,20 +276,22 @@ def build(drawing, name, rows, devices, cells, ports, pairs, instances=None, ext
             if net not in bands[channel][band]:
                 bands[channel][band].append(net)
 
-    # Run each sensitive pair on neighbouring tracks between two vss tracks
+    # Put each sensitive pair next to the row it serves, with a vss track on each side of each net
     shields = {}
     for channel in bands:
         for b, band in enumerate(channel):
+            blocks = []
             for pair in pairs:
                 found = [n for n in pair if n in band]
                 if not found:
                     continue
-                at = min(band.index(n) for n in found)
+                block = [f"vss~{len(shields)}"]
                 for n in found:
                     band.remove(n)
-                names = [f"vss~{len(shields)}", f"vss~{len(shields) + 1}"]
-                shields.update({n: found for n in names})
-                band[at:at] = [names[0]] + found + [names[1]]
+                    block += [n, f"vss~{len(shields) + len(block) // 2 + 1}"]
+                shields.update({n: found for n in block if n.startswith("vss~")})
+                blocks += block
+            band[:] = blocks + band if b == 0 else band + blocks[::-1]
     seen = {}
     for channel in bands:
         for band in channel:

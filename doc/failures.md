@@ -125,3 +125,11 @@ Each entry is a failure met while designing Livaro, with its cause and its fix.
   at the left of the cell, so each net that changes channel ran the width of the cell
   on metal2. Each column now sits on the free slot nearest the middle of its stubs,
   which took the latch nodes to 32 fF and the whole wiring from 4.1 to 2.7 pF.
+- **Comparators tripping more than 10 mV off.** The first extracted `qdelay` run at tt
+  found every trip point outside its 10 mV search window. The clock and its local
+  copies ran beside dp (1.2 fF from clk, 1.5 fF from clki) while clkb ran beside dn
+  (2.4 fF), so every clock edge kicked the preamp outputs apart. The differential
+  nets of each comparator and the threshold taps now run on neighbouring tracks
+  between two vss tracks, their columns sit side by side with three free slots on
+  either side, and the latch devices are ordered so that both input gates have the
+  same neighbours. Comparator 0 then tripped 0.5 mV off at tt.
