@@ -9,16 +9,22 @@ draws the picture below from the GDS.
 
 ## Floor plan
 
-The cell measures 241.4 um by 272.5 um (65,790 um2). The three comparators sit side
+The cell measures 241.4 um by 321.1 um (77,520 um2). The three comparators sit side
 by side along the top. They are copies of one cell, which holds the preamp, the latch
-and the SR latch over the comparator's own trim DAC. Below them are the six threshold
+and the SR latch over the comparator's own trim DAC. The trim DAC's steering switches
+sit in the preamp row beside the input pair, and the load and degeneration resistors
+sit above the pair. Below them are the six threshold
 resistors, and below those the mirrors, cascodes and cal switches of the threshold
 currents.
 
 Every device leaves its row on metal1. Each net has a metal2 track in every channel
 that it uses, and a metal3 column joins its tracks where the net changes channel.
-Each column sits as close as it can to the middle of its net's stubs. Every port is
-labelled on its metal3 column in the top cell.
+Each column takes the free slot that adds the least track length. The differential
+nets of each comparator (dn and dp, inp and inn, sp and sn, fa and fb, rn and rp,
+latchn and latchp) and the threshold taps (a0p to a2n) run next to the row that they
+serve, each net between two vss tracks, and the columns of a pair sit side by side
+with three free slots on either side. Every port is labelled on its metal3 column in
+the top cell.
 
 | Structure | Arrangement |
 |---|---|
@@ -27,6 +33,7 @@ labelled on its metal3 column in the top cell.
 | Threshold sinks (xn2, xn0) and sources (xp2, xp0) | Fingers interleaved ABBA |
 | Trim DAC | 32 units of 1.15 um by 8 um in four rows under its own comparator |
 | Clock | One metal2 track under the comparators, then the same metal3 drop and the same path inside each copy to its local buffer |
+| Latch | xlc, xla, xlt, xlb, xld in that order, so that both input gates have the same neighbours |
 
 ## Schematic changes for drawing
 
@@ -69,18 +76,19 @@ and `qdelay` in the modulator sign-off simulate the extracted netlist.
 |---|---|
 | DRC, KLayout deck and Magic's full rules | 0 errors |
 | LVS | 233 devices and 26 ports match |
-| Extracted wiring capacitance | 2737 fF |
+| Extracted wiring capacitance | 4045 fF |
 
 The heaviest wiring sits on the nets that cross the cell.
 
 | Net | Wiring |
 |---|---|
-| ib0, ib1, ib2 (comparator bias, down the trim DAC rows) | 170 to 177 fF |
-| clk | 55 fF |
-| a0p to a2n (comparator inputs) | 38 to 62 fF |
-| dn, dp (preamp outputs) | 34 to 38 fF |
-| rn, rp (latch outputs) | 32 fF |
-| clki (local clock in each comparator) | 19.7 fF |
+| ib0, ib1, ib2 (comparator bias, down the trim DAC rows) | 189 to 200 fF |
+| clk | 110 fF |
+| a0p to a2n (threshold taps) | 44 to 76 fF |
+| xtrim_s4 to xtrim_sh (trim unit drains) | 21 to 61 fF |
+| clki (local clock in each comparator) | 39 fF |
+| rn, rp (latch outputs) | 28 to 29 fF |
+| dn, dp (preamp outputs) | 26 to 27 fF |
 
 The extracted clock-to-output delay at 1 mV of overdrive, the worst comparator and
 edge, is below. The limit is 6 ns and the stretch goal is 4 ns.
