@@ -48,8 +48,9 @@ COMPARATOR_ROWS = [
     ("p", "tap", "xtrim_xj4", "xtrim_xj3", "xtrim_xj2", "xtrim_xj1", "xtrim_xj0", "xtrim_xjh",
      "xc1p", "xc2p", "xip1", "xip2", "xsa3", "xsa4", "xsb3", "xsb4",
      "xle", "xlf", "xpa", "xpb", "xpc", "xpd", "tap"),
-    ("n", "tap", "xbd", "xtl", "tap", "xlc", "xla", "xlt", "xlb", "xld", ("dummy", "xm1"),
-     ("pattern", "xm1 xm2", "ABBAABBA"), ("dummy", "xm1"), "tap"),
+    ("n", "tap", "xbd", "xtl", "tap", "xlc", "xla", "xlt", ("flip", "xlb"), ("flip", "xld"),
+     ("dummy", "xm1"),
+     ("pattern", "xm1 xm2", "aBbAaBbA"), ("dummy", "xm1"), "tap"),
     ("r", ("space", 24.0), "xs1", "xl1", "xl2", "xs2"),
 ]
 COMPARATOR_PAIRS = [("dn", "dp"), ("inp", "inn"), ("rn", "rp"), ("fa", "fb"), ("sp", "sn"),
@@ -190,19 +191,23 @@ def device_terminals(drawing, cell, model):
 
 
 def expand(item, devices):
-    """Fingers of one row item as (device, model, nets)."""
+    """Fingers of one row item as (device, model, nets, mirrored)."""
     if isinstance(item, str):
         model, nets, params = devices[item]
-        return [(item, model, nets)] * finger_count(item, model, params)
+        return [(item, model, nets, False)] * finger_count(item, model, params)
+    if item[0] == "flip":
+        return [(dev, model, nets, True) for dev, model, nets, _ in expand(item[1], devices)]
     if item[0] == "dummy":
         model, nets, params = devices[item[1]]
-        return [(item[1], model, ["vss"] * len(nets))]
+        return [(item[1], model, ["vss"] * len(nets), False)]
     if item[0] == "pattern":
+
+        # A lower-case letter is a mirrored finger
         names = item[1].split()
-        return [(names[ord(c) - ord("A")], devices[names[ord(c) - ord("A")]][0],
-                 devices[names[ord(c) - ord("A")]][1]) for c in item[2]]
+        return [(names[ord(c.upper()) - ord("A")], *devices[names[ord(c.upper()) - ord("A")]][:2],
+                 c.islower()) for c in item[2]]
     model, nets, params = devices[item[0]]
-    return [(item[0], model, nets)] * (item[2] - item[1])
+    return [(item[0], model, nets, False)] * (item[2] - item[1])
 
 
 def build(drawing, name, rows, devices, cells, ports, pairs, instances=None, extend_ports=False):
@@ -237,24 +242,30 @@ def build(drawing, name, rows, devices, cells, ports, pairs, instances=None, ext
             if kind == "c":
                 cell, stubs = instances[item]
                 bbox = cell.dbbox()
+                trans = db.DCplxTrans(1, 0, False, x - bbox.left, -bbox.bottom)
                 dx, dy = x - bbox.left, -bbox.bottom
-                parts.append(("cell", cell, dx, dy))
+                parts.append(("cell", cell, trans))
                 for net, cx in stubs:
                     terms.append((net, "down", "m3", cx + dx - 0.2, cx + dx + 0.2, bbox.bottom + dy))
                 x += bbox.width() + 4.0
                 continue
-            for dev, model, nets in expand(item, devices):
+            for dev, model, nets, mirrored in expand(item, devices):
                 cell = cells[device_kind(dev, model, devices[dev][2])]
                 bbox = cell.dbbox()
 
                 # Keep every diffusion within latch-up reach of a tap
                 if kind in "np" and x + bbox.width() - last_tap > TAPREACH:
                     add_tap()
-                dx, dy = x - bbox.left, -bbox.bottom
-                parts.append(("cell", cell, dx, dy))
-                run.append((cell, dx, dy))
+
+                # Mirror a device where the right half of a matched group needs it
+                if mirrored:
+                    trans = db.DCplxTrans(1, 180, True, x + bbox.right, -bbox.bottom)
+                else:
+                    trans = db.DCplxTrans(1, 0, False, x - bbox.left, -bbox.bottom)
+                parts.append(("cell", cell, trans))
+                run.append((cell, trans))
                 for net, (tbox, way) in zip(nets, device_terminals(drawing, cell, model)):
-                    tbox = tbox.moved(dx, dy)
+                    tbox = tbox.transformed(trans)
                     end = tbox.top if way == "up" else tbox.bottom
                     if way == "down" and tbox.width() > 0.29:
                         centre = tbox.center().x
@@ -276,18 +287,20 @@ def build(drawing, name, rows, devices, cells, ports, pairs, instances=None, ext
             if net not in bands[channel][band]:
                 bands[channel][band].append(net)
 
-    # Put each sensitive pair next to the row it serves, with a vss track on each side of each net
+    # Put each sensitive pair next to the row it serves, both nets wherever one of them is,
+    # with a vss track on each side of each net
     shields = {}
     for channel in bands:
         for b, band in enumerate(channel):
             blocks = []
             for pair in pairs:
-                found = [n for n in pair if n in band]
-                if not found:
+                if not any(n in band for n in pair):
                     continue
+                found = list(pair)
                 block = [f"vss~{len(shields)}"]
                 for n in found:
-                    band.remove(n)
+                    if n in band:
+                        band.remove(n)
                     block += [n, f"vss~{len(shields) + len(block) // 2 + 1}"]
                 shields.update({n: found for n in block if n.startswith("vss~")})
                 blocks += block
@@ -351,13 +364,13 @@ def build(drawing, name, rows, devices, cells, ports, pairs, instances=None, ext
                 drawing.tap(top, part[1] + x0, part[2] + ry, part[3])
             else:
                 top.insert(db.DCellInstArray(part[1].cell_index(),
-                                             db.DTrans(part[2] + x0, part[3] + ry)))
+                                             db.DCplxTrans(1, 0, False, x0, ry) * part[2]))
         if row["kind"] == "p":
             right = max(p[1] + 0.66 for p in row["parts"] if p[0] == "tap") + x0
             drawing.box(top, "nwell", x0 - 0.2, ry - 0.2, right, ry + row["height"] + 0.2)
         for run in row["runs"]:
             for layer in COVER.get(row["kind"], []):
-                boxes = [b.moved(dx + x0, dy + ry) for cell, dx, dy in run
+                boxes = [b.transformed(trans).moved(x0, ry) for cell, trans in run
                          for b in drawing.shapes(cell, layer)]
                 if boxes:
                     outer = boxes[0]
@@ -381,11 +394,16 @@ def build(drawing, name, rows, devices, cells, ports, pairs, instances=None, ext
             spans.setdefault(key, []).append(xc)
 
     # Draw the tracks and the columns that join them
+    partner = {a: b for first, second in pairs for a, b in ((first, second), (second, first))}
     for key, ty in track_y.items():
         c, b, net = key
         if net in shields:
-            xs = [x for n in shields[net] for x in spans[(c, b, n)]]
+            xs = [x for n in shields[net] for x in spans.get((c, b, n), [])]
             xs += [column_x[n] for n in shields[net] + ["vss"] if n in column_x]
+        elif net in partner:
+
+            # Give both nets of a pair the same track length
+            xs = [x for n in (net, partner[net]) for x in spans.get((c, b, n), []) + [column_x[n]]]
         else:
             xs = spans[key] + ([column_x[net]] if net in column_x else [])
         drawing.box(top, "m2", min(xs) - 0.25, ty - 0.15, max(xs) + 0.25, ty + 0.15)
@@ -426,7 +444,7 @@ def main():
             for item in row[1:]:
                 if item == "tap" or row[0] == "c" or item[0] in ("dummy", "space"):
                     continue
-                for dev, _, _ in expand(item, group):
+                for dev, *_ in expand(item, group):
                     listed[dev] = listed.get(dev, 0) + 1
         for name, (model, nodes, params) in group.items():
             if listed.get(name, 0) != finger_count(name, model, params):

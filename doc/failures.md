@@ -133,3 +133,13 @@ Each entry is a failure met while designing Livaro, with its cause and its fix.
   between two vss tracks, their columns sit side by side with three free slots on
   either side, and the latch devices are ordered so that both input gates have the
   same neighbours. Comparator 0 then tripped 0.5 mV off at tt.
+- **Trip points 9 mV low with the trim switches beside the input pair.** Moving the
+  steering switches of the trim DAC next to the input pair shortened dn and dp to
+  26 fF, but the drains of the trim units then ran up to the preamp row and reached
+  61 fF. When the preamp saturates, the switches on its high side turn off and those
+  drains fall towards vss. They are recharged from the preamp outputs when the input
+  returns, which left the outputs 34 mV apart 7.8 ns after a 0.6 V step and moved
+  every trip point by about 9 mV. The switches went back to the row over the units.
+  With them there the preamp outputs still differ by 41 mV after a step from either
+  side, centred on the settled value, which shows as hysteresis of about 8 mV at the
+  input (the schematic shows under 1 mV).

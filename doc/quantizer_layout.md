@@ -9,11 +9,11 @@ draws the picture below from the GDS.
 
 ## Floor plan
 
-The cell measures 241.4 um by 321.1 um (77,520 um2). The three comparators sit side
+The cell measures 241.4 um by 320.5 um (77,380 um2). The three comparators sit side
 by side along the top. They are copies of one cell, which holds the preamp, the latch
 and the SR latch over the comparator's own trim DAC. The trim DAC's steering switches
-sit in the preamp row beside the input pair, and the load and degeneration resistors
-sit above the pair. Below them are the six threshold
+sit in the row right over the trim units, and the load and degeneration resistors sit
+above the input pair. Below them are the six threshold
 resistors, and below those the mirrors, cascodes and cal switches of the threshold
 currents.
 
@@ -76,19 +76,19 @@ and `qdelay` in the modulator sign-off simulate the extracted netlist.
 |---|---|
 | DRC, KLayout deck and Magic's full rules | 0 errors |
 | LVS | 233 devices and 26 ports match |
-| Extracted wiring capacitance | 4045 fF |
+| Extracted wiring capacitance | 4032 fF |
 
 The heaviest wiring sits on the nets that cross the cell.
 
 | Net | Wiring |
 |---|---|
-| ib0, ib1, ib2 (comparator bias, down the trim DAC rows) | 189 to 200 fF |
-| clk | 110 fF |
-| a0p to a2n (threshold taps) | 44 to 76 fF |
-| xtrim_s4 to xtrim_sh (trim unit drains) | 21 to 61 fF |
-| clki (local clock in each comparator) | 39 fF |
+| ib0, ib1, ib2 (comparator bias, down the trim DAC rows) | 177 to 187 fF |
+| clk | 108 fF |
+| a0p to a2n (threshold taps) | 47 to 80 fF |
+| xtrim_s4 to xtrim_sh (trim unit drains) | 20 to 44 fF |
+| dn, dp (preamp outputs) | 36 to 38 fF |
+| clki (local clock in each comparator) | 37 fF |
 | rn, rp (latch outputs) | 28 to 29 fF |
-| dn, dp (preamp outputs) | 26 to 27 fF |
 
 The extracted clock-to-output delay at 1 mV of overdrive, the worst comparator and
 edge, is below. The limit is 6 ns and the stretch goal is 4 ns.
