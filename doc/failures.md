@@ -138,8 +138,17 @@ Each entry is a failure met while designing Livaro, with its cause and its fix.
   26 fF, but the drains of the trim units then ran up to the preamp row and reached
   61 fF. When the preamp saturates, the switches on its high side turn off and those
   drains fall towards vss. They are recharged from the preamp outputs when the input
-  returns, which left the outputs 34 mV apart 7.8 ns after a 0.6 V step and moved
-  every trip point by about 9 mV. The switches went back to the row over the units.
-  With them there the preamp outputs still differ by 41 mV after a step from either
-  side, centred on the settled value, which shows as hysteresis of about 8 mV at the
-  input (the schematic shows under 1 mV).
+  returns, which left the outputs 34 mV apart 7.8 ns after a 0.6 V step. The switches
+  went back to the row over the units, where the drains carry 20 to 44 fF.
+- **Systematic offset of the extracted comparator.** With every comparator at trim
+  code 16, the extracted comparator 0 tripped 8.6 mV below its threshold at tt with a
+  settled input, against 1.6 mV above it on the schematic. The same run with every
+  coupling capacitor moved to ground gave -4.6 mV, and with no wiring capacitance at
+  all +2.0 mV, so unequal loads and unequal coupling on the two sides shared the
+  blame. Both nets of a pair now get tracks of the same length in the same channels,
+  the right half of the latch is mirrored and the input fingers alternate in
+  direction, which brought the settled trip point to -5.0 mV. After a 0.6 V step from
+  either side it is -9.3 and -2.7 mV, because the trim unit drains still recharge
+  slowly. The trim DAC covers this in operation (40 mV range), but `qdelay` searches
+  only 10 mV either side of the threshold at code 16. These trip points come from a
+  one-off transient bisection on the extracted netlist at tt, outside the sign-off.

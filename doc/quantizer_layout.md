@@ -9,7 +9,7 @@ draws the picture below from the GDS.
 
 ## Floor plan
 
-The cell measures 241.4 um by 320.5 um (77,380 um2). The three comparators sit side
+The cell measures 241.4 um by 325.3 um (78,540 um2). The three comparators sit side
 by side along the top. They are copies of one cell, which holds the preamp, the latch
 and the SR latch over the comparator's own trim DAC. The trim DAC's steering switches
 sit in the row right over the trim units, and the load and degeneration resistors sit
@@ -22,18 +22,19 @@ that it uses, and a metal3 column joins its tracks where the net changes channel
 Each column takes the free slot that adds the least track length. The differential
 nets of each comparator (dn and dp, inp and inn, sp and sn, fa and fb, rn and rp,
 latchn and latchp) and the threshold taps (a0p to a2n) run next to the row that they
-serve, each net between two vss tracks, and the columns of a pair sit side by side
-with three free slots on either side. Every port is labelled on its metal3 column in
+serve, each net between two vss tracks. Both nets of a pair get a track in every
+channel that either of them uses, of the same length, and their columns sit side by
+side with three free slots on either side. Every port is labelled on its metal3 column in
 the top cell.
 
 | Structure | Arrangement |
 |---|---|
-| Preamp input pair (xm1, xm2) | Four 3 um fingers each in the order ABBAABBA, a dummy at each end, under one LVT implant |
+| Preamp input pair (xm1, xm2) | Four 3 um fingers each in the order ABBAABBA, every other finger mirrored so that each drain faces a drain of the other device, a dummy at each end, under one LVT implant |
 | Threshold resistors | Six 2.85 um by 26.18 um bars in the order 0p 1n 2p 2n 1p 0n, so that each pair is symmetric about the centre, with a dummy at each end |
 | Threshold sinks (xn2, xn0) and sources (xp2, xp0) | Fingers interleaved ABBA |
 | Trim DAC | 32 units of 1.15 um by 8 um in four rows under its own comparator |
 | Clock | One metal2 track under the comparators, then the same metal3 drop and the same path inside each copy to its local buffer |
-| Latch | xlc, xla, xlt, xlb, xld in that order, so that both input gates have the same neighbours |
+| Latch | xlc, xla, xlt, xlb, xld in that order, with xlb and xld mirrored, so that the two halves are mirror images about the tail device |
 
 ## Schematic changes for drawing
 
@@ -76,7 +77,7 @@ and `qdelay` in the modulator sign-off simulate the extracted netlist.
 |---|---|
 | DRC, KLayout deck and Magic's full rules | 0 errors |
 | LVS | 233 devices and 26 ports match |
-| Extracted wiring capacitance | 4032 fF |
+| Extracted wiring capacitance | 4108 fF |
 
 The heaviest wiring sits on the nets that cross the cell.
 
@@ -84,21 +85,30 @@ The heaviest wiring sits on the nets that cross the cell.
 |---|---|
 | ib0, ib1, ib2 (comparator bias, down the trim DAC rows) | 177 to 187 fF |
 | clk | 108 fF |
-| a0p to a2n (threshold taps) | 47 to 80 fF |
+| a0p to a2n (threshold taps) | 56 to 89 fF |
 | xtrim_s4 to xtrim_sh (trim unit drains) | 20 to 44 fF |
-| dn, dp (preamp outputs) | 36 to 38 fF |
+| dn, dp (preamp outputs) | 38 to 39 fF |
 | clki (local clock in each comparator) | 37 fF |
-| rn, rp (latch outputs) | 28 to 29 fF |
+| rn, rp (latch outputs) | 30 to 32 fF |
+| fa, fb (latch inner nodes) | 19 to 20 fF |
 
 The extracted clock-to-output delay at 1 mV of overdrive, the worst comparator and
-edge, is below. The limit is 6 ns and the stretch goal is 4 ns.
+edge, is below, from `signoff run signoff/quantizer.toml -j 2` on this layout. The
+limit is 6 ns and the stretch goal is 4 ns.
 
 | Corner | Delay (extracted) |
 |---|---|
-| tt | |
-| ss_hot | |
-| ss_cold | |
-| ff_cold | |
+| tt | 2.11 ns |
+| ss_hot | not measured |
+| ss_cold | 3.11 ns |
+| ff_cold | 1.53 ns |
+
+At ss_hot the row is not measured. With the trim held at code 16, the extracted
+comparators trip up to 5 mV below their thresholds with a settled input, and a
+further 4 to 5 mV lower just after a 0.6 V step in y from above. At ss_hot the trip
+point after that step falls just outside the 10 mV window that `qdelay` searches,
+so the testbench finds no falling edge. The row stands in `signoff/pending`. In
+operation the trim DAC cancels the settled part of this offset.
 
 The layout fault `trim_bits_crossed` crosses trim bits 4 and 3 of comparator 2 where
 the trim bus enters the comparator. LVS catches it, because the 16-unit and 8-unit
