@@ -172,11 +172,93 @@ and corner they come from; a row that no run covers yet says so.
      - ``sh_loop`` at every corner: pm_sh at least 65.2 deg (ss_cold), cm_pm_sh at least
        63.7 deg (ff_cold), 81 deg at ss_hot (schematic).
    * - R19
-     - The retime's first latch closes on the next rising edge, while the comparators'
-       set-reset outputs still hold q[n]; their clock-to-output delay (0.32 ns at
-       ff_cold) is the hold margin, less the retime's own clock buffer delay.
+     - The retime's first latch closed on the next rising edge, while the comparators'
+       set-reset outputs still held q[n]; their clock-to-output delay (0.32 ns at
+       ff_cold) was the hold margin, less the retime's own clock buffer delay.
      - medium
-     - Not changed yet: a capture at the falling edge, as planned, would remove the
-       race.
-     - ``mod_sine`` at tt converts correctly; no corner or mismatch run of the
-       whole loop checks this margin yet.
+     - The first retime latch is now open while the clock is high and closes at the
+       falling edge nT + T/2; three more latches launch d and db at nT + 1.5T. Hold
+       margin is half a period plus the comparator delay, setup margin half a period
+       less it (1.8 ns at the 6 ns limit).
+     - R22.
+   * - R20
+     - CI took 352 CPU minutes, about 176 minutes on a two-core machine, past the
+       120-minute limit for a landing.
+     - high
+     - Trip points searched by successive approximation in ``cal`` (78 cycles instead of
+       294), runs that end one cycle after their records, trapezoidal integration with
+       a 3 ns step cap, fewer ``qdelay`` transients, coarser step caps in
+       ``retime_check`` and ``dac_check``. Each change is checked against the old
+       figure at tt (the testbench time notes of the design failures).
+     - CI_TIME_TEXT
+   * - R21
+     - DAC2's unit current took 3.1 us from the start of the supply ramp to settle
+       within 0.2 %, and calibration started at 1.2 us.
+     - high
+     - The DAC diodes and the bias outputs run at four unit currents in four unit
+       devices. The logic waits 48 cycles after the reset release before RC tuning,
+       so with RST_N released at 1.2 us calibration starts at 1.95 us.
+     - Row ``bias_settle`` (own, at most 2 us) at every corner over 3 samples: BIAS_TEXT
+   * - R22
+     - The retime hold race of R19.
+     - medium
+     - Capture at the falling edge (R19).
+     - Rows ``retime_function``, ``retime_delay`` and ``retime_skew`` at every corner,
+       with q changing 0.15 ns and 7.0 ns after the rising edge: RETIME_TEXT
+   * - R23
+     - RC spread ran untuned (R2): RC 0.75 to 1.27 at the corners put an NTF pole at
+       0.955 and cost 4 dB of SQNR.
+     - high
+     - The ``rctune`` replica, 3-bit banks on C1, C2, C_a and C_0 and three tuning steps
+       in the logic ahead of the comparator search (R2).
+     - Row ``rc_residual`` (own, at most 5 %) at every corner over 10 samples:
+       RC_TEXT ``cal_cycles`` with the tuning: CALCYC_TEXT
+   * - R24
+     - INT1's input offset was estimated at about 9 mV (3 sigma) and never simulated,
+       against a DC error limit of 1 % of full scale.
+     - medium
+     - None in this revision. ``int1_offset`` quotes the offset at tt over ten samples.
+       An offset at the summing node moves the DC input by the offset times
+       (1 + R_in/R_g), 0.109 % of full scale a millivolt.
+     - ``int1_offset`` at tt, 10 samples (schematic): sigma 4.16 mV, 3 sigma 12.5 mV at
+       the summing nodes, so the DC error budget is 1.36 % of full scale at 3 sigma
+       from the offset alone, over the 1 % limit; the 0.2 % (2 mV) budget of the plan
+       is not met. ``main_dc`` passes on its three samples. The input pair is not the
+       main contributor (about 1.4 mV sigma for 8 um2); the first-stage loads and the
+       CMFB are the next place to look. Open.
+   * - R25
+     - The plain mean of 200 four-level codes steps in 0.33 % of full scale and carries
+       the integrator states at both ends, near the 1 % limit.
+     - medium
+     - ``mod_dc`` takes a symmetric sinc-squared (triangular) weighted mean over the
+       same 200 cycles at every corner.
+     - ``tests/test_records.py`` runs the sampled loop at 1/8 of full scale from rest:
+       the weighted mean is 0.018 % from the loop's long-run mean, the plain mean
+       0.23 % (design). DC_TEXT
+   * - R26
+     - ``sh_step``, ``comp_trim``, ``dac_check`` and ``retime_check`` ran at tt only.
+     - medium
+     - Own rows at every corner: trim range and monotonicity, S/H gain and slave
+       settling, DAC common-mode current, retime function, delay and skew. Run at the
+       corners for the first time they found R28 and R29.
+     - BLOCK_TEXT
+   * - R27
+     - The blocks were never run at the crossings the specification's ranges allow.
+     - medium
+     - ``make crossed`` runs each block's shortest testbench at ss with RC low at 1.7 V
+       and -40 C, at ff with RC high at 1.7 V and 105 C, and the comparators, retime
+       and DACs also at sf (1.7 V, 105 C) and fs (1.7 V, -40 C), outside CI.
+     - CROSSED_TEXT
+   * - R28
+     - At 1.7 V, ss, cold the standard-Vt S/H switches were nearly off at mid-rail, so
+       the S/H held 10 % of its input (92 % at ss_hot).
+     - high
+     - Sampling, autozero and slave switches are lvt, the slave switches 8 um wide with
+       half-size dummies (three attempts in the design failures).
+     - SH_TEXT
+   * - R29
+     - The trim range was -37.1 to +37.6 mV at ss_cold and -39.5 to +40.0 mV at ss_hot,
+       short of +-40 mV.
+     - medium
+     - Trim units 1.3 um wide instead of 1.15 um.
+     - TRIM_TEXT

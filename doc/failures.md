@@ -247,3 +247,53 @@ which is shared, so they scatter by about 10 %.
   inside the same loop, was expanded before the `set` ran, so each bisection took one
   step. The loop now has a fixed count and a budget of steps.
 
+
+## Layout
+
+- **Pfet wells without a tap.** Each generated pfet brought its own well, and the
+  implant and well boxes were first merged over each run of devices between taps, so
+  the taps sat in wells of their own. DRC found wells under 0.84 um and 1.27 um apart,
+  and LVS found 77 pfet bodies off vdd. One well now covers each pfet row with its taps.
+- **Tap contacts 0.17 um apart.** The hand-drawn taps spaced their mcons at the licon
+  pitch, under the 0.19 um rule, and gave li no 0.08 um margin. The mcon pitch is now
+  0.36 um and li overlaps the licons by 0.08 um at the sides.
+- **Latch-up reach.** Taps at the row ends left diffusions more than 15 um from a tap
+  in the long rows (LU.2, LU.3). A tap is now placed wherever a run of devices
+  would pass 25 um.
+- **Short metal3 columns.** A port column that joins one track was 0.4 um long and
+  broke the 0.24 um2 minimum area. Every column is now at least 0.8 um long.
+- **Thresholds moved 4 mV.** The kit-width resistor lengths were first fitted with
+  the kit's plain model library, whose res_high_po differs by 2 % from the models
+  that the testbenches use. The lengths were refitted with the sign-off header, which
+  brought the trip errors back to within 0.1 mV of the w = 4 um schematic.
+- **Latch nodes at 64 fF.** The first floor plan put every metal3 column in a strip
+  at the left of the cell, so each net that changes channel ran the width of the cell
+  on metal2. Each column now sits on the free slot nearest the middle of its stubs,
+  which took the latch nodes to 32 fF and the whole wiring from 4.1 to 2.7 pF.
+- **Comparators tripping more than 10 mV off.** The first extracted `qdelay` run at tt
+  found every trip point outside its 10 mV search window. The clock and its local
+  copies ran beside dp (1.2 fF from clk, 1.5 fF from clki) while clkb ran beside dn
+  (2.4 fF), so every clock edge kicked the preamp outputs apart. The differential
+  nets of each comparator and the threshold taps now run on neighbouring tracks
+  between two vss tracks, their columns sit side by side with three free slots on
+  either side, and the latch devices are ordered so that both input gates have the
+  same neighbours. Comparator 0 then tripped 0.5 mV off at tt.
+- **Trip points 9 mV low with the trim switches beside the input pair.** Moving the
+  steering switches of the trim DAC next to the input pair shortened dn and dp to
+  26 fF, but the drains of the trim units then ran up to the preamp row and reached
+  61 fF. When the preamp saturates, the switches on its high side turn off and those
+  drains fall towards vss. They are recharged from the preamp outputs when the input
+  returns, which left the outputs 34 mV apart 7.8 ns after a 0.6 V step. The switches
+  went back to the row over the units, where the drains carry 20 to 44 fF.
+- **Systematic offset of the extracted comparator.** With every comparator at trim
+  code 16, the extracted comparator 0 tripped 8.6 mV below its threshold at tt with a
+  settled input, against 1.6 mV above it on the schematic. The same run with every
+  coupling capacitor moved to ground gave -4.6 mV, and with no wiring capacitance at
+  all +2.0 mV, so unequal loads and unequal coupling on the two sides shared the
+  blame. Both nets of a pair now get tracks of the same length in the same channels,
+  the right half of the latch is mirrored and the input fingers alternate in
+  direction, which brought the settled trip point to -5.0 mV. After a 0.6 V step from
+  either side it is -9.3 and -2.7 mV, because the trim unit drains still recharge
+  slowly. The trim DAC covers this in operation (40 mV range), but `qdelay` searches
+  only 10 mV either side of the threshold at code 16. These trip points come from a
+  one-off transient bisection on the extracted netlist at tt, outside the sign-off.
