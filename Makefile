@@ -30,6 +30,8 @@ build/rtl/cal_fsm: rtl/cal_fsm.sv
 layout:
 	$(KLAYOUT_PYTHON) layout/quantizer.py build/gds/quantizer.gds
 	$(KLAYOUT_PYTHON) doc/plot_layout.py build/gds/quantizer.gds doc/quantizer_layout.png
+	signoff extract layout/extract.toml quantizer
+	$(PYTHON) layout/merge_parallel.py build/extracted/quantizer.spice build/extracted/quantizer_merged.spice
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -60,19 +60,21 @@ op
 set vthr = "$&v(vt)"
 destroy all
 
-let resolution = 0.02 / 512
+let resolution = 0.04 / 1024
 foreach k 0 1 2
   let th = $vthr*($k - 1)
   let trip = th
   foreach up 1 0
-    * Bisect the trip point after the opposite decision; the falling edge first
-    * searches eight steps around the rising edge's trip point
+    * Bisect the trip point within 20 mV of the threshold after the opposite
+    * decision; the falling edge first searches eight steps around the rising edge's
+    * trip point. The extracted comparators trip up to 11 mV off at code 16 after
+    * the 0.6 V step at ss_hot.
     if $up = 1
       set dir = rise
       alter vfrom dc = -0.6
-      let lo = th - 0.01
-      let hi = th + 0.01
-      let left = 9
+      let lo = th - 0.02
+      let hi = th + 0.02
+      let left = 10
       let narrow = 0
     else
       set dir = fall
@@ -84,7 +86,7 @@ foreach k 0 1 2
     end
     let lo_moved = 0
     let hi_moved = 0
-    repeat 12
+    repeat 14
       if left gt 0
         let mid = (lo + hi)/2
         alter vto dc = $&mid
@@ -103,9 +105,9 @@ foreach k 0 1 2
         let left = left - 1
         * a trip outside the narrow window: search the whole window
         if left = 0 & narrow = 1 & (lo_moved = 0 | hi_moved = 0)
-          let lo = th - 0.01
-          let hi = th + 0.01
-          let left = 9
+          let lo = th - 0.02
+          let hi = th + 0.02
+          let left = 10
           let narrow = 0
         end
       end
