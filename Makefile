@@ -6,7 +6,7 @@ CONFIG := signoff/livaro.toml
 BENCH ?= mod_sine
 CORNER ?= tt
 
-.PHONY: blockfit all setup design update-design rtl layout test sim ci signoff clean crossed
+.PHONY: blockfit all setup design update-design rtl layout extract test sim ci signoff clean crossed
 
 all: design rtl
 
@@ -30,6 +30,9 @@ build/rtl/cal_fsm: rtl/cal_fsm.sv
 layout:
 	$(KLAYOUT_PYTHON) layout/quantizer.py build/gds/quantizer.gds
 	$(KLAYOUT_PYTHON) doc/plot_layout.py build/gds/quantizer.gds doc/quantizer_layout.png
+
+# Extract the drawn quantizer and merge its parallel fingers for simulation
+extract: layout
 	signoff extract layout/extract.toml quantizer
 	$(PYTHON) layout/merge_parallel.py build/extracted/quantizer.spice build/extracted/quantizer_merged.spice
 

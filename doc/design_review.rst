@@ -248,7 +248,14 @@ and corner they come from; a row that no run covers yet says so.
      - ``make crossed`` runs each block's shortest testbench at ss with RC low at 1.7 V
        and -40 C, at ff with RC high at 1.7 V and 105 C, and the comparators, retime
        and DACs also at sf (1.7 V, 105 C) and fs (1.7 V, -40 C), outside CI.
-     - CROSSED_TEXT
+     - ``make crossed`` on this revision (schematic, the quantizer extracted): at ss, RC
+       low every block row holds but ``sh_gain`` (-1.30 %); bias settles in 1.47 us.
+       At ff, RC high, 1.7 V, 105 C the int1 and S/H op-amps hold their output common
+       mode 11.5 mV above VCM, past the 10 mV their loop testbenches accept, so those
+       two give no margin (int2 reads 93.9 deg, 82.4 deg CM), ``sh_gain`` reads
+       -1.23 %, and the bias settles in 1.81 us, 0.14 us ahead of the tuning start. At
+       sf and fs the trim (+-47.8 and +-44.0 mV at least), DAC and retime rows hold.
+       The misses are listed in ``signoff/pending`` (crossed_corners, sh_gain).
    * - R28
      - At 1.7 V, ss, cold the standard-Vt S/H switches were nearly off at mid-rail, so
        the S/H held 10 % of its input (92 % at ss_hot).

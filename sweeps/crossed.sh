@@ -12,10 +12,10 @@ run() {
   local bench=$1 corner=$2
   echo "crossed: $bench at $corner" >&2
   signoff sim sweeps/crossed.toml "$bench" --corner "$corner" --out "$out/${bench}_$corner" > "$out/${bench}_$corner.log" 2>&1
-  if ! grep -qE "^$bench $corner: [a-z_0-9]+=" "$out/${bench}_$corner.log"; then
+  if ! grep -qE "^$bench $corner( mismatch)?: [a-z_0-9]+=" "$out/${bench}_$corner.log"; then
     echo "$bench $corner: the run gave no figures, see $out/${bench}_$corner.log" >> "$summary"
   fi
-  grep -E "^($bench $corner:|row )" "$out/${bench}_$corner.log" >> "$summary"
+  grep -E "^($bench $corner( mismatch)?:|row )" "$out/${bench}_$corner.log" >> "$summary"
 }
 
 # every block at the two RC crossings, the comparators, retime and DACs also skewed

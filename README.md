@@ -80,6 +80,19 @@ The project needs these tools on the machine:
   OPEN means that everything that failed is listed in `signoff/pending`.
 - ngspice 45 with the d_cosim code model and Icarus Verilog 13, the SKY130 kit under
   `$PDK_ROOT`, and Python 3 with numpy, scipy, matplotlib and pytest.
+- Magic, netgen and KLayout, with `$PYTHON_EXE` the Python that has the klayout
+  module, for the drawn quantizer.
+
+## Start-up and reset
+
+RST_N can be released once the supply is up, and no earlier than 1.2 us after the
+supply starts to ramp. The logic then waits 48 clocks (BIAS_WAIT) before it tunes
+R*C, so calibration starts 1.95 us after the start of the ramp at the earliest. By
+then every DAC unit current is within 0.2 % of its final value and the quantizer's
+cascode gates within 5 mV: the `bias_settle` row reads at most BIAS_SETTLE_WORST over
+every corner and three mismatch samples. The DACs' bias diodes run at four unit
+currents for this reason. RC tuning and the comparator search follow, and DONE rises
+99 clocks after the reset release.
 
 ## Loop design
 
@@ -133,6 +146,28 @@ the replica with the logic through d_cosim and reads R_in and a C1 bank at the c
 code, each with its other end held, so `rc_residual` is |R_in*C1(code) / (r_in*c1) - 1|
 as the integrator sees it.
 
+## Quantizer layout
+
+`make layout` draws the quantizer (`layout/quantizer.py`, with Magic's device
+generators and klayout.db), and `make extract` extracts it with Magic and merges the
+parallel fingers of the extracted netlist (`layout/merge_parallel.py`).
+`signoff/quantizer.toml` checks DRC and LVS and runs `qdelay` on that netlist at
+every corner. The whole-modulator testbenches of `signoff/livaro.toml` still
+simulate the schematic quantizer, because the extracted comparators miss the offset
+row after calibration (see `signoff/pending`). The floor plan, the matching and the
+extracted figures are in [the quantizer layout note](doc/quantizer_layout.md). The
+picture below is generated from the GDS by `doc/plot_layout.py` (`make layout`).
+
+![Quantizer layout](doc/quantizer_layout.png)
+
+## Crossed corners
+
+`make crossed` runs each block's shortest testbench at ss with R*C low at 1.7 V and
+-40 C, at ff with R*C high at 1.7 V and 105 C, and the comparators, retime and DACs
+also at sf (1.7 V, 105 C) and fs (1.7 V, -40 C), against the same rows
+(`sweeps/crossed.toml`). It is not part of CI. Its last run and what it found are in
+the design review (R27).
+
 ## CI time
 
 The long testbenches set the CI time. Measured at tt on this machine, one run of
@@ -155,5 +190,7 @@ run the logic through d_cosim, compiled by `make rtl`.
 | `benches/` | ngspice testbenches, one a locked figure group |
 | `design/` | The loop design and its sampled-loop model |
 | `measure/` | Post-processing of the testbench records |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `signoff/` | The sign-off configurations, the locked limits and the pending list |
+| `layout/` | The quantizer layout script and the finger merge of its extraction |
+| `sweeps/` | The crossed-corner sweep, outside CI |
 | `doc/` | The design review table and the design failures met |

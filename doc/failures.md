@@ -297,3 +297,16 @@ which is shared, so they scatter by about 10 %.
   slowly. The trim DAC covers this in operation (40 mV range), but `qdelay` searches
   only 10 mV either side of the threshold at code 16. These trip points come from a
   one-off transient bisection on the extracted netlist at tt, outside the sign-off.
+- **Extracted quantizer 2.8 times slower than its schematic.** Magic extracts every
+  finger as its own device, so the 233 devices of the schematic became 426, and
+  `cal` at tt took 362 s of CPU time instead of 128 s. `layout/merge_parallel.py`
+  merges fingers that share all four nets, width and length into one instance with
+  m and mult, which the kit's mismatch model scales as the summed area, and keeps
+  every extracted capacitor. The same run then took 227 s with the same figures to the
+  microvolt. Grounding the 737 coupling capacitors under 0.1 fF took only 6 % more off
+  and moved the offset after calibration from 1.57 to 1.97 mV, so it is not done.
+- **No falling trip point at ss_hot.** After the 0.6 V step from above, the extracted
+  comparators at code 16 trip 10 to 14 mV below their thresholds at ss_hot, outside the
+  10 mV window that `qdelay` searched. The window is now 20 mV with one more bisection
+  step: 2.89 ns at ss_hot.
+
