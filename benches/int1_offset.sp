@@ -27,7 +27,7 @@ vvg vg 0 {vdd/2}
 xr12p outp vg 0 sky130_fd_pr__res_high_po w=1 l={(r_12-299.4)/325.3-0.247}
 xr12n outn vg 0 sky130_fd_pr__res_high_po w=1 l={(r_12-299.4)/325.3-0.247}
 
-xdut inp inn yp yn sump sumn outp outn rst vcm ib vdd 0 int1
+xdut inp inn yp yn sump sumn outp outn 0 0 0 rst vcm ib vdd 0 int1
 
 .control
 op

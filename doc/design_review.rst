@@ -5,8 +5,8 @@ The plan was reviewed before any circuit was designed, by working concrete cases
 through it. Each row below is one finding: the case that fails, its severity, the
 fix now in the design, and the test or run that covers it with that run's result.
 Figures marked *design* come from ``make design`` (the sampled loop model in
-``design/loop.py``), *schematic* from the transistor testbenches at tt with estimated
-wire loads, and *model* from the real-number model. Runs are named by the testbench
+``design/loop.py``), *schematic* from the transistor testbenches with estimated wire loads, *extracted*
+from the drawn quantizer, and *model* from the real-number model. Runs are named by the testbench
 and corner they come from; a row that no run covers yet says so.
 
 .. list-table::
@@ -118,9 +118,7 @@ and corner they come from; a row that no run covers yet says so.
      - medium
      - 512-cycle record, retime with its own latches, only measured nodes saved, runs that
        end after their records, and trip points searched by successive approximation.
-     - The long testbenches take about 171 CPU minutes at tt: ``cal`` about 62 s a run
-       (40 runs), ``mod_dc`` about 9 min a run (12 runs), ``mod_sine`` about 19 min
-       (one run), ``qdelay`` about 2 min a corner.
+     - See R20: the CI run of this revision takes 300 CPU minutes, over its budget.
    * - R13
      - Four end codes in a row also occur for a valid -3 dBFS input: from rest at the
        crest of a slow tone the loop gives six in a row, so a watch at four resets a
@@ -190,7 +188,12 @@ and corner they come from; a row that no run covers yet says so.
        a 3 ns step cap, fewer ``qdelay`` transients, coarser step caps in
        ``retime_check`` and ``dac_check``. Each change is checked against the old
        figure at tt (the testbench time notes of the design failures).
-     - CI_TIME_TEXT
+     - the CI run of this revision (``bash .ci/run`` on a clean clone): 300 CPU minutes (user plus system), 39 minutes on 8 cores. The old
+       benches came down from 354 to about 171 CPU minutes at tt, but RC tuning and the
+       bias wait add about 75 clocks to each calibration, so ``mod_dc`` takes about
+       130 CPU minutes and ``cal`` about 90. The 180-minute budget is not met
+       (``signoff/pending``, ci_cpu_budget); stopping the analog clock during the bias
+       wait is the next lever.
    * - R21
      - DAC2's unit current took 3.1 us from the start of the supply ramp to settle
        within 0.2 %, and calibration started at 1.2 us.
@@ -198,13 +201,17 @@ and corner they come from; a row that no run covers yet says so.
      - The DAC diodes and the bias outputs run at four unit currents in four unit
        devices. The logic waits 48 cycles after the reset release before RC tuning,
        so with RST_N released at 1.2 us calibration starts at 1.95 us.
-     - Row ``bias_settle`` (own, at most 2 us) at every corner over 3 samples: BIAS_TEXT
+     - Row ``bias_settle`` (own, at most 2 us) at every corner over 3 samples: at most 1.74 us
+       (ss_hot, schematic, CI run). ``cal_cycles`` 98.6 at every corner.
    * - R22
      - The retime hold race of R19.
      - medium
      - Capture at the falling edge (R19).
      - Rows ``retime_function``, ``retime_delay`` and ``retime_skew`` at every corner,
-       with q changing 0.15 ns and 7.0 ns after the rising edge: RETIME_TEXT
+       with q changing 0.15 ns and 7.0 ns after the rising edge: no bit
+       wrong at any corner, delay at most 338 ps (ss_hot), skew 8.9 ps at tt but
+       42.2 ps at ss_hot, over its 30 ps row (pending). ``mod_sine`` at tt: 45.06 dB
+       (schematic, CI run).
    * - R23
      - RC spread ran untuned (R2): RC 0.75 to 1.27 at the corners put an NTF pole at
        0.955 and cost 4 dB of SQNR.
@@ -212,7 +219,8 @@ and corner they come from; a row that no run covers yet says so.
      - The ``rctune`` replica, 3-bit banks on C1, C2, C_a and C_0 and three tuning steps
        in the logic ahead of the comparator search (R2).
      - Row ``rc_residual`` (own, at most 5 %) at every corner over 10 samples:
-       RC_TEXT ``cal_cycles`` with the tuning: CALCYC_TEXT
+       at most 2.45 % (ss_cold, schematic, CI run). ``cal_cycles`` with the tuning: 98.6
+       at every corner (limit 200).
    * - R24
      - INT1's input offset was estimated at about 9 mV (3 sigma) and never simulated,
        against a DC error limit of 1 % of full scale.
@@ -220,12 +228,13 @@ and corner they come from; a row that no run covers yet says so.
      - None in this revision. ``int1_offset`` quotes the offset at tt over ten samples.
        An offset at the summing node moves the DC input by the offset times
        (1 + R_in/R_g), 0.109 % of full scale a millivolt.
-     - ``int1_offset`` at tt, 10 samples (schematic): sigma 4.16 mV, 3 sigma 12.5 mV at
-       the summing nodes, so the DC error budget is 1.36 % of full scale at 3 sigma
-       from the offset alone, over the 1 % limit; the 0.2 % (2 mV) budget of the plan
-       is not met. ``main_dc`` passes on its three samples. The input pair is not the
-       main contributor (about 1.4 mV sigma for 8 um2); the first-stage loads and the
-       CMFB are the next place to look. Open.
+     - ``int1_offset`` at tt, 10 samples (schematic, ``signoff sim``): sigma 2.27 mV,
+       6.8 mV at 3 sigma at the summing nodes, so 0.74 % of full scale of DC error at 3
+       sigma from the offset alone; the 0.2 % (2 mV) budget of the plan is not met.
+       A run before the banks were added read sigma 4.16 mV on other draws. ``main_dc``
+       reads up to 0.95 % on its three samples. The input pair alone gives about
+       1.4 mV sigma for 8 um2; the first-stage loads and the CMFB are the next place to
+       look. Open (``signoff/pending``, int1_offset_budget).
    * - R25
      - The plain mean of 200 four-level codes steps in 0.33 % of full scale and carries
        the integrator states at both ends, near the 1 % limit.
@@ -234,14 +243,18 @@ and corner they come from; a row that no run covers yet says so.
        same 200 cycles at every corner.
      - ``tests/test_records.py`` runs the sampled loop at 1/8 of full scale from rest:
        the weighted mean is 0.018 % from the loop's long-run mean, the plain mean
-       0.23 % (design). DC_TEXT
+       0.23 % (design). ``main_dc`` with it: at most 0.95 % (ss_cold sample 2,
+       schematic, CI run), which is mostly INT1's offset (R24).
    * - R26
      - ``sh_step``, ``comp_trim``, ``dac_check`` and ``retime_check`` ran at tt only.
      - medium
      - Own rows at every corner: trim range and monotonicity, S/H gain and slave
        settling, DAC common-mode current, retime function, delay and skew. Run at the
        corners for the first time they found R28 and R29.
-     - BLOCK_TEXT
+     - CI run, schematic, worst corner: trim -43.6 to +44.4 mV (ss_cold), smallest step
+       2.84 mV; S/H gain -1.53 % (ss_cold) and +1.42 % (ss_hot), slave error 0.92 %
+       (ss_hot); DAC common-mode current 2.3 % of a unit (ss_cold); retime 0 errors,
+       338 ps, skew 42.2 ps (ss_hot). The S/H and skew misses are in ``signoff/pending``.
    * - R27
      - The blocks were never run at the crossings the specification's ranges allow.
      - medium
@@ -262,10 +275,30 @@ and corner they come from; a row that no run covers yet says so.
      - high
      - Sampling, autozero and slave switches are lvt, the slave switches 8 um wide with
        half-size dummies (three attempts in the design failures).
-     - SH_TEXT
+     - ``sh_step`` at every corner (CI run, schematic): -0.50 % at tt, -0.35 % at
+       ff_cold, -1.53 % at ss_cold, +1.42 % at ss_hot against 1 %; slave error at most
+       0.92 % (ss_hot) against 0.5 %. Open after three attempts. ``pm_sh`` still at
+       least 64.6 deg.
    * - R29
      - The trim range was -37.1 to +37.6 mV at ss_cold and -39.5 to +40.0 mV at ss_hot,
        short of +-40 mV.
      - medium
      - Trim units 1.3 um wide instead of 1.15 um.
-     - TRIM_TEXT
+     - ``comp_trim`` (CI run, schematic): -43.6 to +44.4 mV at ss_cold, -47.7 to
+       +49.0 mV at most; LSB 3.07 mV at tt. ``cal`` offset after calibration at most
+       2.22 mV (ff_cold sample 5, limit 3).
+   * - R30
+     - The drawn comparators keep a memory of their last decision: at code 16 they trip
+       up to 5 mV off with a settled input and up to 14 mV off just after a 0.6 V step
+       at ss_hot, where the schematic trips within 2 mV. The trim unit drains discharge
+       while the preamp is driven hard, and the wiring on the two sides of each pair
+       differs.
+     - high
+     - Not fixed in this revision. ``qdelay`` searches trip points within 20 mV, so the
+       extracted delay is measured at every corner; the modulator's testbenches keep the
+       schematic quantizer. A dump path for the trim units' high-side switches, or a
+       clamp on the preamp swing, and balanced wiring are the candidates.
+     - ``signoff/quantizer.toml`` (CI run, extracted): delay 1.53 to 3.11 ns, DRC and LVS
+       clean. A rehearsal with the extracted quantizer in ``cal`` read offset_after_cal
+       up to 4.1 mV at tt over ten samples (schematic: 1.86 mV), and one trip search
+       found decisions 0.9 mV apart. Listed in ``signoff/pending`` (quantizer_in_loop).

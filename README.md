@@ -23,39 +23,47 @@ INP/INN --/\/\--+--[INT1: ota, C1]-- x1 --/\/\--+--[INT2: ota, C2]--+-----> QUAN
 ## Results
 
 The figures below come from the CI run of this revision (`bash .ci/run` on a clean
-clone, `signoff run signoff/livaro.toml`, its spec/table.md), which ends SIGNOFF OPEN
-with only the rows of parts not built yet open. Every figure is from the schematic with
-estimated wire loads; nothing is drawn or extracted yet, and the model rows wait for
-the real-number model. The worst corner is named where the row runs at every corner.
+clone, with `signoff run` on `signoff/livaro.toml` and `signoff/quantizer.toml`),
+which ends SIGNOFF OPEN for the modulator and SIGNOFF PASS for the drawn quantizer.
+The modulator's rows are from the schematic with estimated wire loads between the
+blocks; the quantizer's delay row is from its extracted layout. The worst corner is
+named where the row runs at every corner. Everything that is not met is listed, with
+its reason, in `signoff/pending`.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| main_sndr_tt: SNDR in 2 MHz, -3 dBFS, 512 points | at least 40 dB | 47.6 dB | tt | met (schematic) |
-| power while converting | at most 28 mW | 4.71 mW | tt | met (schematic) |
-| main_dc: DC error at 1/8 of full scale, 3 samples | at most 1 % | 0.83 % | ss_hot | met (schematic) |
-| startup: amplifier CM within 50 mV after the supply ramp | at most 2 us | 1.30 us | ss_cold | met (schematic) |
-| offset_after_cal: comparator offset, 10 samples | at most 3 mV | 1.63 mV | ff_cold | met (schematic) |
-| cal_cycles: reset release to calibration done | at most 200 | 99 | tt | met (schematic) |
-| rc_residual: tuned loop R*C error, 10 samples | at most 5 % | 2.45 % | ss_cold | met (schematic) |
-| offset_before_cal (quoted) | no limit | 11.1 mV | tt | quoted (schematic) |
-| gbw_int1, gbw_int2 | at least 150 MHz | 927, 411 MHz | ss_hot | met (schematic) |
-| pm_int1, pm_int2 | at least 55 deg | 87.8, 92.1 deg | ss_cold, ff_cold | met (schematic) |
-| cm_pm_int1, cm_pm_int2 | at least 50 deg | 81.5, 78.5 deg | ff_cold | met (schematic) |
-| pm_sh, cm_pm_sh | at least 55, 50 deg | 65.2, 63.7 deg | ss_cold, ff_cold | met (schematic) |
-| quantizer_delay at 1 mV overdrive | at most 6 ns (stretch 4) | 0.62 ns | ss_hot | met (schematic) |
+| main_sndr_tt: SNDR in 2 MHz, -3 dBFS, 512 points | at least 40 dB | 45.06 dB | tt | met (schematic) |
+| power while converting | at most 28 mW | 5.09 mW | tt | met (schematic) |
+| main_dc: DC error at 1/8 of full scale, 3 samples | at most 1 % | 0.95 % | ss_cold | met (schematic) |
+| startup: amplifier CM within 50 mV after the supply ramp | at most 2 us | 1.23 us | ss_cold | met (schematic) |
+| offset_after_cal: comparator offset, 10 samples | at most 3 mV | 2.22 mV | ff_cold | met (schematic) |
+| cal_cycles: reset release to calibration done | at most 200 | 98.6 | every corner | met (schematic) |
+| offset_before_cal (quoted) | no limit | 9.67 mV | ss_hot | quoted (schematic) |
+| gbw_int1, gbw_int2 | at least 150 MHz | 728, 394 MHz | ss_hot | met (schematic) |
+| pm_int1, pm_int2 | at least 55 deg | 86.0, 90.1 deg | ss_cold, ff_cold | met (schematic) |
+| cm_pm_int1, cm_pm_int2 | at least 50 deg | 81.4, 76.2 deg | ff_cold | met (schematic) |
+| pm_sh, cm_pm_sh | at least 55, 50 deg | 64.6, 63.7 deg | ff_cold | met (schematic) |
+| quantizer_delay at 1 mV overdrive, modulator configuration | at most 6 ns (stretch 4) | 0.55 ns | ss_hot | met (schematic) |
+| quantizer_delay at 1 mV overdrive, drawn quantizer | at most 6 ns (stretch 4) | 3.11 ns | ss_cold | met (extracted) |
+| DRC, LVS of the drawn quantizer | 0 errors, match | 0, match | | met (extracted) |
 | watch_valid_inputs: watch resets for valid inputs | at most 0 | 0 | sampled loop | met (design) |
+| bias_settle: DAC currents within 0.2 %, cascodes up | at most 2 us | 1.74 us | ss_hot | met (schematic) |
+| rc_residual: tuned loop R*C error, 10 samples | at most 5 % | 2.45 % | ss_cold | met (schematic) |
+| trim_low, trim_high: trim range | +-40 mV | -43.6, +44.4 mV | ss_cold | met (schematic) |
+| trim_monotonic: smallest step | at least 0.5 mV | 2.84 mV | ss_cold | met (schematic) |
+| dac_cm_current | at most 5 % of a unit | 2.31 % | ss_cold | met (schematic) |
+| retime_function, retime_delay | 0, at most 500 ps | 0, 338 ps | ss_hot | met (schematic) |
+| retime_skew | at most 30 ps | 42.2 ps | ss_hot | pending (schematic) |
+| sh_gain | within 1 % | -1.53, +1.42 % | ss_cold, ss_hot | pending (schematic) |
+| sh_settling | at most 0.5 % | 0.92 % | ss_hot | pending (schematic) |
 | sndr, stf_peaking, model_agreement | 52 dB, 4 dB, 15 % | | | pending: model not built |
 | logic_bench, logic_reset, flow_violations, flow_slack | 0, 0, 0, 0 ns | | | pending: not built |
 
-The rows main_sndr_tt, power, cal_cycles and rc_residual come from single-testbench
-runs made after the RC tuning was added (`signoff sim`), as do the loop rows at tt and
-ss_hot, which still hold with the banks at code 000 (gbw_int1 728 MHz, gbw_int2
-394 MHz, pm_int1 86.8 deg, pm_int2 91.0 deg, cm_pm_int2 79.4 deg, the worst of the
-two corners). A `mod_dc` run at ff_cold, where the raw R*C is 0.74 and the logic picks
-code 000, reads a DC error of 0.17 % and a start-up of 1.05 us. The other rows, and
-cal_cycles at the other corners, are from the CI
-run before the tuning and wait for the next CI run. The tuning lengthens calibration
-by 74 clocks (48 of bias wait, three steps of nine), so every corner should read 99.
+The whole-modulator testbenches still simulate the schematic quantizer: in a run with
+the extracted quantizer the comparator offset after calibration read up to 4.1 mV at
+tt, because the drawn comparators keep a memory of their last decision (the design
+review, R30). The INT1 input offset (6.8 mV at 3 sigma) is over its budget and sets
+most of the DC error (R24).
 
 The loop design prints an ideal SQNR of NTF_new at -3 dBFS of 46.1 dB, so the 52 dB
 model row is expected to stay short of its limit (see the design review, R1).
@@ -89,7 +97,7 @@ RST_N can be released once the supply is up, and no earlier than 1.2 us after th
 supply starts to ramp. The logic then waits 48 clocks (BIAS_WAIT) before it tunes
 R*C, so calibration starts 1.95 us after the start of the ramp at the earliest. By
 then every DAC unit current is within 0.2 % of its final value and the quantizer's
-cascode gates within 5 mV: the `bias_settle` row reads at most BIAS_SETTLE_WORST over
+cascode gates within 5 mV: the `bias_settle` row reads at most 1.74 us (ss_hot) over
 every corner and three mismatch samples. The DACs' bias diodes run at four unit
 currents for this reason. RC tuning and the comparator search follow, and DONE rises
 99 clocks after the reset release.
@@ -170,12 +178,26 @@ the design review (R27).
 
 ## CI time
 
-The long testbenches set the CI time. Measured at tt on this machine, one run of
-`cal` takes about 62 s of CPU time (40 runs: ten mismatch samples at four corners),
-`mod_dc` about 9 minutes (12 runs), `mod_sine` about 19 minutes (one run) and `qdelay`
-about 2 minutes a corner, about 171 CPU minutes in all. Every other testbench takes
-seconds. `doc/failures.md` lists what each testbench does to keep its time down
-(under "Testbench time").
+The CI run of this revision took 300 CPU minutes (user plus system of
+`time bash .ci/run`) and 39 minutes on 8 cores, over the 180 CPU minutes that a
+two-core machine needs to finish inside 120 minutes; this stands in
+`signoff/pending`. The share of each testbench, from the run times of that run:
+
+| Testbench | Runs | CPU a run | CPU in all |
+|---|---|---|---|
+| `mod_dc` | 12 | about 12 min | about 130 min |
+| `cal` | 40 | about 2.2 min | about 90 min |
+| `qdelay`, drawn quantizer (extracted) | 4 | about 7 min | about 27 min |
+| `mod_sine` | 1 | about 22 min | about 22 min |
+| `qdelay`, modulator configuration | 4 | about 2.5 min | about 10 min |
+| `rctune` | 40 | about 13 s | about 8 min |
+| `comp_trim`, `dac_check`, `retime_check` | 4 each | 40 to 80 s | about 10 min |
+| `bias_settle`, `sh_step`, loop benches, `int1_offset` | 42 | seconds | about 2 min |
+| tests, design, layout, DRC, LVS, faults | | | about 2 min |
+
+The RC tuning and the 48-clock bias wait add about 75 clocks to every calibration,
+which `cal`, `mod_dc` and `mod_sine` all run. `doc/failures.md` lists what each
+testbench does to keep its time down (under "Testbench time").
 
 ## Working on a block
 

@@ -122,6 +122,10 @@ Each entry is a failure met while designing Livaro, with its cause and its fix.
   first time, gave -37.1 to +37.6 mV at ss_cold and -39.5 to +40.0 mV at ss_hot against
   the +-40 mV the calibration needs. The trim units are now 1.3 um wide instead of
   1.15 um: -43.9 to +44.3 mV at ss_cold, LSB 3.07 mV at tt.
+- **Retime skew 42 ps at ss_hot.** The retime testbench, run at every corner for the
+  first time, read 8.9 ps at tt and 42.2 ps at ss_hot between d and db, against the
+  DACs' 30 ps. A 1.5 um output pull-down instead of 1 um gave 37.5 ps at ss_hot; the
+  row stays open.
 - **DAC compliance sweep ran out of range at ff_cold.** At 1.9 V the DAC1 sink stays
   within 1 % beyond -0.45 V, so the measure found no edge and voided the run. The sweep
   now spans +-0.7 V.
@@ -309,4 +313,10 @@ which is shared, so they scatter by about 10 %.
   comparators at code 16 trip 10 to 14 mV below their thresholds at ss_hot, outside the
   10 mV window that `qdelay` searched. The window is now 20 mV with one more bisection
   step: 2.89 ns at ss_hot.
+- **Extracted comparators miss the offset row in the loop.** With the extracted
+  quantizer in `cal`, a rehearsal CI run read the offset after calibration up to
+  4.1 mV at tt over ten samples (schematic 1.86 mV), and one search found decisions
+  0.9 mV apart. The drawn comparators remember their last decision (design review,
+  R30), so the trim search and the trip search both see it. The modulator testbenches
+  keep the schematic quantizer until the comparator is mended.
 
