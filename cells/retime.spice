@@ -9,7 +9,7 @@
 * closed.
 
 * size the output stage
-.param wdp=5 wdn=2
+.param wdp=5 wdn=1
 
 * buffer the clock
 xcbp ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ sharp edge into xckp and the clock gates

@@ -118,7 +118,7 @@ and corner they come from; a row that no run covers yet says so.
      - medium
      - 512-cycle record, retime with its own latches, only measured nodes saved, runs that
        end after their records, and trip points searched by successive approximation.
-     - See R20: the CI run of this revision takes 300 CPU minutes, over its budget.
+     - See R20: CI takes 300 CPU minutes, over its budget.
    * - R13
      - Four end codes in a row also occur for a valid -3 dBFS input: from rest at the
        crest of a slow tone the loop gives six in a row, so a watch at four resets a
@@ -188,7 +188,8 @@ and corner they come from; a row that no run covers yet says so.
        a 3 ns step cap, fewer ``qdelay`` transients, coarser step caps in
        ``retime_check`` and ``dac_check``. Each change is checked against the old
        figure at tt (the testbench time notes of the design failures).
-     - the CI run of this revision (``bash .ci/run`` on a clean clone): 300 CPU minutes (user plus system), 39 minutes on 8 cores. The old
+     - the CI run of revision 7a84349 (``bash .ci/run`` on a clean clone, called
+       the CI run below): 300 CPU minutes (user plus system), 39 minutes on 8 cores. The old
        benches came down from 354 to about 171 CPU minutes at tt, but RC tuning and the
        bias wait add about 75 clocks to each calibration, so ``mod_dc`` takes about
        130 CPU minutes and ``cal`` about 90. The 180-minute budget is not met

@@ -22,9 +22,12 @@ INP/INN --/\/\--+--[INT1: ota, C1]-- x1 --/\/\--+--[INT2: ota, C2]--+-----> QUAN
 
 ## Results
 
-The figures below come from the CI run of this revision (`bash .ci/run` on a clean
-clone, with `signoff run` on `signoff/livaro.toml` and `signoff/quantizer.toml`),
-which ends SIGNOFF OPEN for the modulator and SIGNOFF PASS for the drawn quantizer.
+The figures below come from a CI run (`bash .ci/run` on a clean clone, with
+`signoff run` on `signoff/livaro.toml` and `signoff/quantizer.toml`) of revision
+7a84349, whose circuits, testbenches and logic this revision keeps; what came after
+it mends the quoted INT1 offset testbench, lists the retime skew as open and updates
+the documents. With the skew listed, the modulator ends SIGNOFF OPEN and the drawn
+quantizer SIGNOFF PASS.
 The modulator's rows are from the schematic with estimated wire loads between the
 blocks; the quantizer's delay row is from its extracted layout. The worst corner is
 named where the row runs at every corner. Everything that is not met is listed, with
@@ -178,7 +181,7 @@ the design review (R27).
 
 ## CI time
 
-The CI run of this revision took 300 CPU minutes (user plus system of
+That CI run took 300 CPU minutes (user plus system of
 `time bash .ci/run`) and 39 minutes on 8 cores, over the 180 CPU minutes that a
 two-core machine needs to finish inside 120 minutes; this stands in
 `signoff/pending`. The share of each testbench, from the run times of that run:

@@ -124,8 +124,11 @@ Each entry is a failure met while designing Livaro, with its cause and its fix.
   1.15 um: -43.9 to +44.3 mV at ss_cold, LSB 3.07 mV at tt.
 - **Retime skew 42 ps at ss_hot.** The retime testbench, run at every corner for the
   first time, read 8.9 ps at tt and 42.2 ps at ss_hot between d and db, against the
-  DACs' 30 ps. A 1.5 um output pull-down instead of 1 um gave 37.5 ps at ss_hot; the
-  row stays open.
+  DACs' 30 ps. The output stage's weak pull-down is enabled one inverter ahead of its
+  pull-up, and that balance moves with temperature. A 1.5 um pull-down instead of 1 um
+  gave 37.5 ps at ss_hot and a 2 um one 73.6 ps, the pull-down then leading; a whole CI
+  run with the 2 um pull-down read 101.8 ps at ss_cold and main_sndr_tt 41.4 dB. The row
+  stays open; gating both halves from the same clock phase is the next step.
 - **DAC compliance sweep ran out of range at ff_cold.** At 1.9 V the DAC1 sink stays
   within 1 % beyond -0.45 V, so the measure found no edge and voided the run. The sweep
   now spans +-0.7 V.

@@ -97,7 +97,7 @@ The heaviest wiring sits on the nets that cross the cell.
 | fa, fb (latch inner nodes) | 19 to 20 fF |
 
 The extracted clock-to-output delay at 1 mV of overdrive, the worst comparator and
-edge, is below, from the CI run of this revision (`signoff run
+edge, is below, from the CI run of revision 7a84349 (`signoff run
 signoff/quantizer.toml`). The limit is 6 ns and the stretch goal is 4 ns. The schematic gives
 0.45 ns at tt; the wiring on the latch and clock nodes makes up the difference.
 
