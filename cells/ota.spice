@@ -1,21 +1,21 @@
 * Two-stage feed-forward op-amp
-.subckt ota inp inn outp outn cm1s cm1c cm2s cm2c vcm ib vdd vss ccomp=0.4p
+.subckt ota inp inn outp outn cm1s cm1c cm2s cm2c vcm ib vdd vss ccomp=0.4p w1=16 l1=0.5 wf=15 lf=1 wc=10 lc=1
 
 * derive bias references from ib
 xmb0 ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit diode, 10 uA at 2.5 uA/um keeps tails out of triode
 xmb1 pb1 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, feeds the pmos reference
 xmb2 pb2 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit, feeds the output load reference
-xmpr1 pb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pmos unit diode at 1 uA/um, long for first-stage gain
+xmpr1 pb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l={lf} ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pmos unit diode at 1 uA/um, as long as the fixed loads it sets
 xmpr2 pb2 pb2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output load reference at 10 uA/um for headroom
 
 * amplify in the first stage
-xm1a o1a inp t1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 25 uA weak inversion for gm/Id near 20, long for gain and matching
-xm1b o1b inn t1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to xm1a
+xm1a o1a inp t1 vss sky130_fd_pr__nfet_01v8_lvt w={w1} l={l1} ad={w1*0.29} as={w1*0.29} pd={2*(w1+0.29)} ps={2*(w1+0.29)} $ 25 uA weak inversion for gm/Id near 20, long for gain and matching
+xm1b o1b inn t1 vss sky130_fd_pr__nfet_01v8_lvt w={w1} l={l1} ad={w1*0.29} as={w1*0.29} pd={2*(w1+0.29)} ps={2*(w1+0.29)} $ matched to xm1a
 xmt1 t1 ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 units, 50 uA tail
-xm3fa o1a pb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ fixed 15 uA of the 25 uA load
-xm3fb o1b pb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ matched to xm3fa
-xm3ca o1a cm1c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ CMFB share, 10 uA, half the cm1s diode
-xm3cb o1b cm1c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xm3ca
+xm3fa o1a pb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wf} l={lf} ad={wf*0.29} as={wf*0.29} pd={2*(wf+0.29)} ps={2*(wf+0.29)} $ fixed load of wf uA, 15 of the 25 uA by default
+xm3fb o1b pb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wf} l={lf} ad={wf*0.29} as={wf*0.29} pd={2*(wf+0.29)} ps={2*(wf+0.29)} $ matched to xm3fa
+xm3ca o1a cm1c vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={lc} ad={wc*0.29} as={wc*0.29} pd={2*(wc+0.29)} ps={2*(wc+0.29)} $ CMFB share of wc uA from the 20 uA cm1s diode, and wf + wc must be 25
+xm3cb o1b cm1c vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wc} l={lc} ad={wc*0.29} as={wc*0.29} pd={2*(wc+0.29)} ps={2*(wc+0.29)} $ matched to xm3ca
 * place the feed-forward zero with the first-stage capacitors; a smaller ccomp moves it up for faster settling
 xco1a o1a vss sky130_fd_pr__cap_mim_m3_1 w={sqrt(ccomp/2e-15)-0.15} l={sqrt(ccomp/2e-15)-0.15}
 xco1b o1b vss sky130_fd_pr__cap_mim_m3_1 w={sqrt(ccomp/2e-15)-0.15} l={sqrt(ccomp/2e-15)-0.15}
@@ -27,8 +27,8 @@ xmsa d1s o1a s1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 xmsb cm1s vcm s1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xmsa
 xmsc d1s o1b s2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xmsa
 xmsd cm1s vcm s2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xmsa
-xmc1d cm1s cm1s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 uA at balance, same density as xm3ca
-xmc1e d1s d1s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ equalizes the sense drains with xmc1d
+xmc1d cm1s cm1s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l={lc} ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 uA at balance, same length as xm3ca
+xmc1e d1s d1s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l={lc} ad=5.8 as=5.8 pd=40.58 ps=40.58 $ equalizes the sense drains with xmc1d
 
 * drive the outputs from the second stage
 xm5a outp o1a t5 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 100 uA, pair so its current does not hang on the o1 level
