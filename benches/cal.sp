@@ -3,7 +3,7 @@
 .include cells/comparator.spice
 .include cells/quantizer.spice
 .include benches/fsm_bridge.inc
-.param tclk=15.625n vref=0.5 trst={1n+27*tclk}
+.param tclk=15.625n vref=0.5 trst={1n+2*tclk}
 .csparam trst={trst}
 .csparam v_thr={v_thr}
 .csparam rail={vdd}
@@ -21,7 +21,8 @@ vrefmeas vref_node vref_r 0
 xrref vref_r 0 0 sky130_fd_pr__res_high_po w=1 l=76
 fib 0 ib vrefmeas 0.5
 
-* reset released after the three searches before calibration
+* reset released at the start: the three searches before calibration run while the
+* logic waits for the bias, with the trims at code 16 as in reset
 vreset rst_n 0 pwl(0 0 {trst} 0 {trst+1n} {vdd})
 xlogic clk rst_n q2 q1 q0 t0_4 t0_3 t0_2 t0_1 t0_0 t1_4 t1_3 t1_2 t1_1 t1_0
 + t2_4 t2_3 t2_2 t2_1 t2_0 half cal rst1 rst2 dump done 0 rc_start rc2 rc1 rc0 vdd 0 fsm_bridge
@@ -43,8 +44,13 @@ ryn yn_src yn 200
 xq yp yn clk cal t0_4 t0_3 t0_2 t0_1 t0_0 t1_4 t1_3 t1_2 t1_1 t1_0
 + t2_4 t2_3 t2_2 t2_1 t2_0 half q0 q1 q2 ib vdd 0 quantizer
 
-* retime input as the comparators' load
-xload q2 q1 q0 clk d2 d1 d0 db2 db1 db0 vdd 0 retime
+* load each comparator with the input gates of its retime latch, channels at the rails
+xl2p vdd q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xl2n 0 q2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xl1p vdd q1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xl1n 0 q1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xl0p vdd q0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xl0n 0 q0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .save v(q0) v(q1) v(q2) v(yp) v(yn) v(done) v(vdd) v(counted)
 + v(xq.a0p) v(xq.a0n) v(xq.a1p) v(xq.a1n) v(xq.a2p) v(xq.a2n)
@@ -61,9 +67,10 @@ let lsb = 0.25m
 let half_rail = rail / 2
 
 * Search each comparator's trip point by successive approximation in 0.25 mV steps,
-* three before the reset release and three once done has risen. y moves just after
-* a falling clock edge, is left one period to settle, and then each of 8 decisions is
-* read after the falling edge that follows it, where y moves to the next trial.
+* three while the logic waits for the bias and three once done has risen. y moves
+* just after a falling clock edge, is left one period to settle, and then each of 8
+* decisions is read after the falling edge that follows it, where y moves to the next
+* trial.
 let edge = -1
 set started = 0
 foreach phase 0 1

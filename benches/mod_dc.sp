@@ -11,9 +11,9 @@
 .param trst=1.2u vdc=0.125
 .include benches/bench_common.inc
 
-* start the clock on its usual edges once the supply is up, 13 cycles before the
-* reset release; this later definition replaces the common one
-.param clock_start={1n+64*tclk}
+* start the clock on its usual edges three cycles before the reset release; this
+* later definition replaces the common one
+.param clock_start={1n+74*tclk}
 
 * supply ramp from zero over 1 us
 vsupply vsup 0 pwl(0 0 1u {vdd})

@@ -12,6 +12,10 @@
 .param fin={5/(512*tclk)} ain=0.70711
 .include benches/bench_common.inc
 
+* start the clock on its usual edges three cycles before the reset release; this
+* later definition replaces the common one
+.param clock_start={1n+22*tclk}
+
 * supply through its wiring resistance
 vsupply vsup 0 {vdd}
 rsupply vsup vdd 0.05

@@ -116,11 +116,11 @@ foreach k 0 1 2
     let errmv = (trip - th)*1000
     echo "trip_{$k}_{$dir}_mv = $&errmv"
 
-    * Apply 1 mV of overdrive and record the edge; a 20 ps step keeps the delay
-    * within 2 ps of a 10 ps step
+    * Apply 1 mV of overdrive and record the edge; a 50 ps step cap keeps the delay
+    * within 2 ps of a 20 ps cap
     let ytest = trip + 0.001*(2*$up - 1)
     alter vto dc = $&ytest
-    tran 10p $&tstop 0 20p
+    tran 10p $&tstop 0 50p
     wrdata qdelay_{$k}_{$dir}.txt v(clk) v(q$k) v(yp)-v(yn) v(xq.a{$k}p)-v(xq.a{$k}n)
     destroy all
   end
