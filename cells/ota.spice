@@ -34,8 +34,10 @@ xmc1e d1s d1s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l={lc} ad=5.8 as=5.8 pd=4
 xm5a outp o1a t5 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 100 uA, pair so its current does not hang on the o1 level
 xm5b outn o1b t5 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to xm5a
 xmt5 t5 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 units, 200 uA
-xm6fa outp pb2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ fixed 200 uA load
-xm6fb outn pb2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to xm6fa
+* Size the fixed loads for the current they carry, not by the ratio to xmpr2. At 20 um they took 220 to 236 uA and
+* left the CMFB share under 50 uA, so its gate rose until the CMFB mirror output left saturation at ff, 1.7 V, 105 C.
+xm6fa outp pb2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ fixed load, 164 to 177 uA over the corners
+xm6fb outn pb2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.35 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ matched to xm6fa
 xm6ca outp cm2c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ CMFB share, 100 uA nominal with 100 uA of range either way
 xm6cb outn cm2c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xm6ca
 
