@@ -303,3 +303,31 @@ and corner they come from; a row that no run covers yet says so.
        clean. A rehearsal with the extracted quantizer in ``cal`` read offset_after_cal
        up to 4.1 mV at tt over ten samples (schematic: 1.86 mV), and one trip search
        found decisions 0.9 mV apart. Listed in ``signoff/pending`` (quantizer_in_loop).
+   * - R31
+     - At ff, RC high, 1.7 V and 105 C the INT1 and S/H op-amps held their outputs
+       11.6 mV above VCM. The 20 um fixed output loads carried 220 to 236 uA and the
+       tails ran about 8 % under ratio, so the output CMFB share carried 41 to 50 uA
+       instead of 100 uA, and the unequal drains of its error amplifier's mirror gave
+       3.4 to 4.8 mV of offset at the locked corners, up to 11.6 mV where the mirror
+       output reached the edge of saturation.
+     - medium
+     - Fixed output loads 15 um, so the CMFB share carries 97 to 107 uA.
+     - ``int1_loop``, ``int2_loop`` and ``sh_loop`` at the four corners and both RC
+       crossings (schematic, ``signoff sim``): every output within 2.2 mV of VCM, every
+       loop row met, pm_sh 64.5 deg and cm_pm_sh 63.7 deg at ff_cold the lowest.
+   * - R32
+     - ``design/measured_tt.toml``, from which the loop fit takes INT2's pole and the
+       S/H settling, predates the lvt S/H switches: it gives an S/H time constant of
+       0.916 ns where ``sh_loop`` at tt now gives 1.142 ns (INT2 0.928 against
+       0.992 ns). With the fresh figures ``make design`` picks another NTF (OBG 2.0,
+       zeros at 0.016 fs) and then stops, because the loop with the largest b1 that
+       its STF budget allows fails the stress inputs.
+     - medium
+     - Not fixed in this revision. The transistor loop runs with the coefficients of
+       the committed figures and meets its rows (``mod_sine``, ``mod_dc``). The block
+       figures must come from the same extraction as the real-number model, and the NTF
+       search must hold the stress test at the b1 it ends with.
+     - ``make blockfit`` and ``make update-design`` on this revision, in a scratch
+       copy (design): "the loop with its final b1 is unstable under the stress inputs".
+       With the stress test inside the b1 search, the chosen NTF was stable at the
+       trial b1 of 0.6 but not at 0 or 0.05, so no b1 was left.

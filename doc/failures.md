@@ -92,6 +92,31 @@ Each entry is a failure met while designing Livaro, with its cause and its fix.
   input capacitance -390 fF, which outweighs C_h and closes a local loop inside the
   op-amp around the probe. The dummies are now 18 um instead of 20 um, and pm_sh at
   ss_hot is 81 deg.
+- **Output common mode 11.6 mV high at ff, 1.7 V, 105 C.** The 20 um fixed output
+  loads carried 220 to 236 uA and the tails ran about 8 % under their ratio, so the
+  CMFB share carried 41 to 50 uA instead of 100 uA. Its gate then sat about 0.2 V above
+  the diode of the CMFB amplifier's mirror, and the unequal drain voltages in the mirror
+  gave the amplifier an offset of 3.4 to 4.8 mV. At ff, 1.7 V and 105 C the mirror
+  output reached the edge of saturation and the offset rose to 11.6 mV, past the 10 mV
+  that the loop testbenches accept. The fixed loads are now 15 um, the CMFB share
+  carries 97 to 107 uA, and every op-amp output is within 2.2 mV of VCM at the four
+  corners and both crossings.
+- **INT1 offset underestimated.** Ten samples gave 2.27 mV sigma, while 40 samples
+  gave 2.88 mV and the sum of the device shares (a 1 mV source in each gate, scaled by
+  the kit's threshold mismatch of each device) 3.03 mV: the input pair 75 %, the fixed
+  loads 16 %, the CMFB share 9 %. The offset is now quoted from both.
+- **Long CMFB loads in INT1.** A 32/1 um pair with the first-stage loads and the CMFB
+  share at l = 4 cut the offset to 1.4 mV sigma, but the 10/4 um share with its 20/4 um
+  diode put about 1.4 pF on cm1s and cm_pm_int1 fell to 38 deg at ff_cold. The share
+  is now 5 uA, which keeps the margin at 65.6 deg or more.
+- **Large input pair in INT1.** An 88/2 um pair with 20/8 um loads met the 2 mV budget
+  (0.64 mV sigma from the device shares), but `int1_loop`'s open-loop gain flattened
+  at +5 dB above 500 MHz, so no GBW was read, and the loop crossover fell to about
+  200 MHz. The pair is now 40/1 um with the same loads: 1.23 mV sigma (3.7 mV at 3
+  sigma), the budget still missed after these three attempts.
+- **Mismatch draws move with the netlist text.** A brace expression on a device line,
+  even `{16}`, reorders ngspice's fixed-seed draws, so the same sizes gave 2.11 instead
+  of 2.27 mV over the ten samples. Samples are compared between runs of the same netlist.
 
 ## Quantizer
 
@@ -127,8 +152,19 @@ Each entry is a failure met while designing Livaro, with its cause and its fix.
   DACs' 30 ps. The output stage's weak pull-down is enabled one inverter ahead of its
   pull-up, and that balance moves with temperature. A 1.5 um pull-down instead of 1 um
   gave 37.5 ps at ss_hot and a 2 um one 73.6 ps, the pull-down then leading; a whole CI
-  run with the 2 um pull-down read 101.8 ps at ss_cold and main_sndr_tt 41.4 dB. The row
-  stays open; gating both halves from the same clock phase is the next step.
+  run with the 2 um pull-down read 101.8 ps at ss_cold and main_sndr_tt 41.4 dB.
+- **Matched clocks with one C2MOS output stage.** With the pull-down's clock delayed
+  by a transmission gate to match the pull-up's inverter, the skew still read 20.2 ps
+  at ss_hot, because the pull-up outgrows the pull-down when hot and each output edge
+  passed through one of the two alone. Each path now passes one pull-up and one
+  pull-down: a transmission gate opened by both clock phases feeds a static inverter.
+- **Clock phase drift set the skew.** With the clocked stage carrying most of the
+  delay, the spread between ck and ckb (4.4 ps early at ss_hot, 17 ps late at ss_cold)
+  moved the skew from -11 to +17 ps across corners. The output gates open on whichever
+  phase arrives first, so the spread no longer counts.
+- **Shared driver for both output gates.** The opening gate kicked yb by up to 0.32 V,
+  and yb also drove the other side's inverter, so d ran 5 ps behind db on every edge.
+  Each gate now has its own driver off y, and the skew is 6.0 to 7.6 ps at every corner.
 - **DAC compliance sweep ran out of range at ff_cold.** At 1.9 V the DAC1 sink stays
   within 1 % beyond -0.45 V, so the measure found no edge and voided the run. The sweep
   now spans +-0.7 V.
@@ -253,6 +289,45 @@ which is shared, so they scatter by about 10 %.
 - **Search loop ran once.** In the control section `repeat $steps`, with steps set
   inside the same loop, was expanded before the `set` ran, so each bisection took one
   step. The loop now has a fixed count and a budget of steps.
+- **XSPICE truncation factor.** ngspice lowers the truncation factor to 1 for the whole
+  circuit when XSPICE devices are present ("Reducing trtol to 1 for xspice 'A'
+  devices"), so the trtol=15 of the options line never applies in `cal`, `mod_dc` or
+  `mod_sine`. Overriding it with `set xtrtol=7` took about 18 % off `cal`, but one trip
+  point's bracket grew to 0.48 mV for a 0.25 mV step. In `mod_dc` at tt it took
+  585 s to 488 s, moved y at the release from -8.1 to +27.4 mV and sum2's common-mode
+  swing from +11 to +95 mV, and left a comparator output at 1.07 V at a sampling
+  instant, which voided the DC estimate. With bypass=1 as well it took 349 s with the
+  same faults. Neither is used.
+- **Analog clock stopped during the bias wait.** A NAND gate and inverter in the analog
+  clock, enabled by a logic output that falls for the 48-cycle wait, cut `cal`'s time
+  points in the wait from 46 to 29 a cycle. The clock source's corners still set
+  breakpoints, after each of which ngspice restarts from a step of a tenth of the last
+  one. The gate's own inverter edges added about 10 points a cycle whenever the clock
+  ran, so `cal` took 86 s against 83 s, and the gate was not kept.
+- **Clock without breakpoints.** A sine source through two inverters, and a tanh-shaped
+  source, avoid the breakpoints but need small steps on every edge under the truncation
+  factor of 1: the tanh clock took 46,661 Newton iterations in `cal` against 36,663, and
+  the sine was slower still. The trapezoidal 100 ps pulse stays.
+- **Gear and looser tolerances on the extracted quantizer.** With the extracted
+  quantizer, `cal` at tt took 10,744 time points, 2,899 rejected, and 55,876 iterations
+  against 7,547, 773 and 36,663 on the schematic. Gear took 66,688 iterations;
+  abstol=1e-10 or vntol=1e-5 changed nothing. With every extracted capacitor removed
+  the time points fall back to 7,521, and with the coupling capacitors moved to ground
+  they stay at 10,534, so the ground capacitance of the drawn nets sets the extra time
+  points, while the 2,071 coupling capacitors add about 40 % to each iteration.
+- **Trip searches during the bias wait.** `cal` searched the three trip points before
+  calibration while RST_N was still low, 27 cycles ahead of the release, and then
+  waited the logic's 48 cycles for the bias, which its ideal current source does not
+  need. The reset is now released at the second cycle and the first searches run during
+  the wait with the trims at code 16, as in reset. The comparators' load is the retime's
+  input gates instead of the whole retime cell. `cal` at tt takes 128 instead of 153
+  cycles, 71 s instead of about 84 s, with offset_before_mv 2.17, offset_after_mv 1.18
+  and cal_cycles 98.574 unchanged.
+- **Clock before the reset release.** `mod_dc` now starts its clock three cycles before
+  the release instead of 13, and `mod_sine` three instead of 25.
+- **Delay run step, again.** A 50 ps cap on the six delay runs of `qdelay` gives
+  delay_ns 0.4017 against 0.4005 with the 20 ps cap (schematic, tt) and takes about a
+  quarter off the testbench.
 
 
 ## Layout
