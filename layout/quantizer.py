@@ -55,6 +55,10 @@ COMPARATOR_ROWS = [
 ]
 COMPARATOR_PAIRS = [("dn", "dp"), ("inp", "inn"), ("rn", "rp"), ("fa", "fb"), ("sp", "sn"),
                     ("latchn", "latchp")]
+# Nets with a vss track on each side and a free slot on each side of their column: the
+# slow trim unit drains and bias gate, which must not hear a switching net, and the clock
+COMPARATOR_SHIELDED = ["xtrim_s4", "xtrim_s3", "xtrim_s2", "xtrim_s1", "xtrim_s0", "xtrim_sh",
+                       "ib", "clk"]
 COMPARATOR_PORTS = ["inp", "inn", "clk", "t4", "t3", "t2", "t1", "t0", "half", "q", "ib",
                     "vdd", "vss"]
 
@@ -70,6 +74,9 @@ QUANTIZER_ROWS = [
     ("c", "xc0", "xc1", "xc2"),
 ]
 QUANTIZER_PAIRS = [("a0p", "a0n"), ("a1p", "a1n"), ("a2p", "a2n")]
+# Shielded at the top level: the slow mirror and cascode gates, and the clock and cal
+# lines that swing beside them
+QUANTIZER_SHIELDED = ["ib", "pb", "vcn", "vcp", "ib0", "ib1", "ib2", "clk", "cal", "calb"]
 
 
 # Read the schematic cells
@@ -210,7 +217,8 @@ def expand(item, devices):
     return [(item[0], model, nets, False)] * (item[2] - item[1])
 
 
-def build(drawing, name, rows, devices, cells, ports, pairs, instances=None, extend_ports=False):
+def build(drawing, name, rows, devices, cells, ports, pairs, shielded=(), instances=None,
+          extend_ports=False):
     """Place rows, give every net a metal2 track in each channel it needs, join channels on metal3."""
     layout = drawing.layout
     top = layout.create_cell(name)
@@ -304,6 +312,16 @@ def build(drawing, name, rows, devices, cells, ports, pairs, instances=None, ext
                     block += [n, f"vss~{len(shields) + len(block) // 2 + 1}"]
                 shields.update({n: found for n in block if n.startswith("vss~")})
                 blocks += block
+
+            # Give the shielded nets of the band a vss track on each side
+            found = [n for n in shielded if n in band]
+            if found:
+                block = [f"vss~{len(shields)}"]
+                for n in found:
+                    band.remove(n)
+                    block += [n, f"vss~{len(shields) + len(block) // 2 + 1}"]
+                shields.update({n: found for n in block if n.startswith("vss~")})
+                blocks += block
             band[:] = blocks + band if b == 0 else band + blocks[::-1]
     seen = {}
     for channel in bands:
@@ -337,6 +355,15 @@ def build(drawing, name, rows, devices, cells, ports, pairs, instances=None, ext
                    key=lambda k: cost((first, second), k))
         blocked.update(range(slot - 3, slot + 5))
         column_x[first], column_x[second] = slot * COLUMN + 0.45, (slot + 1) * COLUMN + 0.45
+
+    # Keep a free slot on each side of every shielded column
+    for net in shielded:
+        if net not in columns:
+            continue
+        slot = min((k for k in range(1, 2000) if not blocked & {k - 1, k, k + 1}),
+                   key=lambda k: cost((net,), k))
+        blocked.update({slot - 1, slot, slot + 1})
+        column_x[net] = slot * COLUMN + 0.45
     columns = [n for n in columns if n not in column_x]
     columns.sort(key=lambda n: -sum(len(xs) for xs in ranges[n].values()))
     for net in columns:
@@ -453,7 +480,7 @@ def main():
 
     print("quantizer layout: comparator with trim DAC")
     core, stubs = build(drawing, "comparator_core", COMPARATOR_ROWS, comparator, device_cells,
-                        COMPARATOR_PORTS, COMPARATOR_PAIRS, extend_ports=True)
+                        COMPARATOR_PORTS, COMPARATOR_PAIRS, COMPARATOR_SHIELDED, extend_ports=True)
     instances = {}
     for name, model, nodes, params in cells["quantizer"]["devices"]:
         if model == "comparator":
@@ -463,7 +490,7 @@ def main():
     print("quantizer layout: thresholds, bias and the three comparators")
     ports = cells["quantizer"]["ports"]
     top, labels = build(drawing, "quantizer", QUANTIZER_ROWS, quantizer, device_cells, ports,
-                        QUANTIZER_PAIRS, instances=instances)
+                        QUANTIZER_PAIRS, QUANTIZER_SHIELDED, instances=instances)
 
     # Label every port on its metal3 column
     for net in ports:
