@@ -35,6 +35,13 @@ xpb rp clki vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 xpc fa clki vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ precharge of the inner node clears memory
 xpd fb clki vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ precharge of the inner node
 
+* Reset the preamp outputs once the latch has decided
+* The falling latch node shorts dp to dn until the precharge, so each decision
+* starts from a preamp that has not been driven hard. Without it the wired preamp
+* outputs settled for longer than half a period after a large step in y.
+xra dn rn dp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos, on at the preamp common mode where an nfet is not, about 2 k
+xrb dn rp dp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xra, each latch node carries one gate
+
 * Buffer the latch outputs
 * The set-reset gates load rn and rp by a different capacitance in each stored
 * state, which biased the StrongARM towards its last decision (hysteresis of

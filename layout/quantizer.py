@@ -47,7 +47,7 @@ COMPARATOR_ROWS = [
      "xc1n", "xc2n", "xin1", "xin2", "xsa1", "xsa2", "xsb1", "xsb2", "tap"),
     ("p", "tap", "xtrim_xj4", "xtrim_xj3", "xtrim_xj2", "xtrim_xj1", "xtrim_xj0", "xtrim_xjh",
      "xc1p", "xc2p", "xip1", "xip2", "xsa3", "xsa4", "xsb3", "xsb4",
-     "xle", "xlf", "xpa", "xpb", "xpc", "xpd", "tap"),
+     "xle", "xlf", "xra", ("flip", "xrb"), "xpa", "xpb", "xpc", "xpd", "tap"),
     ("n", "tap", "xbd", "xtl", "tap", "xlc", "xla", "xlt", ("flip", "xlb"), ("flip", "xld"),
      ("dummy", "xm1"),
      ("pattern", "xm1 xm2", "aBbAaBbA"), ("dummy", "xm1"), "tap"),
