@@ -43,10 +43,10 @@ COMPARATOR_ROWS = [
     ("n", "tap", "xtrim_xu2", "xtrim_xu1", "xtrim_xu0", "xtrim_xuh", "tap"),
     ("n", "tap", "xtrim_xp4", "xtrim_xn4", "xtrim_xp3", "xtrim_xn3", "xtrim_xp2", "xtrim_xn2",
      "xtrim_xp1", "xtrim_xn1", "xtrim_xp0", "xtrim_xn0", "xtrim_xph", "xtrim_xnh",
-     "xtrim_xi4", "xtrim_xi3", "xtrim_xi2", "xtrim_xi1", "xtrim_xi0", "xtrim_xih",
+     "xtrim_xi4", "xtrim_xi3", "xtrim_xi2", "xtrim_xi1", "xtrim_xi0", "xtrim_xih", "xtrim_xik",
      "xc1n", "xc2n", "xin1", "xin2", "xsa1", "xsa2", "xsb1", "xsb2", "tap"),
     ("p", "tap", "xtrim_xj4", "xtrim_xj3", "xtrim_xj2", "xtrim_xj1", "xtrim_xj0", "xtrim_xjh",
-     "xc1p", "xc2p", "xip1", "xip2", "xsa3", "xsa4", "xsb3", "xsb4",
+     "xtrim_xjk", "xc1p", "xc2p", "xip1", "xip2", "xsa3", "xsa4", "xsb3", "xsb4",
      "xle", "xlf", "xra", ("flip", "xrb"), "xpa", "xpb", "xpc", "xpd", "tap"),
     ("n", "tap", "xbd", "xtl", "tap", "xlc", "xla", "xlt", ("flip", "xlb"), ("flip", "xld"),
      ("dummy", "xm1"),
@@ -56,9 +56,10 @@ COMPARATOR_ROWS = [
 COMPARATOR_PAIRS = [("dn", "dp"), ("inp", "inn"), ("rn", "rp"), ("fa", "fb"), ("sp", "sn"),
                     ("latchn", "latchp")]
 # Nets with a vss track on each side and a free slot on each side of their column: the
-# slow trim unit drains and bias gate, which must not hear a switching net, and the clock
+# slow trim unit drains and bias gate, which must not hear a switching net, the gate of
+# the half switch, which is on only during calibration, and the clock
 COMPARATOR_SHIELDED = ["xtrim_s4", "xtrim_s3", "xtrim_s2", "xtrim_s1", "xtrim_s0", "xtrim_sh",
-                       "ib", "clk"]
+                       "ib", "xtrim_halfi", "clk"]
 COMPARATOR_PORTS = ["inp", "inn", "clk", "t4", "t3", "t2", "t1", "t0", "half", "q", "ib",
                     "vdd", "vss"]
 
