@@ -21,8 +21,11 @@
 + t2_4 t2_3 t2_2 t2_1 t2_0 half q0 q1 q2 ib vdd vss
 
 * Invert cal
-xcn calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum logic device
-xcp calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the nfet
+* When cal falls, the dump switches open at once and the tap switches close only
+* when calb has risen. A minimum inverter on the drawn calb line left the sinks
+* without a path for 0.5 ns, and the mirror gates took several cycles to recover.
+xcn calb cal vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives eight steering gates and the calb line within 0.1 ns
+xcp calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet
 
 * Mirror ib into sinks and a pmos reference
 xnd nd ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA diode, long l for matching in the copies

@@ -66,8 +66,8 @@ COMPARATOR_PORTS = ["inp", "inn", "clk", "t4", "t3", "t2", "t1", "t0", "half", "
 # Quantizer top level, bottom row first; the comparators form the last row
 QUANTIZER_ROWS = [
     ("n", "tap", "xnd", "xndc", "xnr", "xnrc", "xnp", "xdn", "tap",
-     ("pattern", "xn2 xn0", "ABBA" * 4), "tap", "xcn", "tap"),
-    ("n", "tap", "xk2c", "xk0c", "xs2a", "xs2b", "xs0a", "xs0b", "tap"),
+     ("pattern", "xn2 xn0", "ABBA" * 4), "tap"),
+    ("n", "tap", "xk2c", "xk0c", "xs2a", "xs2b", "xs0a", "xs0b", "xcn", "tap"),
     ("p", "tap", "xpd", "xpdc", "xpc", "xb0", "xb1", "xb2", "xdp", "xsu", "xcp", "tap"),
     ("p", "tap", ("pattern", "xp2 xp0", "ABBA" * 8), "tap"),
     ("p", "tap", "xj2c", "xj0c", "xt2a", "xt0a", "xt2b", "xt0b", "tap"),
