@@ -188,13 +188,16 @@ and corner they come from; a row that no run covers yet says so.
        a 3 ns step cap, fewer ``qdelay`` transients, coarser step caps in
        ``retime_check`` and ``dac_check``. Each change is checked against the old
        figure at tt (the testbench time notes of the design failures).
-     - the CI run of revision 7a84349 (``bash .ci/run`` on a clean clone, called
-       the CI run below): 300 CPU minutes (user plus system), 39 minutes on 8 cores. The old
-       benches came down from 354 to about 171 CPU minutes at tt, but RC tuning and the
-       bias wait add about 75 clocks to each calibration, so ``mod_dc`` takes about
-       130 CPU minutes and ``cal`` about 90. The 180-minute budget is not met
-       (``signoff/pending``, ci_cpu_budget); stopping the analog clock during the bias
-       wait is the next lever.
+     - The CI run of revision 98bd274 (``bash .ci/run`` on a clean clone, called the CI
+       run below): 366 CPU minutes (user plus system), 64 minutes on 8 cores, with the
+       extracted quantizer now in ``cal``, ``mod_dc`` and ``mod_sine``. The run of
+       7a84349 with the schematic quantizer took 300. Since then ``cal`` runs its first
+       searches during the bias wait (128 instead of 153 cycles), the delay runs use a
+       50 ps cap and the modulator clocks start three cycles before the release. A
+       stopped analog clock during the bias wait, device bypass, a truncation factor of
+       7, a clock without breakpoints and gear were tried and not kept (the testbench
+       time notes of the design failures). The 180-minute budget is not met
+       (``signoff/pending``, ci_cpu_budget).
    * - R21
      - DAC2's unit current took 3.1 us from the start of the supply ramp to settle
        within 0.2 %, and calibration started at 1.2 us.
@@ -209,10 +212,12 @@ and corner they come from; a row that no run covers yet says so.
      - medium
      - Capture at the falling edge (R19).
      - Rows ``retime_function``, ``retime_delay`` and ``retime_skew`` at every corner,
-       with q changing 0.15 ns and 7.0 ns after the rising edge: no bit
-       wrong at any corner, delay at most 338 ps (ss_hot), skew 8.9 ps at tt but
-       42.2 ps at ss_hot, over its 30 ps row (pending). ``mod_sine`` at tt: 45.06 dB
-       (schematic, CI run).
+       with q changing 0.15 ns and 7.0 ns after the rising edge (CI run, schematic): no
+       bit wrong, delay at most 362 ps and skew at most 7.6 ps (ss_cold). The skew read
+       42.2 ps at ss_hot until the output stage was rebuilt: transmission gates opened
+       by both clock phases, each from its own driver, into static inverters. At the
+       crossed corners (``make crossed``) the skew is at most 9.9 ps. ``mod_sine`` at
+       tt: 46.9 dB (extracted quantizer, CI run).
    * - R23
      - RC spread ran untuned (R2): RC 0.75 to 1.27 at the corners put an NTF pole at
        0.955 and cost 4 dB of SQNR.
@@ -226,16 +231,17 @@ and corner they come from; a row that no run covers yet says so.
      - INT1's input offset was estimated at about 9 mV (3 sigma) and never simulated,
        against a DC error limit of 1 % of full scale.
      - medium
-     - None in this revision. ``int1_offset`` quotes the offset at tt over ten samples.
-       An offset at the summing node moves the DC input by the offset times
-       (1 + R_in/R_g), 0.109 % of full scale a millivolt.
-     - ``int1_offset`` at tt, 10 samples (schematic, ``signoff sim``): sigma 2.27 mV,
-       6.8 mV at 3 sigma at the summing nodes, so 0.74 % of full scale of DC error at 3
-       sigma from the offset alone; the 0.2 % (2 mV) budget of the plan is not met.
-       A run before the banks were added read sigma 4.16 mV on other draws. ``main_dc``
-       reads up to 0.95 % on its three samples. The input pair alone gives about
-       1.4 mV sigma for 8 um2; the first-stage loads and the CMFB are the next place to
-       look. Open (``signoff/pending``, int1_offset_budget).
+     - INT1's op-amp has a 40/1 um input pair, 20/8 um fixed loads and a 5 uA CMFB share
+       at l = 4 (op-amp parameters, the other users keep their sizes). An offset at the
+       summing node moves the DC input by the offset times (1 + R_in/R_g), 0.109 % of
+       full scale a millivolt.
+     - ``int1_offset`` at tt, 10 samples (CI run, schematic): 3.3 mV at 3 sigma (sigma
+       0.83 mV; 1.24 mV over 40 samples), 0.36 % of full scale of DC error at 3 sigma,
+       against 9 mV before (3.03 mV sigma from the device shares: the pair 75 %, the
+       fixed loads 16 %, the CMFB share 9 %). The 2 mV budget is missed after three
+       attempts: an 88/2 um pair meets it but puts about 1.3 pF on each summing node,
+       and ``int1_loop`` then reads no GBW. ``main_dc`` reads at most 0.28 %. Open
+       (``signoff/pending``, int1_offset_budget).
    * - R25
      - The plain mean of 200 four-level codes steps in 0.33 % of full scale and carries
        the integrator states at both ends, near the 1 % limit.
@@ -244,32 +250,32 @@ and corner they come from; a row that no run covers yet says so.
        same 200 cycles at every corner.
      - ``tests/test_records.py`` runs the sampled loop at 1/8 of full scale from rest:
        the weighted mean is 0.018 % from the loop's long-run mean, the plain mean
-       0.23 % (design). ``main_dc`` with it: at most 0.95 % (ss_cold sample 2,
-       schematic, CI run), which is mostly INT1's offset (R24).
+       0.23 % (design). ``main_dc`` with it: at most 0.28 % (ss_cold sample 3,
+       extracted quantizer, CI run).
    * - R26
      - ``sh_step``, ``comp_trim``, ``dac_check`` and ``retime_check`` ran at tt only.
      - medium
      - Own rows at every corner: trim range and monotonicity, S/H gain and slave
        settling, DAC common-mode current, retime function, delay and skew. Run at the
        corners for the first time they found R28 and R29.
-     - CI run, schematic, worst corner: trim -43.6 to +44.4 mV (ss_cold), smallest step
-       2.84 mV; S/H gain -1.53 % (ss_cold) and +1.42 % (ss_hot), slave error 0.92 %
+     - CI run, schematic, worst corner: trim -43.7 to +44.4 mV (ss_cold), smallest step
+       2.83 mV; S/H gain -1.71 % (ss_cold) and +1.31 % (ss_hot), slave error 0.90 %
        (ss_hot); DAC common-mode current 2.3 % of a unit (ss_cold); retime 0 errors,
-       338 ps, skew 42.2 ps (ss_hot). The S/H and skew misses are in ``signoff/pending``.
+       362 ps, skew 7.6 ps (ss_cold). The S/H misses are in ``signoff/pending``.
    * - R27
      - The blocks were never run at the crossings the specification's ranges allow.
      - medium
      - ``make crossed`` runs each block's shortest testbench at ss with RC low at 1.7 V
        and -40 C, at ff with RC high at 1.7 V and 105 C, and the comparators, retime
-       and DACs also at sf (1.7 V, 105 C) and fs (1.7 V, -40 C), outside CI.
-     - ``make crossed`` on this revision (schematic, the quantizer extracted): at ss, RC
-       low every block row holds but ``sh_gain`` (-1.30 %); bias settles in 1.47 us.
-       At ff, RC high, 1.7 V, 105 C the int1 and S/H op-amps hold their output common
-       mode 11.5 mV above VCM, past the 10 mV their loop testbenches accept, so those
-       two give no margin (int2 reads 93.9 deg, 82.4 deg CM), ``sh_gain`` reads
-       -1.23 %, and the bias settles in 1.81 us, 0.14 us ahead of the tuning start. At
-       sf and fs the trim (+-47.8 and +-44.0 mV at least), DAC and retime rows hold.
-       The misses are listed in ``signoff/pending`` (crossed_corners, sh_gain).
+       and DACs also at sf (1.7 V, 105 C) and fs (1.7 V, -40 C), outside CI. The op-amp
+       output common mode that it found 11.6 mV high at ff with RC high is mended (R31).
+     - The crossed runs on this revision (schematic, ``signoff sim`` of
+       ``sweeps/crossed.toml``): every loop, DAC, retime, trim and bias row holds at
+       the crossings; the op-amp outputs sit within 2.2 mV of VCM, pm_sh reads 71.7
+       deg and cm_pm_sh 64.3 deg at ff with RC high, and the bias settles in 1.81 us
+       there. ``sh_gain`` misses at both RC crossings (-1.42 % at ss with RC low,
+       -1.36 % at ff with RC high), as it does at the slow locked corners (R28), and
+       is listed in ``signoff/pending`` (crossed_corners, sh_gain).
    * - R28
      - At 1.7 V, ss, cold the standard-Vt S/H switches were nearly off at mid-rail, so
        the S/H held 10 % of its input (92 % at ss_hot).
@@ -289,20 +295,26 @@ and corner they come from; a row that no run covers yet says so.
        +49.0 mV at most; LSB 3.07 mV at tt. ``cal`` offset after calibration at most
        2.22 mV (ff_cold sample 5, limit 3).
    * - R30
-     - The drawn comparators keep a memory of their last decision: at code 16 they trip
-       up to 5 mV off with a settled input and up to 14 mV off just after a 0.6 V step
-       at ss_hot, where the schematic trips within 2 mV. The trim unit drains discharge
-       while the preamp is driven hard, and the wiring on the two sides of each pair
-       differs.
+     - The drawn comparators kept a memory of their last decision: at code 16 they
+       tripped up to 5 mV off with a settled input and up to 14 mV off just after a
+       0.6 V step at ss_hot, where the schematic trips within 2 mV. The trim unit drains
+       discharged while the preamp was driven hard, and the wiring on the two sides of
+       each pair differed.
      - high
-     - Not fixed in this revision. ``qdelay`` searches trip points within 20 mV, so the
-       extracted delay is measured at every corner; the modulator's testbenches keep the
-       schematic quantizer. A dump path for the trim units' high-side switches, or a
-       clamp on the preamp swing, and balanced wiring are the candidates.
-     - ``signoff/quantizer.toml`` (CI run, extracted): delay 1.53 to 3.11 ns, DRC and LVS
-       clean. A rehearsal with the extracted quantizer in ``cal`` read offset_after_cal
-       up to 4.1 mV at tt over ten samples (schematic: 1.86 mV), and one trip search
-       found decisions 0.9 mV apart. Listed in ``signoff/pending`` (quantizer_in_loop).
+     - Each preamp's outputs are shorted by two pmos switches on the latch nodes once
+       the latch has decided, so every decision starts from a preamp that was not
+       driven hard. The trim unit drains, the bias gates and the clock and cal lines are
+       shielded in the layout, the half switch of each trim DAC has a local copy of
+       half, and calb has a stronger inverter beside the steering switches. The drawn
+       latch nodes carry about 45 fF, so the cross-coupled devices are 2 um instead of
+       1 um (see the last column).
+     - CI run (extracted quantizer in ``cal``, ``mod_dc``, ``mod_sine`` and ``qdelay``):
+       offset after calibration at most 1.81 mV (ss_cold) over the 35 of 40 runs that
+       gave a figure, ``main_dc`` at most 0.28 %, ``main_sndr_tt`` 46.9 dB; the drawn
+       quantizer's own sign-off passed (delay 3.62 ns at ss_cold). Five ``cal`` runs at
+       ss_cold and ss_hot gave no figure, because a decision near a trip point was
+       still between the rails half a period after the edge with the 1 um latch
+       devices. The 2 um latch is checked in the last section of the README.
    * - R31
      - At ff, RC high, 1.7 V and 105 C the INT1 and S/H op-amps held their outputs
        11.6 mV above VCM. The 20 um fixed output loads carried 220 to 236 uA and the

@@ -24,49 +24,52 @@ INP/INN --/\/\--+--[INT1: ota, C1]-- x1 --/\/\--+--[INT2: ota, C2]--+-----> QUAN
 
 The figures below come from a CI run (`bash .ci/run` on a clean clone, with
 `signoff run` on `signoff/livaro.toml` and `signoff/quantizer.toml`) of revision
-7a84349, whose circuits, testbenches and logic this revision keeps; what came after
-it mends the quoted INT1 offset testbench, lists the retime skew as open and updates
-the documents. With the skew listed, the modulator ends SIGNOFF OPEN and the drawn
-quantizer SIGNOFF PASS.
-The modulator's rows are from the schematic with estimated wire loads between the
-blocks; the quantizer's delay row is from its extracted layout. The worst corner is
-named where the row runs at every corner. Everything that is not met is listed, with
-its reason, in `signoff/pending`.
+98bd274. The whole-modulator testbenches simulate the extracted quantizer with the
+other blocks from their schematics and estimated wire loads between them. The drawn
+quantizer ended SIGNOFF PASS. The modulator ended SIGNOFF FAIL: 5 of the 40 `cal` runs
+(ss_cold samples 1, 5 and 8, ss_hot sample 3, and one more) gave no figure, because a
+comparator output sat between the rails at the instant a trip search read it. The drawn
+latch nodes carry about 45 fF, and at the slow corners the 1 um cross-coupled devices
+left a decision within 0.1 mV of the trip point unresolved after half a period. This
+revision widens them to 2 um. It was checked with `cal` at ss_cold and ss_hot over
+their ten samples and with the drawn quantizer's own sign-off, and the whole CI was not
+run again on it. The worst corner is named where the row runs at every corner.
+Everything that is not met is listed, with its reason, in `signoff/pending`.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| main_sndr_tt: SNDR in 2 MHz, -3 dBFS, 512 points | at least 40 dB | 45.06 dB | tt | met (schematic) |
-| power while converting | at most 28 mW | 5.09 mW | tt | met (schematic) |
-| main_dc: DC error at 1/8 of full scale, 3 samples | at most 1 % | 0.95 % | ss_cold | met (schematic) |
-| startup: amplifier CM within 50 mV after the supply ramp | at most 2 us | 1.23 us | ss_cold | met (schematic) |
-| offset_after_cal: comparator offset, 10 samples | at most 3 mV | 2.22 mV | ff_cold | met (schematic) |
-| cal_cycles: reset release to calibration done | at most 200 | 98.6 | every corner | met (schematic) |
-| offset_before_cal (quoted) | no limit | 9.67 mV | ss_hot | quoted (schematic) |
-| gbw_int1, gbw_int2 | at least 150 MHz | 728, 394 MHz | ss_hot | met (schematic) |
-| pm_int1, pm_int2 | at least 55 deg | 86.0, 90.1 deg | ss_cold, ff_cold | met (schematic) |
-| cm_pm_int1, cm_pm_int2 | at least 50 deg | 81.4, 76.2 deg | ff_cold | met (schematic) |
-| pm_sh, cm_pm_sh | at least 55, 50 deg | 64.6, 63.7 deg | ff_cold | met (schematic) |
-| quantizer_delay at 1 mV overdrive, modulator configuration | at most 6 ns (stretch 4) | 0.55 ns | ss_hot | met (schematic) |
-| quantizer_delay at 1 mV overdrive, drawn quantizer | at most 6 ns (stretch 4) | 3.11 ns | ss_cold | met (extracted) |
+| main_sndr_tt: SNDR in 2 MHz, -3 dBFS, 512 points | at least 40 dB | 46.9 dB | tt | met (extracted quantizer) |
+| power while converting | at most 28 mW | 5.25 mW | tt | met (extracted quantizer) |
+| main_dc: DC error at 1/8 of full scale, 3 samples | at most 1 % | 0.28 % | ss_cold | met (extracted quantizer) |
+| startup: amplifier CM within 50 mV after the supply ramp | at most 2 us | 1.30 us | ss_cold | met (extracted quantizer) |
+| offset_after_cal: comparator offset, 10 samples | at most 3 mV | 1.81 mV over the 35 runs that gave a figure | ss_cold | not signed off: 5 runs voided (see above) |
+| cal_cycles: reset release to calibration done | at most 200 | 98.6 | every corner | met where read (extracted quantizer) |
+| offset_before_cal (quoted) | no limit | 17.2 mV | tt | quoted (extracted quantizer) |
+| gbw_int1, gbw_int2 | at least 150 MHz | 758, 395 MHz | ss_hot | met (schematic) |
+| pm_int1, pm_int2 | at least 55 deg | 83.7, 89.8 deg | ss_cold, ff_cold | met (schematic) |
+| cm_pm_int1, cm_pm_int2 | at least 50 deg | 66.0, 73.2 deg | ff_cold | met (schematic) |
+| pm_sh, cm_pm_sh | at least 55, 50 deg | 64.5, 63.7 deg | ff_cold | met (schematic) |
+| quantizer_delay at 1 mV overdrive, modulator configuration | at most 6 ns (stretch 4) | 3.62 ns | ss_cold | met (extracted) |
+| quantizer_delay at 1 mV overdrive, drawn quantizer | at most 6 ns (stretch 4) | 3.62 ns | ss_cold | met (extracted) |
 | DRC, LVS of the drawn quantizer | 0 errors, match | 0, match | | met (extracted) |
 | watch_valid_inputs: watch resets for valid inputs | at most 0 | 0 | sampled loop | met (design) |
-| bias_settle: DAC currents within 0.2 %, cascodes up | at most 2 us | 1.74 us | ss_hot | met (schematic) |
+| bias_settle: DAC currents within 0.2 %, cascodes up | at most 2 us | 1.74 us | ss_hot | met (extracted quantizer) |
 | rc_residual: tuned loop R*C error, 10 samples | at most 5 % | 2.45 % | ss_cold | met (schematic) |
-| trim_low, trim_high: trim range | +-40 mV | -43.6, +44.4 mV | ss_cold | met (schematic) |
-| trim_monotonic: smallest step | at least 0.5 mV | 2.84 mV | ss_cold | met (schematic) |
+| trim_low, trim_high: trim range | +-40 mV | -43.7, +44.4 mV | ss_cold | met (schematic comparator) |
+| trim_monotonic: smallest step | at least 0.5 mV | 2.83 mV | ss_cold | met (schematic comparator) |
 | dac_cm_current | at most 5 % of a unit | 2.31 % | ss_cold | met (schematic) |
-| retime_function, retime_delay | 0, at most 500 ps | 0, 338 ps | ss_hot | met (schematic) |
-| retime_skew | at most 30 ps | 42.2 ps | ss_hot | pending (schematic) |
-| sh_gain | within 1 % | -1.53, +1.42 % | ss_cold, ss_hot | pending (schematic) |
-| sh_settling | at most 0.5 % | 0.92 % | ss_hot | pending (schematic) |
+| retime_function, retime_delay | 0, at most 500 ps | 0, 362 ps | ss_cold | met (schematic) |
+| retime_skew | at most 30 ps | 7.6 ps | ss_cold | met (schematic) |
+| sh_gain | within 1 % | -1.71, +1.31 % | ss_cold, ss_hot | pending (schematic) |
+| sh_settling | at most 0.5 % | 0.90 % | ss_hot | pending (schematic) |
+| int1_offset (quoted, 3 sigma of 10 samples) | no limit | 3.3 mV | tt | quoted (schematic) |
 | sndr, stf_peaking, model_agreement | 52 dB, 4 dB, 15 % | | | pending: model not built |
 | logic_bench, logic_reset, flow_violations, flow_slack | 0, 0, 0, 0 ns | | | pending: not built |
 
-The whole-modulator testbenches still simulate the schematic quantizer: in a run with
-the extracted quantizer the comparator offset after calibration read up to 4.1 mV at
-tt, because the drawn comparators keep a memory of their last decision (the design
-review, R30). The INT1 input offset (6.8 mV at 3 sigma) is over its budget and sets
-most of the DC error (R24).
+The INT1 input offset (3.3 mV at 3 sigma) is over its 2 mV budget after three sizing
+attempts (the design review, R24). The same run of the drawn quantizer's own
+configuration gave DRC 0, an LVS match, delays from 1.85 ns (ff_cold) to 3.62 ns
+(ss_cold), and the planted layout fault caught by LVS.
 
 The loop design prints an ideal SQNR of NTF_new at -3 dBFS of 46.1 dB, so the 52 dB
 model row is expected to stay short of its limit (see the design review, R1).
@@ -163,9 +166,8 @@ as the integrator sees it.
 generators and klayout.db), and `make extract` extracts it with Magic and merges the
 parallel fingers of the extracted netlist (`layout/merge_parallel.py`).
 `signoff/quantizer.toml` checks DRC and LVS and runs `qdelay` on that netlist at
-every corner. The whole-modulator testbenches of `signoff/livaro.toml` still
-simulate the schematic quantizer, because the extracted comparators miss the offset
-row after calibration (see `signoff/pending`). The floor plan, the matching and the
+every corner. `signoff/livaro.toml` simulates the same extracted netlist in `cal`,
+`qdelay`, `mod_dc` and `mod_sine`. The floor plan, the matching and the
 extracted figures are in [the quantizer layout note](doc/quantizer_layout.md). The
 picture below is generated from the GDS by `doc/plot_layout.py` (`make layout`).
 
@@ -181,26 +183,33 @@ the design review (R27).
 
 ## CI time
 
-That CI run took 300 CPU minutes (user plus system of
-`time bash .ci/run`) and 39 minutes on 8 cores, over the 180 CPU minutes that a
-two-core machine needs to finish inside 120 minutes; this stands in
-`signoff/pending`. The share of each testbench, from the run times of that run:
+The CI run of revision 98bd274 took 366 CPU minutes (user plus system of
+`time bash .ci/run`) and 64 minutes on 8 cores, twice the 180 CPU minutes that a
+two-core machine needs to finish inside 120 minutes; this stands in `signoff/pending`
+(ci_cpu_budget). The whole-modulator and calibration testbenches now simulate the
+extracted quantizer, which takes about 1.3 times the schematic's time in `mod_dc`
+and about 2 times in `cal`. The share of each testbench below comes from the run
+times of that run, scaled to its CPU total, because the machine ran more simulations
+than it has cores (three runs of the drawn quantizer's own work beside CI):
 
 | Testbench | Runs | CPU a run | CPU in all |
 |---|---|---|---|
-| `mod_dc` | 12 | about 12 min | about 130 min |
-| `cal` | 40 | about 2.2 min | about 90 min |
-| `qdelay`, drawn quantizer (extracted) | 4 | about 7 min | about 27 min |
-| `mod_sine` | 1 | about 22 min | about 22 min |
-| `qdelay`, modulator configuration | 4 | about 2.5 min | about 10 min |
-| `rctune` | 40 | about 13 s | about 8 min |
-| `comp_trim`, `dac_check`, `retime_check` | 4 each | 40 to 80 s | about 10 min |
-| `bias_settle`, `sh_step`, loop benches, `int1_offset` | 42 | seconds | about 2 min |
-| tests, design, layout, DRC, LVS, faults | | | about 2 min |
+| `mod_dc` | 12 | about 13 min | about 158 min |
+| `cal` | 40 | about 3 min | about 117 min |
+| `mod_sine` | 1 | about 27 min | about 27 min |
+| `qdelay`, drawn quantizer (extracted) | 4 | about 6 min | about 25 min |
+| `qdelay`, modulator configuration (extracted) | 4 | about 4 min | about 15 min |
+| `rctune` | 40 | about 11 s | about 8 min |
+| `comp_trim`, `dac_check`, `retime_check` | 4 each | 50 to 65 s | about 12 min |
+| `bias_settle`, `sh_step`, loop benches, `int1_offset` | 42 | seconds | about 4 min |
+| tests, design, layout, extraction, DRC, LVS, faults | | | about 3 min |
 
-The RC tuning and the 48-clock bias wait add about 75 clocks to every calibration,
-which `cal`, `mod_dc` and `mod_sine` all run. `doc/failures.md` lists what each
-testbench does to keep its time down (under "Testbench time").
+On a quiet machine one `cal` run at tt takes about 150 s with the extracted quantizer
+(71 s with the schematic one) and one `mod_dc` run about 770 s (585 s). The RC tuning
+and the 48-clock bias wait add about 75 clocks to every calibration, which `cal`,
+`mod_dc` and `mod_sine` all run. `doc/failures.md` lists what each testbench does to
+keep its time down, and the simulator options and circuit changes that were tried for
+time and not kept (under "Testbench time").
 
 ## Working on a block
 

@@ -395,6 +395,24 @@ which is shared, so they scatter by about 10 %.
   quantizer in `cal`, a rehearsal CI run read the offset after calibration up to
   4.1 mV at tt over ten samples (schematic 1.86 mV), and one search found decisions
   0.9 mV apart. The drawn comparators remember their last decision (design review,
-  R30), so the trim search and the trip search both see it. The modulator testbenches
-  keep the schematic quantizer until the comparator is mended.
+  R30), so the trim search and the trip search both see it.
+- **Preamp outputs still apart at the next decision.** After a large step in y the
+  wired preamp outputs and the trim unit drains took longer than half a period to
+  settle. Two pmos switches on the latch nodes now short dp to dn from the decision
+  until the precharge, so each decision starts from a preamp that was not driven
+  hard. The trim unit drains, the bias gates and the clock and cal lines are shielded.
+- **Calibration read 3 mV off operation.** The half line runs the length of the
+  quantizer beside the clock, and its switch passed every kick on its gate into outn
+  while half was high. Each trim DAC now drives its half switch from a local copy.
+- **Threshold sinks without a path when cal falls.** The dump switches open at once
+  and the tap switches close only when calb has risen, and a minimum inverter on the
+  drawn calb line left the sinks floating for 0.5 ns, after which the mirror gates
+  took several cycles to recover. calb now has a 2/4 um inverter beside the steering
+  switches.
+- **Decisions left open at the slow corners.** In the CI run with the extracted
+  quantizer in the modulator, 5 of the 40 `cal` runs (ss_cold and ss_hot) gave no
+  figure: a comparator output sat at 0.72 V when a trip search read it. With 1 um
+  cross-coupled devices the drawn latch nodes (about 45 fF) regenerate with a 0.7 ns
+  time constant at ss_cold, and a decision within 0.1 mV of the trip point was still
+  open 7 ns after the edge. The cross-coupled devices are now 2 um.
 

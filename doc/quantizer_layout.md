@@ -73,17 +73,17 @@ capacitance with Magic and runs `qdelay` on the extracted netlist at every corne
 The netlist it simulates is Magic's extraction with the parallel fingers of each
 device merged into one instance (`make extract`, `layout/merge_parallel.py`), which
 keeps every extracted capacitor and gives the same figures as the unmerged netlist at
-1.6 times less CPU time. `signoff/livaro.toml` still simulates the schematic quantizer
-in `cal`, `mod_sine`, `mod_dc` and `qdelay`: with the extracted one the comparator
-offset after calibration read up to 4.1 mV at tt (design review, R30).
+1.6 times less CPU time. `signoff/livaro.toml` simulates the same netlist in `cal`,
+`mod_sine`, `mod_dc` and `qdelay`.
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic's full rules | 0 errors |
-| LVS | 233 devices and 26 ports match |
-| Extracted wiring capacitance | 4108 fF |
+| LVS | 245 devices and 26 ports match |
+| Extracted capacitance, sum of every capacitor | 5507 fF |
 
-The heaviest wiring sits on the nets that cross the cell.
+The heaviest wiring sits on the nets that cross the cell. The figures below were read
+before the shields were added, which load these nets further.
 
 | Net | Wiring |
 |---|---|
@@ -97,23 +97,23 @@ The heaviest wiring sits on the nets that cross the cell.
 | fa, fb (latch inner nodes) | 19 to 20 fF |
 
 The extracted clock-to-output delay at 1 mV of overdrive, the worst comparator and
-edge, is below, from the CI run of revision 7a84349 (`signoff run
-signoff/quantizer.toml`). The limit is 6 ns and the stretch goal is 4 ns. The schematic gives
-0.45 ns at tt; the wiring on the latch and clock nodes makes up the difference.
+edge, is below, from the CI run of revision 98bd274 (`signoff run
+signoff/quantizer.toml`), with the preamp output reset and the shields but the 1 um
+latch devices of that revision. The limit is 6 ns and the stretch goal is 4 ns. The
+schematic gives 0.45 ns at tt; the wiring on the latch and clock nodes makes up the
+difference.
 
 | Corner | Delay (extracted) |
 |---|---|
-| tt | 2.09 ns |
-| ss_hot | 2.89 ns |
-| ss_cold | 3.11 ns |
-| ff_cold | 1.53 ns |
+| tt | 2.54 ns |
+| ss_hot | 3.47 ns |
+| ss_cold | 3.62 ns |
+| ff_cold | 1.85 ns |
 
-With the trim held at code 16, the extracted comparators trip up to 5 mV below their
-thresholds with a settled input, and up to 14 mV below them just after a 0.6 V step in
-y from above at ss_hot, while the rising search finds them within 4 mV. `qdelay`
-therefore searches each trip point within 20 mV of its threshold. In operation the
-trim DAC cancels the settled part of this offset; the part that follows a large step
-is a quantizer error that the loop shapes.
+Before the preamp output reset and the shields, the extracted comparators at trim
+code 16 tripped up to 5 mV below their thresholds with a settled input, and up to
+14 mV below them just after a 0.6 V step in y at ss_hot (design review, R30). `qdelay`
+searches each trip point within 20 mV of its threshold.
 
 The layout fault `trim_bits_crossed` crosses trim bits 4 and 3 of comparator 2 where
 the trim bus enters the comparator. LVS catches it, because the 16-unit and 8-unit
