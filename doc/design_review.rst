@@ -314,7 +314,9 @@ and corner they come from; a row that no run covers yet says so.
        quantizer's own sign-off passed (delay 3.62 ns at ss_cold). Five ``cal`` runs at
        ss_cold and ss_hot gave no figure, because a decision near a trip point was
        still between the rails half a period after the edge with the 1 um latch
-       devices. The 2 um latch is checked in the last section of the README.
+       devices. With the 2 um latch (``signoff sim`` of ``cal``, extracted): every run
+       at ss_cold and ss_hot over ten samples gives a figure, at most 1.64 and 1.71 mV;
+       the drawn quantizer's sign-off passes with 3.28 ns at ss_cold.
    * - R31
      - At ff, RC high, 1.7 V and 105 C the INT1 and S/H op-amps held their outputs
        11.6 mV above VCM. The 20 um fixed output loads carried 220 to 236 uA and the

@@ -27,13 +27,18 @@ The figures below come from a CI run (`bash .ci/run` on a clean clone, with
 98bd274. The whole-modulator testbenches simulate the extracted quantizer with the
 other blocks from their schematics and estimated wire loads between them. The drawn
 quantizer ended SIGNOFF PASS. The modulator ended SIGNOFF FAIL: 5 of the 40 `cal` runs
-(ss_cold samples 1, 5 and 8, ss_hot sample 3, and one more) gave no figure, because a
-comparator output sat between the rails at the instant a trip search read it. The drawn
+(ss_cold samples 1, 5 and 8 and ss_hot sample 3) gave no figure because a comparator
+output sat between the rails at the instant a trip search read it, and in ss_cold sample
+7 two decisions of one search were 0.5 mV apart, past the 0.3 mV the search accepts. The drawn
 latch nodes carry about 45 fF, and at the slow corners the 1 um cross-coupled devices
 left a decision within 0.1 mV of the trip point unresolved after half a period. This
 revision widens them to 2 um. It was checked with `cal` at ss_cold and ss_hot over
-their ten samples and with the drawn quantizer's own sign-off, and the whole CI was not
-run again on it. The worst corner is named where the row runs at every corner.
+their ten samples (`signoff sim`, extracted quantizer): every run gave a figure, offset
+after calibration at most 1.64 mV at ss_cold and 1.71 mV at ss_hot, cal_cycles 98.6,
+and at tt and ff_cold in separate runs of the same circuit at most 1.59 and 1.75 mV.
+Its drawn quantizer's own sign-off (`signoff run signoff/quantizer.toml`) passed with
+delays from 1.69 ns (ff_cold) to 3.28 ns (ss_cold). The whole CI was not run again on
+it. The worst corner is named where the row runs at every corner.
 Everything that is not met is listed, with its reason, in `signoff/pending`.
 
 | Row | Limit | Result | Where | Status |

@@ -414,5 +414,7 @@ which is shared, so they scatter by about 10 %.
   figure: a comparator output sat at 0.72 V when a trip search read it. With 1 um
   cross-coupled devices the drawn latch nodes (about 45 fF) regenerate with a 0.7 ns
   time constant at ss_cold, and a decision within 0.1 mV of the trip point was still
-  open 7 ns after the edge. The cross-coupled devices are now 2 um.
+  open 7 ns after the edge. In one more run two decisions of a search were 0.5 mV apart.
+  The cross-coupled devices are now 2 um, and `cal` at every corner over ten samples
+  gives a figure for each run, at most 1.75 mV (ff_cold).
 

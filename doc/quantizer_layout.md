@@ -97,18 +97,17 @@ before the shields were added, which load these nets further.
 | fa, fb (latch inner nodes) | 19 to 20 fF |
 
 The extracted clock-to-output delay at 1 mV of overdrive, the worst comparator and
-edge, is below, from the CI run of revision 98bd274 (`signoff run
-signoff/quantizer.toml`), with the preamp output reset and the shields but the 1 um
-latch devices of that revision. The limit is 6 ns and the stretch goal is 4 ns. The
-schematic gives 0.45 ns at tt; the wiring on the latch and clock nodes makes up the
-difference.
+edge, is below, from `signoff run signoff/quantizer.toml` on this revision. The limit
+is 6 ns and the stretch goal is 4 ns. The CI run of revision 98bd274, with 1 um latch
+devices, read 2.54, 3.47, 3.62 and 1.85 ns. The schematic gives 0.45 ns at tt; the
+wiring on the latch and clock nodes makes up the difference.
 
 | Corner | Delay (extracted) |
 |---|---|
-| tt | 2.54 ns |
-| ss_hot | 3.47 ns |
-| ss_cold | 3.62 ns |
-| ff_cold | 1.85 ns |
+| tt | 2.29 ns |
+| ss_hot | 3.10 ns |
+| ss_cold | 3.28 ns |
+| ff_cold | 1.69 ns |
 
 Before the preamp output reset and the shields, the extracted comparators at trim
 code 16 tripped up to 5 mV below their thresholds with a settled input, and up to
