@@ -54,14 +54,17 @@ xl0n 0 q0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1
 
 .save v(q0) v(q1) v(q2) v(yp) v(yn) v(done) v(vdd) v(counted)
 + v(xq.a0p) v(xq.a0n) v(xq.a1p) v(xq.a1n) v(xq.a2p) v(xq.a2n)
-* trapezoidal integration, looser truncation control and a 3 ns step cap: the trip
-* points equal those of gear with a 1 ns cap at tt
-.options method=trap trtol=15 chgtol=1e-13 klu
+* Trapezoidal integration with a little damping (xmu 0.4) and a 3 ns step cap. ngspice
+* lowers the truncation factor to 1 for the whole circuit when the logic's XSPICE
+* devices are present; xtrtol in the control section sets it to 2 (see the design
+* failures under "Testbench time" for what 2, 3 and 4 did to the trip points)
+.options method=trap xmu=0.4 chgtol=1e-13 klu
 * the stop time covers 200 cycles of calibration; the control section ends the run
 .tran 1n {1n+270*tclk} 0 3n
 
 .control
 set num_threads=1
+set xtrtol=2
 let period = 15.625n
 let lsb = 0.25m
 let half_rail = rail / 2

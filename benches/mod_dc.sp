@@ -33,14 +33,18 @@ xdut vdd 0 inp inn clk iref vcm d2 d1 d0 q2 q1 q0
 
 .save v(q0) v(q1) v(q2) v(rst1) v(done) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.yp) v(xdut.yn)
 + v(xdut.xsh.op) v(xdut.xsh.on) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
-* trapezoidal integration, looser truncation control and a 3 ns step cap
-.options method=trap trtol=15 chgtol=1e-13 klu
+* Trapezoidal integration with a little damping (xmu 0.4) and a 3 ns step cap. ngspice
+* lowers the truncation factor to 1 for the whole circuit when the logic's XSPICE
+* devices are present; xtrtol in the control section sets it to 2 (see the design
+* failures under "Testbench time" for what 2, 3 and 4 did to the trip points)
+.options method=trap xmu=0.4 chgtol=1e-13 klu
 * the stop time covers 200 cycles of calibration; the control section ends the run
 .tran 1n {trst+421*tclk} 0 3n
 .csparam trst={trst}
 
 .control
 set num_threads=1
+set xtrtol=2
 
 * End the run 201 cycles after the calibration release
 stop when time > $&trst

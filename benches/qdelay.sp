@@ -60,56 +60,35 @@ op
 set vthr = "$&v(vt)"
 destroy all
 
-let resolution = 0.04 / 1024
 foreach k 0 1 2
   let th = $vthr*($k - 1)
-  let trip = th
   foreach up 1 0
     * Bisect the trip point within 20 mV of the threshold after the opposite
-    * decision; the falling edge first searches eight steps around the rising edge's
-    * trip point. The extracted comparators trip up to 11 mV off at code 16 after
-    * the 0.6 V step at ss_hot.
+    * decision, ten steps each way. The falling edge's trip lies 1 to 4 mV under the
+    * rising edge's at every corner (decision memory of the drawn comparators), so it
+    * gets the whole window too. The extracted comparators trip up to 11 mV off at
+    * code 16 after the 0.6 V step at ss_hot.
     if $up = 1
       set dir = rise
       alter vfrom dc = -0.6
-      let lo = th - 0.02
-      let hi = th + 0.02
-      let left = 10
-      let narrow = 0
     else
       set dir = fall
       alter vfrom dc = 0.6
-      let lo = trip - 4 * resolution
-      let hi = trip + 4 * resolution
-      let left = 3
-      let narrow = 1
     end
-    let lo_moved = 0
-    let hi_moved = 0
-    repeat 14
-      if left gt 0
-        let mid = (lo + hi)/2
-        alter vto dc = $&mid
-        * a decision needs no fine step: 200 ps moves a trip point by one step at most
-        tran 50p $&tstop 0 200p
-        let over = v(q$k)[length(v(q$k)) - 1] - vecmax(v(clk))/2
-        set decided = $&over
-        destroy all
-        if $decided > 0
-          let hi = mid
-          let hi_moved = 1
-        else
-          let lo = mid
-          let lo_moved = 1
-        end
-        let left = left - 1
-        * a trip outside the narrow window: search the whole window
-        if left = 0 & narrow = 1 & (lo_moved = 0 | hi_moved = 0)
-          let lo = th - 0.02
-          let hi = th + 0.02
-          let left = 10
-          let narrow = 0
-        end
+    let lo = th - 0.02
+    let hi = th + 0.02
+    repeat 10
+      let mid = (lo + hi)/2
+      alter vto dc = $&mid
+      * a decision needs no fine step: 200 ps moves a trip point by one step at most
+      tran 50p $&tstop 0 200p
+      let over = v(q$k)[length(v(q$k)) - 1] - vecmax(v(clk))/2
+      set decided = $&over
+      destroy all
+      if $decided > 0
+        let hi = mid
+      else
+        let lo = mid
       end
     end
     let trip = (lo + hi)/2

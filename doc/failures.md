@@ -328,6 +328,34 @@ which is shared, so they scatter by about 10 %.
 - **Delay run step, again.** A 50 ps cap on the six delay runs of `qdelay` gives
   delay_ns 0.4017 against 0.4005 with the 20 ps cap (schematic, tt) and takes about a
   quarter off the testbench.
+- **XSPICE truncation factor, second attempt.** With a little trapezoidal damping
+  (xmu 0.4), `set xtrtol` was tried at 2, 3 and 4 in `cal` and `mod_dc` (extracted
+  quantizer). In `cal` at tt, sample 1, all three gave the six trip points of a
+  factor of 1 within 0.01 mV, with 7,277, 6,792 and 6,446 time points against 9,006.
+  At ss_cold, sample 2, 3 and 4 moved trip points by up to three 0.25 mV steps, and
+  4 left comparator 0 at 1.22 V at a read instant in the ten-sample run: with 3 ns
+  steps across its slow regeneration the decision reached the rail one point late,
+  and the run gave no figure. A factor of 2 moved one trip point by one step there.
+  `cal`, `mod_dc` and `mod_sine` now run at 2 with xmu 0.4. Against the factor of 1:
+  `cal` over ten samples gave a figure in each of the 40 runs, with the offset after
+  calibration at most 1.61 mV at ss_cold (1.64 mV), 1.87 mV at ss_hot (1.71 mV), 1.80
+  mV at tt (1.59 mV) and 1.69 mV at ff_cold (1.75 mV); each sample's figure moved by
+  at most one 0.25 mV search step, except ss_hot sample 3, by two (1.37 to 1.87 mV);
+  `mod_dc` at tt 18,213 time points
+  against 23,407, dc_error_pct 0.2492 both, y at the release 23.3 against 23.9 mV;
+  at ss_cold over two samples 18,776 and 18,492 points against 23,711 and 23,866,
+  dc_error_pct 0.091 and 0.091 % against 0.058 and 0.025 %, startup_us equal within
+  2 ns, summing-node common modes within 2.5 mV. `mod_sine` at tt gave 44.69 dB at a
+  factor of 2 and 43.4 dB at 4, against 46.9 dB in the CI run of 98bd274: its short
+  record moves by about 2 dB under any numerical change, because the code sequence
+  parts after a few cycles (the sine record note above).
+- **Narrow falling search in the delay testbench.** `qdelay` first searched each
+  falling-edge trip point in a window of eight steps around the rising edge's. The
+  falling trip lies 1 to 4 mV under the rising one at every corner (the decision
+  memory of the drawn comparators), so the narrow search never bracketed it, and its
+  three transients were spent before the whole window was searched. The falling
+  search now takes the whole 40 mV window at once: 66 transients instead of 75, and
+  the same trip points and delays at tt to the printed digit.
 
 
 ## Layout
