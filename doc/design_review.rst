@@ -186,18 +186,22 @@ and corner they come from; a row that no run covers yet says so.
      - Trip points searched by successive approximation in ``cal`` (78 cycles instead of
        294), runs that end one cycle after their records, trapezoidal integration with
        a 3 ns step cap, fewer ``qdelay`` transients, coarser step caps in
-       ``retime_check`` and ``dac_check``. Each change is checked against the old
-       figure at tt (the testbench time notes of the design failures).
-     - The CI run of revision 98bd274 (``bash .ci/run`` on a clean clone, called the CI
-       run below): 366 CPU minutes (user plus system), 64 minutes on 8 cores, with the
-       extracted quantizer now in ``cal``, ``mod_dc`` and ``mod_sine``. The run of
-       7a84349 with the schematic quantizer took 300. Since then ``cal`` runs its first
-       searches during the bias wait (128 instead of 153 cycles), the delay runs use a
-       50 ps cap and the modulator clocks start three cycles before the release. A
-       stopped analog clock during the bias wait, device bypass, a truncation factor of
-       7, a clock without breakpoints and gear were tried and not kept (the testbench
-       time notes of the design failures). The 180-minute budget is not met
-       (``signoff/pending``, ci_cpu_budget).
+       ``retime_check`` and ``dac_check``, a truncation factor of 2 with damped
+       trapezoidal steps in the logic testbenches. Each change is checked against the
+       old figure at one corner or more (the testbench time notes of the design
+       failures).
+     - The CI run of revision cea76cc (``bash .ci/run`` on a clean clone, called the CI
+       run below): 322 CPU minutes (user plus system), 44 minutes on 8 cores, with the
+       extracted quantizer in ``cal``, ``mod_dc``, ``mod_sine`` and ``qdelay``; 366 in
+       the run of 98bd274 and 300 in that of 7a84349 with the schematic quantizer. Since
+       98bd274 the logic testbenches run at a truncation factor of 2 with damped
+       trapezoidal steps, and ``qdelay`` searches each falling trip point over the whole
+       window. A stopped analog clock during the bias wait, device bypass, truncation
+       factors of 3 to 7, a clock without breakpoints, gear and grounded coupling
+       capacitors were tried and not kept (the testbench time notes of the design
+       failures). ``mod_dc`` and ``cal`` alone take about 236 CPU minutes (12 runs of
+       302 cycles and 40 runs of 128 with the extracted quantizer), so the 180-minute
+       budget is not met (``signoff/pending``, ci_cpu_budget).
    * - R21
      - DAC2's unit current took 3.1 us from the start of the supply ramp to settle
        within 0.2 %, and calibration started at 1.2 us.
@@ -217,7 +221,7 @@ and corner they come from; a row that no run covers yet says so.
        42.2 ps at ss_hot until the output stage was rebuilt: transmission gates opened
        by both clock phases, each from its own driver, into static inverters. At the
        crossed corners (``make crossed``) the skew is at most 9.9 ps. ``mod_sine`` at
-       tt: 46.9 dB (extracted quantizer, CI run).
+       tt: 44.69 dB (extracted quantizer, CI run).
    * - R23
      - RC spread ran untuned (R2): RC 0.75 to 1.27 at the corners put an NTF pole at
        0.955 and cost 4 dB of SQNR.
@@ -240,7 +244,7 @@ and corner they come from; a row that no run covers yet says so.
        against 9 mV before (3.03 mV sigma from the device shares: the pair 75 %, the
        fixed loads 16 %, the CMFB share 9 %). The 2 mV budget is missed after three
        attempts: an 88/2 um pair meets it but puts about 1.3 pF on each summing node,
-       and ``int1_loop`` then reads no GBW. ``main_dc`` reads at most 0.28 %. Open
+       and ``int1_loop`` then reads no GBW. ``main_dc`` reads at most 0.36 %. Open
        (``signoff/pending``, int1_offset_budget).
    * - R25
      - The plain mean of 200 four-level codes steps in 0.33 % of full scale and carries
@@ -250,7 +254,7 @@ and corner they come from; a row that no run covers yet says so.
        same 200 cycles at every corner.
      - ``tests/test_records.py`` runs the sampled loop at 1/8 of full scale from rest:
        the weighted mean is 0.018 % from the loop's long-run mean, the plain mean
-       0.23 % (design). ``main_dc`` with it: at most 0.28 % (ss_cold sample 3,
+       0.23 % (design). ``main_dc`` with it: at most 0.36 % (ss_cold sample 3,
        extracted quantizer, CI run).
    * - R26
      - ``sh_step``, ``comp_trim``, ``dac_check`` and ``retime_check`` ran at tt only.
@@ -258,8 +262,8 @@ and corner they come from; a row that no run covers yet says so.
      - Own rows at every corner: trim range and monotonicity, S/H gain and slave
        settling, DAC common-mode current, retime function, delay and skew. Run at the
        corners for the first time they found R28 and R29.
-     - CI run, schematic, worst corner: trim -43.7 to +44.4 mV (ss_cold), smallest step
-       2.83 mV; S/H gain -1.71 % (ss_cold) and +1.31 % (ss_hot), slave error 0.90 %
+     - CI run, schematic, worst corner: trim -43.6 to +44.3 mV (ss_cold), smallest step
+       2.84 mV; S/H gain -1.71 % (ss_cold) and +1.31 % (ss_hot), slave error 0.90 %
        (ss_hot); DAC common-mode current 2.3 % of a unit (ss_cold); retime 0 errors,
        362 ps, skew 7.6 ps (ss_cold). The S/H misses are in ``signoff/pending``.
    * - R27
@@ -283,17 +287,17 @@ and corner they come from; a row that no run covers yet says so.
      - Sampling, autozero and slave switches are lvt, the slave switches 8 um wide with
        half-size dummies (three attempts in the design failures).
      - ``sh_step`` at every corner (CI run, schematic): -0.50 % at tt, -0.35 % at
-       ff_cold, -1.53 % at ss_cold, +1.42 % at ss_hot against 1 %; slave error at most
-       0.92 % (ss_hot) against 0.5 %. Open after three attempts. ``pm_sh`` still at
-       least 64.6 deg.
+       ff_cold, -1.71 % at ss_cold, +1.31 % at ss_hot against 1 %; slave error at most
+       0.90 % (ss_hot) against 0.5 %. Open after three attempts. ``pm_sh`` still at
+       least 64.5 deg.
    * - R29
      - The trim range was -37.1 to +37.6 mV at ss_cold and -39.5 to +40.0 mV at ss_hot,
        short of +-40 mV.
      - medium
      - Trim units 1.3 um wide instead of 1.15 um.
-     - ``comp_trim`` (CI run, schematic): -43.6 to +44.4 mV at ss_cold, -47.7 to
-       +49.0 mV at most; LSB 3.07 mV at tt. ``cal`` offset after calibration at most
-       2.22 mV (ff_cold sample 5, limit 3).
+     - ``comp_trim`` (CI run, schematic): -43.6 to +44.3 mV at ss_cold, -47.8 to
+       +48.9 mV at most; LSB 3.06 mV at tt. ``cal`` offset after calibration at most
+       1.87 mV (ss_hot sample 3, extracted quantizer, limit 3).
    * - R30
      - The drawn comparators kept a memory of their last decision: at code 16 they
        tripped up to 5 mV off with a settled input and up to 14 mV off just after a
@@ -309,14 +313,12 @@ and corner they come from; a row that no run covers yet says so.
        latch nodes carry about 45 fF, so the cross-coupled devices are 2 um instead of
        1 um (see the last column).
      - CI run (extracted quantizer in ``cal``, ``mod_dc``, ``mod_sine`` and ``qdelay``):
-       offset after calibration at most 1.81 mV (ss_cold) over the 35 of 40 runs that
-       gave a figure, ``main_dc`` at most 0.28 %, ``main_sndr_tt`` 46.9 dB; the drawn
-       quantizer's own sign-off passed (delay 3.62 ns at ss_cold). Five ``cal`` runs at
-       ss_cold and ss_hot gave no figure, because a decision near a trip point was
-       still between the rails half a period after the edge with the 1 um latch
-       devices. With the 2 um latch (``signoff sim`` of ``cal``, extracted): every run
-       at ss_cold and ss_hot over ten samples gives a figure, at most 1.64 and 1.71 mV;
-       the drawn quantizer's sign-off passes with 3.28 ns at ss_cold.
+       all 40 ``cal`` runs give a figure, offset after calibration at most 1.87 mV
+       (ss_hot sample 3), ``main_dc`` at most 0.36 %, ``main_sndr_tt`` 44.69 dB; the
+       drawn quantizer's own sign-off passes (delay 3.28 ns at ss_cold). In the run of
+       98bd274, with the 1 um latch devices, five ``cal`` runs at ss_cold and ss_hot gave
+       no figure, because a decision near a trip point was still between the rails half
+       a period after the edge.
    * - R31
      - At ff, RC high, 1.7 V and 105 C the INT1 and S/H op-amps held their outputs
        11.6 mV above VCM. The 20 um fixed output loads carried 220 to 236 uA and the
@@ -345,3 +347,16 @@ and corner they come from; a row that no run covers yet says so.
        copy (design): "the loop with its final b1 is unstable under the stress inputs".
        With the stress test inside the b1 search, the chosen NTF was stable at the
        trial b1 of 0.6 but not at 0 or 0.05, so no b1 was left.
+   * - R33
+     - The drawn comparators still keep part of their last decision: after a 0.6 V step
+       from the other side, the trip point at code 16 lies 1 to 4 mV lower for a
+       falling decision than for a rising one, at every corner. In the loop this acts
+       as a hysteresis of about 1 % of the threshold spacing, which the loop shapes as
+       it does an offset; calibration does not see it, because its searches step by
+       millivolts.
+     - low
+     - Not changed in the circuit. ``qdelay`` searches the falling trip point over the
+       whole 40 mV window, since a window around the rising one never held it.
+     - ``qdelay`` prints trip_k_rise_mv and trip_k_fall_mv for each comparator at every
+       corner (extracted); at tt -1.35 and -3.42 mV for comparator 0. ``main_dc`` and
+       ``main_sndr_tt`` run with it in the loop.

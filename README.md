@@ -24,44 +24,35 @@ INP/INN --/\/\--+--[INT1: ota, C1]-- x1 --/\/\--+--[INT2: ota, C2]--+-----> QUAN
 
 The figures below come from a CI run (`bash .ci/run` on a clean clone, with
 `signoff run` on `signoff/livaro.toml` and `signoff/quantizer.toml`) of revision
-98bd274. The whole-modulator testbenches simulate the extracted quantizer with the
-other blocks from their schematics and estimated wire loads between them. The drawn
-quantizer ended SIGNOFF PASS. The modulator ended SIGNOFF FAIL: 5 of the 40 `cal` runs
-(ss_cold samples 1, 5 and 8 and ss_hot sample 3) gave no figure because a comparator
-output sat between the rails at the instant a trip search read it, and in ss_cold sample
-7 two decisions of one search were 0.5 mV apart, past the 0.3 mV the search accepts. The drawn
-latch nodes carry about 45 fF, and at the slow corners the 1 um cross-coupled devices
-left a decision within 0.1 mV of the trip point unresolved after half a period. This
-revision widens them to 2 um. It was checked with `cal` at ss_cold and ss_hot over
-their ten samples (`signoff sim`, extracted quantizer): every run gave a figure, offset
-after calibration at most 1.64 mV at ss_cold and 1.71 mV at ss_hot, cal_cycles 98.6,
-and at tt and ff_cold in separate runs of the same circuit at most 1.59 and 1.75 mV.
-Its drawn quantizer's own sign-off (`signoff run signoff/quantizer.toml`) passed with
-delays from 1.69 ns (ff_cold) to 3.28 ns (ss_cold). The whole CI was not run again on
-it. The worst corner is named where the row runs at every corner.
+cea76cc. The whole-modulator and calibration testbenches simulate the extracted
+quantizer with the other blocks from their schematics and estimated wire loads between
+them. The drawn quantizer ended SIGNOFF PASS, and the modulator SIGNOFF OPEN: every
+row that fails is in `signoff/pending`. All 40 `cal` runs gave a figure (five had none
+in the run of 98bd274 before the latch devices were widened, R30). The worst corner is
+named where the row runs at every corner.
 Everything that is not met is listed, with its reason, in `signoff/pending`.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| main_sndr_tt: SNDR in 2 MHz, -3 dBFS, 512 points | at least 40 dB | 46.9 dB | tt | met (extracted quantizer) |
+| main_sndr_tt: SNDR in 2 MHz, -3 dBFS, 512 points | at least 40 dB | 44.69 dB | tt | met (extracted quantizer) |
 | power while converting | at most 28 mW | 5.25 mW | tt | met (extracted quantizer) |
-| main_dc: DC error at 1/8 of full scale, 3 samples | at most 1 % | 0.28 % | ss_cold | met (extracted quantizer) |
+| main_dc: DC error at 1/8 of full scale, 3 samples | at most 1 % | 0.36 % | ss_cold | met (extracted quantizer) |
 | startup: amplifier CM within 50 mV after the supply ramp | at most 2 us | 1.30 us | ss_cold | met (extracted quantizer) |
-| offset_after_cal: comparator offset, 10 samples | at most 3 mV | 1.81 mV over the 35 runs that gave a figure | ss_cold | not signed off: 5 runs voided (see above) |
-| cal_cycles: reset release to calibration done | at most 200 | 98.6 | every corner | met where read (extracted quantizer) |
-| offset_before_cal (quoted) | no limit | 17.2 mV | tt | quoted (extracted quantizer) |
+| offset_after_cal: comparator offset, 10 samples | at most 3 mV | 1.87 mV | ss_hot | met (extracted quantizer) |
+| cal_cycles: reset release to calibration done | at most 200 | 98.6 | every corner | met (extracted quantizer) |
+| offset_before_cal (quoted) | no limit | 14.0 mV | tt | quoted (extracted quantizer) |
 | gbw_int1, gbw_int2 | at least 150 MHz | 758, 395 MHz | ss_hot | met (schematic) |
 | pm_int1, pm_int2 | at least 55 deg | 83.7, 89.8 deg | ss_cold, ff_cold | met (schematic) |
 | cm_pm_int1, cm_pm_int2 | at least 50 deg | 66.0, 73.2 deg | ff_cold | met (schematic) |
 | pm_sh, cm_pm_sh | at least 55, 50 deg | 64.5, 63.7 deg | ff_cold | met (schematic) |
-| quantizer_delay at 1 mV overdrive, modulator configuration | at most 6 ns (stretch 4) | 3.62 ns | ss_cold | met (extracted) |
-| quantizer_delay at 1 mV overdrive, drawn quantizer | at most 6 ns (stretch 4) | 3.62 ns | ss_cold | met (extracted) |
+| quantizer_delay at 1 mV overdrive, modulator configuration | at most 6 ns (stretch 4) | 3.28 ns | ss_cold | met (extracted) |
+| quantizer_delay at 1 mV overdrive, drawn quantizer | at most 6 ns (stretch 4) | 3.28 ns | ss_cold | met (extracted) |
 | DRC, LVS of the drawn quantizer | 0 errors, match | 0, match | | met (extracted) |
 | watch_valid_inputs: watch resets for valid inputs | at most 0 | 0 | sampled loop | met (design) |
 | bias_settle: DAC currents within 0.2 %, cascodes up | at most 2 us | 1.74 us | ss_hot | met (extracted quantizer) |
 | rc_residual: tuned loop R*C error, 10 samples | at most 5 % | 2.45 % | ss_cold | met (schematic) |
-| trim_low, trim_high: trim range | +-40 mV | -43.7, +44.4 mV | ss_cold | met (schematic comparator) |
-| trim_monotonic: smallest step | at least 0.5 mV | 2.83 mV | ss_cold | met (schematic comparator) |
+| trim_low, trim_high: trim range | +-40 mV | -43.6, +44.3 mV | ss_cold | met (schematic comparator) |
+| trim_monotonic: smallest step | at least 0.5 mV | 2.84 mV | ss_cold | met (schematic comparator) |
 | dac_cm_current | at most 5 % of a unit | 2.31 % | ss_cold | met (schematic) |
 | retime_function, retime_delay | 0, at most 500 ps | 0, 362 ps | ss_cold | met (schematic) |
 | retime_skew | at most 30 ps | 7.6 ps | ss_cold | met (schematic) |
@@ -73,8 +64,11 @@ Everything that is not met is listed, with its reason, in `signoff/pending`.
 
 The INT1 input offset (3.3 mV at 3 sigma) is over its 2 mV budget after three sizing
 attempts (the design review, R24). The same run of the drawn quantizer's own
-configuration gave DRC 0, an LVS match, delays from 1.85 ns (ff_cold) to 3.62 ns
-(ss_cold), and the planted layout fault caught by LVS.
+configuration gave DRC 0, an LVS match, delays from 1.69 ns (ff_cold) to 3.28 ns
+(ss_cold), and the planted layout fault caught by LVS. main_sndr_tt reads 44.69 dB
+against 46.9 dB in the run of 98bd274: the 512-point record moves by about 2 dB under
+any numerical change (the sine record note of the design failures), here the
+truncation factor of 2.
 
 The loop design prints an ideal SQNR of NTF_new at -3 dBFS of 46.1 dB, so the 52 dB
 model row is expected to stay short of its limit (see the design review, R1).
@@ -188,33 +182,42 @@ the design review (R27).
 
 ## CI time
 
-The CI run of revision 98bd274 took 366 CPU minutes (user plus system of
-`time bash .ci/run`) and 64 minutes on 8 cores, twice the 180 CPU minutes that a
-two-core machine needs to finish inside 120 minutes; this stands in `signoff/pending`
-(ci_cpu_budget). The whole-modulator and calibration testbenches now simulate the
-extracted quantizer, which takes about 1.3 times the schematic's time in `mod_dc`
-and about 2 times in `cal`. The share of each testbench below comes from the run
-times of that run, scaled to its CPU total, because the machine ran more simulations
-than it has cores (three runs of the drawn quantizer's own work beside CI):
+The CI run of revision cea76cc took 322 CPU minutes (user plus system of
+`time bash .ci/run`, 19,346 s) and 44 minutes on 8 cores, against the 180 CPU minutes
+that a two-core machine needs to finish inside 120 minutes; this stands in
+`signoff/pending` (ci_cpu_budget). The run before it, of 98bd274, took 366. The
+whole-modulator and calibration testbenches simulate the extracted quantizer, which
+takes about 1.3 times the schematic's time in `mod_dc` and about 2 times in `cal`. The
+share of each testbench below is the run time of its runs in that CI run, scaled to
+the CPU total (the run times add up to 363 minutes, because the two sign-off
+configurations run side by side):
 
 | Testbench | Runs | CPU a run | CPU in all |
 |---|---|---|---|
-| `mod_dc` | 12 | about 13 min | about 158 min |
-| `cal` | 40 | about 3 min | about 117 min |
-| `mod_sine` | 1 | about 27 min | about 27 min |
-| `qdelay`, drawn quantizer (extracted) | 4 | about 6 min | about 25 min |
-| `qdelay`, modulator configuration (extracted) | 4 | about 4 min | about 15 min |
-| `rctune` | 40 | about 11 s | about 8 min |
-| `comp_trim`, `dac_check`, `retime_check` | 4 each | 50 to 65 s | about 12 min |
-| `bias_settle`, `sh_step`, loop benches, `int1_offset` | 42 | seconds | about 4 min |
+| `mod_dc` | 12 | about 11 min | about 136 min |
+| `cal` | 40 | about 2.5 min | about 100 min |
+| `mod_sine` | 1 | about 22 min | about 22 min |
+| `qdelay`, drawn quantizer (extracted) | 4 | about 7 min | about 27 min |
+| `qdelay`, modulator configuration (extracted) | 4 | about 3 min | about 11 min |
+| `rctune` | 40 | about 16 s | about 11 min |
+| `comp_trim`, `dac_check`, `retime_check` | 4 each | 45 to 90 s | about 12 min |
+| `bias_settle`, `sh_step`, loop benches, `int1_offset` | 42 | seconds | about 3 min |
 | tests, design, layout, extraction, DRC, LVS, faults | | | about 3 min |
 
-On a quiet machine one `cal` run at tt takes about 150 s with the extracted quantizer
-(71 s with the schematic one) and one `mod_dc` run about 770 s (585 s). The RC tuning
-and the 48-clock bias wait add about 75 clocks to every calibration, which `cal`,
-`mod_dc` and `mod_sine` all run. `doc/failures.md` lists what each testbench does to
-keep its time down, and the simulator options and circuit changes that were tried for
-time and not kept (under "Testbench time").
+The two `qdelay` lines run the same testbench on the same extracted netlist; the
+drawn quantizer's runs overlapped the heaviest part of the modulator's, which is the
+whole of their difference. On a quiet machine one `qdelay` run at tt takes 187 s of
+CPU time, one `cal` run at tt about 105 s with the extracted quantizer (71 s with the
+schematic one, before the integration change below), and one `mod_dc` run about 600 s.
+`cal`, `mod_dc` and `mod_sine` run at a truncation factor of 2 with damped trapezoidal
+steps (xmu 0.4), which took about a fifth off each against ngspice's factor of 1 for
+circuits with XSPICE devices. The RC tuning and the 48-clock bias wait add about 75
+clocks to every calibration, which `cal`, `mod_dc` and `mod_sine` all run.
+`doc/failures.md` lists what each testbench does to keep its time down, and the
+simulator options and circuit changes that were tried for time and not kept (under
+"Testbench time"). `mod_dc` and `cal` alone take about 236 CPU minutes: 12 runs of
+302 clock cycles and 40 runs of 128, every cycle of them with the extracted
+quantizer.
 
 ## Working on a block
 

@@ -349,6 +349,12 @@ which is shared, so they scatter by about 10 %.
   factor of 2 and 43.4 dB at 4, against 46.9 dB in the CI run of 98bd274: its short
   record moves by about 2 dB under any numerical change, because the code sequence
   parts after a few cycles (the sine record note above).
+- **Small coupling capacitors grounded, again.** Moving the extracted coupling
+  capacitors under 0.5 fF to ground (1,682 of 2,096, 225 fF of 2,072 fF) took 22 % off
+  `cal` at tt, sample 1, with every capacitance kept; moving all of them took 17 %,
+  because the time points rose. The first moved the offset before calibration from
+  6.37 to 7.37 mV and after it from 1.07 to 1.43 mV, so the couplings under 0.5 fF
+  still steer the comparators at the millivolt level, and they stay in the netlist.
 - **Narrow falling search in the delay testbench.** `qdelay` first searched each
   falling-edge trip point in a window of eight steps around the rising edge's. The
   falling trip lies 1 to 4 mV under the rising one at every corner (the decision
@@ -444,5 +450,6 @@ which is shared, so they scatter by about 10 %.
   time constant at ss_cold, and a decision within 0.1 mV of the trip point was still
   open 7 ns after the edge. In one more run two decisions of a search were 0.5 mV apart.
   The cross-coupled devices are now 2 um, and `cal` at every corner over ten samples
-  gives a figure for each run, at most 1.75 mV (ff_cold).
+  gives a figure for each run, at most 1.75 mV (ff_cold); in the CI run of cea76cc, at
+  the truncation factor of 2, all 40 runs gave a figure, at most 1.87 mV (ss_hot).
 
