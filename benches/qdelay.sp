@@ -77,6 +77,8 @@ foreach k 0 1 2
     end
     let lo = th - 0.02
     let hi = th + 0.02
+    let lo_moved = 0
+    let hi_moved = 0
     repeat 10
       let mid = (lo + hi)/2
       alter vto dc = $&mid
@@ -87,8 +89,10 @@ foreach k 0 1 2
       destroy all
       if $decided > 0
         let hi = mid
+        let hi_moved = 1
       else
         let lo = mid
+        let lo_moved = 1
       end
     end
     let trip = (lo + hi)/2
@@ -97,11 +101,17 @@ foreach k 0 1 2
 
     * Apply 1 mV of overdrive and record the edge; a 50 ps step cap keeps the delay
     * within 2 ps of a 20 ps cap
-    let ytest = trip + 0.001*(2*$up - 1)
-    alter vto dc = $&ytest
-    tran 10p $&tstop 0 50p
-    wrdata qdelay_{$k}_{$dir}.txt v(clk) v(q$k) v(yp)-v(yn) v(xq.a{$k}p)-v(xq.a{$k}n)
-    destroy all
+    * A search that never moved one end found no trip point in the window: it writes
+    * no record, so the post fails on the missing file.
+    if lo_moved = 1 & hi_moved = 1
+      let ytest = trip + 0.001*(2*$up - 1)
+      alter vto dc = $&ytest
+      tran 10p $&tstop 0 50p
+      wrdata qdelay_{$k}_{$dir}.txt v(clk) v(q$k) v(yp)-v(yn) v(xq.a{$k}p)-v(xq.a{$k}n)
+      destroy all
+    else
+      echo "trip_{$k}_{$dir}: no trip point within 20 mV of the threshold"
+    end
   end
 end
 .endc

@@ -330,17 +330,20 @@ which is shared, so they scatter by about 10 %.
   quarter off the testbench.
 - **XSPICE truncation factor, second attempt.** With a little trapezoidal damping
   (xmu 0.4), `set xtrtol` was tried at 2, 3 and 4 in `cal` and `mod_dc` (extracted
-  quantizer). In `cal` at tt, sample 1, all three gave the six trip points of a
-  factor of 1 within 0.01 mV, with 7,277, 6,792 and 6,446 time points against 9,006.
+  quantizer). In `cal` at tt, sample 1, factors of 2 and 4 gave the six trip points
+  of a factor of 1 within 0.01 mV, and 3 moved two of them by one 0.25 mV step, with
+  7,277, 6,792 and 6,446 time points against 9,006.
   At ss_cold, sample 2, 3 and 4 moved trip points by up to three 0.25 mV steps, and
   4 left comparator 0 at 1.22 V at a read instant in the ten-sample run: with 3 ns
   steps across its slow regeneration the decision reached the rail one point late,
   and the run gave no figure. A factor of 2 moved one trip point by one step there.
   `cal`, `mod_dc` and `mod_sine` now run at 2 with xmu 0.4. Against the factor of 1:
-  `cal` over ten samples gave a figure in each of the 40 runs, with the offset after
-  calibration at most 1.61 mV at ss_cold (1.64 mV), 1.87 mV at ss_hot (1.71 mV), 1.80
-  mV at tt (1.59 mV) and 1.69 mV at ff_cold (1.75 mV); each sample's figure moved by
-  at most one 0.25 mV search step, except ss_hot sample 3, by two (1.37 to 1.87 mV);
+  `cal` over ten samples (`signoff sim`) gave a figure in each of the 40 runs, with the
+  offset after calibration at most 1.61 mV at ss_cold, 1.87 mV at ss_hot, 1.80 mV at
+  tt and 1.69 mV at ff_cold, against 1.64, 1.71, 1.59 and 1.75 mV in the earlier runs
+  at a factor of 1; at ss_cold and ss_hot, where both runs were kept sample by sample,
+  each sample's figure moved by at most one 0.25 mV search step, except ss_hot sample
+  3, by two (1.37 to 1.87 mV);
   `mod_dc` at tt 18,213 time points
   against 23,407, dc_error_pct 0.2492 both, y at the release 23.3 against 23.9 mV;
   at ss_cold over two samples 18,776 and 18,492 points against 23,711 and 23,866,
