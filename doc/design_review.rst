@@ -190,8 +190,8 @@ and corner they come from; a row that no run covers yet says so.
        trapezoidal steps in the logic testbenches. Each change is checked against the
        old figure at one corner or more (the testbench time notes of the design
        failures).
-     - The CI run of revision cea76cc (``bash .ci/run`` on a clean clone, called the CI
-       run below): 322 CPU minutes (user plus system), 44 minutes on 8 cores, with the
+     - The CI run of revision 5e4e1a8 (``bash .ci/run`` on a clean clone, called the CI
+       run below): 314 CPU minutes (user plus system), 42 minutes on 8 cores, with the
        extracted quantizer in ``cal``, ``mod_dc``, ``mod_sine`` and ``qdelay``; 366 in
        the run of 98bd274 and 300 in that of 7a84349 with the schematic quantizer. Since
        98bd274 the logic testbenches run at a truncation factor of 2 with damped
@@ -199,7 +199,7 @@ and corner they come from; a row that no run covers yet says so.
        window. A stopped analog clock during the bias wait, device bypass, truncation
        factors of 3 to 7, a clock without breakpoints, gear and grounded coupling
        capacitors were tried and not kept (the testbench time notes of the design
-       failures). ``mod_dc`` and ``cal`` alone take about 236 CPU minutes (12 runs of
+       failures). ``mod_dc`` and ``cal`` alone take about 227 CPU minutes (12 runs of
        302 cycles and 40 runs of 128 with the extracted quantizer), so the 180-minute
        budget is not met (``signoff/pending``, ci_cpu_budget).
    * - R21

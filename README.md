@@ -24,7 +24,7 @@ INP/INN --/\/\--+--[INT1: ota, C1]-- x1 --/\/\--+--[INT2: ota, C2]--+-----> QUAN
 
 The figures below come from a CI run (`bash .ci/run` on a clean clone, with
 `signoff run` on `signoff/livaro.toml` and `signoff/quantizer.toml`) of revision
-cea76cc. The whole-modulator and calibration testbenches simulate the extracted
+5e4e1a8. The whole-modulator and calibration testbenches simulate the extracted
 quantizer with the other blocks from their schematics and estimated wire loads between
 them. The drawn quantizer ended SIGNOFF PASS, and the modulator SIGNOFF OPEN: every
 row that fails is in `signoff/pending`. All 40 `cal` runs gave a figure (five had none
@@ -182,31 +182,32 @@ the design review (R27).
 
 ## CI time
 
-The CI run of revision cea76cc took 322 CPU minutes (user plus system of
-`time bash .ci/run`, 19,346 s) and 44 minutes on 8 cores, against the 180 CPU minutes
+The CI run of revision 5e4e1a8 took 314 CPU minutes (user plus system of
+`time bash .ci/run`, 18,826 s) and 42 minutes on 8 cores, against the 180 CPU minutes
 that a two-core machine needs to finish inside 120 minutes; this stands in
-`signoff/pending` (ci_cpu_budget). The run before it, of 98bd274, took 366. The
+`signoff/pending` (ci_cpu_budget). The run of 98bd274, before the change of
+truncation factor, took 366. The
 whole-modulator and calibration testbenches simulate the extracted quantizer, which
 takes about 1.3 times the schematic's time in `mod_dc` and about 2 times in `cal`. The
 share of each testbench below is the run time of its runs in that CI run, scaled to
-the CPU total (the run times add up to 363 minutes, because the two sign-off
+the CPU total (the run times add up to 346 minutes, because the two sign-off
 configurations run side by side):
 
 | Testbench | Runs | CPU a run | CPU in all |
 |---|---|---|---|
-| `mod_dc` | 12 | about 11 min | about 136 min |
-| `cal` | 40 | about 2.5 min | about 100 min |
+| `mod_dc` | 12 | about 11 min | about 129 min |
+| `cal` | 40 | about 2.5 min | about 98 min |
 | `mod_sine` | 1 | about 22 min | about 22 min |
 | `qdelay`, drawn quantizer (extracted) | 4 | about 7 min | about 27 min |
-| `qdelay`, modulator configuration (extracted) | 4 | about 3 min | about 11 min |
-| `rctune` | 40 | about 16 s | about 11 min |
-| `comp_trim`, `dac_check`, `retime_check` | 4 each | 45 to 90 s | about 12 min |
+| `qdelay`, modulator configuration (extracted) | 4 | about 4 min | about 17 min |
+| `rctune` | 40 | about 13 s | about 9 min |
+| `comp_trim`, `dac_check`, `retime_check` | 4 each | 35 to 75 s | about 10 min |
 | `bias_settle`, `sh_step`, loop benches, `int1_offset` | 42 | seconds | about 3 min |
 | tests, design, layout, extraction, DRC, LVS, faults | | | about 3 min |
 
 The two `qdelay` lines run the same testbench on the same extracted netlist; the
 drawn quantizer's runs overlapped the heaviest part of the modulator's, which is the
-whole of their difference. On a quiet machine one `qdelay` run at tt takes 187 s of
+likely cause of their difference. On a quiet machine one `qdelay` run at tt takes 187 s of
 CPU time, one `cal` run at tt about 105 s with the extracted quantizer (71 s with the
 schematic one, before the integration change below), and one `mod_dc` run about 600 s.
 `cal`, `mod_dc` and `mod_sine` run at a truncation factor of 2 with damped trapezoidal
@@ -215,7 +216,7 @@ circuits with XSPICE devices. The RC tuning and the 48-clock bias wait add about
 clocks to every calibration, which `cal`, `mod_dc` and `mod_sine` all run.
 `doc/failures.md` lists what each testbench does to keep its time down, and the
 simulator options and circuit changes that were tried for time and not kept (under
-"Testbench time"). `mod_dc` and `cal` alone take about 236 CPU minutes: 12 runs of
+"Testbench time"). `mod_dc` and `cal` alone take about 227 CPU minutes: 12 runs of
 302 clock cycles and 40 runs of 128, every cycle of them with the extracted
 quantizer.
 

@@ -453,6 +453,6 @@ which is shared, so they scatter by about 10 %.
   time constant at ss_cold, and a decision within 0.1 mV of the trip point was still
   open 7 ns after the edge. In one more run two decisions of a search were 0.5 mV apart.
   The cross-coupled devices are now 2 um, and `cal` at every corner over ten samples
-  gives a figure for each run, at most 1.75 mV (ff_cold); in the CI run of cea76cc, at
+  gives a figure for each run, at most 1.75 mV (ff_cold); in the CI run of 5e4e1a8, at
   the truncation factor of 2, all 40 runs gave a figure, at most 1.87 mV (ss_hot).
 

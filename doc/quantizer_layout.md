@@ -97,7 +97,7 @@ before the shields were added, which load these nets further.
 | fa, fb (latch inner nodes) | 19 to 20 fF |
 
 The extracted clock-to-output delay at 1 mV of overdrive, the worst comparator and
-edge, is below, from the CI run of revision cea76cc (`signoff run
+edge, is below, from the CI run of revision 5e4e1a8 (`signoff run
 signoff/quantizer.toml`). The limit is 6 ns and the stretch goal is 4 ns. The CI run of
 revision 98bd274, with 1 um latch devices, read 2.54, 3.47, 3.62 and 1.85 ns. The schematic gives 0.45 ns at tt; the
 wiring on the latch and clock nodes makes up the difference.
