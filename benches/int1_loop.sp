@@ -65,9 +65,9 @@ alter @v.xdut.vdn[acmag] = 1
 alter @v.xdut.vdn[acphase] = 180
 ac dec 40 10k 10g
 let a = (v(outp) - v(outn))/(v(xdut.ap) - v(xdut.an))
-let a_db = db(a)
 let dv1 = (v(sumn) - v(sump))/2
 let di1 = (i(v.xdut.vdp) - i(v.xdut.vdn))/2
+wrdata opamp.txt a
 alter @v.xdut.vdp[acmag] = 0
 alter @v.xdut.vdn[acmag] = 0
 alter @i.xdut.idp[acmag] = 1
@@ -76,16 +76,9 @@ alter @i.xdut.idn[acphase] = 180
 ac dec 40 10k 10g
 let dv2 = (v(sumn) - v(sump))/2
 let di2 = (i(v.xdut.vdp) - i(v.xdut.vdn))/2
+wrdata dm.txt ac1.dv1 ac1.di1 dv2 di2
 alter @i.xdut.idp[acmag] = 0
 alter @i.xdut.idn[acmag] = 0
-let dd = 2*(ac1.di1*dv2 - ac1.dv1*di2) - ac1.dv1 - di2
-let t = dd/(1 - dd)
-let t_db = db(t)
-let t_ph = 180/pi*cph(t)
-meas ac a0_db find ac1.a_db at=10k
-meas ac gbw_hz when ac1.a_db=0 fall=1
-meas ac fc_hz when t_db=0 fall=1
-meas ac t_ph_c find t_ph when t_db=0 fall=1
 
 * break each stage's common-mode loop at its own sense net
 alter @v.xdut.vc1[acmag] = 1
@@ -95,49 +88,20 @@ let ci1 = i(v.xdut.vc1)
 alter @v.xdut.vc1[acmag] = 0
 alter @i.xdut.ic1[acmag] = 1
 ac dec 40 10k 10g
-let dd = 2*(ac3.ci1*v(xdut.cm1s) - ac3.cv1*i(v.xdut.vc1)) - ac3.cv1 - i(v.xdut.vc1)
-let t1 = dd/(1 - dd)
-let t1_db = db(t1)
-let t1_ph = 180/pi*cph(t1)
+let cv2 = v(xdut.cm1s)
+let ci2 = i(v.xdut.vc1)
+wrdata cm1.txt ac3.cv1 ac3.ci1 cv2 ci2
 alter @i.xdut.ic1[acmag] = 0
-meas ac fc1_hz when t1_db=0 fall=1
-meas ac t1_ph_c find t1_ph when t1_db=0 fall=1
 alter @v.xdut.vc2[acmag] = 1
 ac dec 40 10k 10g
-let cv2 = v(xdut.cm2s)
-let ci2 = i(v.xdut.vc2)
+let cv1 = v(xdut.cm2s)
+let ci1 = i(v.xdut.vc2)
 alter @v.xdut.vc2[acmag] = 0
 alter @i.xdut.ic2[acmag] = 1
 ac dec 40 10k 10g
-let dd = 2*(ac5.ci2*v(xdut.cm2s) - ac5.cv2*i(v.xdut.vc2)) - ac5.cv2 - i(v.xdut.vc2)
-let t2 = dd/(1 - dd)
-let t2_db = db(t2)
-let t2_ph = 180/pi*cph(t2)
+let cv2 = v(xdut.cm2s)
+let ci2 = i(v.xdut.vc2)
+wrdata cm2.txt ac5.cv1 ac5.ci1 cv2 ci2
 alter @i.xdut.ic2[acmag] = 0
-meas ac fc2_hz when t2_db=0 fall=1
-meas ac t2_ph_c find t2_ph when t2_db=0 fall=1
-meas ac t1_dc_db find ac4.t1_db at=10k
-meas ac t2_dc_db find t2_db at=10k
-
-* report the figures
-let gbw_mhz = ac2.gbw_hz/1e6
-let pm_deg = 180 + ac2.t_ph_c
-let cm1_pm = 180 + ac4.t1_ph_c
-let cm2_pm = 180 + t2_ph_c
-let cm_pm_deg = cm1_pm
-if cm2_pm lt cm1_pm
-  let cm_pm_deg = cm2_pm
-end
-echo cm1_pm = $&cm1_pm
-echo cm2_pm = $&cm2_pm
-* refuse a phase that has wrapped past a full turn, because such a margin cannot be read
-let wrapped = pm_deg gt 180 or cm1_pm gt 180 or cm2_pm gt 180
-if wrapped
-  echo margin_readable = 0
-  quit 1
-end
-echo gbw_mhz = $&gbw_mhz
-echo pm_deg = $&pm_deg
-echo cm_pm_deg = $&cm_pm_deg
 .endc
 .end

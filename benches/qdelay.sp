@@ -55,7 +55,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vt) v(clk) v(yp) v(yn) v(q0) v(q1) v(q2) v(xq.a0p) v(xq.a0n) v(xq.a1p) v(xq.a1n) v(xq.a2p) v(xq.a2n)
-let tstop = 2n + 15.625n + 5n
+* Read every decision 12 ns after the deciding edge, before the next one: a
+* decision read sooner finds the overdrive at which the comparator takes that long,
+* not its trip point, and the 1 mV record must be as long to show a slow edge
+let tstop = 2n + 15.625n + 12n
 op
 set vthr = "$&v(vt)"
 destroy all

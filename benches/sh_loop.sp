@@ -1,4 +1,4 @@
-* sh loop margins in hold by Tian's method
+* sh loop margins in hold and track by Tian's method
 .include cells/values.spice
 .include cells/sh.spice
 .option num_threads=1
@@ -34,36 +34,37 @@ rdcn outn xdut.hbn 1g
 xdut inp inn outp outn clk rst vcm ib vdd 0 sh
 
 .control
+* hold: clock high, C_a on the output through the slave switch
 op
 let vcm0 = v(vcm)
 let outp_mv = 1000*(v(outp) - vcm0)
 let outn_mv = 1000*(v(outn) - vcm0)
 let ok = abs(outp_mv) lt 10 and abs(outn_mv) lt 10
-echo outp_mv = $&outp_mv
-echo outn_mv = $&outn_mv
-echo hold_cm_v = $&v(xdut.hbp)
-echo o1_cm_v = $&v(xdut.xota.o1a)
-echo cm1c_v = $&v(xdut.cm1c)
-echo cm2c_v = $&v(xdut.cm2c)
+echo outp_hold_mv = $&outp_mv
+echo outn_hold_mv = $&outn_mv
+echo hold_cm_hold_v = $&v(xdut.hbp)
+echo o1_cm_hold_v = $&v(xdut.xota.o1a)
+echo cm1c_hold_v = $&v(xdut.cm1c)
+echo cm2c_hold_v = $&v(xdut.cm2c)
 let idd_ma = -1000*i(vdd)
-echo idd_ma = $&idd_ma
+echo idd_hold_ma = $&idd_ma
 if ok
-  echo op_ok = 1
+  echo op_hold_ok = 1
 else
-  echo op_ok = 0
+  echo op_hold_ok = 0
   quit 1
 end
 
+* take the op-amp gain across C_a, because above a few hundred MHz the slave switch hides C_a from the op-amp output
 * inject voltage then current at the op-amp inputs for the differential loop
 alter @v.xdut.vdp[acmag] = 1
 alter @v.xdut.vdn[acmag] = 1
 alter @v.xdut.vdn[acphase] = 180
 ac dec 40 10k 10g
-* take the op-amp gain across C_a, because above a few hundred MHz the slave switch hides C_a from the op-amp output
 let a = (v(outp) - v(outn))/(v(xdut.ap) - v(xdut.an))
-let a_db = db(a)
 let dv1 = (v(xdut.hbn) - v(xdut.hbp))/2
 let di1 = (i(v.xdut.vdp) - i(v.xdut.vdn))/2
+wrdata opamp_hold.txt a
 alter @v.xdut.vdp[acmag] = 0
 alter @v.xdut.vdn[acmag] = 0
 alter @i.xdut.idp[acmag] = 1
@@ -72,16 +73,9 @@ alter @i.xdut.idn[acphase] = 180
 ac dec 40 10k 10g
 let dv2 = (v(xdut.hbn) - v(xdut.hbp))/2
 let di2 = (i(v.xdut.vdp) - i(v.xdut.vdn))/2
+wrdata dm_hold.txt ac1.dv1 ac1.di1 dv2 di2
 alter @i.xdut.idp[acmag] = 0
 alter @i.xdut.idn[acmag] = 0
-let dd = 2*(ac1.di1*dv2 - ac1.dv1*di2) - ac1.dv1 - di2
-let t = dd/(1 - dd)
-let t_db = db(t)
-let t_ph = 180/pi*cph(t)
-meas ac a0_db find ac1.a_db at=10k
-meas ac gbw_hz when ac1.a_db=0 fall=1
-meas ac fc_hz when t_db=0 fall=1
-meas ac t_ph_c find t_ph when t_db=0 fall=1
 
 * break each stage's common-mode loop at its own sense net
 alter @v.xdut.vc1[acmag] = 1
@@ -91,49 +85,87 @@ let ci1 = i(v.xdut.vc1)
 alter @v.xdut.vc1[acmag] = 0
 alter @i.xdut.ic1[acmag] = 1
 ac dec 40 10k 10g
-let dd = 2*(ac3.ci1*v(xdut.cm1s) - ac3.cv1*i(v.xdut.vc1)) - ac3.cv1 - i(v.xdut.vc1)
-let t1 = dd/(1 - dd)
-let t1_db = db(t1)
-let t1_ph = 180/pi*cph(t1)
+let cv2 = v(xdut.cm1s)
+let ci2 = i(v.xdut.vc1)
+wrdata cm1_hold.txt ac3.cv1 ac3.ci1 cv2 ci2
 alter @i.xdut.ic1[acmag] = 0
-meas ac fc1_hz when t1_db=0 fall=1
-meas ac t1_ph_c find t1_ph when t1_db=0 fall=1
 alter @v.xdut.vc2[acmag] = 1
 ac dec 40 10k 10g
-let cv2 = v(xdut.cm2s)
-let ci2 = i(v.xdut.vc2)
+let cv1 = v(xdut.cm2s)
+let ci1 = i(v.xdut.vc2)
 alter @v.xdut.vc2[acmag] = 0
 alter @i.xdut.ic2[acmag] = 1
 ac dec 40 10k 10g
-let dd = 2*(ac5.ci2*v(xdut.cm2s) - ac5.cv2*i(v.xdut.vc2)) - ac5.cv2 - i(v.xdut.vc2)
-let t2 = dd/(1 - dd)
-let t2_db = db(t2)
-let t2_ph = 180/pi*cph(t2)
+let cv2 = v(xdut.cm2s)
+let ci2 = i(v.xdut.vc2)
+wrdata cm2_hold.txt ac5.cv1 ac5.ci1 cv2 ci2
 alter @i.xdut.ic2[acmag] = 0
-meas ac fc2_hz when t2_db=0 fall=1
-meas ac t2_ph_c find t2_ph when t2_db=0 fall=1
-meas ac t1_dc_db find ac4.t1_db at=10k
-meas ac t2_dc_db find t2_db at=10k
 
-* report the figures
-let gbw_mhz = ac2.gbw_hz/1e6
-let pm_deg = 180 + ac2.t_ph_c
-let cm1_pm = 180 + ac4.t1_ph_c
-let cm2_pm = 180 + t2_ph_c
-let cm_pm_deg = cm1_pm
-if cm2_pm lt cm1_pm
-  let cm_pm_deg = cm2_pm
-end
-echo cm1_pm = $&cm1_pm
-echo cm2_pm = $&cm2_pm
-* refuse a phase that has wrapped past a full turn, because such a margin cannot be read
-let wrapped = pm_deg gt 180 or cm1_pm gt 180 or cm2_pm gt 180
-if wrapped
-  echo margin_readable = 0
+* track: clock low, the autozero switches close the unity-gain loop without C_a
+alter vclk dc = 0
+op
+let vcm0 = v(vcm)
+let outp_mv = 1000*(v(xdut.op) - vcm0)
+let outn_mv = 1000*(v(xdut.on) - vcm0)
+let ok = abs(outp_mv) lt 10 and abs(outn_mv) lt 10
+echo outp_track_mv = $&outp_mv
+echo outn_track_mv = $&outn_mv
+echo hold_cm_track_v = $&v(xdut.hbp)
+echo o1_cm_track_v = $&v(xdut.xota.o1a)
+echo cm1c_track_v = $&v(xdut.cm1c)
+echo cm2c_track_v = $&v(xdut.cm2c)
+let idd_ma = -1000*i(vdd)
+echo idd_track_ma = $&idd_ma
+if ok
+  echo op_track_ok = 1
+else
+  echo op_track_ok = 0
   quit 1
 end
-echo gbw_mhz = $&gbw_mhz
-echo pm_deg = $&pm_deg
-echo cm_pm_deg = $&cm_pm_deg
+
+* inject voltage then current at the op-amp inputs for the differential loop
+alter @v.xdut.vdp[acmag] = 1
+alter @v.xdut.vdn[acmag] = 1
+alter @v.xdut.vdn[acphase] = 180
+ac dec 40 10k 10g
+let a = (v(xdut.op) - v(xdut.on))/(v(xdut.ap) - v(xdut.an))
+let dv1 = (v(xdut.hbn) - v(xdut.hbp))/2
+let di1 = (i(v.xdut.vdp) - i(v.xdut.vdn))/2
+wrdata opamp_track.txt a
+alter @v.xdut.vdp[acmag] = 0
+alter @v.xdut.vdn[acmag] = 0
+alter @i.xdut.idp[acmag] = 1
+alter @i.xdut.idn[acmag] = 1
+alter @i.xdut.idn[acphase] = 180
+ac dec 40 10k 10g
+let dv2 = (v(xdut.hbn) - v(xdut.hbp))/2
+let di2 = (i(v.xdut.vdp) - i(v.xdut.vdn))/2
+wrdata dm_track.txt ac7.dv1 ac7.di1 dv2 di2
+alter @i.xdut.idp[acmag] = 0
+alter @i.xdut.idn[acmag] = 0
+
+* break each stage's common-mode loop at its own sense net
+alter @v.xdut.vc1[acmag] = 1
+ac dec 40 10k 10g
+let cv1 = v(xdut.cm1s)
+let ci1 = i(v.xdut.vc1)
+alter @v.xdut.vc1[acmag] = 0
+alter @i.xdut.ic1[acmag] = 1
+ac dec 40 10k 10g
+let cv2 = v(xdut.cm1s)
+let ci2 = i(v.xdut.vc1)
+wrdata cm1_track.txt ac9.cv1 ac9.ci1 cv2 ci2
+alter @i.xdut.ic1[acmag] = 0
+alter @v.xdut.vc2[acmag] = 1
+ac dec 40 10k 10g
+let cv1 = v(xdut.cm2s)
+let ci1 = i(v.xdut.vc2)
+alter @v.xdut.vc2[acmag] = 0
+alter @i.xdut.ic2[acmag] = 1
+ac dec 40 10k 10g
+let cv2 = v(xdut.cm2s)
+let ci2 = i(v.xdut.vc2)
+wrdata cm2_track.txt ac11.cv1 ac11.ci1 cv2 ci2
+alter @i.xdut.ic2[acmag] = 0
 .endc
 .end

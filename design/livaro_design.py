@@ -50,7 +50,6 @@ RAMP_GAIN = 0.949
 POLE_LIMIT = 0.9
 STF_PEAK_BUDGET = 2.0
 STRESS_DC = 0.8     # DC step from rest that the loop must survive, in full scale
-B1_TRIAL = 0.6      # feed-in used while the NTF is chosen
 WATCH_MARGIN = 3
 
 HERE = Path(__file__).resolve().parent
@@ -200,6 +199,19 @@ def stf_peaking(loop, freqs):
     return float(np.max(stf) - np.mean(stf[freqs <= BAND]))
 
 
+def choose_b1(loop, freqs):
+    """The largest feed-in b1, in steps of 0.05, that keeps the STF peaking within
+    its budget; returns the loop with it, the peaking without b1 and (b1, peaking)."""
+    bare = stf_peaking(loop, freqs)
+    best = (0.0, bare)
+    for b1 in np.arange(0.05, loop.k2, 0.05):
+        peak = stf_peaking(Loop(**{**loop.__dict__, "b1": b1, "halves": {}}), freqs)
+        if peak > STF_PEAK_BUDGET:
+            break
+        best = (b1, peak)
+    return Loop(**{**loop.__dict__, "b1": best[0], "halves": {}}), bare, best
+
+
 def ct_run(loop, amplitude, freq, length=RECORD, watch=0):
     half = np.arange(2 * length) / 2 + 0.25
     u = amplitude * np.sin(2 * np.pi * freq * half)
@@ -217,36 +229,27 @@ def main(outdir):
     log(f"block figures at tt: INT2 pole tau {measured['int2']['tau_ns']:.2f} ns, "
         f"S/H tau {measured['sh']['tau_ns']:.2f} ns")
 
-    # best NTF whose fitted loop stays stable under the stress inputs
+    # best NTF whose fitted loop, with the b1 it ends with, stays stable under stress
+    freqs = np.linspace(0.002, 0.5, 100)
     for sqnr_ideal, obg, zero, num, den, a in ntf_candidates():
-        loop, fit_error = fit_loop(num, den, a, taus)
-        loop = Loop(**{**loop.__dict__, "b1": B1_TRIAL, "halves": {}})
+        fitted, fit_error = fit_loop(num, den, a, taus)
+        fitted = Loop(**{**fitted.__dict__, "b1": 0.0, "halves": {}})
+        loop, peak_bare, best_b1 = choose_b1(fitted, freqs)
         stable, _ = stress_runs(loop)
         log(f"candidate OBG {obg}, zeros at {zero:.3f} fs: ideal SQNR {sqnr_ideal:.1f} dB, "
-            f"{'stable' if stable else 'unstable'} under stress")
+            f"b1 {loop.b1:.2f}, {'stable' if stable else 'unstable'} under stress")
         if stable:
             break
     else:
-        sys.exit("design: no NTF of the grid is stable under the stress inputs")
+        sys.exit("design: no NTF of the grid is stable under the stress inputs with its b1")
     log(f"NTF order 2: OBG {obg}, zeros at {zero:.3f} fs, poles |z| {np.abs(np.roots(den)).round(3)}")
     log(f"a = l[1] = {a:.4f}")
     log(f"ideal SQNR of NTF_new at -3 dBFS: {sqnr_ideal:.1f} dB")
-    loop = Loop(**{**loop.__dict__, "b1": 0.0, "halves": {}})
     log(f"fit k0 {loop.k0:.4f} k1 {loop.k1:.4f} k2 {loop.k2:.4f} g {loop.g:.5f} "
         f"(largest impulse error {fit_error:.2e})")
-    poles = loop.ntf_poles()
+    poles = fitted.ntf_poles()
     log(f"loop poles at RC 1.0: {np.sort(np.abs(poles))[::-1].round(3)}")
-
-    # feed-in b1: the largest that keeps the STF peaking within its budget
-    freqs = np.linspace(0.002, 0.5, 100)
-    best_b1 = (0.0, stf_peaking(loop, freqs))
-    log(f"STF peaking without b1: {best_b1[1]:.2f} dB")
-    for b1 in np.arange(0.05, loop.k2, 0.05):
-        peak = stf_peaking(Loop(**{**loop.__dict__, "b1": b1, "halves": {}}), freqs)
-        if peak > STF_PEAK_BUDGET:
-            break
-        best_b1 = (b1, peak)
-    loop = Loop(**{**loop.__dict__, "b1": best_b1[0], "halves": {}})
+    log(f"STF peaking without b1: {peak_bare:.2f} dB")
     log(f"b1 {loop.b1:.3f}: STF peaking {best_b1[1]:.2f} dB (budget {STF_PEAK_BUDGET} dB)")
 
     # modulator figures

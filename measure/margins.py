@@ -1,12 +1,13 @@
 # Loop margins from Tian's method
+import argparse
 import math
+import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
-
-class MeasurementError(ValueError):
-    pass
+from measure.spectrum import MeasurementError
 
 
 def tian_loop_gain(v1, i1, v2, i2):
@@ -61,19 +62,6 @@ def phase_margin(freq, loop_gain):
     return margin
 
 
-def gain_margin(freq, loop_gain):
-    # Return infinity when the phase never reaches -180 degrees in the sweep.
-    freq, loop_gain = _check(freq, loop_gain)
-    phase = _phase_deg(loop_gain)
-    falls = np.nonzero((phase[:-1] > -180) & (phase[1:] <= -180))[0]
-    if falls.size == 0:
-        return math.inf
-    k = falls[0]
-    at = _interpolate(freq, phase, k, -180.0)
-    magnitude = 20 * np.log10(np.abs(loop_gain))
-    return -float(np.interp(math.log10(at), np.log10(freq), magnitude))
-
-
 def worst_phase_margin(freq, loop_gains):
     if len(loop_gains) == 0:
         raise MeasurementError("no loop given")
@@ -99,17 +87,65 @@ def read_wrdata(path):
     return freq, vectors
 
 
+def probe_loop_gain(path):
+    """Return ratio of one probe record: v1, i1, v2, i2 as complex vectors."""
+    freq, vectors = read_wrdata(path)
+    if len(vectors) != 4:
+        raise MeasurementError(f"{path} holds {len(vectors)} vectors, not v1 i1 v2 i2")
+    return freq, tian_loop_gain(*vectors)
+
+
+def loop_figures(folder, phases=("",)):
+    """Margins of the records a loop testbench wrote for each clock phase.
+
+    Each phase has opamp, dm, cm1 and cm2 records (named with _PHASE where the
+    phase is not empty). gbw is the op-amp's open-loop unity-gain frequency, fc the
+    differential loop's crossover; margins are the worst over every phase.
+    """
+    folder = Path(folder)
+    figures = {}
+    for phase in phases:
+        tag = f"_{phase}" if phase else ""
+        freq, opamp = read_wrdata(folder / f"opamp{tag}.txt")
+        if len(opamp) != 1:
+            raise MeasurementError(f"opamp{tag}.txt holds {len(opamp)} vectors, not one")
+        figures[f"gbw{tag}_hz"] = unity_crossing(freq, opamp[0])
+        freq, loop = probe_loop_gain(folder / f"dm{tag}.txt")
+        figures[f"fc{tag}_hz"] = unity_crossing(freq, loop)
+        figures[f"pm{tag}_deg"] = phase_margin(freq, loop)
+        for stage in ("cm1", "cm2"):
+            freq, loop = probe_loop_gain(folder / f"{stage}{tag}.txt")
+            figures[f"{stage}{tag}_pm_deg"] = phase_margin(freq, loop)
+    tags = [f"_{phase}" if phase else "" for phase in phases]
+    figures["gbw_mhz"] = min(figures[f"gbw{tag}_hz"] for tag in tags) / 1e6
+    figures["pm_deg"] = min(figures[f"pm{tag}_deg"] for tag in tags)
+    figures["cm_pm_deg"] = min(figures[f"{stage}{tag}_pm_deg"]
+                               for tag in tags for stage in ("cm1", "cm2"))
+    return figures
+
+
 def main(argv):
-    # Print the margins of each loop-gain vector in each file.
-    if len(argv) < 1:
-        raise SystemExit("usage: python3 -m measure.margins FILE...")
-    for path in argv:
-        freq, vectors = read_wrdata(path)
-        for number, gain in enumerate(vectors):
-            print(f"crossover_mhz_{number} = {unity_crossing(freq, gain) / 1e6:.4g}")
-            print(f"phase_margin_deg_{number} = {phase_margin(freq, gain):.4g}")
-            print(f"gain_margin_db_{number} = {gain_margin(freq, gain):.4g}")
+    parser = argparse.ArgumentParser(prog="python3 -m measure.margins")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--phases", nargs="+", default=[""],
+                        help="clock phases the testbench ran, each with its own records")
+    parser.add_argument("--fc-phase", default=None,
+                        help="phase whose loop crossover is printed as fc_hz")
+    args = parser.parse_args(argv)
+    print(f"reading loop probe records in {args.folder}")
+    figures = loop_figures(args.folder, args.phases)
+    fc_tag = f"_{args.fc_phase}" if args.fc_phase else ("_" + args.phases[0] if args.phases[0] else "")
+    for name, value in figures.items():
+        if name.endswith("_hz"):
+            continue
+        print(f"{name} = {value:.5g}")
+    print(f"fc_hz = {figures[f'fc{fc_tag}_hz']:.6g}")
+    return 0
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -6,9 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-
-class MeasurementError(ValueError):
-    pass
+from measure.spectrum import MeasurementError
 
 
 def _check_trace(time, value):
@@ -95,40 +93,6 @@ def worst(values):
             raise MeasurementError(f"figure {name} is missing or not finite")
     name = max(values, key=lambda key: values[key])
     return name, values[name]
-
-
-def trip_from_ramp(vin, decision, level=0.5):
-    """Input at which the decision changes once, from a slow ramp record."""
-    vin, decision = _check_trace(vin, decision)
-    state = decision > level
-    changes = np.nonzero(state[1:] != state[:-1])[0]
-    if changes.size == 0:
-        raise MeasurementError("decision never changes over the ramp")
-    if changes.size > 1:
-        raise MeasurementError("decision changes more than once over the ramp")
-    i = changes[0]
-    return 0.5 * (vin[i] + vin[i + 1])
-
-
-def trip_from_bisection(record):
-    """Trip point from (input, decision) pairs of a bisection.
-
-    Decisions must be 0 below and 1 above the trip point. The result is the
-    middle of the tightest bracket.
-    """
-    if len(record) < 2:
-        raise MeasurementError("a bisection record needs at least two steps")
-    inputs = np.array([float(v) for v, _ in record])
-    states = np.array([bool(d) for _, d in record])
-    if not np.all(np.isfinite(inputs)):
-        raise MeasurementError("bisection record holds a non-finite input")
-    if states.all() or not states.any():
-        raise MeasurementError("bisection record does not bracket the trip point")
-    highest_low = inputs[~states].max()
-    lowest_high = inputs[states].min()
-    if highest_low >= lowest_high:
-        raise MeasurementError("bisection record is not monotonic")
-    return 0.5 * (highest_low + lowest_high)
 
 
 def read_wrdata(path):

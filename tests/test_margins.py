@@ -5,8 +5,7 @@ import numpy as np
 import pytest
 
 from measure.margins import (
-    MeasurementError,
-    gain_margin,
+    loop_figures,
     main,
     phase_margin,
     read_wrdata,
@@ -14,6 +13,7 @@ from measure.margins import (
     unity_crossing,
     worst_phase_margin,
 )
+from measure.spectrum import MeasurementError
 
 FREQ = np.logspace(2, 11, 1801)
 
@@ -48,16 +48,6 @@ def test_phase_margin_sign_and_scale():
     low = phase_margin(FREQ, two_pole(1000, 1e3, 200e3))
     assert 80 < high < 90
     assert 10 < low < 40
-
-
-def test_three_pole_gain_margin():
-    print("checking the gain margin of a three-pole loop")
-    s = 1j * FREQ
-    p = 1e6
-    # three equal poles reach -180 degrees at sqrt(3) p, where |T| = a0 / 8
-    gain = 4 / (1 + s / p) ** 3
-    assert gain_margin(FREQ, gain) == pytest.approx(20 * math.log10(2), abs=0.05)
-    assert gain_margin(FREQ, two_pole(1000, 1e3, 1e6)) == math.inf
 
 
 def test_tian_returns_the_return_ratio():
@@ -131,8 +121,6 @@ def test_wrdata_round_trip(capsys):
     freq, vectors = read_wrdata(path)
     assert len(vectors) == 2
     assert phase_margin(freq, vectors[1]) == pytest.approx(phase_margin(FREQ, gains[1]), abs=1e-6)
-    main([path])
-    assert "phase_margin_deg_1 =" in capsys.readouterr().out
 
 
 def test_garbled_or_missing_file_raises():
@@ -145,3 +133,101 @@ def test_garbled_or_missing_file_raises():
         read_wrdata(short)
     with pytest.raises(MeasurementError):
         read_wrdata("tests/cases/margins_missing.txt")
+
+
+def probe_at_input(gain, ro, rin):
+    """Probe records of a loop broken at the amplifier input.
+
+    The amplifier drives -gain * v(x) through ro into x, which has rin to ground. The
+    probe's + node is x, its - node the end of ro, as in the testbenches.
+    """
+    vx = 1 / (ro / rin + gain + 1)
+    v1, i1 = vx - 1, -vx / rin
+    v = 1 / (1 / rin + (gain + 1) / ro)
+    v2, i2 = v, -v / rin
+    return v1, i1, v2, i2
+
+
+def probe_at_output(gain, ro, rin):
+    """Probe records of the same loop broken between the amplifier and ro.
+
+    The + node faces ro, which returns to the amplifier input; the - node is the
+    amplifier's own output, so the current injection drives an ideal source.
+    """
+    k = rin / (ro + rin)
+    vw = 1 / (1 + gain * k)
+    v1, i1 = vw - 1, -vw * (1 - k) / ro
+    zero = np.zeros_like(gain)
+    return v1, i1, zero, zero
+
+
+@pytest.mark.parametrize("probe", [probe_at_input, probe_at_output])
+def test_tian_two_pole_loop_in_both_directions(probe):
+    print(f"checking a two-pole loop through Tian's probe, {probe.__name__}")
+    ro, rin = 2e3, 6e3
+    amplifier = two_pole(1000, 1e3, 30e6)
+    loop = tian_loop_gain(*probe(amplifier, ro, rin))
+    crossing, margin = two_pole_answer(1000 * rin / (ro + rin), 1e3, 30e6)
+    assert unity_crossing(FREQ, loop) == pytest.approx(crossing, rel=5e-3)
+    assert phase_margin(FREQ, loop) == pytest.approx(margin, abs=0.3)
+
+
+def test_tian_catches_a_flipped_injection():
+    print("checking that a current injection of the wrong sign moves the margin")
+    ro, rin = 2e3, 6e3
+    v1, i1, v2, i2 = probe_at_input(two_pole(1000, 1e3, 30e6), ro, rin)
+    _, margin = two_pole_answer(1000 * rin / (ro + rin), 1e3, 30e6)
+    flipped = tian_loop_gain(v1, i1, -v2, -i2)
+    with pytest.raises((MeasurementError, AssertionError)):
+        assert phase_margin(FREQ, flipped) == pytest.approx(margin, abs=0.3)
+
+
+def write_vectors(path, vectors):
+    rows = [" ".join(f"{FREQ[k]:.10e} {v[k].real:.10e} {v[k].imag:.10e}" for v in vectors)
+            for k in range(len(FREQ))]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def write_loop_records(folder, tag, f2_dm, f2_cm1, f2_cm2, ro=2e3, rin=6e3):
+    amplifier = two_pole(1000, 1e3, 200e6)
+    write_vectors(folder / f"opamp{tag}.txt", [amplifier])
+    for name, f2 in (("dm", f2_dm), ("cm1", f2_cm1), ("cm2", f2_cm2)):
+        write_vectors(folder / f"{name}{tag}.txt", probe_at_input(two_pole(1000, 1e3, f2), ro, rin))
+
+
+def test_loop_figures_take_the_worst_phase_in_both_orders(tmp_path):
+    print("checking the worst margin over two clock phases, each way round")
+    k = 6e3 / 8e3
+    low = two_pole_answer(1000 * k, 1e3, 20e6)[1]
+    cm_low = two_pole_answer(1000 * k, 1e3, 8e6)[1]
+    for first, second in (("hold", "track"), ("track", "hold")):
+        folder = tmp_path / first
+        folder.mkdir()
+        write_loop_records(folder, f"_{first}", 20e6, 100e6, 100e6)
+        write_loop_records(folder, f"_{second}", 100e6, 100e6, 8e6)
+        figures = loop_figures(folder, ("hold", "track"))
+        assert figures["pm_deg"] == pytest.approx(low, abs=0.3)
+        assert figures["cm_pm_deg"] == pytest.approx(cm_low, abs=0.3)
+        assert figures["gbw_mhz"] == pytest.approx(two_pole_answer(1000, 1e3, 200e6)[0] / 1e6, rel=5e-3)
+
+
+def test_loop_figures_command_prints_the_rows(tmp_path, capsys):
+    print("checking the printed figures of a single-phase loop testbench")
+    write_loop_records(tmp_path, "", 30e6, 60e6, 90e6)
+    main(["--folder", str(tmp_path)])
+    out = capsys.readouterr().out
+    margin = two_pole_answer(1000 * 6e3 / 8e3, 1e3, 30e6)[1]
+    line = [x for x in out.splitlines() if x.startswith("pm_deg = ")][0]
+    assert float(line.split("=")[1]) == pytest.approx(margin, abs=0.3)
+    assert "cm_pm_deg = " in out and "gbw_mhz = " in out and "fc_hz = " in out
+
+
+def test_loop_figures_fail_on_missing_or_short_records(tmp_path):
+    print("checking missing and short probe records")
+    write_loop_records(tmp_path, "", 30e6, 60e6, 90e6)
+    (tmp_path / "cm2.txt").unlink()
+    with pytest.raises(MeasurementError):
+        loop_figures(tmp_path)
+    write_vectors(tmp_path / "cm2.txt", [two_pole(1000, 1e3, 1e6)])
+    with pytest.raises(MeasurementError):
+        loop_figures(tmp_path)

@@ -10,8 +10,6 @@ from measure.timing import (
     kickback,
     qdelay_report,
     read_wrdata,
-    trip_from_bisection,
-    trip_from_ramp,
     worst,
 )
 
@@ -37,7 +35,7 @@ def output_trace(time, switch, rising):
 
 
 def record(delay, rising):
-    time = np.arange(0, 2e-9 + PERIOD + 5e-9, STEP)
+    time = np.arange(0, 2e-9 + PERIOD + 12e-9, STEP)
     edges = [2e-9, 2e-9 + PERIOD]
     clock = clock_trace(edges, time)
     output = output_trace(time, edges[1] + delay, rising)
@@ -68,6 +66,14 @@ def test_delay_known_answer(rising):
     time, clock, output = record(0.4e-9, rising)
     delay = clock_to_output(time, clock, output, "rise" if rising else "fall")
     assert delay == pytest.approx(0.4e-9, abs=5e-12)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_slow_decision_reads_its_whole_delay(rising):
+    print("timing a decision 7 ns after the clock")
+    time, clock, output = record(7e-9, rising)
+    delay = clock_to_output(time, clock, output, "rise" if rising else "fall")
+    assert delay == pytest.approx(7e-9, abs=5e-12)
 
 
 def test_delay_catches_factor_of_two():
@@ -123,46 +129,6 @@ def test_worst_rejects_empty_and_missing():
         worst({"a": 0.3, "b": float("nan")})
     with pytest.raises(MeasurementError):
         worst({"a": None})
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_trip_from_ramp(sign):
-    vin = np.linspace(-0.01, 0.01, 201)
-    decision = (sign * (vin - 0.0023) > 0).astype(float)
-    assert trip_from_ramp(vin, decision) == pytest.approx(0.0023, abs=1e-4)
-
-
-def test_trip_from_ramp_rejects_no_change_and_chatter():
-    vin = np.linspace(-0.01, 0.01, 11)
-    with pytest.raises(MeasurementError):
-        trip_from_ramp(vin, np.zeros_like(vin))
-    with pytest.raises(MeasurementError):
-        trip_from_ramp(vin, np.array([0, 1, 0, 1, 1, 1, 1, 1, 1, 1, 1.0]))
-
-
-def test_trip_from_bisection_known_answer():
-    trip = -0.0017
-    lo, hi = -0.01, 0.01
-    steps = []
-    for _ in range(12):
-        mid = 0.5 * (lo + hi)
-        decided = mid > trip
-        steps.append((mid, decided))
-        if decided:
-            hi = mid
-        else:
-            lo = mid
-    assert trip_from_bisection(steps) == pytest.approx(trip, abs=1e-5)
-    assert trip_from_bisection(steps[::-1]) == pytest.approx(trip, abs=1e-5)
-
-
-def test_trip_from_bisection_rejects_bad_records():
-    with pytest.raises(MeasurementError):
-        trip_from_bisection([(0.0, True)])
-    with pytest.raises(MeasurementError):
-        trip_from_bisection([(0.0, True), (0.001, True)])
-    with pytest.raises(MeasurementError):
-        trip_from_bisection([(0.0, True), (0.001, False)])
 
 
 def test_kickback_known_answer():
