@@ -306,7 +306,10 @@ def main(outdir):
         f"tap {r_tap / 1e3:.1f} kohm at {I_RC * r_tap:.3f} V")
 
     # component values
-    v_x1 = X1_PEAK / x1_peak
+    # Round the INT1 scale to two digits, because the peak comes from a chaotic run
+    # whose last digits follow the floating-point kernels of the machine; the
+    # committed values must come out the same wherever make design runs.
+    v_x1 = float(f"{X1_PEAK / x1_peak:.2g}")
     c1 = T / (loop.k1 * v_x1 * C1_TARGET_R_IN)
     c1 = round(c1 * 1e15 / 10) * 10e-15
     r_in = T / ((loop.k1 + loop.g) * v_x1 * c1)
@@ -329,9 +332,8 @@ def main(outdir):
 
     write_outputs(outdir, loop, values, {
         "obg": obg, "zero_freq": zero, "ntf_num": list(num), "ntf_den": list(den),
-        "sqnr_ideal_db": sqnr_ideal, "sqnr_ct_db": sqnr_ct, "stf_peak_db": best_b1[1],
-        "max_stable_dbfs": 20 * np.log10(max_stable), "x1_peak": x1_peak, "y_peak": y_peak,
-        "y_peak_at_minus3_dbfs": y_peak_3db,
+        "sqnr_ideal_db": sqnr_ideal, "stf_peak_db": best_b1[1],
+        "max_stable_dbfs": 20 * np.log10(max_stable),
         "v_x1": v_x1, "worst_pole": worst_pole, "watch_count": watch_count,
         "longest_end_run": longest, "rc_residual_max": tuned,
         "rc_threshold": bank.threshold, "rc_charge_cycles": RC_CHARGE,

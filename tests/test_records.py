@@ -110,8 +110,18 @@ def test_dc_estimate_on_the_sampled_loop():
     print(f"long-run mean {long_run:+.5f}, plain {np.mean(window):+.5f}, "
           f"weighted {weighted_mean(window):+.5f}")
     assert abs(weighted_mean(window) - long_run) < 0.0005
-    # the plain mean of the same window is off by more than the whole budget
-    assert abs(np.mean(window) - long_run) > 0.002
+
+    # over windows taken anywhere in the run the plain mean strays about four times as far
+    plain, weighted = [], []
+    for start in range(0, 20000 - 200, 487):
+        part = codes[start:start + 200]
+        plain.append(np.mean(part) - long_run)
+        weighted.append(weighted_mean(part) - long_run)
+    plain_rms = np.sqrt(np.mean(np.square(plain)))
+    weighted_rms = np.sqrt(np.mean(np.square(weighted)))
+    print(f"over {len(plain)} windows: plain {plain_rms:.5f}, weighted {weighted_rms:.5f} rms")
+    assert weighted_rms < 0.001
+    assert plain_rms > 2.5 * weighted_rms
 
 
 def test_settle_time_picks_the_slowest_wave():
