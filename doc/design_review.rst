@@ -360,3 +360,92 @@ and corner they come from; a row that no run covers yet says so.
      - ``qdelay`` prints trip_k_rise_mv and trip_k_fall_mv for each comparator at every
        corner (extracted); at tt -1.35 and -3.42 mV for comparator 0. ``main_dc`` and
        ``main_sndr_tt`` run with it in the loop.
+   * - R34
+     - ``qdelay`` read every bisection decision 5 ns after the deciding edge and timed
+       the 1 mV record in the same 5 ns, so it found the overdrive at which a decision
+       takes 5 ns rather than the trip point. A comparator with a 0.7 ns regeneration
+       constant and 6.5 ns at 1 mV would read its trip 8.5 mV off and pass at 4.9 ns.
+     - high
+     - Every decision is read 12 ns after the deciding edge, before the next one, and
+       the 1 mV record runs as long. ``tests/test_timing.py`` times a 7 ns edge as 7 ns
+       for both edges.
+     - ``qdelay`` in the drawn quantizer's configuration at the four corners
+       (``signoff sim``, extracted), before and after: trip points equal at tt, ss_hot
+       and ff_cold; at ss_cold three rising trip points 0.04 mV lower (comparator 0
+       -2.09 to -2.13 mV, 1 -0.64 to -0.68 mV, 2 +1.62 to +1.58 mV). Delay at 1 mV
+       2.29 ns (tt), 3.10 ns (ss_hot), 3.28 to 3.29 ns (ss_cold), 1.69 ns (ff_cold), the
+       same before and after except ss_cold (3.275 to 3.288 ns).
+   * - R35
+     - ``sh_loop`` held the clock high, so pm_sh and cm_pm_sh judged only the hold loop.
+       In track the autozero switches tied the op-amp output to its input around the
+       probes, and the unity-gain loop without C_a was never measured.
+     - high
+     - The autozero switches now close on the far side of the probes, so both loops
+       pass through them, and ``sh_loop`` runs in hold and in track; each figure is
+       the worse of the two. The track loop read 42.0 deg at ss_cold, because the
+       2/4 um autozero switch and C_h with the op-amp's input capacitance put a pole
+       near its crossover. The switch is 8/16 um with a stronger nor and inverter for
+       its gates (three attempts in the design failures).
+     - ``sh_loop`` at the four corners (``signoff sim``, schematic): pm_sh 62.6 deg
+       (ss_cold, track) and 63.8 deg (ff_cold, hold) the lowest; cm_pm_sh 62.5 deg
+       (ff_cold). The held value moved by 0.2 to 0.3 % at every corner (``sh_step``:
+       -0.68 % at tt, -1.98 % at ss_cold, +1.36 % at ss_hot), so sh_gain stays open.
+   * - R36
+     - Every gbw, pm and cm_pm figure was computed in the control sections of
+       ``int1_loop``, ``int2_loop`` and ``sh_loop``, while ``tests/test_margins.py``
+       tested ``measure/margins.py``, which no testbench called, so a flipped sign in the
+       Tian formula would have passed.
+     - medium
+     - The decks write the probe records (opamp, dm, cm1 and cm2 for each clock phase),
+       and ``measure/margins.py`` computes the figures as each loop testbench's post.
+       The unused trip-point helpers of ``measure/timing.py`` and the gain margin were
+       removed, and every measurement module raises the one MeasurementError.
+     - ``tests/test_margins.py``: a two-pole loop through Tian's probe, broken at the
+       amplifier input and at its output, gives the closed-form crossover and margin; a
+       current injection of the wrong sign does not; the worst of two clock phases is
+       picked in both orders; missing and short records fail.
+   * - R37
+     - ``int2_loop`` loaded y with 10.1 kohm legs drawing 60 uA a side, where the
+       quantizer has 3.12 kohm legs whose sinks and sources cancel, and no comparator.
+     - low
+     - ``int2_loop`` loads y with the quantizer cell itself (the extracted netlist in the
+       modulator's configuration), with its bias, trims at mid-scale and the 20 fF wire
+       loads of the top level.
+     - ``int2_loop`` at the four corners (``signoff sim``): gbw_int2 from 478 to
+       377 MHz at tt and 308.8 MHz at ss_hot the lowest; cm_pm_int2 from 76.4 to
+       69.7 deg at tt and 66.4 deg at ff_cold the lowest; pm_int2 at least 84.5 deg.
+   * - R38
+     - The extracted quantizer's delay ran twice, in the modulator's configuration and
+       in the drawn quantizer's own, on the same netlist at the same corners.
+     - low (budget)
+     - The lock keeps the delay rows in the drawn quantizer's limits alone, and
+       ``signoff/livaro.toml`` no longer runs ``qdelay``.
+     - CI run (see the README's CI time table).
+   * - R39
+     - ``make design`` failed on fresh block figures (R32): the NTF search tested the
+       stress inputs at a trial b1 of 0.6 and then chose a larger b1 for the STF budget,
+       with which the chosen loop was unstable.
+     - medium
+     - Each candidate NTF gets its b1 from the STF budget first, and the stress inputs
+       are run at that b1; the search takes the best candidate that passes.
+     - ``make design`` with S/H and INT2 time constants of 1.142 and 0.992 ns (the
+       ``sh_loop`` and ``int2_loop`` figures at tt of R32), in a scratch copy: OBG 1.9,
+       zeros at 0.020 fs, b1 0.65, stable under stress, ideal SQNR 46.1 dB.
+   * - R41
+     - int1, int2 and sh carry zero-valued voltage and current sources for the loop
+       probes, so a netlist of those cells has ideal elements that fail LVS once they
+       are drawn.
+     - low
+     - Recorded, not changed: none of the three is drawn. Before any of them is drawn,
+       the probe break becomes a port pair joined at the level above, or the loop
+       testbenches take a probe copy of the cell.
+     - No run; the quantizer, the only drawn block, has no probe sources (LVS match).
+   * - R42
+     - ``make design`` gave different component values on another processor: an INT1
+       peak of 1.340 against 1.330 units moved r_in, c1 and r_12 by up to 1.6 %, so the
+       committed files would not equal a fresh build. The peak comes from a chaotic run
+       whose last digits follow the floating-point kernels.
+     - medium
+     - The INT1 scale is rounded to two digits and the chaotic run figures are only
+       logged; the Python packages are pinned.
+     - ``make design`` on this machine and the ``[[rebuilt]]`` rows of the sign-off.

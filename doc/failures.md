@@ -48,6 +48,26 @@ Each entry is a failure met while designing Livaro, with its cause and its fix.
 - **DC testbench input reversed.** The offset sources of the DC input were written with
   their nodes swapped, so the input was -1/8 of full scale and the error read 25 %.
 
+- **Delay search that could not fail.** `qdelay` read each bisection decision 5 ns
+  after the deciding edge and timed the 1 mV record in a 5 ns window, so it found the
+  overdrive at which a decision takes 5 ns rather than the trip point, and a
+  comparator up to about 7 ns slow would have passed. Every decision is now read 12 ns
+  after the edge, before the next one, the 1 mV record is as long, and a test reads a
+  7 ns edge as 7 ns.
+- **Margins computed where no test reached.** The loop testbenches combined the probe
+  runs and read the margins in their control sections, while the tested
+  `measure/margins.py` was called by nothing, so a flipped sign in the Tian formula
+  would have passed. The decks now write the probe records, and `measure/margins.py`
+  computes every gbw, pm and cm_pm figure, tested on two-pole loops in closed form.
+- **Loop design differed between machines.** `make design` on another processor gave
+  an INT1 peak of 1.340 instead of 1.330 units and moved r_in, c1 and r_12 by up to
+  1.6 %, because the peak comes from a chaotic run whose last digits follow the
+  floating-point kernels. The INT1 scale is now rounded to two digits and the chaotic
+  run figures stay in the log, so the committed files come out the same. The test of
+  the DC estimator compared one window's plain mean with a fixed bound (0.2 % off) and
+  failed for the same reason (0.11 %); it now compares the two estimators over 41
+  windows.
+
 ## Amplifiers
 
 - **Second-stage current set by the first-stage level.** A common-source second stage
@@ -101,6 +121,21 @@ Each entry is a failure met while designing Livaro, with its cause and its fix.
   that the loop testbenches accept. The fixed loads are now 15 um, the CMFB share
   carries 97 to 107 uA, and every op-amp output is within 2.2 mV of VCM at the four
   corners and both crossings.
+- **S/H track loop at 42 deg.** `sh_loop` had held the clock high, so the unity-gain
+  loop that the autozero switches close in track was never probed: they tied the
+  op-amp output to its input on the far side of the probe. With the probe moved so that
+  both loops pass through it, the track loop read 42 deg at ss_cold and 59 deg at
+  ss_hot. The 2/4 um autozero switch (a few kohm at 1.7 V and -40 C) and C_h with the
+  op-amp's input capacitance made a pole near the loop's crossover. Attempts:
+  1. autozero switch 10/20 um on the minimum nor and inverter: track 65 deg, but the
+     slow a and ab edges opened it late and the held value at tt fell to -1.42 %;
+  2. the same switch with a nor of 2/8 um and a 3/6 um inverter for a and ab: -0.78 %
+     at tt, -2.00 % at ss_cold;
+  3. 6/12 um: track 58 deg at ss_cold with the held value at -0.60 % (tt) and -1.95 %
+     (ss_cold); 8/16 um: 62.6 deg with -0.68 % and -1.98 %.
+  The switch is 8/16 um with the stronger drivers. pm_sh is now the worse of the two
+  loops at every corner (62.6 deg, ss_cold track), and the held value is 0.2 to 0.3 %
+  further from its input than before at every corner (sh_gain stays open).
 - **INT1 offset underestimated.** Ten samples gave 2.27 mV sigma, while 40 samples
   gave 2.88 mV and the sum of the device shares (a 1 mV source in each gate, scaled by
   the kit's threshold mismatch of each device) 3.03 mV: the input pair 75 %, the fixed
