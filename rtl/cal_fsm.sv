@@ -118,13 +118,15 @@ module cal_fsm #(
           state <= DECIDE;
         end
 
-        // keep the bit while the comparator still reads its input as above its trip point
+        // Keep the bit while the comparator still reads its input as above its trip
+        // point. The trial bit is always set here, so the decision is loaded as the
+        // bit itself: that puts cmp on the last gate before the register, where the
+        // 6 ns comparator delay leaves it 1.8 ns.
         DECIDE: begin
           count <= count + 1'b1;
           if (count == 6'(SETTLE_STEP - 1)) begin
             count <= '0;
-            for (int k = 0; k < 3; k++)
-              if (!cmp[k]) trim[k][bit_index] <= 1'b0;
+            for (int k = 0; k < 3; k++) trim[k][bit_index] <= cmp[k];
             if (bit_index == 3'd0) begin
               cal <= 1'b0;
               half <= 1'b0;
