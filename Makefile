@@ -63,3 +63,16 @@ blockfit:
 # Run each block's shortest testbench at the crossed corners (outside CI)
 crossed: all
 	bash sweeps/crossed.sh
+
+# Run the calibration logic testbench and reset test in Icarus
+.PHONY: logic flow sndr-attempts
+logic:
+	$(PYTHON) benches/logic_bench.py
+
+# Take the calibration logic through the stock OpenROAD flow into build/flow
+flow:
+	$(PYTHON) flow/run.py
+
+# Run the three recorded attempts to raise the ideal SNDR (outside CI)
+sndr-attempts:
+	$(PYTHON) design/sndr_attempts.py
