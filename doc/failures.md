@@ -456,3 +456,63 @@ which is shared, so they scatter by about 10 %.
   gives a figure for each run, at most 1.75 mV (ff_cold); in the CI run of 5e4e1a8, at
   the truncation factor of 2, all 40 runs gave a figure, at most 1.87 mV (ss_hot).
 
+
+## Calibration logic and its flow
+
+- **Reset test read every output unknown.** The first reset test sampled just after
+  the first rising clock edge, 1 ns in, and found all 25 outputs unknown. The
+  registers take their asynchronous reset on an edge of rst_n, and a reset held low
+  from time zero has none, so the registers are reset only by the first falling
+  clock edge, 8.8 ns in. In silicon the reset acts on its level. The test now samples
+  after every clock edge from the first falling one on, and leaving one register out
+  of the reset branch still reads as an unknown output.
+- **Comparator decisions missed setup at the slow corner.** The decisions reach the
+  logic 6 ns after the rising edge (the limit of the quantizer delay) and are taken
+  on the falling edge. Through the trim registers they missed setup at the slow
+  corner (ss, 1.60 V, 100 C) with the 5 % derate: -0.089 ns with a flow setup margin
+  of 0.1 ns, -0.002 ns with 0.3 ns, and -0.002 ns again with ABC mapping for a 1.5 ns
+  period. The decision entered an or4 of 0.9 ns at the first gate level, which
+  repair_timing could only upsize. The search now loads the decision as the trial
+  bit itself, which it always is at that point, so cmp enters at the last gate:
+  +0.269 ns of setup slack at the slow corner.
+- **Corner timing lost the clock tree.** The flow's 6_final.spef escapes the brackets
+  of the clock buffers named after pins_in[0], and OpenSTA then cannot match them
+  (STA-1648, STA-1650), so the clock tree would be timed without its wires.
+  `flow/corners.tcl` extracts the routed design itself before it times each corner.
+
+## SNDR ceiling
+
+`make sndr-attempts` (`design/sndr_attempts.py`) judges each attempt on the sampled CT
+loop of `design/loop.py` with the 4-level quantizer at -3 dBFS. The figure is the mean
+SQNR of four in-band tones over 16384-period coherent records, and it counts only where
+the loop survives the stress inputs of `make design` and every tuned NTF pole over the RC
+sweep stays under 0.9. A single record moves by about 1 dB when a coefficient changes in
+its sixth digit, and the four-tone mean still moves by about 0.5 dB. The committed loop
+reads 44.9 dB. The run took 273 CPU seconds.
+
+- **Attempt 1, a wider search of second-order NTFs (47.2 dB).** The zero pair was
+  searched from DC to 0.028 fs and the pole pair over radius 0.2 to 0.8 and angle 0 to
+  0.2 fs, with the factor (1 + a z^-1) and a = l[1] inside the ideal SQNR and a quick
+  stability screen. The best ideal NTF_new gives 48.5 dB and 46.8 dB in the CT loop, and
+  the best CT loop 47.2 dB (zeros at 0.020 fs, poles of radius 0.75 at 0.150 fs, a =
+  1.10, ideal 48.2 dB). It stops short because the twelve best candidates all have a
+  between 0.85 and 1.22, which costs 5.4 to 6.8 dB in band. A smaller a needs poles
+  nearer z = 1 (radius 0.80 for a = 0.85), which reach 0.85 after RC tuning, and the
+  CT loop then keeps less of the ideal figure (46.8 dB of 48.5 dB).
+- **Attempt 2, k0, k1, k2 and g fitted freely (47.1 dB).** A Nelder-Mead search from the
+  committed loop maximised the SQNR of two 4096-period records and rejected unstable
+  loops, which gives NTF_new a fourth-order denominator (poles of radius 0.74, 0.74,
+  0.51 and 0.26). It reached 48.6 dB on its own short records and 47.1 dB on the long
+  ones, so part of its gain was the spread of the short records. It stops short because
+  the zeros stay fixed by (1 + a z^-1) and the resonator, and the free denominator only
+  moves the poles outwards as attempt 1 did, against the same overload.
+- **Attempt 3, the split between the fast loop and k0 (45.7 dB).** The committed NTF
+  was refitted with a held at 0.6 to 1.25 of l[1]. k0's NRZ pulse starts at 1.5 T and
+  cannot reach the sample at T, so l[1] - a is left unmatched. Below l[1] the in-band
+  loss falls but the loop poles rise (0.79 at 0.8 l[1], 0.88 at 0.7, unstable at 0.6),
+  and above l[1] the loop is unstable from 1.1 l[1]. The best figure (45.7 dB at 0.8 l[1])
+  is within the spread of the committed loop.
+
+The best of the three is 47.2 dB, 4.8 dB short of the 52 dB of the sndr row before any
+circuit loss. The limit is set by the 1.5 T delay on a second-order loop with four
+levels, so the row stays pending with this figure.
