@@ -73,6 +73,6 @@ logic:
 flow:
 	$(PYTHON) flow/run.py
 
-# Run the three recorded attempts to raise the ideal SNDR (outside CI)
+# Run the three recorded attempts to raise the ideal SNDR on one core (outside CI)
 sndr-attempts:
-	$(PYTHON) design/sndr_attempts.py
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) design/sndr_attempts.py

@@ -12,6 +12,7 @@ module cal_fsm_tb;
   localparam int DONE_CYCLES = 99;
   localparam int DONE_LIMIT = 200;
   localparam int TRACE = 140;
+  localparam real RC_THRESHOLD = 0.9575;
 
   // Comparator offsets in V: the ends of the trim range, zero, points between and
   // two beyond the range
@@ -163,7 +164,7 @@ module cal_fsm_tb;
   function automatic int rc_trial(input int i, input int window);
     int code = 0;
     for (int w = 0; w < window; w++)
-      if (rc_of(i) * bank_of(code | (4 >> w)) > 0.9575) code |= 4 >> w;
+      if (rc_of(i) * bank_of(code | (4 >> w)) > RC_THRESHOLD) code |= 4 >> w;
     return code | (4 >> window);
   endfunction
 
