@@ -6,11 +6,10 @@ export VERILOG_FILES = $(PROJECT_ROOT)/rtl/cal_fsm.sv
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# Time the slowest and fastest kit libraries around 1.7 to 1.9 V and -40 to 105 C
-LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+# Time the slow and fast kit libraries that flow/run.py names
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
-export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export SLOW_LIB_FILES = $(SLOW_LIB)
+export FAST_LIB_FILES = $(FAST_LIB)
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.3
 

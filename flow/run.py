@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # Calibration logic flow run
 """Runs rtl/cal_fsm.sv through the kit's stock OpenROAD flow on sky130hd into
-build/flow, times the routed design at the slow and fast corners and prints the
-figures violations and worst_slack_ns."""
+build/flow, times the routed design at four corners and prints the figures
+violations and worst_slack_ns."""
 
 import os
 import shutil
@@ -15,9 +15,15 @@ sys.path.insert(0, str(ROOT))
 from measure.flow_report import read_flow, worst_slack  # noqa: E402
 from measure.spectrum import MeasurementError  # noqa: E402
 
+# The flow repairs at the slow and fast corners, and the routed design is timed at
+# both temperatures of each. The slow libraries are 0.1 V under the lowest supply,
+# because the kit has none between 1.60 V and 1.76 V. At 1.60 V the cold one is the
+# slower (temperature inversion), so the flow repairs there.
 LIB_DIR = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
-SLOW_LIB = "sky130_fd_sc_hd__ss_100C_1v60.lib"
+SLOW_LIB = "sky130_fd_sc_hd__ss_n40C_1v60.lib"
 FAST_LIB = "sky130_fd_sc_hd__ff_n40C_1v95.lib"
+SLOW_HOT_LIB = "sky130_fd_sc_hd__ss_100C_1v60.lib"
+FAST_HOT_LIB = "sky130_fd_sc_hd__ff_100C_1v95.lib"
 
 
 def log(text):
@@ -33,8 +39,9 @@ def main():
     pdk_root = os.environ.get("PDK_ROOT")
     if not flow_home or not Path(flow_home, "Makefile").is_file():
         raise MeasurementError("FLOW_HOME does not hold the stock flow's Makefile")
-    if not pdk_root or not Path(pdk_root, LIB_DIR, SLOW_LIB).is_file():
-        raise MeasurementError("PDK_ROOT does not hold the sky130_fd_sc_hd libraries")
+    for lib in (SLOW_LIB, FAST_LIB, SLOW_HOT_LIB, FAST_HOT_LIB):
+        if not pdk_root or not Path(pdk_root, LIB_DIR, lib).is_file():
+            raise MeasurementError(f"PDK_ROOT does not hold {lib}")
 
     # Start from an empty work folder
     work = ROOT / "build" / "flow"
@@ -42,9 +49,10 @@ def main():
     work.mkdir(parents=True)
 
     # Run the stock flow to the end, two cores at most
-    cores = min(os.cpu_count() or 1, 2)
+    cores = min(len(os.sched_getaffinity(0)), 2)
     env = dict(os.environ, TMPDIR="/tmp", NUM_CORES=str(cores), PROJECT_ROOT=str(ROOT),
-               WORK_HOME=str(work), FLOW_HOME=flow_home)
+               WORK_HOME=str(work), FLOW_HOME=flow_home,
+               SLOW_LIB=f"{pdk_root}/{LIB_DIR}/{SLOW_LIB}", FAST_LIB=f"{pdk_root}/{LIB_DIR}/{FAST_LIB}")
     command = ["make", "-f", f"{flow_home}/Makefile",
                f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}", f"WORK_HOME={work}", "finish"]
     log(f"running the stock flow on {cores} cores, log in {work / 'flow.log'}")
@@ -57,10 +65,10 @@ def main():
 
     # Time the routed design at each corner with its extracted wires
     results = work / "results" / "sky130hd" / "cal_fsm" / "base"
-    env.update(RESULTS_DIR=str(results), SLOW_LIB=f"{pdk_root}/{LIB_DIR}/{SLOW_LIB}",
-               FAST_LIB=f"{pdk_root}/{LIB_DIR}/{FAST_LIB}",
-               RCX_RULES=f"{flow_home}/platforms/sky130hd/rcx_patterns.rules")
-    log("extracting the routed wires and timing them at the slow and fast corners")
+    env.update(RESULTS_DIR=str(results), RCX_RULES=f"{flow_home}/platforms/sky130hd/rcx_patterns.rules",
+               SLOW_HOT_LIB=f"{pdk_root}/{LIB_DIR}/{SLOW_HOT_LIB}",
+               FAST_HOT_LIB=f"{pdk_root}/{LIB_DIR}/{FAST_HOT_LIB}")
+    log("extracting the routed wires and timing them at four corners")
     with open(work / "corners.rpt", "w") as out:
         result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(ROOT / "flow" / "corners.tcl")],
                                 cwd=ROOT, env=env, stdout=out, stderr=subprocess.STDOUT,

@@ -19,7 +19,7 @@ VIOLATIONS = {
     "max capacitance violations": ("6_report", "finish__timing__drv__max_cap"),
     "max fanout violations": ("6_report", "finish__timing__drv__max_fanout"),
 }
-CORNERS = ("slow", "fast")
+CORNERS = ("slow", "slow_hot", "fast", "fast_hot")
 CHECKS = {"max": "setup", "min": "hold"}
 
 

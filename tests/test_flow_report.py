@@ -23,7 +23,9 @@ def test_clean_run_has_no_violations_and_its_slacks():
     assert report["cells"] == 378
     assert report["area_um2"] == pytest.approx(3266.88)
     assert report["slacks"] == {("slow", "setup"): 0.512, ("slow", "hold"): 0.301,
-                                ("fast", "setup"): 3.2, ("fast", "hold"): 0.087}
+                                ("slow_hot", "setup"): 0.74, ("slow_hot", "hold"): 0.295,
+                                ("fast", "setup"): 3.2, ("fast", "hold"): 0.087,
+                                ("fast_hot", "setup"): 2.9, ("fast_hot", "hold"): 0.112}
     assert worst_slack(report["slacks"]) == (0.087, ("fast", "hold"))
 
 
@@ -49,7 +51,7 @@ def test_worst_slack_in_both_orders():
 
 def test_corner_order_does_not_matter(tmp_path):
     text = (CASES / "flow_clean" / "corners.rpt").read_text().splitlines()
-    swapped = text[:2] + text[5:] + text[2:5]
+    swapped = text[:1] + text[7:] + text[1:7]
     (tmp_path / "corners.rpt").write_text("\n".join(swapped) + "\n")
     assert read_corner_slacks(tmp_path / "corners.rpt") == read_case("flow_clean")["slacks"]
 
@@ -59,7 +61,8 @@ def test_corner_order_does_not_matter(tmp_path):
     ("worst slack min 0.0870", "worst slack min"),
     ("worst slack min 0.0870", ""),
     ("worst slack min 0.0870", "worst slack min nan"),
-    ("corner fast", "corner typical"),
+    ("corner fast\n", "corner typical\n"),
+    ("corner slow_hot\nworst slack max 0.7400\nworst slack min 0.2950\n", ""),
     ("worst slack max 3.2000", "worst slack max 0.1\nworst slack max 3.2000"),
 ])
 def test_garbled_corner_report_fails(tmp_path, change):

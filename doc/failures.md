@@ -474,7 +474,11 @@ which is shared, so they scatter by about 10 %.
   period. The decision entered an or4 of 0.9 ns at the first gate level, which
   repair_timing could only upsize. The search now loads the decision as the trial
   bit itself, which it always is at that point, so cmp enters at the last gate:
-  +0.269 ns of setup slack at the slow corner.
+  +0.269 ns of setup slack at that corner.
+- **The hot slow corner was not the slowest.** At 1.60 V the kit's cells are slower at
+  -40 C than at 100 C (temperature inversion): the routed design that had +0.269 ns
+  at ss, 100 C had +0.039 ns at ss, -40 C. The flow now repairs at ss, -40 C, 1.60 V
+  and ff, -40 C, 1.95 V, and `flow/corners.tcl` times the routed design at 100 C too.
 - **Corner timing lost the clock tree.** The flow's 6_final.spef escapes the brackets
   of the clock buffers named after pins_in[0], and OpenSTA then cannot match them
   (STA-1648, STA-1650), so the clock tree would be timed without its wires.
@@ -488,7 +492,7 @@ SQNR of four in-band tones over 16384-period coherent records, and it counts onl
 the loop survives the stress inputs of `make design` and every tuned NTF pole over the RC
 sweep stays under 0.9. A single record moves by about 1 dB when a coefficient changes in
 its sixth digit, and the four-tone mean still moves by about 0.5 dB. The committed loop
-reads 44.9 dB. The run took 273 CPU seconds.
+reads 44.9 dB. The run takes about 150 CPU seconds on one core.
 
 - **Attempt 1, a wider search of second-order NTFs (47.2 dB).** The zero pair was
   searched from DC to 0.028 fs and the pole pair over radius 0.2 to 0.8 and angle 0 to
