@@ -431,6 +431,19 @@ and corner they come from; a row that no run covers yet says so.
      - ``make design`` with S/H and INT2 time constants of 1.142 and 0.992 ns (the
        ``sh_loop`` and ``int2_loop`` figures at tt of R32), in a scratch copy: OBG 1.9,
        zeros at 0.020 fs, b1 0.65, stable under stress, ideal SQNR 46.1 dB.
+   * - R40
+     - The sndr row (52 dB) sits above the ideal SQNR of the architecture: the present
+       NTF gives 46.1 dB ideal and 44.9 dB in the sampled CT loop (four-tone mean).
+       The attempts to close the gap had not been made.
+     - high
+     - Three recorded attempts (``make sndr-attempts``, design failures "SNDR
+       ceiling"): a wider search of second-order NTFs with (1 + a z^-1) inside the
+       stability test, 47.2 dB; k0, k1, k2 and g fitted freely to the SQNR under the
+       stress test (a fourth-order denominator), 47.1 dB; the split between the fast
+       loop and k0, 45.7 dB. Each stops at the in-band cost of a = l[1] against the
+       overload of four levels. The row stays binding and pending with its best figure.
+     - ``make sndr-attempts`` (design, sampled CT loop, 16384 periods, mean of four
+       tones): best 47.2 dB. The model row ``sndr`` (see R1).
    * - R41
      - int1, int2 and sh carry zero-valued voltage and current sources for the loop
        probes, so a netlist of those cells has ideal elements that fail LVS once they
