@@ -17,6 +17,7 @@ SOURCE = ROOT / "model" / "livaro.sv"
 PERIOD = 1.0 / 64e6
 FULL_SCALE = 1.0    # volts differential peak at INP/INN
 STEPS = 32
+BAND_HZ = 2e6
 
 # every parameter the model reads, in SI units
 NAMES = (

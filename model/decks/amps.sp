@@ -1,0 +1,162 @@
+* Livaro model parameters: integrator components, op-amp gain and INT2 pole
+
+* supplies, reference current and bias
+vdd vdd 0 {vdd}
+vrefsrc vref_node 0 0.5
+vrefmeas vref_node vref_r 0
+xrref vref_r 0 0 sky130_fd_pr__res_high_po w=1 l=76
+firef iref 0 vrefmeas 1
+xbias iref ib_int1 ib_int2 ib_sh ib_q ib_dac1 ib_dac2 ib_dac0 ib_rc vcm vdd 0 bias
+vcmr cmr 0 {vdd/2}
+
+* drive each input differentially from its own control source
+vud ud 0 dc 0 ac 0
+eip ip cmr ud 0 0.5
+ein in cmr ud 0 -0.5
+vmip ip mip 0
+vmin in min 0
+vgd gd 0 dc 0 ac 0
+egp gp cmr gd 0 0.5
+egn gn cmr gd 0 -0.5
+vmgp gp mgp 0
+vmgn gn mgn 0
+vxd xd 0 dc 0 ac 0
+exp xp cmr xd 0 0.5
+exn xn cmr xd 0 -0.5
+vmxp xp mxp 0
+vmxn xn mxn 0
+vbd bd 0 dc 0 ac 0
+ebp bp cmr bd 0 0.5
+ebn bn cmr bd 0 -0.5
+vmbp bp mbp 0
+vmbn bn mbn 0
+vsd sd 0 dc 0 ac 0
+esp shp cmr sd 0 0.5
+esn shn cmr sd 0 -0.5
+ik0 k0n k0p dc 0 ac 0
+
+* reset (shorts C1 and C2) and the tuning code 4
+vrst rst 0 0
+vrc2 rc2 0 {vdd}
+vrc1 rc1 0 0
+vrc0 rc0 0 0
+
+* INT1 with DAC1 capacitance and R_12 of INT2 as its load
+xint1 mip min mgp mgn s1p s1n x1p x1n rc2 rc1 rc0 rst vcm ib_int1 vdd 0 int1
+cd1p s1p 0 30f
+cd1n s1n 0 30f
+xr12p x1p cmr 0 sky130_fd_pr__res_high_po w=1 l={(r_12-299.4)/325.3-0.247}
+xr12n x1n cmr 0 sky130_fd_pr__res_high_po w=1 l={(r_12-299.4)/325.3-0.247}
+cx1p x1p 0 10f
+cx1n x1n 0 10f
+rdc1p s1p x1p 100meg
+rdc1n s1n x1n 100meg
+
+* INT2 with DAC2 and DAC0 capacitance, loaded by R_g, the quantizer and the S/H
+xint2 mxp mxn mbp mbn s2p s2n shp shn k0p k0n yp yn rc2 rc1 rc0 rst vcm ib_int2 vdd 0 int2
+cd2p s2p 0 30f
+cd2n s2n 0 30f
+cd0p k0p 0 30f
+cd0n k0n 0 30f
+xrgp yp cmr 0 sky130_fd_pr__res_high_po w=1 l={(r_g-299.4)/325.3-0.247}
+xrgn yn cmr 0 sky130_fd_pr__res_high_po w=1 l={(r_g-299.4)/325.3-0.247}
+xrq1p yp q1p 0 sky130_fd_pr__res_high_po w=1 l=30
+xrq2p yp q2p 0 sky130_fd_pr__res_high_po w=1 l=30
+xrq3p yp q3p 0 sky130_fd_pr__res_high_po w=1 l=30
+xrq1n yn q1n 0 sky130_fd_pr__res_high_po w=1 l=30
+xrq2n yn q2n 0 sky130_fd_pr__res_high_po w=1 l=30
+xrq3n yn q3n 0 sky130_fd_pr__res_high_po w=1 l=30
+iq1p q1p 0 20u
+iq2p q2p 0 20u
+iq3p q3p 0 20u
+iq1n q1n 0 20u
+iq2n q2n 0 20u
+iq3n q3n 0 20u
+cq1p q1p 0 20f
+cq2p q2p 0 20f
+cq3p q3p 0 20f
+cq1n q1n 0 20f
+cq2n q2n 0 20f
+cq3n q3n 0 20f
+rshp yp ship 300
+rshn yn shin 300
+cship ship 0 {c_h}
+cshin shin 0 {c_h}
+rdc2p s2p yp 100meg
+rdc2n s2n yn 100meg
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* resistors by DC currents with the capacitors shorted, both signs of a 20 mV drive
+alter @vrst[dc] = {VDD}
+dc vud -0.02 0.02 0.04
+let r_in = 0.02 / (i(vmip)[1] - i(vmip)[0])
+print r_in
+dc vgd -0.02 0.02 0.04
+let r_g = 0.02 / (i(vmgp)[1] - i(vmgp)[0])
+print r_g
+dc vxd -0.02 0.02 0.04
+let r_12 = 0.02 / (i(vmxp)[1] - i(vmxp)[0])
+print r_12
+dc vbd -0.02 0.02 0.04
+let r_b1 = 0.02 / (i(vmbp)[1] - i(vmbp)[0])
+print r_b1
+dc ik0 -1u 1u 2u
+let r_0 = (v(k0p)[1] - v(k0p)[0]) / 2u
+print r_0
+alter @vrst[dc] = 0
+
+* operating point of the integrators in use
+op
+let x1_cm = (v(x1p) + v(x1n)) / 2
+let y_cm = (v(yp) + v(yn)) / 2
+let vcm_v = v(vcm)
+print x1_cm y_cm vcm_v
+
+* transfers of each input alone
+alter @vud[acmag] = 1
+ac dec 20 100k 1g
+let h = (v(x1p) - v(x1n)) / (v(ip) - v(in))
+let hm = mag(h)
+wrdata ac_int1.txt hm
+alter @vud[acmag] = 0
+alter @vxd[acmag] = 1
+ac dec 20 100k 1g
+let h = (v(yp) - v(yn)) / (v(xp) - v(xn))
+let hm = mag(h)
+wrdata ac_int2.txt hm
+alter @vxd[acmag] = 0
+alter @vsd[acmag] = 1
+ac dec 20 100k 1g
+let h = (v(yp) - v(yn)) / (v(shp) - v(shn))
+let hm = mag(h)
+wrdata ac_sh.txt hm
+alter @vsd[acmag] = 0
+alter @ik0[acmag] = 1u
+ac dec 20 100k 1g
+let h = (v(yp) - v(yn)) / (v(k0p) - v(k0n))
+let hm = mag(h)
+wrdata ac_k0.txt hm
+alter @ik0[acmag] = 0
+
+* open-loop gain of each op-amp at its probe, loaded by its integrator
+alter @v.xint1.vdp[acmag] = 1
+alter @v.xint1.vdn[acmag] = 1
+alter @v.xint1.vdn[acphase] = 180
+ac dec 20 10k 10g
+let hm = mag((v(x1p) - v(x1n)) / (v(xint1.ap) - v(xint1.an)))
+wrdata ac_ota1.txt hm
+alter @v.xint1.vdp[acmag] = 0
+alter @v.xint1.vdn[acmag] = 0
+alter @v.xint2.vdp[acmag] = 1
+alter @v.xint2.vdn[acmag] = 1
+alter @v.xint2.vdn[acphase] = 180
+ac dec 20 10k 10g
+let hm = mag((v(yp) - v(yn)) / (v(xint2.ap) - v(xint2.an)))
+wrdata ac_ota2.txt hm
+echo amps_done = 1
+.endc
+.end
