@@ -3,8 +3,6 @@
 .include cells/int1.spice
 .include cells/int2.spice
 .include cells/sh.spice
-.include cells/comparator.spice
-.include cells/quantizer.spice
 .include cells/rctune.spice
 .include cells/livaro.spice
 .include benches/fsm_bridge.inc
@@ -88,5 +86,6 @@ let cm_sh = (v(xdut.xsh.op) + v(xdut.xsh.on)) / 2
 set wr_singlescale
 set wr_vecnames
 wrdata mod_dc.txt v(q0) v(q1) v(q2) v(rst1) cm_int1 cm_int2 cm_sh
+wrdata mod_dc_y.txt y_diff v(rst1)
 .endc
 .end

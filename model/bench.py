@@ -28,9 +28,9 @@ def log(text):
 
 
 def stf_bins(cycles=STF_CYCLES):
-    """Tone bins of the STF record: five in band, then every 20 bins to near fs/2."""
+    """Tone bins of the STF record: every sixth bin in band, then every 20th to near fs/2."""
     band = cycles // 32
-    inside = [5, 11, 17, 23, 29]
+    inside = list(range(3, band, 6))
     outside = list(range(band + 9, cycles // 2 - 5, 20))
     return np.array(inside + outside), band
 

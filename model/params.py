@@ -210,6 +210,24 @@ def quantizer_ops(v_thr):
     return "\n".join(lines)
 
 
+def trim_search(offset, step, half):
+    """Code that the logic's search leaves in one comparator's trim, and the offset
+    that remains with the half step off.
+
+    The trip point moves by step a code from offset at code 16, and by half while
+    the half step is on. The search keeps a bit while the comparator reads its own
+    tap (0 V) as above its trip point.
+    """
+    def trip(code, with_half):
+        return offset + (code - 16) * step + with_half * half
+    code = 16
+    for bit in (4, 3, 2, 1, 0):
+        code |= 1 << bit
+        if not 0.0 > trip(code, 1):
+            code &= ~(1 << bit)
+    return code, trip(code, 0)
+
+
 def preamp_outputs(path):
     """p0, p1 and p2 (preamp output differences) from one print file."""
     text = Path(path).read_text() if Path(path).is_file() else ""
@@ -248,17 +266,10 @@ def quantizer(runner, mismatch, v_thr):
         steps.append(-(code17[k] - cal_a[k]) / gain)
         halves.append(-(half[k] - cal_a[k]) / gain)
 
-    # the logic's search: keep a bit while the comparator reads its own tap as above
     calibrated, residual = [], []
     for k in range(3):
-        def trip_at(code, with_half):
-            return offsets[k] + (code - 16) * steps[k] + with_half * halves[k]
-        code = 16
-        for bit in (4, 3, 2, 1, 0):
-            code |= 1 << bit
-            if not 0.0 > trip_at(code, 1):
-                code &= ~(1 << bit)
-        residual.append(trip_at(code, 0))
+        code, left = trim_search(offsets[k], steps[k], halves[k])
+        residual.append(left)
         calibrated.append(trips[k] + (code - 16) * steps[k])
 
     body = (DECKS / "qdelay.sp").read_text().replace("{TRIP}", f"{trips[1] + 1e-3:.6g}")
