@@ -56,8 +56,8 @@ clean:
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-# Refresh the block figures the loop fit takes from the tt testbenches
-blockfit:
+# Refresh the block figures the loop fit takes from the model's extraction at tt
+blockfit: all
 	$(PYTHON) design/blockfit.py
 
 # Run each block's shortest testbench at the crossed corners (outside CI)

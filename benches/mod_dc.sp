@@ -86,6 +86,6 @@ let cm_sh = (v(xdut.xsh.op) + v(xdut.xsh.on)) / 2
 set wr_singlescale
 set wr_vecnames
 wrdata mod_dc.txt v(q0) v(q1) v(q2) v(rst1) cm_int1 cm_int2 cm_sh
-wrdata mod_dc_y.txt y_diff v(rst1)
+wrdata mod_dc_y.txt y_diff x1_diff v(rst1)
 .endc
 .end

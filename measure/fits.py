@@ -67,6 +67,17 @@ def integrator_capacitance(freq, mag, resistance, at):
     return 1.0 / (2 * np.pi * at * resistance * log_interp(freq, mag, at))
 
 
+def leaky_integrator_capacitance(freq, mag, resistance, leak, at):
+    """C of an R-C integrator with a DC path leak across C, from its gain magnitude
+    (leak/R) / sqrt(1 + (2 pi f leak C)^2) at frequency at."""
+    if not (resistance > 0 and leak > 0):
+        raise MeasurementError("leaky_integrator_capacitance: resistances must be positive")
+    ratio = leak / (resistance * log_interp(freq, mag, at))
+    if ratio <= 1:
+        raise MeasurementError("leaky_integrator_capacitance: gain above the DC path's")
+    return float(np.sqrt(ratio ** 2 - 1) / (2 * np.pi * at * leak))
+
+
 def band_density(freq, density, low, high):
     """RMS value of a noise density (V/sqrt(Hz)) over [low, high], as a density."""
     freq, density = _curve(freq, density, "band_density")

@@ -19,7 +19,7 @@ module livaro_model;
   // sample-and-hold and quantizer
   real sh_gain, sh_tau, sh_delay;
   real trip[0:2];
-  real cmp_delay;
+  real cmp_delay, cmp_pole, dac_delay;
 
   // INT1 input noise, rms a cycle at the input
   real noise_rms;
@@ -30,10 +30,10 @@ module livaro_model;
   real part_start[0:63], part_stop[0:63], part_level[0:63], part_freq[0:63], part_phase[0:63];
 
   // states
-  real q1, x1, q2, y, k0, sh, master, noise;
+  real q1, x1, q2, y, y_cmp, k0, sh, master, noise;
   integer code, code_prev1, code_prev2, decided, end_run, watch, reset2, n, k;
   real u, t, h, v1, v2, c_sum, y_target, x1_target, i_1, i_2, i_k0, y_sample;
-  real d_now, d_lin, d_lin_prev1, d_lin_prev2;
+  real d_now, d_lin, d_lin_prev1, d_lin_prev2, early, i_old, i_new;
 
   integer fd_stim, fd_rec, status;
   reg [1023:0] stim_file, rec_file;
@@ -104,7 +104,7 @@ module livaro_model;
     need("gain1", gain1); need("gbw1", gbw1); need("gain2", gain2); need("pole2", pole2);
     need("sh_gain", sh_gain); need("sh_tau", sh_tau); need("sh_delay", sh_delay);
     need("trip0", trip[0]); need("trip1", trip[1]); need("trip2", trip[2]);
-    need("cmp_delay", cmp_delay); need("noise_rms", noise_rms);
+    need("cmp_delay", cmp_delay); need("cmp_pole", cmp_pole); need("dac_delay", dac_delay); need("noise_rms", noise_rms);
 
     // read the stimulus: kind start stop level freq phase, one component a line
     fd_stim = $fopen(stim_file, "r");
@@ -122,7 +122,7 @@ module livaro_model;
 
     // start from the release: capacitors empty, DACs driven by the decisions on y = 0
     h = period / steps;
-    q1 = 0.0; x1 = 0.0; q2 = 0.0; y = 0.0; k0 = 0.0; sh = 0.0; master = 0.0;
+    q1 = 0.0; x1 = 0.0; q2 = 0.0; y = 0.0; y_cmp = 0.0; k0 = 0.0; sh = 0.0; master = 0.0;
     code_prev1 = decide(0.0);
     code_prev2 = code_prev1;
     d_lin_prev1 = 0.0;
@@ -138,7 +138,7 @@ module livaro_model;
       if (n >= 0) begin
         // sample y into the comparators and the S/H master
         y_sample = y;
-        code = decide(y_sample);
+        code = decide(y_cmp);
         d_lin = y_sample / (1.5 * trip[2] - 1.5 * trip[0]) * 2.0;
         master = sh_gain * y_sample;
         noise = noise_rms * gauss(0);
@@ -166,16 +166,21 @@ module livaro_model;
           watch = 0;
         end
 
-        // NRZ DAC code: two decisions back in the first half, one back in the second
+        // NRZ DAC code: two decisions back until the retimed edge, one back after it
+        early = (period / 2.0 + dac_delay - k * h) / h;
+        early = early < 0.0 ? 0.0 : (early > 1.0 ? 1.0 : early);
         if (linear != 0) begin
-          d_now = (k < steps / 2) ? d_lin_prev2 : d_lin_prev1;
+          d_now = early * d_lin_prev2 + (1.0 - early) * d_lin_prev1;
           i_1 = -6.0 * i_dac1 * d_now;
           i_2 = 6.0 * i_dac2 * d_now;
           i_k0 = 6.0 * i_dac0 * d_now;
         end else begin
-          i_1 = -dac_current((k < steps / 2) ? code_prev2 : code_prev1, i_dac1, e_dac1[0], e_dac1[1], e_dac1[2]);
-          i_2 = dac_current((k < steps / 2) ? code_prev2 : code_prev1, i_dac2, e_dac2[0], e_dac2[1], e_dac2[2]);
-          i_k0 = dac_current((k < steps / 2) ? code_prev2 : code_prev1, i_dac0, e_dac0[0], e_dac0[1], e_dac0[2]);
+          i_1 = -(early * dac_current(code_prev2, i_dac1, e_dac1[0], e_dac1[1], e_dac1[2])
+                  + (1.0 - early) * dac_current(code_prev1, i_dac1, e_dac1[0], e_dac1[1], e_dac1[2]));
+          i_2 = early * dac_current(code_prev2, i_dac2, e_dac2[0], e_dac2[1], e_dac2[2])
+                + (1.0 - early) * dac_current(code_prev1, i_dac2, e_dac2[0], e_dac2[1], e_dac2[2]);
+          i_k0 = early * dac_current(code_prev2, i_dac0, e_dac0[0], e_dac0[1], e_dac0[2])
+                 + (1.0 - early) * dac_current(code_prev1, i_dac0, e_dac0[0], e_dac0[1], e_dac0[2]);
         end
         u = input_at(t);
 
@@ -210,6 +215,9 @@ module livaro_model;
           q2 = -(c_a * sh + c_0 * k0);
           y = 0.0;
         end
+
+        // the comparators see y through their level-shift resistors and preamps
+        y_cmp = y + (y_cmp - y) * $exp(-h * 2.0 * PI * cmp_pole);
       end
 
       if (n >= 0) begin

@@ -101,7 +101,10 @@ def main():
     # model with the parameters of this corner and sample
     values = extraction.extract(folder=folder / "params", sample_mismatch=True,
                                 dac_errors="sample", comparators="calibrated")
-    record = run.simulate(values, run.dc(DC_INPUT), LENGTH, MODEL_SEED, folder=folder / "model")
+    # The transient transistor run is noiseless, so the model runs without its
+    # integrator noise for this comparison.
+    record = run.simulate({**values, "noise_rms": 0.0}, run.dc(DC_INPUT), LENGTH, MODEL_SEED,
+                          folder=folder / "model")
     np.savetxt(folder / "y_compare.txt", np.column_stack([y_transistors, record["y"]]),
                header="y_transistors y_model", fmt="%.6e")
     rms_t = np.sqrt(np.mean(y_transistors ** 2))

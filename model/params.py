@@ -25,6 +25,7 @@ from rcbank import Bank  # noqa: E402
 PERIOD = 1.0 / 64e6
 BAND = 2e6
 DAC_SETS = 8
+DC_PATH = 1e6
 SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
              "set ngbehavior=hsa\n")
 
@@ -49,8 +50,8 @@ class Runner:
 
     def __init__(self, folder, header, netlist, vdd):
         self.folder = Path(folder)
-        self.header = Path(header)
-        self.netlist = Path(netlist)
+        self.header = Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
         self.vdd = vdd
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text(SPICEINIT)
@@ -70,7 +71,7 @@ class Runner:
             includes.append(f".include {ROOT / cell}")
         lines = body.splitlines()
         text = "\n".join([lines[0], *includes, *lines[1:]]) + "\n"
-        text = text.replace("{VDD}", f"{self.vdd:g}")
+        text = text.replace("{VDD}", f"{self.vdd:g}").replace("{RDC}", f"{DC_PATH:g}")
         for key, node in self.nodes.items():
             text = text.replace(key, node)
         path = self.folder / f"{name}.sp"
@@ -125,21 +126,22 @@ def amplifiers(runner, coeffs):
     """Resistors, capacitors at bank code 4, op-amp gain and GBW, INT2's pole."""
     text = runner.run("amps", (DECKS / "amps.sp").read_text())
     out = {name: printed(text, name) for name in ("r_in", "r_g", "r_12", "r_b1", "r_0")}
-    x1_cm, y_cm, vcm = (printed(text, n) for n in ("x1_cm", "y_cm", "vcm_v"))
-    if abs(x1_cm - vcm) > 0.1 or abs(y_cm - vcm) > 0.1:
-        raise MeasurementError(f"integrator outputs off their common mode: x1 {x1_cm:.3f} V, "
-                               f"y {y_cm:.3f} V, vcm {vcm:.3f} V")
+    x1_cm, y_cm, vcm, x1_dm, y_dm = (printed(text, n) for n in ("x1_cm", "y_cm", "vcm_v", "x1_dm", "y_dm"))
+    if abs(x1_cm - vcm) > 0.1 or abs(y_cm - vcm) > 0.1 or abs(x1_dm) > 0.25 or abs(y_dm) > 0.25:
+        raise MeasurementError(f"integrator outputs off their operating point: x1 {x1_cm:.3f} V "
+                               f"({x1_dm:+.3f} V differential), y {y_cm:.3f} V ({y_dm:+.3f} V), "
+                               f"vcm {vcm:.3f} V")
 
-    at = 1e6
+    # integrators at 1 MHz, ratios and the pole above the DC path's corner
     freq, cols = runner.record("ac_int1.txt")
-    out["c1_code4"] = fits.integrator_capacitance(freq, cols["hm"], out["r_in"], at)
+    out["c1_code4"] = fits.leaky_integrator_capacitance(freq, cols["hm"], out["r_in"], DC_PATH, 1e6)
     freq, cols = runner.record("ac_int2.txt")
-    out["c2_code4"] = fits.integrator_capacitance(freq, cols["hm"], out["r_12"], at)
+    out["c2_code4"] = fits.leaky_integrator_capacitance(freq, cols["hm"], out["r_12"], DC_PATH, 1e6)
     freq, cols = runner.record("ac_sh.txt")
-    ratio_a, out["pole2"] = fits.pole_frequency(freq, cols["hm"], at)
+    ratio_a, out["pole2"] = fits.pole_frequency(freq, cols["hm"], 10e6)
     out["c_a_code4"] = ratio_a * out["c2_code4"]
     freq, cols = runner.record("ac_k0.txt")
-    out["c_0_code4"] = fits.log_interp(freq, cols["hm"], at) * out["c2_code4"]
+    out["c_0_code4"] = fits.log_interp(freq, cols["hm"], 10e6) * out["c2_code4"]
     freq, cols = runner.record("ac_ota1.txt")
     out["gain1"], out["gbw1"] = fits.gain_and_gbw(freq, cols["hm"])
     freq, cols = runner.record("ac_ota2.txt")
@@ -183,6 +185,23 @@ def sample_hold(runner):
 
 
 STEP_V = 4e-3
+
+
+def retime(runner):
+    """Delay from a falling clock edge to the crossing of d and db, mean of both edges."""
+    runner.run("retime", (DECKS / "retime.sp").read_text())
+    time_axis, cols = runner.record("retime.txt")
+    level = runner.vdd / 2
+    delays = []
+    for rising, after in ((True, 1.6 * PERIOD), (False, 4.6 * PERIOD)):
+        d_edge = fits.edge_time(time_axis, cols["v(d2)"], level, after, rising=rising)
+        db_edge = fits.edge_time(time_axis, cols["v(db2)"], level, after, rising=not rising)
+        edge = fits.edge_time(time_axis, cols["v(clk)"], level, min(d_edge, db_edge) - PERIOD / 2,
+                              rising=False)
+        delays.append((d_edge + db_edge) / 2 - edge)
+    if max(delays) > PERIOD / 2:
+        raise MeasurementError(f"retime delay {max(delays) * 1e9:.2f} ns is past half a period")
+    return float(np.mean(delays))
 
 
 def quantizer_ops(v_thr):
@@ -272,6 +291,9 @@ def quantizer(runner, mismatch, v_thr):
         residual.append(left)
         calibrated.append(trips[k] + (code - 16) * steps[k])
 
+    freq, cols = runner.record("q_ac.txt")
+    _, preamp_pole = fits.pole_frequency(freq, cols["pm"], 1e6)
+
     body = (DECKS / "qdelay.sp").read_text().replace("{TRIP}", f"{trips[1] + 1e-3:.6g}")
     runner.run("qdelay", body, mismatch=mismatch)
     time_axis, cols = runner.record("q_delay.txt")
@@ -279,7 +301,8 @@ def quantizer(runner, mismatch, v_thr):
     edge = fits.edge_time(time_axis, cols["v(clk)"], level, 12.5e-9)
     delay = fits.edge_time(time_axis, cols["v(q1)"], level, edge) - edge
     return {"trips": trips, "offsets": offsets, "trim_steps": steps, "half_steps": halves,
-            "calibrated": calibrated, "residual": residual, "cmp_delay": delay}
+            "calibrated": calibrated, "residual": residual, "cmp_delay": delay,
+            "cmp_pole": preamp_pole}
 
 
 def dac_deck(sets):
@@ -383,6 +406,7 @@ def extract(folder=None, header=None, netlist=None, sample_mismatch=None, dac_er
     # the comparators always carry a drawn mismatch; in a sample it is the header's own
     quant = quantizer(runner, not sample_mismatch, values["v_thr"])
     dac = dacs(runner)
+    dac_delay = retime(runner)
 
     # tune the bank on the corner's raw R*C as the logic does
     ratio4 = bank.ratio(4)
@@ -402,7 +426,7 @@ def extract(folder=None, header=None, netlist=None, sample_mismatch=None, dac_er
         "pole2": amps["pole2"],
         "sh_gain": sh["sh_gain"], "sh_tau": sh["sh_tau"], "sh_delay": sh["sh_delay"],
         "trip0": trips[0], "trip1": trips[1], "trip2": trips[2],
-        "cmp_delay": quant["cmp_delay"],
+        "cmp_delay": quant["cmp_delay"], "cmp_pole": quant["cmp_pole"], "dac_delay": dac_delay,
         "noise_rms": density * math.sqrt(0.5 / PERIOD),
         "watch_count": int(coeffs["figures"]["watch_count"]),
     }
@@ -434,7 +458,8 @@ def extract(folder=None, header=None, netlist=None, sample_mismatch=None, dac_er
         "offsets_before_mv": [1e3 * x for x in quant["offsets"]],
         "offsets_after_mv": [1e3 * x for x in quant["residual"]],
         "trim_steps_mv": [1e3 * x for x in quant["trim_steps"]],
-        "cmp_delay_ns": quant["cmp_delay"] * 1e9,
+        "cmp_delay_ns": quant["cmp_delay"] * 1e9, "cmp_pole_mhz": quant["cmp_pole"] / 1e6,
+        "retime_delay_ns": dac_delay * 1e9,
         "sigma_dac1_pct": 100 * dac["sigma_dac1"], "sigma_dac2_pct": 100 * dac["sigma_dac2"],
         "sigma_dac0_pct": 100 * dac["sigma_dac0"],
         "i_dac1_ua": dac["i_dac1"] * 1e6, "i_dac2_ua": dac["i_dac2"] * 1e6,

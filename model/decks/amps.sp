@@ -49,8 +49,10 @@ xr12p x1p cmr 0 sky130_fd_pr__res_high_po w=1 l={(r_12-299.4)/325.3-0.247}
 xr12n x1n cmr 0 sky130_fd_pr__res_high_po w=1 l={(r_12-299.4)/325.3-0.247}
 cx1p x1p 0 10f
 cx1n x1n 0 10f
-rdc1p s1p x1p 100meg
-rdc1n s1n x1n 100meg
+* Close a DC path across C1. A larger one times the op-amp offset of a mismatch
+* sample drove the outputs into the rails.
+rdc1p s1p x1p {RDC}
+rdc1n s1n x1n {RDC}
 
 * INT2 with DAC2 and DAC0 capacitance, loaded by R_g, the quantizer and the S/H
 xint2 mxp mxn mbp mbn s2p s2n shp shn k0p k0n yp yn rc2 rc1 rc0 rst vcm ib_int2 vdd 0 int2
@@ -82,8 +84,9 @@ rshp yp ship 300
 rshn yn shin 300
 cship ship 0 {c_h}
 cshin shin 0 {c_h}
-rdc2p s2p yp 100meg
-rdc2n s2n yn 100meg
+* close a DC path across C2
+rdc2p s2p yp {RDC}
+rdc2n s2n yn {RDC}
 
 .control
 set num_threads=1
@@ -114,7 +117,9 @@ op
 let x1_cm = (v(x1p) + v(x1n)) / 2
 let y_cm = (v(yp) + v(yn)) / 2
 let vcm_v = v(vcm)
-print x1_cm y_cm vcm_v
+let x1_dm = v(x1p) - v(x1n)
+let y_dm = v(yp) - v(yn)
+print x1_cm y_cm vcm_v x1_dm y_dm
 
 * transfers of each input alone
 alter @vud[acmag] = 1

@@ -29,11 +29,11 @@ vdb0 db0 0 {vdd}
 vdump dump 0 0
 xdac1 d2 d1 d0 db2 db1 db0 dump s1n s1p ib_dac1 vdd 0 dac iu={i_dac1}
 
-* load with R_12 into the virtual ground of INT2, DC path across C1
+* load with R_12 into the virtual ground of INT2, DC path across C1 as in amps.sp
 xr12p x1p cmr 0 sky130_fd_pr__res_high_po w=1 l={(r_12-299.4)/325.3-0.247}
 xr12n x1n cmr 0 sky130_fd_pr__res_high_po w=1 l={(r_12-299.4)/325.3-0.247}
-rdc1p s1p x1p 100meg
-rdc1n s1n x1n 100meg
+rdc1p s1p x1p {RDC}
+rdc1n s1n x1n {RDC}
 
 .control
 set num_threads=1

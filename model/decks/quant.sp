@@ -12,7 +12,7 @@ xbias iref ib_int1 ib_int2 ib_sh ib_q ib_dac1 ib_dac2 ib_dac0 ib_rc vcm vdd 0 bi
 vcmr cmr 0 {vdd/2}
 
 * y from INT2's output impedance
-vyd yd 0 dc 0
+vyd yd 0 dc 0 ac 0
 eyp ypi cmr yd 0 0.5
 eyn yni cmr yd 0 -0.5
 ryp ypi yp 200
@@ -44,6 +44,15 @@ set wr_vecnames
 
 * preamp outputs with the latches precharged: thresholds in place, each near its own
 {OPS}
+
+* preamp bandwidth of comparator 1 at its threshold
+alter @vhalf[dc] = 0
+alter @vcal[dc] = 0
+alter @vyd[dc] = 0
+alter @vyd[acmag] = 1
+ac dec 20 1meg 20g
+let pm = mag(v({DP1}) - v({DN1}))
+wrdata q_ac.txt pm
 echo quant_done = 1
 .endc
 .end

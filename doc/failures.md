@@ -456,3 +456,24 @@ which is shared, so they scatter by about 10 %.
   gives a figure for each run, at most 1.75 mV (ff_cold); in the CI run of 5e4e1a8, at
   the truncation factor of 2, all 40 runs gave a figure, at most 1.87 mV (ss_hot).
 
+
+## Real-number model and its parameters
+
+- **Comparator DC sweeps took three minutes.** A `.dc` sweep of y across the three
+  thresholds of the extracted quantizer fell back to gmin stepping at every point, and
+  352 points took 177 CPU seconds at tt (raising itl2 to 200 saved a fifth). The
+  degenerated preamp is linear well past the few millivolts of an offset, so each trip
+  point is now the zero of the preamp output found from two operating points 4 mV
+  apart. Ten operating points give the same trip points to 0.1 mV in 4 seconds.
+- **Comparator delay at the wrong overdrive.** The first extraction deck read the trip
+  point with `meas dc` and set y from it in the same control section. The measure
+  failed silently, so the delay transient ran at 0.26 mV of overdrive instead of 1 mV.
+  The trip point is now computed in Python and written into a separate delay deck.
+- **S/H settling read twice too slow.** An exponential fit of the slave output gave a
+  1.83 ns time constant at tt, but the slave approach is underdamped (about 10 %
+  overshoot), and the fit followed the ringing tail. The model now takes the time from
+  the slave switch closing until the output first comes within 1/e of its step.
+- **STF peaking of 7 dB in a short record.** The in-band and out-of-band tone lists of
+  the linear-mode STF record overlapped at one bin in a 256-cycle record, so that tone
+  had twice its amplitude. The in-band tones are now every sixth bin below the band
+  edge and the others start nine bins above it.
