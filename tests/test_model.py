@@ -107,3 +107,42 @@ def test_garbled_dac_print_fails(tmp_path):
     path.write_text("i(vp1_0) = 1e-5\ni(vn1_0) = -1e-5\n")
     with pytest.raises(MeasurementError):
         params.read_currents(path, 1)
+
+
+def write_y_record(path, release, values, period=run.PERIOD, clock_delay=1e-9, vdd=1.8):
+    """A y record that passes through values at the rising edges after the release."""
+    first = int(np.ceil((release - clock_delay) / period))
+    edges = clock_delay + (first + np.arange(len(values))) * period
+    time = np.union1d(np.arange(0, release + (len(values) + 2) * period, period / 50), edges)
+    rst1 = np.where(time < release, vdd, 0.0)
+    y = np.interp(time, edges, values)
+    with open(path, "w") as out:
+        out.write("time y_diff x1_diff v(rst1)\n")
+        for row in zip(time, y, np.zeros_like(y), rst1):
+            out.write(" ".join(f"{v:.12e}" for v in row) + "\n")
+
+
+def test_y_at_edges_known(tmp_path):
+    print("checking y at the rising edges after the release")
+    from model.mod_dc import y_at_edges
+    values = np.sin(np.arange(20) * 0.7) * 0.3
+    write_y_record(tmp_path / "mod_dc_y.txt", 2.7444e-6, values)
+    got = y_at_edges(tmp_path, 1.8, length=20)
+    assert got == pytest.approx(values, abs=1e-9)
+
+
+def test_y_record_short_or_missing_fails(tmp_path):
+    from model.mod_dc import y_at_edges
+    write_y_record(tmp_path / "mod_dc_y.txt", 2.7444e-6, np.zeros(20))
+    with pytest.raises(MeasurementError):
+        y_at_edges(tmp_path, 1.8, length=40)
+    with pytest.raises(MeasurementError):
+        y_at_edges(tmp_path / "nowhere", 1.8, length=20)
+
+
+def test_missing_include_fails(tmp_path):
+    from model.mod_dc import inline
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.include cells/no_such_cell.spice\n.end\n")
+    with pytest.raises(MeasurementError):
+        inline(deck)

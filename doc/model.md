@@ -1,0 +1,66 @@
+# Real-number model
+
+`model/livaro.sv` is a real-number SystemVerilog model of the whole modulator. It runs
+in Icarus Verilog, one clock period in 32 fixed sub-steps, from the calibration
+release. Every parameter comes from short block testbenches that `model/params.py`
+runs at the corner (and mismatch sample) of the sign-off run, through the sign-off's
+own header and cells, so the model follows the circuit as drawn: a wrong resistor or
+DAC current in a cell moves the model's figures.
+
+## What the model contains
+
+| Block | Equations in the model |
+|---|---|
+| INT1 | Charge on C1 from R_in (input and noise), R_g (fed -y) and DAC1; a one-pole op-amp of DC gain gain1 and unity-gain frequency gbw1 |
+| INT2 | Charge on its summing node from R_12, R_b1 (fed -u) and DAC2; C2, C_a and C_0 into the same node; the output settles at the loaded closed-loop pole pole2 with DC gain gain2 |
+| DAC0 and R_0 | The DAC0 voltage across R_0 settles with R_0*C_0 and reaches y through C_0 |
+| S/H | The master holds sh_gain times y at the sampling edge; the slave closes sh_delay later and settles with sh_tau until the falling edge |
+| Quantizer | Three comparators with their own trip points (thresholds, offsets and the trim the calibration leaves), each seeing y through the preamp pole cmp_pole; a decision later than half a period leaves the previous code |
+| Retime and DACs | NRZ codes switch dac_delay after the falling edge, 1.5 periods after sampling; each DAC has three units with their own errors |
+| Noise | A seeded Gaussian sequence at the INT1 input, one value a period, sized from the in-band density of `.noise` |
+| Overload watch | WATCH_COUNT end codes (000 or 111) in a row reset INT2 and the S/H for one period, as the logic does in RUN |
+
+The bank code of the loop capacitors is the one that the search of `design/rcbank.py`
+picks for the corner's raw R*C, read from R_in and C1 as built.
+
+## Parameters and their testbenches
+
+| Deck | Analysis | Parameters |
+|---|---|---|
+| `amps.sp` | DC sweeps with C1 and C2 shorted | R_in, R_g, R_12, R_b1, R_0 |
+| `amps.sp` | `.ac` of each input alone | C1 and C2 (bank code 4), C_a/C2 and C_0/C2, INT2 closed-loop pole |
+| `amps.sp` | `.ac` at the op-amp probes | DC gain and GBW of both op-amps, loaded by their integrators |
+| `noise.sp` | `.noise` of INT1 with DAC1 | input-referred density from 10 kHz to 2 MHz |
+| `sh.sp` | transient, three steps | held gain, slave closing delay, settling constant |
+| `quant.sp` | ten operating points and one `.ac` | trip points, offsets in calibration, trim and half steps, preamp pole |
+| `qdelay.sp` | transient | comparator 1 delay at 1 mV overdrive |
+| `dac` (written by `params.py`) | four operating points, 8 sets drawn with mismatch | unit currents of DAC1, DAC2 and DAC0, unit sigma |
+| `retime.sp` | transient | falling clock edge to the DAC switch lines |
+
+Each trip point is the zero of the preamp output with the latch precharged, found from
+two operating points 4 mV apart, so the latch's own offset (divided by the preamp
+gain) is not in it. The noise is an estimate from `.noise`, because ngspice devices
+are silent in a transient.
+
+The comparator offsets and the DAC unit errors follow the mismatch draw of the run, as
+do the op-amp gains and the INT2 pole to a small degree. In a mismatch sample the
+block decks draw their own devices with the sample's seed. They do not repeat the
+draw of the modulator testbench device by device, so a sample's parameters share its
+statistics and not its exact offsets.
+
+## Running it
+
+You run the model testbench at one corner with `make sim BENCH=model CORNER=tt`. It
+prints the extracted figures, then `sndr_db` (a -3 dBFS tone in 8192 cycles with a Hann
+window, the integrator noise and each DAC's units at +3, 0 and -3 unit sigma) and
+`stf_peak_db` (the comparators replaced by their linear gain, 29 tones at once).
+
+From Python, `model.params.extract()` returns the parameters under a sign-off command
+testbench, and `model.run.simulate(params, stimulus, cycles, seed)` returns the codes,
+y, x1 and the watch flag of each cycle. A stimulus is a list of `model.run.dc` and
+`model.run.sine` parts in full scale (1.0 V differential peak), each active over its
+own cycles, so an overload burst followed by a tone is two parts.
+
+`mod_dc` runs the transistors with the logic and then the model with the parameters of
+the same corner and sample from the same release, and prints `rms_agreement_pct`. The
+transient transistor run is noiseless, so the model runs without its noise there.
