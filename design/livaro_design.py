@@ -51,6 +51,8 @@ POLE_LIMIT = 0.9
 STF_PEAK_BUDGET = 2.0
 STRESS_DC = 0.8     # DC step from rest that the loop must survive, in full scale
 WATCH_MARGIN = 3
+# The loop must stay stable 2 dB above the -3 dBFS at which its SNDR is judged.
+MIN_STABLE_DBFS = -1.0
 
 HERE = Path(__file__).resolve().parent
 
@@ -212,6 +214,25 @@ def choose_b1(loop, freqs):
     return Loop(**{**loop.__dict__, "b1": best[0], "halves": {}}), bare, best
 
 
+def stable_range(loop, freq):
+    """Largest tone amplitude, in 0.5 dB steps up to full scale, below which the loop
+    keeps y within 3 units and its SQNR within 10 dB of the -3 dBFS figure, with the
+    peaks of x1 and y over the stable amplitudes."""
+    sqnr_ref = sndr_of(ct_run(loop, 10 ** (-3 / 20), freq)[0], freq)
+    max_stable = x1_peak = y_peak = 0.0
+    for amp_db in np.arange(-6.0, 0.01, 0.5):
+        amp = 10 ** (amp_db / 20)
+        with np.errstate(over="ignore", invalid="ignore"):
+            v, y, x1, _ = ct_run(loop, amp, freq)
+        if np.max(np.abs(y)) < 3.0 and sndr_of(v, freq) > sqnr_ref - 10:
+            max_stable = amp
+            x1_peak = max(x1_peak, np.max(np.abs(x1)))
+            y_peak = max(y_peak, np.max(np.abs(y)))
+        else:
+            break
+    return max_stable, x1_peak, y_peak
+
+
 def ct_run(loop, amplitude, freq, length=RECORD, watch=0):
     half = np.arange(2 * length) / 2 + 0.25
     u = amplitude * np.sin(2 * np.pi * freq * half)
@@ -230,14 +251,21 @@ def main(outdir):
         f"S/H tau {measured['sh']['tau_ns']:.2f} ns")
 
     # best NTF whose fitted loop, with the b1 it ends with, stays stable under stress
+    # and up to MIN_STABLE_DBFS
     freqs = np.linspace(0.002, 0.5, 100)
+    freq = coherent_freq(BAND / 3)
     for sqnr_ideal, obg, zero, num, den, a in ntf_candidates():
         fitted, fit_error = fit_loop(num, den, a, taus)
         fitted = Loop(**{**fitted.__dict__, "b1": 0.0, "halves": {}})
         loop, peak_bare, best_b1 = choose_b1(fitted, freqs)
         stable, _ = stress_runs(loop)
+        verdict = "unstable under stress"
+        if stable:
+            max_stable, x1_peak, y_peak = stable_range(loop, freq)
+            stable = 20 * np.log10(max_stable) >= MIN_STABLE_DBFS
+            verdict = f"stable under stress and up to {20 * np.log10(max_stable):.1f} dBFS"
         log(f"candidate OBG {obg}, zeros at {zero:.3f} fs: ideal SQNR {sqnr_ideal:.1f} dB, "
-            f"b1 {loop.b1:.2f}, {'stable' if stable else 'unstable'} under stress")
+            f"b1 {loop.b1:.2f}, {verdict}")
         if stable:
             break
     else:
@@ -253,24 +281,11 @@ def main(outdir):
     log(f"b1 {loop.b1:.3f}: STF peaking {best_b1[1]:.2f} dB (budget {STF_PEAK_BUDGET} dB)")
 
     # modulator figures
-    freq = coherent_freq(BAND / 3)
     v, y, x1, _ = ct_run(loop, 10 ** (-3 / 20), freq)
     sqnr_ct = sndr_of(v, freq)
     y_peak_3db = np.max(np.abs(y))
     log(f"CT loop SQNR at -3 dBFS: {sqnr_ct:.1f} dB; y peak {y_peak_3db:.2f} quantizer units "
         f"({y_peak_3db * V_Q:.2f} V differential)")
-    max_stable = 0.0
-    x1_peak = y_peak = 0.0
-    for amp_db in np.arange(-6.0, 0.01, 0.5):
-        amp = 10 ** (amp_db / 20)
-        with np.errstate(over="ignore", invalid="ignore"):
-            v, y, x1, _ = ct_run(loop, amp, freq)
-        if np.max(np.abs(y)) < 3.0 and sndr_of(v, freq) > sqnr_ct - 10:
-            max_stable = amp
-            x1_peak = max(x1_peak, np.max(np.abs(x1)))
-            y_peak = max(y_peak, np.max(np.abs(y)))
-        else:
-            break
     log(f"maximum stable amplitude: {20*np.log10(max_stable):.1f} dBFS; peaks x1 {x1_peak:.3f}, "
         f"y {y_peak:.3f} quantizer units")
 

@@ -19,8 +19,9 @@ def sinc_weights(length):
 
     A plain mean of four-level codes steps in 0.33 % of full scale and carries the
     integrator states at both ends of the window. The triangle fades both ends out,
-    so the estimate sits within 0.02 % of the loop's long-run mean for a DC input of
-    1/8 of full scale.
+    so on the sampled loop at 1/8 of full scale the estimate strays about 0.05 % rms
+    from the long-run mean where the plain mean strays 0.25 %; the NTF zeros sit off
+    DC, so no weighting of 200 codes does much better.
     """
     if length < 2:
         raise MeasurementError(f"a window of {length} samples is too short")

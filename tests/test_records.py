@@ -109,9 +109,10 @@ def test_dc_estimate_on_the_sampled_loop():
     window = codes[:200]
     print(f"long-run mean {long_run:+.5f}, plain {np.mean(window):+.5f}, "
           f"weighted {weighted_mean(window):+.5f}")
-    assert abs(weighted_mean(window) - long_run) < 0.0005
+    assert abs(weighted_mean(window) - long_run) < 0.001
 
-    # over windows taken anywhere in the run the plain mean strays about four times as far
+    # The NTF zeros sit at 0.02 fs rather than at DC, so 200 codes leave about 0.05 %
+    # of full scale rms under any weighting; the plain mean strays further
     plain, weighted = [], []
     for start in range(0, 20000 - 200, 487):
         part = codes[start:start + 200]
@@ -120,8 +121,8 @@ def test_dc_estimate_on_the_sampled_loop():
     plain_rms = np.sqrt(np.mean(np.square(plain)))
     weighted_rms = np.sqrt(np.mean(np.square(weighted)))
     print(f"over {len(plain)} windows: plain {plain_rms:.5f}, weighted {weighted_rms:.5f} rms")
-    assert weighted_rms < 0.001
-    assert plain_rms > 2.5 * weighted_rms
+    assert weighted_rms < 0.0007
+    assert plain_rms > 2 * weighted_rms
 
 
 def test_settle_time_picks_the_slowest_wave():
