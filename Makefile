@@ -6,7 +6,8 @@ CONFIG := signoff/livaro.toml
 BENCH ?= mod_sine
 CORNER ?= tt
 
-.PHONY: blockfit all setup design update-design rtl layout extract test sim ci signoff clean crossed
+.PHONY: blockfit all setup design update-design rtl layout extract test sim ci signoff clean crossed \
+	overload plots datasheet
 
 all: design rtl
 
@@ -63,3 +64,20 @@ blockfit:
 # Run each block's shortest testbench at the crossed corners (outside CI)
 crossed: all
 	bash sweeps/crossed.sh
+
+# Overload recovery on transistors at tt, outside CI (about 20 CPU minutes)
+OVERLOAD_RUN ?= build/signoff/overload.sim.overload_tran
+overload: all
+	signoff sim sweeps/overload.toml overload_tran --corner tt --out $(OVERLOAD_RUN)
+
+# Datasheet curves from the design, the model and the runs named here
+CAL_RUN ?= build/signoff/livaro.sim.cal
+plots:
+	$(PYTHON) doc/plot_datasheet.py ntf
+	$(PYTHON) doc/plot_datasheet.py offsets --run $(CAL_RUN)
+	$(PYTHON) doc/plot_datasheet.py recovery --run $(OVERLOAD_RUN)/spec/overload_tran/tt
+
+# Datasheet results table from signoff run folders
+RESULT_RUNS ?= build/signoff/livaro
+datasheet:
+	$(PYTHON) doc/datasheet_tables.py $(RESULT_RUNS)
