@@ -40,7 +40,7 @@ xdut vdd 0 inp inn clk iref vcm d2 d1 d0 q2 q1 q0
 + t0_4 t0_3 t0_2 t0_1 t0_0 t1_4 t1_3 t1_2 t1_1 t1_0 t2_4 t2_3 t2_2 t2_1 t2_0
 + half cal rst1 rst2 dump rc_start rc2 rc1 rc0 rc_cmp livaro
 
-.save v(q0) v(q1) v(q2) v(rst1) v(rst2) v(done) v(vdd) v(inp_src) v(inn_src)
+.save v(q0) v(q1) v(q2) v(rst1) v(rst2) v(rst_n) v(done) v(vdd) v(inp_src) v(inn_src)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.yp) v(xdut.yn) i(vsupply)
 * Trapezoidal integration with a little damping (xmu 0.4) and a 3 ns step cap. ngspice
 * lowers the truncation factor to 1 for the whole circuit when the logic's XSPICE

@@ -1,0 +1,183 @@
+#!/usr/bin/env python3
+# Datasheet results table
+"""Writes the results table of doc/datasheet.md from the spec/values.csv of one or
+more signoff run folders, between the results markers. A row takes its figures from
+the last folder that holds it. Usage: datasheet_tables.py FOLDER [FOLDER ...]."""
+
+import argparse
+import csv
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "signoff" / "livaro.toml"
+PENDING = ROOT / "signoff" / "pending"
+BEGIN = "<!-- results begin: written by doc/datasheet_tables.py -->"
+END = "<!-- results end -->"
+
+# what each bench simulates
+SOURCES = {
+    "cal": "extracted quantizer",
+    "qdelay": "extracted",
+    "mod_dc": "extracted quantizer",
+    "mod_sine": "extracted quantizer",
+    "model": "model",
+    "overload": "model",
+    "watch": "design",
+    "logic": "logic simulation",
+    "flow": "flow",
+}
+
+
+class TableError(ValueError):
+    pass
+
+
+def spec_rows(config=CONFIG):
+    """Every [[spec]] row of the configuration and its includes, in order."""
+    data = tomllib.loads(config.read_text())
+    rows = []
+    include = data.get("include")
+    for path in [include] if isinstance(include, str) else include or []:
+        rows += spec_rows(ROOT / path)
+    return rows + data.get("spec", [])
+
+
+def corner_names(config=CONFIG):
+    data = tomllib.loads(config.read_text())
+    include = data.get("include")
+    names = [c["name"] for c in data.get("corner", [])]
+    for path in [include] if isinstance(include, str) else include or []:
+        names += corner_names(ROOT / path)
+    return names
+
+
+def pending_rows(path=PENDING):
+    """Reasons of the pending rows of the livaro configuration, by row name."""
+    reasons = {}
+    for line in path.read_text().splitlines():
+        if line.startswith("livaro:spec:"):
+            key, _, reason = line.partition(" ")
+            reasons[key.split(":")[2]] = reason.strip()
+    return reasons
+
+
+def read_values(folders, corners):
+    """Figures by row: (corner, value, unit, folder) from the last folder holding the row."""
+    values = {}
+    for folder in folders:
+        path = Path(folder) / "spec" / "values.csv"
+        if not path.is_file():
+            raise TableError(f"no values at {path}")
+        found = {}
+        with path.open() as f:
+            reader = csv.DictReader(f)
+            if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
+                raise TableError(f"{path} lacks the columns row, where, value and unit")
+            for line in reader:
+                corner = line["where"].split()[0]
+                if corner not in corners:
+                    raise TableError(f"{path}: unknown corner in {line['where']!r}")
+                try:
+                    value = float(line["value"])
+                except ValueError as err:
+                    raise TableError(f"{path}: unreadable value {line['value']!r}") from err
+                found.setdefault(line["row"], []).append((corner, value, line["unit"], Path(folder).name))
+        values.update(found)
+    return values
+
+
+def fmt(value):
+    return f"{value:.3g}" if abs(value) < 1000 else f"{value:.0f}"
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {fmt(row['min'])}")
+    if "max" in row:
+        parts.append(f"at most {fmt(row['max'])}")
+    return " and ".join(parts) or "none"
+
+
+def status(row, figures, pending):
+    values = [v for _, v, _, _ in figures]
+    low, high = row.get("min", -float("inf")), row.get("max", float("inf"))
+    holds = all(low <= v <= high for v in values)
+    if row["name"] in pending:
+        return f"pending: {pending[row['name']]}"
+    if not values:
+        return "not run in these runs"
+    if "min" not in row and "max" not in row:
+        return "quoted"
+    if row.get("stretch"):
+        return "stretch, met" if holds else "stretch, not met"
+    return "met" if holds else "missed"
+
+
+def table(rows, values, pending, corners):
+    lines = ["| Row | Min | Typ | Max | Unit | Limit | Status | From |",
+             "|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        figures = values.get(row["name"], [])
+        bench = row["figure"].split(".")[0]
+        source = SOURCES.get(bench, "schematic")
+        if figures:
+            numbers = [v for _, v, _, _ in figures]
+            typical = [v for c, v, _, _ in figures if c == "tt"]
+            seen = sorted({c for c, _, _, _ in figures}, key=corners.index)
+            cells = [fmt(min(numbers)), fmt(sum(typical) / len(typical)) if typical else "",
+                     fmt(max(numbers)), figures[0][2] or row.get("unit", "")]
+            where = f"{source}, {', '.join(seen)}, {len(figures)} runs, {figures[0][3]}"
+        else:
+            cells = ["", "", "", row.get("unit", "")]
+            where = source
+        lines.append(f"| {row['name']} | " + " | ".join(cells)
+                     + f" | {limit_text(row)} | {status(row, figures, pending)} | {where} |")
+    return lines
+
+
+def revision():
+    run = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+                         capture_output=True, text=True, check=False)
+    return run.stdout.strip() or "unknown revision"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folders", nargs="+")
+    parser.add_argument("--doc", default=str(ROOT / "doc" / "datasheet.md"))
+    args = parser.parse_args(argv)
+
+    # Gather the rows, their figures and the pending reasons
+    corners = corner_names()
+    rows = spec_rows()
+    values = read_values(args.folders, corners)
+    unknown = sorted(set(values) - {row["name"] for row in rows})
+    if unknown:
+        raise TableError(f"figures for rows that the configuration lacks: {', '.join(unknown)}")
+    print(f"datasheet_tables: {len(rows)} rows, figures for {len(values)} from "
+          f"{', '.join(args.folders)}", flush=True)
+
+    # Replace the text between the markers
+    doc = Path(args.doc)
+    text = doc.read_text()
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise TableError(f"{doc} needs exactly one pair of results markers")
+    head, rest = text.split(BEGIN)
+    _, tail = rest.split(END)
+    names = ", ".join(f"`{Path(f).name}`" for f in args.folders)
+    body = table(rows, values, pending_rows(), corners) + [
+        "", f"Figures from the signoff run folders {names}, tabulated at revision {revision()}."]
+    doc.write_text(head + BEGIN + "\n\n" + "\n".join(body) + "\n\n" + END + tail)
+    print(f"datasheet_tables: wrote {doc}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except TableError as err:
+        sys.exit(f"datasheet_tables: error: {err}")
