@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 # Datasheet results table
 """Writes the results table of doc/datasheet.md from the spec/values.csv of one or
-more signoff run folders, between the results markers. A row takes its figures from
-the last folder that holds it. Usage: datasheet_tables.py FOLDER [FOLDER ...]."""
+more signoff run folders, between the results markers. The rows are those of the
+sign-off configuration and of the overload configuration outside CI, and a row takes
+its figures from the last folder that holds it. Usage: datasheet_tables.py FOLDER
+[FOLDER ...]."""
 
 import argparse
 import csv
@@ -12,7 +14,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIG = ROOT / "signoff" / "livaro.toml"
+CONFIGS = [ROOT / "signoff" / "livaro.toml", ROOT / "sweeps" / "overload.toml"]
 PENDING = ROOT / "signoff" / "pending"
 BEGIN = "<!-- results begin: written by doc/datasheet_tables.py -->"
 END = "<!-- results end -->"
@@ -26,6 +28,7 @@ SOURCES = {
     "model": "model",
     "overload": "model",
     "watch": "design",
+    "overload_tran": "extracted quantizer",
     "logic": "logic simulation",
     "flow": "flow",
 }
@@ -35,7 +38,7 @@ class TableError(ValueError):
     pass
 
 
-def spec_rows(config=CONFIG):
+def spec_rows(config):
     """Every [[spec]] row of the configuration and its includes, in order."""
     data = tomllib.loads(config.read_text())
     rows = []
@@ -45,7 +48,7 @@ def spec_rows(config=CONFIG):
     return rows + data.get("spec", [])
 
 
-def corner_names(config=CONFIG):
+def corner_names(config):
     data = tomllib.loads(config.read_text())
     include = data.get("include")
     names = [c["name"] for c in data.get("corner", [])]
@@ -152,8 +155,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     # Gather the rows, their figures and the pending reasons
-    corners = corner_names()
-    rows = spec_rows()
+    corners = corner_names(CONFIGS[0])
+    rows = []
+    for config in CONFIGS:
+        rows += [row for row in spec_rows(config) if row["name"] not in {r["name"] for r in rows}]
     values = read_values(args.folders, corners)
     unknown = sorted(set(values) - {row["name"] for row in rows})
     if unknown:

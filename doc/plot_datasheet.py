@@ -171,14 +171,16 @@ def model_record(params, amplitude, cycles, folder):
     """Codes of the model for a coherent tone near a third of the band."""
     from model import run
 
+    # pass the run folder absolute, because the driver runs vvp inside it
     k, freq = run.coherent(BAND / 3, cycles)
-    record = run.simulate(params, run.sine(amplitude, freq), cycles + SKIP, SEED, folder=folder)
+    record = run.simulate(params, run.sine(amplitude, freq), cycles + SKIP, SEED,
+                          folder=Path(folder).resolve())
     return record["code"][SKIP:], k
 
 
 def plot_sndr(args):
     params = model_params(args.params)
-    levels = np.arange(-60.0, 0.1, 3.0)
+    levels = np.concatenate([np.arange(-60.0, -2.9, 3.0), [-2.0, -1.0, 0.0]])
     band = args.cycles // 32
     sndr = []
     for level in levels:

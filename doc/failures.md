@@ -456,3 +456,25 @@ which is shared, so they scatter by about 10 %.
   gives a figure for each run, at most 1.75 mV (ff_cold); in the CI run of 5e4e1a8, at
   the truncation factor of 2, all 40 runs gave a figure, at most 1.87 mV (ss_hot).
 
+
+## Overload recovery
+
+- **In-band error too noisy to judge.** A sinc-squared filter of 31 taps left a clean
+  -6 dBFS record of the sampled loop with an in-band error of up to 1.7 % of full
+  scale, beyond the 1 % that recovery is judged by. With 63 taps it peaks at 0.45 %,
+  so `measure/recovery.py` uses 63 taps and states the delay that this costs.
+- **False excursions at the end of the record.** The filter window was first cut and
+  renormalised at both ends of the record, and the short windows at the end read
+  1.08 % on a loop that had long recovered. Only positions whose window lies inside
+  the record after the burst are judged now.
+- **Transistor overload run voided.** The first run of `overload_tran` measured the
+  reset release on v(rst_n), which the testbench did not save, so ngspice reported an
+  error and signoff voided the run after 11 CPU minutes. The testbench saves v(rst_n)
+  now. The record of that run was complete, and its post-processing gave a recovery
+  of 39 cycles with 7 watch resets at tt.
+- **Model slower to recover than the transistors.** The model's integrators and S/H
+  have no output swing limits, so the +6 dBFS burst drives x1 to 5.4 V and y to 20 V
+  differential at tt, where the transistors clip near 1.7 V. The charge left on C1
+  takes the model 58 cycles to work off against 39 on the transistors, and the model
+  without the watch never comes back at all. The `overload` row therefore reads the
+  model's pessimistic figure until the model limits its outputs.
