@@ -1,0 +1,272 @@
+# Livaro datasheet
+
+Livaro is a second-order continuous-time delta-sigma modulator for SKY130, built as
+the wideband ADC channel of a mixed-signal microcontroller. It samples at 64 MS/s
+and converts a 2 MHz band at an oversampling ratio of 16. The loop filter is two
+active-RC integrators, and a 2-bit flash quantizer of three trimmed comparators
+drives three NRZ current-steering feedback DACs 1.5 clock cycles after each sampling
+edge. That delay is compensated by a unity-gain sample-and-hold fast loop around the
+second integrator and a direct DAC k0, a resonator g places the NTF zeros in band,
+and a feed-in b1 takes the signal off the first integrator. A calibration state
+machine tunes the loop's R*C against the clock, trims the comparators after reset
+and then watches for overload. The loop filter has no clocked input stage, so the
+loop itself filters aliases and you need no anti-alias filter ahead of it.
+
+```
+          R_in                        R_12                              y
+INP/INN --/\/\--+--[INT1: ota, C1]-- x1 --/\/\--+--[INT2: ota, C2]--+-----> QUANTIZER --q--> RETIME --d--> DACs
+                | sum1                    R_b1  | sum2 (adder)      |      3 comparators     T/2 and 1.5T      |
+                +-- DAC1 (k1)     u ----/\/\----+                   |      with 5-bit trim                     |
+                +-- R_g <-- y (resonator)       +-- DAC2 (k2)       |                                          |
+                                                +-- C_0 <-- DAC0 (k0) across R_0                               |
+                                                +-- C_a <-- S/H(y), unity gain, held one period                |
+                        thermometer code d, NRZ from nT + 1.5T, to DAC1, DAC2 and DAC0 <-----------------------+
+```
+
+The IP is delivered as the transistor-level top cell `livaro` (`cells/livaro.spice`)
+and the calibration logic `cal_fsm` (`rtl/cal_fsm.sv`). The quantizer is drawn
+(`layout/quantizer.py`), and the other blocks are schematics.
+
+## Pins
+
+The analog cell and the logic together form the IP. The pins marked "logic" connect
+only `livaro` and `cal_fsm` and are not used from outside.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 1.7 to 1.9 V | Analog and logic supply |
+| VSS | supply | 0 V | Ground |
+| INP, INN | analog input | VDD/2 common mode, 1.0 V differential peak at full scale | Differential input into R_in and R_b1, about 29.7 kohm a side to virtual grounds at VCM |
+| CLK | input | CMOS, 0 to VDD | 64 MHz sampling clock; the comparators sample on the rising edge, the logic and the retime latches act on the falling edge |
+| RST_N | input (logic) | CMOS, active low | Asynchronous reset of the calibration logic; its release starts calibration |
+| IREF | analog, current out of the pin | about VDD - 0.8 V | Reference current of 20 uA sunk by the host; every DAC current, threshold and bias is mirrored from it |
+| VCM | analog output | VDD/2 | Common-mode reference from a res_high_po divider (25 kohm Thevenin), decoupled on chip with 1.2 pF to each rail; leave it unloaded or buffer it |
+| D2, D1, D0 | output | CMOS | Thermometer output code, NRZ, valid from nT + 1.5T for one period |
+| DONE | output (logic) | CMOS | High once calibration has finished and the loop runs |
+| Q2, Q1, Q0 | logic | CMOS | Comparator decisions into the logic (calibration and overload watch) |
+| T0[4:0], T1[4:0], T2[4:0], HALF | logic | CMOS | Trim codes of the three comparators and the half-LSB search offset |
+| CAL | logic | CMOS | Connects each comparator to its own threshold tap during the search |
+| RST1, RST2, DUMP | logic | CMOS | Hold INT1, INT2 and the S/H empty and dump the DAC currents; RST2 is also the overload reset |
+| RC_START, RC[2:0], RC_CMP | logic | CMOS | RC replica control, capacitor bank code and the replica comparator's decision |
+
+The output code is the number of ones in D[2:0]. The levels are -1, -1/3, +1/3 and +1
+of full scale for zero to three ones, and a DC input of x full scale gives a mean code
+of x.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit | Condition |
+|---|---|---|---|---|---|
+| Supply VDD | 1.7 | 1.8 | 1.9 | V | |
+| Temperature | -40 | 27 | 105 | C | junction |
+| Clock frequency | | 64 | | MHz | 100 ps edges from 50 ohm |
+| IREF | | 20 | | uA | VREF / R_ref with VREF = 0.5 V and R_ref a res_high_po resistor of 1 um by 76 um |
+| IREF source impedance | 10 | | | Mohm | with 1 pF, in parallel |
+| Input common mode | | VDD/2 | | V | |
+| Input full scale (FS) | | 1.0 | | V | differential peak; -3 dBFS is 0.707 V |
+| Source impedance | | 100 | | ohm | a side, as in every testbench |
+| Supply ramp | | 1 | | us | from 0 V to VDD |
+| RST_N release | 1.2 | | | us | after the supply starts to ramp |
+
+The sign-off corners combine process, supply, temperature and the kit's resistor and
+capacitor spread as follows.
+
+| Corner | Process | VDD | Temperature | R and C |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_hot | ss | 1.7 V | 105 C | high |
+| ss_cold | ss | 1.7 V | -40 C | high |
+| ff_cold | ff | 1.9 V | -40 C | low |
+
+## Connecting the IP
+
+The testbenches connect the IP through `benches/bench_common.inc`, and you should
+reproduce those circuits on the host.
+
+- **IREF.** The host sinks IREF = VREF / R_ref from the pin, where R_ref is a
+  res_high_po resistor of the same kit at the same corner. Because the DAC currents and
+  the thresholds are mirrored from IREF and the integrators use resistors of the same
+  kind, the modulator's gain is a resistor ratio and does not follow the absolute
+  resistor value. The testbench uses a current-controlled sink with 10 Mohm and 1 pF
+  across it.
+- **VCM.** VCM is generated inside the IP. The input source must be centred on VDD/2.
+  A load on VCM moves every integrator's common mode, so drive other circuits from a
+  buffer.
+- **Clock.** Drive CLK with a CMOS square wave of 50 % duty cycle. The testbenches use
+  100 ps edges from a 50 ohm driver. The clock can run from before the reset release.
+- **Reset.** Hold RST_N low while the supply ramps and release it no earlier than
+  1.2 us after the supply starts to rise. The testbenches ramp VDD from 0 V over 1 us
+  through 50 mohm and release RST_N at 1.2 us.
+- **Input.** Drive INP and INN differentially through the source impedance. Each side
+  draws the signal current of its input resistors, so a source of more than a few
+  hundred ohms a side adds gain error.
+
+## Start-up and calibration
+
+After RST_N rises the logic holds every integrator and the S/H empty and steers the
+DAC currents to a dump node. It waits 48 clocks (BIAS_WAIT) for the bias to settle,
+tunes R*C and searches the three trim codes, and then releases the loop. All steps
+are counted in clock cycles from the reset release.
+
+| Step | Cycles | What happens |
+|---|---|---|
+| Bias wait | 48 | The RC replica is held empty while the DAC currents settle within 0.2 % |
+| RC tuning | 26 | Three steps, MSB first, of one emptying and eight charging cycles; the bank code rc[2:0] is kept where the replica reads R*C above its threshold |
+| Comparator settle | 4 | CAL connects each comparator to its own threshold tap, HALF adds a half-LSB offset |
+| Trim search | 19 | Five bits of all three trim codes together, three settling cycles a bit |
+| Release | 2 | CAL falls, then the shorts and the dump open together on a falling clock edge, so the first DAC code comes from a conversion |
+| Total | 99 | DONE rises and conversion starts |
+
+The first output code after DONE is a valid conversion. The loop starts from empty
+integrators, so the first few tens of codes carry its settling.
+
+## Overload
+
+An input beyond full scale drives the quantizer to an end code and clips the
+integrators and the S/H. A clipped S/H leaves the 1.5-cycle delay uncompensated, and
+a second-order loop in that state can stay saturated after the input returns. The
+logic therefore counts end codes (000 and 111 alike) while DONE is high and, after 9
+in a row (WATCH_COUNT), resets INT2 and the S/H for one clock cycle. The count is
+three above the longest run of end codes that a valid input up to -3 dBFS produces,
+so the watch never acts on a valid signal (row `watch_valid_inputs`).
+
+Recovery is measured with a +6 dBFS DC burst (2.0 V differential) of 50 cycles
+followed by a -6 dBFS tone at 625 kHz. A DC level is used because it drives both
+integrators in one direction for the whole burst, while a tone returns through zero
+every half period and loads the loop less. The recovery time is counted from the last
+sample of the burst to the first sample from which the output stays on the input
+tone. The output less the tone fitted to the second half of the record (amplitude,
+phase and offset at the known frequency) is filtered by a zero-phase sinc-squared
+low-pass of 63 taps, whose window is cut at the end of the burst, and must stay
+within 1 % of full scale until the end of the record. The fitted tone must lie within
+1 dB of the input, and its offset within 1 % of full scale. The filter's half width
+(32 cycles) sets the resolution. An error of full scale that ends abruptly is counted
+up to 27 cycles late, so the figure is an upper bound on the loop's own recovery.
+
+Note that +6 dBFS takes each input pin 1.0 V from VDD/2, which is 0.1 V beyond the
+rails at 1.8 V. The input resistors are poly over field oxide and tolerate it, and the
+clamps of your pads set the limit.
+
+The model runs the burst with either sign at every corner (row `overload_recovery`,
+testbench `overload`) and reports the worse sign. The transistors run the positive
+sign at tt once, after the supply ramp and calibration (row `overload_recovery_tran`,
+`make overload`, outside CI because it takes about 11 CPU minutes). Both count the
+watch resets. During the burst the watch fires every tenth cycle (nine end codes and
+the reset cycle), and after it while INT1 gives back the charge that it collected,
+because the watch does not reset INT1.
+
+## Results
+
+The table gives each row of the specification and of the project's own checks with
+its smallest, typical (tt) and largest figure over the corners and mismatch samples
+that were run, its limit and its status. The last column says what was simulated:
+*model* is the real-number model with parameters from block simulations at the same
+corner, *design* the sampled loop of `make design`, *schematic* the transistor
+schematics with estimated wire loads, and *extracted quantizer* the drawn and
+extracted quantizer with the other blocks from their schematics. A pending row
+quotes its reason from `signoff/pending`. `make datasheet RESULT_RUNS="FOLDER ..."`
+writes the table from the `spec/values.csv` of signoff run folders, and a row takes
+its figures from the last folder that holds it.
+
+<!-- results begin: written by doc/datasheet_tables.py -->
+<!-- results end -->
+
+## Curves
+
+Each curve names in its title the run it was drawn from and whether it comes from
+the design, the model, the schematic or the extracted quantizer. `make plots` draws
+them again from the runs named by CAL_RUN, OVERLOAD_RUN and MODEL_PARAMS.
+
+The noise and signal transfer functions of the loop as built are computed from the
+sampled loop of `make design` with the coefficients in `design/coefficients.toml`. The
+NTF includes the fast loop's factor (1 + a z^-1) and has its zero pair inside the
+band, and the STF stays within its peaking row out of band.
+
+![NTF and STF](ntf_stf.png)
+
+The SNDR against input level comes from the real-number model with parameters
+extracted at tt, a tone near 667 kHz and a 4096-point Hann record. The dotted line
+has a slope of 1 dB/dB. The loop overloads above about -1 dBFS.
+
+![SNDR against input level](sndr_level.png)
+
+The output spectra show the model's record at -3 dBFS and the transistor record of
+`mod_sine` (512 points from the calibration release, tone at 625 kHz). The shaped
+noise rises above the 2 MHz band edge, which a decimation filter must remove.
+
+![Output spectrum of the model](spectrum_model.png)
+
+![Output spectrum of the transistors](spectrum_tt.png)
+
+The comparator offsets before and after calibration are read at each preamp's own
+input by the `cal` testbench over ten mismatch samples. The dashed lines mark the
+3 mV row.
+
+![Comparator offsets](offsets_cal.png)
+
+The overload record shows the input, the output code and the in-band error (times 10)
+of the transistor run described under "Overload". The shaded band is 1 % of full
+scale and the dashed line the recovery point.
+
+![Overload recovery](overload_tt.png)
+
+The quantizer core is drawn by `layout/quantizer.py` (see the quantizer layout note).
+The picture is generated from the GDS by `doc/plot_layout.py`.
+
+![Quantizer layout](quantizer_layout.png)
+
+## Reproducing the measurements
+
+Every figure above is printed by a testbench of `signoff/livaro.toml` as
+`name = number`. `make sim BENCH=NAME CORNER=CORNER` runs one testbench at one corner
+(`signoff sim signoff/livaro.toml NAME --corner CORNER`), after `make setup design
+rtl layout extract` has built the design, the logic and the extracted quantizer. The
+testbenches feed the IP as described under "Connecting the IP".
+
+| Testbench | What it simulates | Corners, samples | Prints |
+|---|---|---|---|
+| `int1_loop`, `int2_loop`, `sh_loop` | Each amplifier in its integrator or S/H, with a DC-only feedback path and Tian probes in the differential loop and both CM loops | every corner | gbw_mhz, pm_deg, cm_pm_deg |
+| `int1_offset` | INT1 with C1 shorted | tt, 10 samples | sum_offset_mv |
+| `sh_step` | The S/H driving C_a, six steps | every corner | sh_gain_error_pct, sh_slave_error_pct |
+| `comp_trim` | One comparator and its trim DAC at codes 0, 31 and the major carries | every corner | trim_low_mv, trim_high_mv, step_min_mv |
+| `dac_check` | The three DACs and the bias at every code | every corner | cm_current_pct |
+| `retime_check` | The retime latches with q changing 0.15 ns and 7.0 ns after the edge | every corner | retime_errors, retime_delay_ps, skew_ps |
+| `bias_settle` | The bias and DACs after the supply ramp | every corner, 3 samples | bias_settle_us |
+| `qdelay` | The extracted quantizer, trip points and delay at 1 mV overdrive | every corner | delay_ns |
+| `rctune` | The RC replica with the logic through d_cosim | every corner, 10 samples | rc_residual_pct |
+| `cal` | The extracted quantizer with the logic, trip points searched before and after calibration | every corner, 10 samples | offset_before_mv, offset_after_mv, cal_cycles |
+| `mod_sine` | The whole modulator with the logic, -3 dBFS at 625 kHz, 512 cycles from the release | tt | sndr_db, power_mw |
+| `mod_dc` | The whole modulator with the logic after the supply ramp, DC at 1/8 of full scale | every corner, 3 samples | dc_error_pct, startup_us |
+| `overload` | The model, +6 dBFS DC bursts of both signs, then a -6 dBFS tone | every corner | recovery_cycles, watch_resets |
+| `overload_tran` (`make overload`, outside CI) | The whole modulator with the logic, the same burst of the positive sign after the supply ramp and calibration | tt | recovery_cycles, watch_resets |
+| `watch` | The sampled loop with the watch, valid inputs up to -3 dBFS | one run | valid_input_resets |
+
+## The real-number model
+
+The real-number model `model/livaro.sv` runs in Icarus through `model/run.py` and
+integrates the loop in 32 steps a clock period. Every parameter comes from block
+simulations of the transistor netlists at the corner of the run (`model/params.py`,
+through the sign-off's header and netlist), so a corner of the model is the same
+corner of the circuit.
+
+| Part | What the model contains | Taken from |
+|---|---|---|
+| Resistors and capacitors | R_in, R_g, R_12, R_b1, R_0 and the banks of C1, C2, C_a and C_0 at the code that the logic's RC search picks at the corner | `.op` and `.ac` of the integrators |
+| INT1 | Charge on C1 from the input, the resonator and DAC1, with an op-amp of finite gain and one pole at its loaded GBW | `.ac` of the loaded op-amp |
+| INT2 | Charge on its summing node from R_12, R_b1 and DAC2, the S/H on C_a and DAC0 across R_0 on C_0, with finite gain and its loaded closed-loop pole | `.ac` of the loaded op-amp and adder |
+| S/H | Gain, slave closing delay and settling constant | a transient of the S/H |
+| Quantizer | Three trip points after the trim search of the logic, and the comparator delay | operating points and a transient of the extracted quantizer |
+| DACs | Unit currents and each unit's error, at +3, 0 and -3 unit sigma for the SNDR row | operating points of the DACs over mismatch draws |
+| Integrator noise | A seeded Gaussian sequence at INT1's input with the in-band density of `.noise` | `.noise` of INT1 |
+| Overload watch | WATCH_COUNT end codes in a row reset INT2 and the S/H for one period | the logic's count |
+
+The integrator noise is an estimate. ngspice has no periodic noise analysis and its
+devices are silent in a transient, so the model adds white noise whose density is
+INT1's input-referred density from `.noise` over the band, with every resistor's
+thermal noise in it. The noise of the clocked S/H and of the comparators is not in
+the model.
+
+The model's integrators and S/H have no output swing limits. In normal operation the
+states stay well inside the amplifiers' swing, but beyond full scale the model's
+states grow where the circuit's clip, so its overload recovery is slower than the
+transistors' (see "Overload").
