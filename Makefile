@@ -72,15 +72,18 @@ overload: all
 
 # Datasheet curves from the design, the model and the runs named here
 CAL_RUN ?= build/signoff/livaro.sim.cal
+CAL_LABEL ?= signoff sim cal
 MOD_SINE_RUN ?= build/signoff/livaro.sim.mod_sine
 MODEL_PARAMS ?= build/signoff/livaro.sim.overload/spec/overload/tt/params/params.json
+MODEL_PARAMS_LABEL ?= signoff sim overload at tt
+MOD_SINE_LABEL ?= signoff sim mod_sine at tt, extracted quantizer
 plots:
 	$(PYTHON) doc/plot_datasheet.py ntf
-	$(PYTHON) doc/plot_datasheet.py offsets --run $(CAL_RUN)
-	$(PYTHON) doc/plot_datasheet.py recovery --run $(OVERLOAD_RUN)/spec/overload_tran/tt
-	$(PYTHON) doc/plot_datasheet.py sndr --params $(MODEL_PARAMS)
-	$(PYTHON) doc/plot_datasheet.py spectrum --params $(MODEL_PARAMS) --cycles 16384
-	$(PYTHON) doc/plot_spectrum.py $(MOD_SINE_RUN)/spec/mod_sine/tt/codes.txt "$(MOD_SINE_RUN), tt"
+	$(PYTHON) doc/plot_datasheet.py offsets --run $(CAL_RUN) --label "$(CAL_LABEL)"
+	$(PYTHON) doc/plot_datasheet.py recovery --run $(OVERLOAD_RUN)/spec/overload_tran/tt --label "make overload"
+	$(PYTHON) doc/plot_datasheet.py sndr --params $(MODEL_PARAMS) --label "$(MODEL_PARAMS_LABEL)"
+	$(PYTHON) doc/plot_datasheet.py spectrum --params $(MODEL_PARAMS) --label "$(MODEL_PARAMS_LABEL)" --cycles 16384
+	$(PYTHON) doc/plot_spectrum.py $(MOD_SINE_RUN)/spec/mod_sine/tt/codes.txt "$(MOD_SINE_LABEL)"
 
 # Datasheet results table from signoff run folders
 RESULT_RUNS ?= build/signoff/livaro

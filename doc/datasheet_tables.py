@@ -143,9 +143,16 @@ def table(rows, values, pending, corners):
 
 
 def revision():
-    run = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
-                         capture_output=True, text=True, check=False)
-    return run.stdout.strip() or "unknown revision"
+    """Short revision of HEAD, marked when files other than the generated pictures
+    and the datasheet differ from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                          capture_output=True, text=True, check=False).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                              ":!doc/*.png", ":!doc/datasheet.md"], cwd=ROOT,
+                             capture_output=True, text=True, check=False).stdout.strip()
+    if not head:
+        return "unknown revision"
+    return f"{head} with local changes" if changed else head
 
 
 def main(argv=None):

@@ -34,10 +34,16 @@ SKIP = 64
 
 
 def revision():
-    """Short revision of the working tree, marked when it has local changes."""
-    run = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
-                         capture_output=True, text=True, check=False)
-    return run.stdout.strip() or "unknown revision"
+    """Short revision of HEAD, marked when files other than the generated pictures
+    and the datasheet differ from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                          capture_output=True, text=True, check=False).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                              ":!doc/*.png", ":!doc/datasheet.md"], cwd=ROOT,
+                             capture_output=True, text=True, check=False).stdout.strip()
+    if not head:
+        return "unknown revision"
+    return f"{head} with local changes" if changed else head
 
 
 def save(fig, ax, title, out):
@@ -196,7 +202,7 @@ def plot_sndr(args):
     ax.set_xlabel("input level (dBFS)")
     ax.set_ylabel("SNDR in 2 MHz (dB)")
     save(fig, ax, f"SNDR against input level, {args.cycles} points, peak {sndr[best]:.1f} dB at "
-         f"{levels[best]:+.0f} dBFS (model, parameters of {args.label or args.params}, {revision()})",
+         f"{levels[best]:+.0f} dBFS\nmodel, parameters of {args.label or args.params}, {revision()}",
          args.out or "doc/sndr_level.png")
 
 
@@ -216,8 +222,8 @@ def plot_model_spectrum(args):
     ax.set_xlabel("frequency (MHz)")
     ax.set_ylabel("dB relative to the tone")
     ax.set_ylim(-130, 5)
-    save(fig, ax, f"-3 dBFS, {len(codes)} points, Hann: SNDR {sndr:.1f} dB in 2 MHz "
-         f"(model, parameters of {args.label or args.params}, {revision()})",
+    save(fig, ax, f"-3 dBFS, {len(codes)} points, Hann: SNDR {sndr:.1f} dB in 2 MHz\n"
+         f"model, parameters of {args.label or args.params}, {revision()}",
          args.out or "doc/spectrum_model.png")
 
 
