@@ -76,7 +76,7 @@ CAL_LABEL ?= signoff sim cal
 MOD_SINE_RUN ?= build/signoff/livaro.sim.mod_sine
 MODEL_PARAMS ?= build/signoff/livaro.sim.overload/spec/overload/tt/params/params.json
 MODEL_PARAMS_LABEL ?= signoff sim overload at tt
-MOD_SINE_LABEL ?= signoff sim mod_sine at tt, extracted quantizer
+MOD_SINE_LABEL ?= mod_sine at tt, extracted quantizer
 plots:
 	$(PYTHON) doc/plot_datasheet.py ntf
 	$(PYTHON) doc/plot_datasheet.py offsets --run $(CAL_RUN) --label "$(CAL_LABEL)"

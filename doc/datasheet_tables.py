@@ -106,18 +106,21 @@ def limit_text(row):
 
 
 def status(row, figures, pending):
+    """met, missed or quoted from the figures; a row that misses or has no figures
+    and stands in the pending list quotes its reason."""
     values = [v for _, v, _, _ in figures]
     low, high = row.get("min", -float("inf")), row.get("max", float("inf"))
     holds = all(low <= v <= high for v in values)
-    if row["name"] in pending:
-        return f"pending: {pending[row['name']]}"
+    reason = pending.get(row["name"])
     if not values:
-        return "not run in these runs"
+        return f"pending: {reason}" if reason else "not run in these runs"
     if "min" not in row and "max" not in row:
         return "quoted"
     if row.get("stretch"):
         return "stretch, met" if holds else "stretch, not met"
-    return "met" if holds else "missed"
+    if holds:
+        return "met"
+    return f"pending: {reason}" if reason else "missed"
 
 
 def table(rows, values, pending, corners):
@@ -133,7 +136,8 @@ def table(rows, values, pending, corners):
             seen = sorted({c for c, _, _, _ in figures}, key=corners.index)
             cells = [fmt(min(numbers)), fmt(sum(typical) / len(typical)) if typical else "",
                      fmt(max(numbers)), figures[0][2] or row.get("unit", "")]
-            where = f"{source}, {', '.join(seen)}, {len(figures)} runs, {figures[0][3]}"
+            runs = f"{len(figures)} run" + ("s" if len(figures) > 1 else "")
+            where = f"{source}, {', '.join(seen)}, {runs}, {figures[0][3]}"
         else:
             cells = ["", "", "", row.get("unit", "")]
             where = source

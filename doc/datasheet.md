@@ -169,13 +169,62 @@ writes the table from the `spec/values.csv` of signoff run folders, and a row ta
 its figures from the last folder that holds it.
 
 <!-- results begin: written by doc/datasheet_tables.py -->
+
+| Row | Min | Typ | Max | Unit | Limit | Status | From |
+|---|---|---|---|---|---|---|---|
+| offset_after_cal | 0.342 | 1.26 | 1.8 | mV | at most 3 | met | extracted quantizer, tt, 10 runs, cal_tt |
+| cal_cycles | 98.6 | 98.6 | 98.6 | cycles | at most 200 | met | extracted quantizer, tt, 10 runs, cal_tt |
+| offset_before_cal | 2.95 | 7.23 | 14 | mV | none | quoted | extracted quantizer, tt, 10 runs, cal_tt |
+| gbw_int1 |  |  |  | MHz | at least 150 | not run in these runs | schematic |
+| gbw_int2 |  |  |  | MHz | at least 150 | not run in these runs | schematic |
+| pm_int1 |  |  |  | deg | at least 55 | not run in these runs | schematic |
+| pm_int2 |  |  |  | deg | at least 55 | not run in these runs | schematic |
+| pm_sh |  |  |  | deg | at least 55 | not run in these runs | schematic |
+| cm_pm_int1 |  |  |  | deg | at least 50 | not run in these runs | schematic |
+| cm_pm_int2 |  |  |  | deg | at least 50 | not run in these runs | schematic |
+| cm_pm_sh |  |  |  | deg | at least 50 | not run in these runs | schematic |
+| quantizer_delay |  |  |  | ns | at most 6 | not run in these runs | extracted |
+| quantizer_delay_stretch |  |  |  | ns | at most 4 | not run in these runs | extracted |
+| main_sndr_tt | 44.7 | 44.7 | 44.7 | dB | at least 40 | met | extracted quantizer, tt, 1 runs, livaro.sim.mod_sine |
+| power | 5.25 | 5.25 | 5.25 | mW | at least 0.1 and at most 28 | met | extracted quantizer, tt, 1 runs, livaro.sim.mod_sine |
+| main_dc |  |  |  | % | at most 1 | not run in these runs | extracted quantizer |
+| startup |  |  |  | us | at most 2 | not run in these runs | extracted quantizer |
+| model_agreement |  |  |  | % | at most 15 | pending: no figure yet: mod_dc runs the transistors only until the model exists | extracted quantizer |
+| sndr | 44.7 | 44.9 | 45.7 | dB | at least 52 | pending: no bench yet: needs the real-number model | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.model |
+| sndr_stretch | 44.7 | 44.9 | 45.7 | dB | at least 56 | stretch, not met | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.model |
+| stf_peaking | 1.43 | 1.81 | 1.99 | dB | at most 4 | met | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.model |
+| logic_bench |  |  |  | count | at most 0 | pending: no bench yet: the logic testbench is not built | logic simulation |
+| logic_reset |  |  |  | count | at most 0 | pending: no bench yet: the Icarus reset test is not built | logic simulation |
+| flow_violations |  |  |  | count | at most 0 | pending: no bench yet: the flow script is not built | flow |
+| flow_slack |  |  |  | ns | at least 0 | pending: no bench yet: the flow script is not built | flow |
+| watch_valid_inputs |  |  |  | count | at most 0 | not run in these runs | design |
+| trim_low |  |  |  | mV | at most -40 | not run in these runs | schematic |
+| trim_high |  |  |  | mV | at least 40 | not run in these runs | schematic |
+| trim_monotonic |  |  |  | mV | at least 0.5 | not run in these runs | schematic |
+| sh_gain |  |  |  | % | at least -1 and at most 1 | pending: held value 1.71 % low at ss_cold and 1.31 % high at ss_hot against 1 %, and 1.42 % and 1.36 % low at the two RC crossings; within 0.5 % at tt and ff_cold | schematic |
+| sh_settling |  |  |  | % | at most 0.5 | pending: slave 0.90 % of its step from the master at the end of its half period at ss_hot against 0.5 %; at most 0.36 % elsewhere | schematic |
+| dac_cm_current |  |  |  | % | at most 5 | not run in these runs | schematic |
+| retime_function |  |  |  | count | at most 0 | not run in these runs | schematic |
+| retime_delay |  |  |  | ps | at most 500 | not run in these runs | schematic |
+| retime_skew |  |  |  | ps | at most 30 | not run in these runs | schematic |
+| int1_offset |  |  |  | mV | none | not run in these runs | schematic |
+| bias_settle |  |  |  | us | at most 2 | not run in these runs | schematic |
+| rc_residual |  |  |  | % | at most 5 | not run in these runs | schematic |
+| overload_recovery | 58 | 58 | 61 | cycles | at most 50 | missed | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.overload |
+| overload_watch_resets | 8 | 8 | 8 | count | none | quoted | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.overload |
+| overload_recovery_tran | 39 | 39 | 39 | cycles | at most 50 | met | extracted quantizer, tt, 1 runs, overload.sim.overload_tran |
+| overload_watch_tran | 7 | 7 | 7 | count | none | quoted | extracted quantizer, tt, 1 runs, overload.sim.overload_tran |
+
+Figures from the signoff run folders `cal_tt`, `livaro.sim.mod_sine`, `livaro.sim.model`, `livaro.sim.overload`, `overload.sim.overload_tran`, tabulated at revision 5a0b1ac with local changes.
+
 <!-- results end -->
 
 ## Curves
 
 Each curve names in its title the run it was drawn from and whether it comes from
 the design, the model, the schematic or the extracted quantizer. `make plots` draws
-them again from the runs named by CAL_RUN, OVERLOAD_RUN and MODEL_PARAMS.
+them again from the runs named by CAL_RUN, OVERLOAD_RUN, MOD_SINE_RUN and MODEL_PARAMS
+(the model parameters that a run of `overload` or `model` saved).
 
 The noise and signal transfer functions of the loop as built are computed from the
 sampled loop of `make design` with the coefficients in `design/coefficients.toml`. The
@@ -186,7 +235,8 @@ band, and the STF stays within its peaking row out of band.
 
 The SNDR against input level comes from the real-number model with parameters
 extracted at tt, a tone near 667 kHz and a 4096-point Hann record. The dotted line
-has a slope of 1 dB/dB. The loop overloads above about -1 dBFS.
+has a slope of 1 dB/dB. The SNDR peaks a few dB below full scale and falls above it as
+the quantizer overloads.
 
 ![SNDR against input level](sndr_level.png)
 
@@ -256,15 +306,15 @@ corner of the circuit.
 | INT2 | Charge on its summing node from R_12, R_b1 and DAC2, the S/H on C_a and DAC0 across R_0 on C_0, with finite gain and its loaded closed-loop pole | `.ac` of the loaded op-amp and adder |
 | S/H | Gain, slave closing delay and settling constant | a transient of the S/H |
 | Quantizer | Three trip points after the trim search of the logic, and the comparator delay | operating points and a transient of the extracted quantizer |
-| DACs | Unit currents and each unit's error, at +3, 0 and -3 unit sigma for the SNDR row | operating points of the DACs over mismatch draws |
-| Integrator noise | A seeded Gaussian sequence at INT1's input with the in-band density of `.noise` | `.noise` of INT1 |
+| DACs | Unit currents and each unit's error, at +3, 0 and -3 unit sigma for the SNDR row | operating points of the bias and DACs over eight mismatch draws |
+| Integrator noise | A seeded Gaussian sequence at INT1's input with the in-band density of `.noise` | `.noise` of INT1 with R_in, R_g and DAC1 in place |
 | Overload watch | WATCH_COUNT end codes in a row reset INT2 and the S/H for one period | the logic's count |
 
 The integrator noise is an estimate. ngspice has no periodic noise analysis and its
 devices are silent in a transient, so the model adds white noise whose density is
-INT1's input-referred density from `.noise` over the band, with every resistor's
-thermal noise in it. The noise of the clocked S/H and of the comparators is not in
-the model.
+INT1's input-referred density from `.noise`, averaged over 10 kHz to 2 MHz. The
+noise of INT2, the S/H and the comparators is not in the model, because it enters
+after the first integrator and is shaped by the loop.
 
 The model's integrators and S/H have no output swing limits. In normal operation the
 states stay well inside the amplifiers' swing, but beyond full scale the model's
