@@ -98,8 +98,8 @@ reproduce those circuits on the host.
   1.2 us after the supply starts to rise. The testbenches ramp VDD from 0 V over 1 us
   through 50 mohm and release RST_N at 1.2 us.
 - **Input.** Drive INP and INN differentially through the source impedance. Each side
-  draws the signal current of its input resistors, so a source of more than a few
-  hundred ohms a side adds gain error.
+  draws the signal current of its input resistors, so the source impedance adds gain
+  error of about 0.3 % for each 100 ohm a side.
 
 ## Start-up and calibration
 

@@ -472,9 +472,19 @@ which is shared, so they scatter by about 10 %.
   error and signoff voided the run after 11 CPU minutes. The testbench saves v(rst_n)
   now. The record of that run was complete, and its post-processing gave a recovery
   of 39 cycles with 7 watch resets at tt.
+- **Tone fit too short at ss_hot.** The tone was first fitted over the last 256 of
+  512 cycles after the burst. A fit over two and a half periods of the tone leaves an
+  error of its own at the tone frequency, which raised the in-band error of a settled
+  record to 0.8 to 0.9 % of full scale. With the model's integrator noise at ss_hot
+  the negative burst then read 1.1 % at 306 cycles after the burst, and the testbench
+  failed. The model now runs 1536 cycles after the burst and fits over the last 768,
+  which leaves 0.4 to 0.55 % on a settled record at every corner. The transistor
+  record keeps its 320 cycles, because it costs 13 CPU minutes, and reads 0.83 % once
+  back.
 - **Model slower to recover than the transistors.** The model's integrators and S/H
   have no output swing limits, so the +6 dBFS burst drives x1 to 5.4 V and y to 20 V
-  differential at tt, where the transistors clip near 1.7 V. The charge left on C1
-  takes the model 58 cycles to work off against 39 on the transistors, and the model
-  without the watch never comes back at all. The `overload` row therefore reads the
-  model's pessimistic figure until the model limits its outputs.
+  differential, where the transistors clip near 1.7 V. The charge left on C1 takes the
+  model 58 to 61 cycles to work off at the four corners, against 39 on the
+  transistors at tt, and the model without the watch never comes back at all. The
+  `overload_recovery` row reads the model's pessimistic figure and misses its 50
+  cycles until the model limits its outputs.
