@@ -8,6 +8,7 @@ its figures from the last folder that holds it. Usage: datasheet_tables.py FOLDE
 
 import argparse
 import csv
+import re
 import subprocess
 import sys
 import tomllib
@@ -18,6 +19,18 @@ CONFIGS = [ROOT / "signoff" / "livaro.toml", ROOT / "sweeps" / "overload.toml"]
 PENDING = ROOT / "signoff" / "pending"
 BEGIN = "<!-- results begin: written by doc/datasheet_tables.py -->"
 END = "<!-- results end -->"
+BIAS_BEGIN = "<!-- bias begin: written by doc/datasheet_tables.py -->"
+BIAS_END = "<!-- bias end -->"
+
+# bias points that dac_check prints, with their meaning
+BIAS = {
+    "iref_ua": ("IREF", "uA"),
+    "ib_int1_ua": ("Bias of each op-amp and of the quantizer (INT1 shown)", "uA"),
+    "vcm_mv": ("VCM less VDD/2", "mV"),
+    "dac1_unit_ua": ("DAC1 unit current", "uA"),
+    "dac2_unit_ua": ("DAC2 unit current", "uA"),
+    "dac0_unit_ua": ("DAC0 unit current", "uA"),
+}
 
 # what each bench simulates
 SOURCES = {
@@ -146,6 +159,51 @@ def table(rows, values, pending, corners):
     return lines
 
 
+def read_bias(folders, corners):
+    """Bias points by name: (corner, value, folder) from the dac_check run logs of the
+    last folder that holds any."""
+    found = {}
+    for folder in folders:
+        logs = sorted((Path(folder) / "spec" / "dac_check").glob("*/run.log"))
+        if not logs:
+            continue
+        found = {}
+        for log in logs:
+            corner = log.parent.name.split("_sample_")[0]
+            if corner not in corners:
+                raise TableError(f"{log}: unknown corner {corner}")
+            text = log.read_text()
+            for name in BIAS:
+                match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)
+                if not match:
+                    raise TableError(f"{log} prints no {name}")
+                found.setdefault(name, []).append((corner, float(match.group(1)), Path(folder).name))
+    return found
+
+
+def bias_table(found, corners):
+    if not found:
+        return ["No dac_check run in these folders."]
+    lines = ["| Bias point | Min | Typ | Max | Unit |", "|---|---|---|---|---|"]
+    for name, (meaning, unit) in BIAS.items():
+        values = [v for _, v, _ in found[name]]
+        typical = [v for c, v, _ in found[name] if c == "tt"]
+        lines.append(f"| {meaning} | {fmt(min(values))} | "
+                     f"{fmt(sum(typical) / len(typical)) if typical else ''} | {fmt(max(values))} | {unit} |")
+    seen = sorted({c for c, _, _ in found["iref_ua"]}, key=corners.index)
+    lines += ["", f"Printed by `dac_check` at {', '.join(seen)} in the run folder "
+              f"`{found['iref_ua'][0][2]}`."]
+    return lines
+
+
+def replace_between(text, begin, end, lines, doc):
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise TableError(f"{doc} needs exactly one pair of markers {begin} and {end}")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return head + begin + "\n\n" + "\n".join(lines) + "\n\n" + end + tail
+
+
 def revision():
     """Short revision of HEAD, marked when files other than the generated pictures
     and the datasheet differ from it."""
@@ -179,15 +237,13 @@ def main(argv=None):
 
     # Replace the text between the markers
     doc = Path(args.doc)
-    text = doc.read_text()
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise TableError(f"{doc} needs exactly one pair of results markers")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
     names = ", ".join(f"`{Path(f).name}`" for f in args.folders)
     body = table(rows, values, pending_rows(), corners) + [
         "", f"Figures from the signoff run folders {names}, tabulated at revision {revision()}."]
-    doc.write_text(head + BEGIN + "\n\n" + "\n".join(body) + "\n\n" + END + tail)
+    text = replace_between(doc.read_text(), BEGIN, END, body, doc)
+    text = replace_between(text, BIAS_BEGIN, BIAS_END,
+                           bias_table(read_bias(args.folders, corners), corners), doc)
+    doc.write_text(text)
     print(f"datasheet_tables: wrote {doc}", flush=True)
     return 0
 

@@ -13,7 +13,8 @@ CASES = ROOT / "tests" / "cases"
 
 def make_doc(tmp_path):
     doc = tmp_path / "datasheet.md"
-    doc.write_text(f"# Title\n\nBefore.\n\n{dt.BEGIN}\nold table\n{dt.END}\n\nAfter.\n")
+    doc.write_text(f"# Title\n\nBefore.\n\n{dt.BEGIN}\nold table\n{dt.END}\n\nBias.\n\n"
+                   f"{dt.BIAS_BEGIN}\nold bias\n{dt.BIAS_END}\n\nAfter.\n")
     return doc
 
 
@@ -27,7 +28,8 @@ def test_min_typical_max_and_status(tmp_path):
     doc = make_doc(tmp_path)
     assert dt.main([str(CASES / "datasheet_run"), "--doc", str(doc)]) == 0
     text = doc.read_text()
-    assert "old table" not in text and text.startswith("# Title") and text.endswith("After.\n")
+    assert "old table" not in text and "old bias" not in text
+    assert text.startswith("# Title") and text.endswith("After.\n")
     name, low, typical, high, unit, limit, status, _ = row_cells(text, "gbw_int1")
     assert (low, typical, high, unit) == ("758", "970", "1204", "MHz")
     assert limit == "at least 150" and status == "met"
@@ -52,3 +54,17 @@ def test_garbled_or_missing_input_fails(tmp_path):
     doc.write_text("no markers\n")
     with pytest.raises(dt.TableError):
         dt.main([str(CASES / "datasheet_run"), "--doc", str(doc)])
+
+
+def test_bias_points_over_corners(tmp_path):
+    print("tabulating the bias points of two dac_check runs")
+    doc = make_doc(tmp_path)
+    dt.main([str(CASES / "datasheet_run"), "--doc", str(doc)])
+    line = next(line for line in doc.read_text().splitlines() if line.startswith("| IREF |"))
+    assert [cell.strip() for cell in line.strip("|").split("|")] == ["IREF", "17.1", "20.3", "20.3", "uA"]
+
+
+def test_bias_point_missing_from_a_log_fails(tmp_path):
+    doc = make_doc(tmp_path)
+    with pytest.raises(dt.TableError, match="vcm_mv"):
+        dt.main([str(CASES / "datasheet_no_bias"), "--doc", str(doc)])

@@ -58,10 +58,10 @@ of x.
 | Parameter | Min | Typ | Max | Unit | Condition |
 |---|---|---|---|---|---|
 | Supply VDD | 1.7 | 1.8 | 1.9 | V | |
-| Temperature | -40 | 27 | 105 | C | junction |
+| Temperature | -40 | 27 | 105 | C | |
 | Clock frequency | | 64 | | MHz | 100 ps edges from 50 ohm |
 | IREF | | 20 | | uA | VREF / R_ref with VREF = 0.5 V and R_ref a res_high_po resistor of 1 um by 76 um |
-| IREF source impedance | 10 | | | Mohm | with 1 pF, in parallel |
+| IREF source impedance | | 10 | | Mohm | with 1 pF in parallel, as in every testbench |
 | Input common mode | | VDD/2 | | V | |
 | Input full scale (FS) | | 1.0 | | V | differential peak; -3 dBFS is 0.707 V |
 | Source impedance | | 100 | | ohm | a side, as in every testbench |
@@ -95,8 +95,9 @@ reproduce those circuits on the host.
 - **Clock.** Drive CLK with a CMOS square wave of 50 % duty cycle. The testbenches use
   100 ps edges from a 50 ohm driver. The clock can run from before the reset release.
 - **Reset.** Hold RST_N low while the supply ramps and release it no earlier than
-  1.2 us after the supply starts to rise. The testbenches ramp VDD from 0 V over 1 us
-  through 50 mohm and release RST_N at 1.2 us.
+  1.2 us after the supply starts to rise. `mod_dc` and `overload_tran` ramp VDD from 0 V
+  over 1 us through 50 mohm and release RST_N at 1.2 us. `mod_sine` starts from a
+  steady supply and releases RST_N at 0.4 us.
 - **Input.** Drive INP and INN differentially through the source impedance. Each side
   draws the signal current of its input resistors, so the source impedance adds gain
   error of about 0.3 % for each 100 ohm a side.
