@@ -81,7 +81,8 @@ def pending_rows(path=PENDING):
 
 
 def read_values(folders, corners):
-    """Figures by row: (corner, value, unit, folder) from the last folder holding the row."""
+    """Figures by row: (corner, value, unit, folder, statistic) from the last folder
+    holding the row; statistic names a row's bounds over samples, else it is empty."""
     values = {}
     for folder in folders:
         path = Path(folder) / "spec" / "values.csv"
@@ -93,14 +94,16 @@ def read_values(folders, corners):
             if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
                 raise TableError(f"{path} lacks the columns row, where, value and unit")
             for line in reader:
-                corner = line["where"].split()[0]
+                corner = re.split(r"[ ,]", line["where"].strip())[0]
                 if corner not in corners:
                     raise TableError(f"{path}: unknown corner in {line['where']!r}")
                 try:
                     value = float(line["value"])
                 except ValueError as err:
                     raise TableError(f"{path}: unreadable value {line['value']!r}") from err
-                found.setdefault(line["row"], []).append((corner, value, line["unit"], Path(folder).name))
+                statistic = line["where"].partition(",")[2].strip()
+                found.setdefault(line["row"], []).append(
+                    (corner, value, line["unit"], Path(folder).name, statistic))
         values.update(found)
     return values
 
@@ -121,7 +124,7 @@ def limit_text(row):
 def status(row, figures, pending):
     """met, missed or quoted from the figures; a row that misses or has no figures
     and stands in the pending list quotes its reason."""
-    values = [v for _, v, _, _ in figures]
+    values = [figure[1] for figure in figures]
     low, high = row.get("min", -float("inf")), row.get("max", float("inf"))
     holds = all(low <= v <= high for v in values)
     reason = pending.get(row["name"])
@@ -144,12 +147,13 @@ def table(rows, values, pending, corners):
         bench = row["figure"].split(".")[0]
         source = SOURCES.get(bench, "schematic")
         if figures:
-            numbers = [v for _, v, _, _ in figures]
-            typical = [v for c, v, _, _ in figures if c == "tt"]
-            seen = sorted({c for c, _, _, _ in figures}, key=corners.index)
+            numbers = [figure[1] for figure in figures]
+            typical = [figure[1] for figure in figures if figure[0] == "tt"]
+            seen = sorted({figure[0] for figure in figures}, key=corners.index)
             cells = [fmt(min(numbers)), fmt(sum(typical) / len(typical)) if typical else "",
                      fmt(max(numbers)), figures[0][2] or row.get("unit", "")]
-            runs = f"{len(figures)} run" + ("s" if len(figures) > 1 else "")
+            statistic = figures[0][4]
+            runs = statistic or f"{len(figures)} run" + ("s" if len(figures) > 1 else "")
             where = f"{source}, {', '.join(seen)}, {runs}, {figures[0][3]}"
         else:
             cells = ["", "", "", row.get("unit", "")]

@@ -36,6 +36,8 @@ def test_min_typical_max_and_status(tmp_path):
     assert row_cells(text, "pm_int1")[1:4] == ["52", "84.6", "84.6"]
     assert row_cells(text, "pm_int1")[6] == "missed"
     assert row_cells(text, "offset_after_cal")[1:4] == ["0.8", "1", "1.2"]
+    assert row_cells(text, "int1_offset")[1:4] == ["-3.33", "-0.852", "1.62"]
+    assert row_cells(text, "int1_offset")[6] == "quoted"
 
 
 def test_rows_without_figures_say_so(tmp_path):
