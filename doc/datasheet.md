@@ -151,10 +151,10 @@ clamps of your pads set the limit.
 The model runs the burst with either sign at every corner (row `overload_recovery`,
 testbench `overload`) and reports the worse sign. The transistors run the positive
 sign at tt once, after the supply ramp and calibration (row `overload_recovery_tran`,
-`make overload`, outside CI because it takes about 11 CPU minutes). Both count the
-watch resets. During the burst the watch fires every tenth cycle (nine end codes and
-the reset cycle), and after it while INT1 gives back the charge that it collected,
-because the watch does not reset INT1.
+`make overload`, outside CI because it takes about 14 CPU minutes). Both count the
+watch resets. During the burst the watch fires every nine or ten cycles, and it fires
+again after the burst while INT1 gives back the charge that it collected, because the
+watch does not reset INT1.
 
 ## Results
 
@@ -176,18 +176,18 @@ its figures from the last folder that holds it.
 | offset_after_cal | 0.342 | 1.26 | 1.8 | mV | at most 3 | met | extracted quantizer, tt, 10 runs, cal_tt |
 | cal_cycles | 98.6 | 98.6 | 98.6 | cycles | at most 200 | met | extracted quantizer, tt, 10 runs, cal_tt |
 | offset_before_cal | 2.95 | 7.23 | 14 | mV | none | quoted | extracted quantizer, tt, 10 runs, cal_tt |
-| gbw_int1 |  |  |  | MHz | at least 150 | not run in these runs | schematic |
-| gbw_int2 |  |  |  | MHz | at least 150 | not run in these runs | schematic |
-| pm_int1 |  |  |  | deg | at least 55 | not run in these runs | schematic |
-| pm_int2 |  |  |  | deg | at least 55 | not run in these runs | schematic |
-| pm_sh |  |  |  | deg | at least 55 | not run in these runs | schematic |
-| cm_pm_int1 |  |  |  | deg | at least 50 | not run in these runs | schematic |
-| cm_pm_int2 |  |  |  | deg | at least 50 | not run in these runs | schematic |
-| cm_pm_sh |  |  |  | deg | at least 50 | not run in these runs | schematic |
-| quantizer_delay |  |  |  | ns | at most 6 | not run in these runs | extracted |
-| quantizer_delay_stretch |  |  |  | ns | at most 4 | not run in these runs | extracted |
-| main_sndr_tt | 44.7 | 44.7 | 44.7 | dB | at least 40 | met | extracted quantizer, tt, 1 runs, livaro.sim.mod_sine |
-| power | 5.25 | 5.25 | 5.25 | mW | at least 0.1 and at most 28 | met | extracted quantizer, tt, 1 runs, livaro.sim.mod_sine |
+| gbw_int1 | 758 | 970 | 1250 | MHz | at least 150 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.short |
+| gbw_int2 | 395 | 478 | 595 | MHz | at least 150 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.short |
+| pm_int1 | 83.7 | 84.6 | 85.4 | deg | at least 55 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.short |
+| pm_int2 | 89.8 | 90.6 | 92 | deg | at least 55 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.short |
+| pm_sh | 64.5 | 69.6 | 84.5 | deg | at least 55 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.short |
+| cm_pm_int1 | 66 | 68.9 | 77.4 | deg | at least 50 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.short |
+| cm_pm_int2 | 73.2 | 76.4 | 82.9 | deg | at least 50 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.short |
+| cm_pm_sh | 63.7 | 66.1 | 73.2 | deg | at least 50 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.short |
+| quantizer_delay | 1.69 | 2.29 | 3.28 | ns | at most 6 | met | extracted, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.blocks |
+| quantizer_delay_stretch | 1.69 | 2.29 | 3.28 | ns | at most 4 | stretch, met | extracted, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.blocks |
+| main_sndr_tt | 44.7 | 44.7 | 44.7 | dB | at least 40 | met | extracted quantizer, tt, 1 run, livaro.sim.mod_sine |
+| power | 5.25 | 5.25 | 5.25 | mW | at least 0.1 and at most 28 | met | extracted quantizer, tt, 1 run, livaro.sim.mod_sine |
 | main_dc |  |  |  | % | at most 1 | not run in these runs | extracted quantizer |
 | startup |  |  |  | us | at most 2 | not run in these runs | extracted quantizer |
 | model_agreement |  |  |  | % | at most 15 | pending: no figure yet: mod_dc runs the transistors only until the model exists | extracted quantizer |
@@ -198,25 +198,25 @@ its figures from the last folder that holds it.
 | logic_reset |  |  |  | count | at most 0 | pending: no bench yet: the Icarus reset test is not built | logic simulation |
 | flow_violations |  |  |  | count | at most 0 | pending: no bench yet: the flow script is not built | flow |
 | flow_slack |  |  |  | ns | at least 0 | pending: no bench yet: the flow script is not built | flow |
-| watch_valid_inputs |  |  |  | count | at most 0 | not run in these runs | design |
-| trim_low |  |  |  | mV | at most -40 | not run in these runs | schematic |
-| trim_high |  |  |  | mV | at least 40 | not run in these runs | schematic |
-| trim_monotonic |  |  |  | mV | at least 0.5 | not run in these runs | schematic |
-| sh_gain |  |  |  | % | at least -1 and at most 1 | pending: held value 1.71 % low at ss_cold and 1.31 % high at ss_hot against 1 %, and 1.42 % and 1.36 % low at the two RC crossings; within 0.5 % at tt and ff_cold | schematic |
-| sh_settling |  |  |  | % | at most 0.5 | pending: slave 0.90 % of its step from the master at the end of its half period at ss_hot against 0.5 %; at most 0.36 % elsewhere | schematic |
-| dac_cm_current |  |  |  | % | at most 5 | not run in these runs | schematic |
-| retime_function |  |  |  | count | at most 0 | not run in these runs | schematic |
-| retime_delay |  |  |  | ps | at most 500 | not run in these runs | schematic |
-| retime_skew |  |  |  | ps | at most 30 | not run in these runs | schematic |
-| int1_offset |  |  |  | mV | none | not run in these runs | schematic |
-| bias_settle |  |  |  | us | at most 2 | not run in these runs | schematic |
-| rc_residual |  |  |  | % | at most 5 | not run in these runs | schematic |
+| watch_valid_inputs | 0 | 0 | 0 | count | at most 0 | met | design, tt, 1 run, livaro.sim.short |
+| trim_low | -47.8 | -46.9 | -43.6 | mV | at most -40 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.blocks |
+| trim_high | 44.3 | 47.8 | 48.9 | mV | at least 40 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.blocks |
+| trim_monotonic | 2.84 | 3.08 | 3.11 | mV | at least 0.5 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.blocks |
+| sh_gain | -1.71 | -0.497 | 1.31 | % | at least -1 and at most 1 | pending: held value 1.71 % low at ss_cold and 1.31 % high at ss_hot against 1 %, and 1.42 % and 1.36 % low at the two RC crossings; within 0.5 % at tt and ff_cold | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.short |
+| sh_settling | 0.0135 | 0.0469 | 0.902 | % | at most 0.5 | pending: slave 0.90 % of its step from the master at the end of its half period at ss_hot against 0.5 %; at most 0.36 % elsewhere | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.short |
+| dac_cm_current | 0.193 | 0.396 | 2.31 | % | at most 5 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.blocks |
+| retime_function | 0 | 0 | 0 | count | at most 0 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.blocks |
+| retime_delay | 223 | 275 | 362 | ps | at most 500 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.blocks |
+| retime_skew | 6.02 | 6.02 | 7.64 | ps | at most 30 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.blocks |
+| int1_offset | -3.33 | -0.852 | 1.62 | mV | none | quoted | schematic, tt, 3sigma of 10 samples, livaro.sim.short |
+| bias_settle | 1.51 | 1.64 | 1.74 | us | at most 2 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 12 runs, livaro.sim.short |
+| rc_residual | 0.011 | 0.299 | 2.45 | % | at most 5 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 40 runs, livaro.sim.blocks |
 | overload_recovery | 58 | 58 | 61 | cycles | at most 50 | missed | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.overload |
 | overload_watch_resets | 8 | 8 | 8 | count | none | quoted | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.overload |
-| overload_recovery_tran | 39 | 39 | 39 | cycles | at most 50 | met | extracted quantizer, tt, 1 runs, overload.sim.overload_tran |
-| overload_watch_tran | 7 | 7 | 7 | count | none | quoted | extracted quantizer, tt, 1 runs, overload.sim.overload_tran |
+| overload_recovery_tran | 39 | 39 | 39 | cycles | at most 50 | met | extracted quantizer, tt, 1 run, overload.sim.overload_tran |
+| overload_watch_tran | 7 | 7 | 7 | count | none | quoted | extracted quantizer, tt, 1 run, overload.sim.overload_tran |
 
-Figures from the signoff run folders `cal_tt`, `livaro.sim.mod_sine`, `livaro.sim.model`, `livaro.sim.overload`, `overload.sim.overload_tran`, tabulated at revision 5a0b1ac with local changes.
+Figures from the signoff run folders `cal_tt`, `livaro.sim.short`, `livaro.sim.blocks`, `livaro.sim.mod_sine`, `livaro.sim.model`, `livaro.sim.overload`, `overload.sim.overload_tran`, tabulated at revision d5c9e3a.
 
 <!-- results end -->
 
@@ -273,6 +273,25 @@ Every figure above is printed by a testbench of `signoff/livaro.toml` as
 (`signoff sim signoff/livaro.toml NAME --corner CORNER`), after `make setup design
 rtl layout extract` has built the design, the logic and the extracted quantizer. The
 testbenches feed the IP as described under "Connecting the IP".
+
+The bias points below are printed by `dac_check`, which runs the bias cell and the
+three DACs from IREF as the testbenches sink it. Each op-amp and the quantizer take
+the same bias current as INT1.
+
+<!-- bias begin: written by doc/datasheet_tables.py -->
+
+| Bias point | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| IREF | 17.1 | 20.3 | 24.3 | uA |
+| Bias of each op-amp and of the quantizer (INT1 shown) | 8.4 | 10 | 12 | uA |
+| VCM less VDD/2 | 0 | 0 | 0 | mV |
+| DAC1 unit current | 3.54 | 4.22 | 5.1 | uA |
+| DAC2 unit current | 2.8 | 3.34 | 4.04 | uA |
+| DAC0 unit current | 22.9 | 27.1 | 32.3 | uA |
+
+Printed by `dac_check` at tt, ss_hot, ss_cold, ff_cold in the run folder `livaro.sim.blocks`.
+
+<!-- bias end -->
 
 | Testbench | What it simulates | Corners, samples | Prints |
 |---|---|---|---|
