@@ -156,6 +156,12 @@ watch resets. During the burst the watch fires every nine or ten cycles, and it 
 again after the burst while INT1 gives back the charge that it collected, because the
 watch does not reset INT1.
 
+Compare the rows `overload_recovery` and `overload_recovery_tran` under "Results".
+The model's integrators have no output limits, so during the burst its INT1 collects
+several times the charge that the clipped circuit can hold, and the model takes
+longer to recover than the transistors. The model's figure is therefore an upper
+bound, and without the watch the model does not come back at all.
+
 ## Results
 
 The table gives each row of the specification and of the project's own checks with
@@ -167,7 +173,10 @@ schematics with estimated wire loads, and *extracted quantizer* the drawn and
 extracted quantizer with the other blocks from their schematics. A pending row
 quotes its reason from `signoff/pending`. `make datasheet RESULT_RUNS="FOLDER ..."`
 writes the table from the `spec/values.csv` of signoff run folders, and a row takes
-its figures from the last folder that holds it.
+its figures from the last folder that holds it. After a whole sign-off run
+(`build/signoff/livaro`) every row has figures, and a table written from runs of
+single testbenches marks the rows that were not run. The line under the table names
+the run folders.
 
 <!-- results begin: written by doc/datasheet_tables.py -->
 
@@ -235,7 +244,7 @@ band, and the STF stays within its peaking row out of band.
 ![NTF and STF](ntf_stf.png)
 
 The SNDR against input level comes from the real-number model with parameters
-extracted at tt, a tone near 667 kHz and a 4096-point Hann record. The dotted line
+extracted at tt, a tone near 670 kHz and a 4096-point Hann record. The dotted line
 has a slope of 1 dB/dB. The SNDR peaks a few dB below full scale and falls above it as
 the quantizer overloads.
 
@@ -261,7 +270,7 @@ scale and the dashed line the recovery point.
 
 ![Overload recovery](overload_tt.png)
 
-The quantizer core is drawn by `layout/quantizer.py` (see the quantizer layout note).
+The quantizer core is drawn by `layout/quantizer.py`, as the Quantizer layout note describes.
 The picture is generated from the GDS by `doc/plot_layout.py`.
 
 ![Quantizer layout](quantizer_layout.png)
