@@ -78,6 +78,14 @@ def leaky_integrator_capacitance(freq, mag, resistance, leak, at):
     return float(np.sqrt(ratio ** 2 - 1) / (2 * np.pi * at * leak))
 
 
+def unleak(freq, mag, corner):
+    """Magnitude with the high-pass of a DC path (corner frequency) taken out."""
+    freq, mag = _curve(freq, mag, "unleak")
+    if not corner > 0:
+        raise MeasurementError("unleak: corner must be positive")
+    return mag * np.sqrt(1 + (corner / freq) ** 2)
+
+
 def band_density(freq, density, low, high):
     """RMS value of a noise density (V/sqrt(Hz)) over [low, high], as a density."""
     freq, density = _curve(freq, density, "band_density")

@@ -132,16 +132,20 @@ def amplifiers(runner, coeffs):
                                f"({x1_dm:+.3f} V differential), y {y_cm:.3f} V ({y_dm:+.3f} V), "
                                f"vcm {vcm:.3f} V")
 
-    # integrators at 1 MHz, ratios and the pole above the DC path's corner
+    # capacitors straight from their banks, because a reading through the integrators
+    # carries the op-amps' finite loop gain, which the model applies on its own
+    text = runner.run("caps", (DECKS / "caps.sp").read_text())
+    out["c1_code4"], out["c2_code4"], out["c_a_code4"], out["c_0_code4"] = (
+        printed(text, name) for name in ("cap1", "cap2", "cap_a", "cap_0"))
+
+    # INT1's integrating gain against the bank's reading
     freq, cols = runner.record("ac_int1.txt")
-    out["c1_code4"] = fits.leaky_integrator_capacitance(freq, cols["hm"], out["r_in"], DC_PATH, 1e6)
-    freq, cols = runner.record("ac_int2.txt")
-    out["c2_code4"] = fits.leaky_integrator_capacitance(freq, cols["hm"], out["r_12"], DC_PATH, 1e6)
+    out["c1_in_loop"] = fits.leaky_integrator_capacitance(freq, cols["hm"], out["r_in"], DC_PATH, 1e6)
+
+    # INT2's closed-loop pole from the C_a path, the DC path's high-pass taken out
+    corner = 1.0 / (2 * np.pi * DC_PATH * out["c2_code4"])
     freq, cols = runner.record("ac_sh.txt")
-    ratio_a, out["pole2"] = fits.pole_frequency(freq, cols["hm"], 10e6)
-    out["c_a_code4"] = ratio_a * out["c2_code4"]
-    freq, cols = runner.record("ac_k0.txt")
-    out["c_0_code4"] = fits.log_interp(freq, cols["hm"], 10e6) * out["c2_code4"]
+    _, out["pole2"] = fits.pole_frequency(freq, fits.unleak(freq, cols["hm"], corner), 1e6)
     freq, cols = runner.record("ac_ota1.txt")
     out["gain1"], out["gbw1"] = fits.gain_and_gbw(freq, cols["hm"])
     freq, cols = runner.record("ac_ota2.txt")
@@ -176,10 +180,11 @@ def sample_hold(runner):
         slave = fits.edge_time(time_axis, cols["v(xsh.s)"], half, edge)
         sampled = np.interp(edge, time_axis, inp)
         end = edge + PERIOD / 2 - 0.1e-9
-        held = np.interp(end, time_axis, out)
-        gains.append(held / sampled)
+        tracked = np.interp(end, time_axis, out)
+        # the held value includes the charge the slave switch leaves as it opens
+        gains.append(np.interp(edge + PERIOD - 0.2e-9, time_axis, out) / sampled)
         delays.append(slave - edge)
-        taus.append(fits.approach_time(time_axis, out, slave, end, held))
+        taus.append(fits.approach_time(time_axis, out, slave, end, tracked))
     return {"sh_gain": float(np.mean(gains)), "sh_delay": float(np.mean(delays)),
             "sh_tau": float(np.median(taus))}
 
@@ -448,7 +453,7 @@ def extract(folder=None, header=None, netlist=None, sample_mismatch=None, dac_er
         "r_in": amps["r_in"], "r_g": amps["r_g"], "r_12": amps["r_12"], "r_b1": amps["r_b1"],
         "r_0": amps["r_0"], "c1_code4": amps["c1_code4"], "c2_code4": amps["c2_code4"],
         "c_a_code4": amps["c_a_code4"], "c_0_code4": amps["c_0_code4"],
-        "rc_raw": rc_raw, "rc_code": code, "rc_tuned": rc_raw * bank.ratio(code),
+        "c1_in_loop": amps["c1_in_loop"], "rc_raw": rc_raw, "rc_code": code, "rc_tuned": rc_raw * bank.ratio(code),
         "gain1_db": 20 * math.log10(amps["gain1"]), "gbw1_mhz": amps["gbw1"] / 1e6,
         "gain2_db": 20 * math.log10(amps["gain2"]), "gbw2_mhz": amps["gbw2"] / 1e6,
         "pole2_mhz": amps["pole2"] / 1e6, "tau_int2_ns": 1e9 / (2 * math.pi * amps["pole2"]),

@@ -115,3 +115,12 @@ def test_rms_agreement_bad_records_fail():
         fits.rms_agreement_pct(np.ones(200), np.ones(199))
     with pytest.raises(MeasurementError):
         fits.rms_agreement_pct(np.full(200, np.nan), np.ones(200))
+
+
+def test_unleak_restores_the_plateau():
+    corner = 300e3
+    x = FREQ / corner
+    mag = 1.15 * np.abs(1j * x / (1 + 1j * x)) / np.abs(1 + 1j * FREQ / 200e6)
+    plateau, pole = fits.pole_frequency(FREQ, fits.unleak(FREQ, mag, corner), 1e6)
+    assert plateau == pytest.approx(1.15 / abs(1 + 1j * 1e6 / 200e6), rel=1e-3)
+    assert pole == pytest.approx(200e6, rel=0.01)

@@ -121,31 +121,19 @@ let x1_dm = v(x1p) - v(x1n)
 let y_dm = v(yp) - v(yn)
 print x1_cm y_cm vcm_v x1_dm y_dm
 
-* transfers of each input alone
+* INT1 from its input, INT2 from the S/H through C_a
 alter @vud[acmag] = 1
 ac dec 20 100k 1g
 let h = (v(x1p) - v(x1n)) / (v(ip) - v(in))
 let hm = mag(h)
 wrdata ac_int1.txt hm
 alter @vud[acmag] = 0
-alter @vxd[acmag] = 1
-ac dec 20 100k 1g
-let h = (v(yp) - v(yn)) / (v(xp) - v(xn))
-let hm = mag(h)
-wrdata ac_int2.txt hm
-alter @vxd[acmag] = 0
 alter @vsd[acmag] = 1
 ac dec 20 100k 1g
 let h = (v(yp) - v(yn)) / (v(shp) - v(shn))
 let hm = mag(h)
 wrdata ac_sh.txt hm
 alter @vsd[acmag] = 0
-alter @ik0[acmag] = 1u
-ac dec 20 100k 1g
-let h = (v(yp) - v(yn)) / (v(k0p) - v(k0n))
-let hm = mag(h)
-wrdata ac_k0.txt hm
-alter @ik0[acmag] = 0
 
 * open-loop gain of each op-amp at its probe, loaded by its integrator
 alter @v.xint1.vdp[acmag] = 1

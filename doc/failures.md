@@ -477,3 +477,19 @@ which is shared, so they scatter by about 10 %.
   the linear-mode STF record overlapped at one bin in a 256-cycle record, so that tone
   had twice its amplitude. The in-band tones are now every sixth bin below the band
   edge and the others start nine bins above it.
+- **Op-amp outputs in the rails under mismatch.** The extraction decks first closed
+  the integrators' DC paths with 100 Mohm, whose noise gain of about 2900 times the
+  op-amp offset of a mismatch sample drove the outputs into the rails, and the loaded
+  gain read 25 dB at tt sample 2 (`rms_agreement_pct` 37 %). The paths are now 1 Mohm,
+  and the extraction fails when either output sits more than 0.25 V off.
+- **Capacitors read through the integrators.** C2 and C_a/C2 read from INT2's
+  transfers carried INT2's finite loop gain, which the model applies again: C_a/C2 read
+  6 % low at 10 MHz and C2 moved by 12 % between 300 kHz and 10 MHz. A regression of
+  y[n+1] on y, x1 and the codes gave the transistors a 7 % stronger S/H path and x1
+  path than the model. The banks are now read alone with an AC source on the top plate
+  and the current at the bottom plate.
+- **S/H gain read before the slave opened.** The held value was read at the end of the
+  slave's half period, before the charge its switch leaves on opening, and gave 0.991
+  at tt against 0.998 a period later. It is now read just before the next edge. With
+  this and the bank reads, `rms_agreement_pct` at tt went from 16.4 % and 6.6 % to
+  6.4 % and 1.0 % on samples 1 and 2.
