@@ -82,12 +82,13 @@ class Runner:
         """Run one deck; returns its log text, or raises when ngspice fails."""
         deck = self.deck(name, body, mismatch)
         log_path = self.folder / f"{name}.log"
-        log(f"running {name}")
         start = os.times()
         proc = subprocess.run(["ngspice", "-b", "-o", log_path.name, deck.name], cwd=self.folder,
                               capture_output=True, text=True, check=False)
         end = os.times()
-        self.seconds += (end.children_user - start.children_user) + (end.children_system - start.children_system)
+        seconds = (end.children_user - start.children_user) + (end.children_system - start.children_system)
+        self.seconds += seconds
+        log(f"{name} took {seconds:.1f} CPU seconds")
         text = log_path.read_text() if log_path.is_file() else ""
         if proc.returncode != 0 or f"{name}_done = 1" not in text:
             tail = "\n".join((text + proc.stdout + proc.stderr).splitlines()[-30:])

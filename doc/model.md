@@ -14,21 +14,25 @@ DAC current in a cell moves the model's figures.
 | INT1 | Charge on C1 from R_in (input and noise), R_g (fed -y) and DAC1; a one-pole op-amp of DC gain gain1 and unity-gain frequency gbw1 |
 | INT2 | Charge on its summing node from R_12, R_b1 (fed -u) and DAC2; C2, C_a and C_0 into the same node; the output settles at the loaded closed-loop pole pole2 with DC gain gain2 |
 | DAC0 and R_0 | The DAC0 voltage across R_0 settles with R_0*C_0 and reaches y through C_0 |
-| S/H | The master holds sh_gain times y at the sampling edge; the slave closes sh_delay later and settles with sh_tau until the falling edge |
+| S/H | The master holds sh_gain times y at the sampling edge (sh_gain read a period later, with the charge of the opening slave switch); the slave closes sh_delay later and settles with sh_tau until the falling edge |
 | Quantizer | Three comparators with their own trip points (thresholds, offsets and the trim the calibration leaves), each seeing y through the preamp pole cmp_pole; a decision later than half a period leaves the previous code |
 | Retime and DACs | NRZ codes switch dac_delay after the falling edge, 1.5 periods after sampling; each DAC has three units with their own errors |
 | Noise | A seeded Gaussian sequence at the INT1 input, one value a period, sized from the in-band density of `.noise` |
 | Overload watch | WATCH_COUNT end codes (000 or 111) in a row reset INT2 and the S/H for one period, as the logic does in RUN |
 
 The bank code of the loop capacitors is the one that the search of `design/rcbank.py`
-picks for the corner's raw R*C, read from R_in and C1 as built.
+picks for the corner's raw R*C, read from R_in and C1 as built. The capacitors are read
+from their banks and not through the integrators, because a reading through an
+integrator carries the op-amp's finite loop gain, which the model then applies a
+second time.
 
 ## Parameters and their testbenches
 
 | Deck | Analysis | Parameters |
 |---|---|---|
 | `amps.sp` | DC sweeps with C1 and C2 shorted | R_in, R_g, R_12, R_b1, R_0 |
-| `amps.sp` | `.ac` of each input alone | C1 and C2 (bank code 4), C_a/C2 and C_0/C2, INT2 closed-loop pole |
+| `caps.sp` | `.ac` of each bank alone at code 4 | C1, C2, C_a and C_0 |
+| `amps.sp` | `.ac` from the S/H output through C_a | INT2 closed-loop pole |
 | `amps.sp` | `.ac` at the op-amp probes | DC gain and GBW of both op-amps, loaded by their integrators |
 | `noise.sp` | `.noise` of INT1 with DAC1 | input-referred density from 10 kHz to 2 MHz |
 | `sh.sp` | transient, three steps | held gain, slave closing delay, settling constant |
