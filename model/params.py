@@ -25,6 +25,7 @@ from rcbank import Bank  # noqa: E402
 PERIOD = 1.0 / 64e6
 BAND = 2e6
 DAC_SETS = 8
+DC_PATH = 1e6
 SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
              "set ngbehavior=hsa\n")
 
@@ -49,8 +50,8 @@ class Runner:
 
     def __init__(self, folder, header, netlist, vdd):
         self.folder = Path(folder)
-        self.header = Path(header)
-        self.netlist = Path(netlist)
+        self.header = Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
         self.vdd = vdd
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text(SPICEINIT)
@@ -70,7 +71,7 @@ class Runner:
             includes.append(f".include {ROOT / cell}")
         lines = body.splitlines()
         text = "\n".join([lines[0], *includes, *lines[1:]]) + "\n"
-        text = text.replace("{VDD}", f"{self.vdd:g}")
+        text = text.replace("{VDD}", f"{self.vdd:g}").replace("{RDC}", f"{DC_PATH:g}")
         for key, node in self.nodes.items():
             text = text.replace(key, node)
         path = self.folder / f"{name}.sp"
@@ -81,12 +82,13 @@ class Runner:
         """Run one deck; returns its log text, or raises when ngspice fails."""
         deck = self.deck(name, body, mismatch)
         log_path = self.folder / f"{name}.log"
-        log(f"running {name}")
         start = os.times()
         proc = subprocess.run(["ngspice", "-b", "-o", log_path.name, deck.name], cwd=self.folder,
                               capture_output=True, text=True, check=False)
         end = os.times()
-        self.seconds += (end.children_user - start.children_user) + (end.children_system - start.children_system)
+        seconds = (end.children_user - start.children_user) + (end.children_system - start.children_system)
+        self.seconds += seconds
+        log(f"{name} took {seconds:.1f} CPU seconds")
         text = log_path.read_text() if log_path.is_file() else ""
         if proc.returncode != 0 or f"{name}_done = 1" not in text:
             tail = "\n".join((text + proc.stdout + proc.stderr).splitlines()[-30:])
@@ -125,21 +127,26 @@ def amplifiers(runner, coeffs):
     """Resistors, capacitors at bank code 4, op-amp gain and GBW, INT2's pole."""
     text = runner.run("amps", (DECKS / "amps.sp").read_text())
     out = {name: printed(text, name) for name in ("r_in", "r_g", "r_12", "r_b1", "r_0")}
-    x1_cm, y_cm, vcm = (printed(text, n) for n in ("x1_cm", "y_cm", "vcm_v"))
-    if abs(x1_cm - vcm) > 0.1 or abs(y_cm - vcm) > 0.1:
-        raise MeasurementError(f"integrator outputs off their common mode: x1 {x1_cm:.3f} V, "
-                               f"y {y_cm:.3f} V, vcm {vcm:.3f} V")
+    x1_cm, y_cm, vcm, x1_dm, y_dm = (printed(text, n) for n in ("x1_cm", "y_cm", "vcm_v", "x1_dm", "y_dm"))
+    if abs(x1_cm - vcm) > 0.1 or abs(y_cm - vcm) > 0.1 or abs(x1_dm) > 0.25 or abs(y_dm) > 0.25:
+        raise MeasurementError(f"integrator outputs off their operating point: x1 {x1_cm:.3f} V "
+                               f"({x1_dm:+.3f} V differential), y {y_cm:.3f} V ({y_dm:+.3f} V), "
+                               f"vcm {vcm:.3f} V")
 
-    at = 1e6
+    # capacitors straight from their banks, because a reading through the integrators
+    # carries the op-amps' finite loop gain, which the model applies on its own
+    text = runner.run("caps", (DECKS / "caps.sp").read_text())
+    out["c1_code4"], out["c2_code4"], out["c_a_code4"], out["c_0_code4"] = (
+        printed(text, name) for name in ("cap1", "cap2", "cap_a", "cap_0"))
+
+    # INT1's integrating gain against the bank's reading
     freq, cols = runner.record("ac_int1.txt")
-    out["c1_code4"] = fits.integrator_capacitance(freq, cols["hm"], out["r_in"], at)
-    freq, cols = runner.record("ac_int2.txt")
-    out["c2_code4"] = fits.integrator_capacitance(freq, cols["hm"], out["r_12"], at)
+    out["c1_in_loop"] = fits.leaky_integrator_capacitance(freq, cols["hm"], out["r_in"], DC_PATH, 1e6)
+
+    # INT2's closed-loop pole from the C_a path, the DC path's high-pass taken out
+    corner = 1.0 / (2 * np.pi * DC_PATH * out["c2_code4"])
     freq, cols = runner.record("ac_sh.txt")
-    ratio_a, out["pole2"] = fits.pole_frequency(freq, cols["hm"], at)
-    out["c_a_code4"] = ratio_a * out["c2_code4"]
-    freq, cols = runner.record("ac_k0.txt")
-    out["c_0_code4"] = fits.log_interp(freq, cols["hm"], at) * out["c2_code4"]
+    _, out["pole2"] = fits.pole_frequency(freq, fits.unleak(freq, cols["hm"], corner), 1e6)
     freq, cols = runner.record("ac_ota1.txt")
     out["gain1"], out["gbw1"] = fits.gain_and_gbw(freq, cols["hm"])
     freq, cols = runner.record("ac_ota2.txt")
@@ -174,15 +181,33 @@ def sample_hold(runner):
         slave = fits.edge_time(time_axis, cols["v(xsh.s)"], half, edge)
         sampled = np.interp(edge, time_axis, inp)
         end = edge + PERIOD / 2 - 0.1e-9
-        held = np.interp(end, time_axis, out)
-        gains.append(held / sampled)
+        tracked = np.interp(end, time_axis, out)
+        # the held value includes the charge the slave switch leaves as it opens
+        gains.append(np.interp(edge + PERIOD - 0.2e-9, time_axis, out) / sampled)
         delays.append(slave - edge)
-        taus.append(fits.approach_time(time_axis, out, slave, end, held))
+        taus.append(fits.approach_time(time_axis, out, slave, end, tracked))
     return {"sh_gain": float(np.mean(gains)), "sh_delay": float(np.mean(delays)),
             "sh_tau": float(np.median(taus))}
 
 
 STEP_V = 4e-3
+
+
+def retime(runner):
+    """Delay from a falling clock edge to the crossing of d and db, mean of both edges."""
+    runner.run("retime", (DECKS / "retime.sp").read_text())
+    time_axis, cols = runner.record("retime.txt")
+    level = runner.vdd / 2
+    delays = []
+    for rising, after in ((True, 1.6 * PERIOD), (False, 4.6 * PERIOD)):
+        d_edge = fits.edge_time(time_axis, cols["v(d2)"], level, after, rising=rising)
+        db_edge = fits.edge_time(time_axis, cols["v(db2)"], level, after, rising=not rising)
+        edge = fits.edge_time(time_axis, cols["v(clk)"], level, min(d_edge, db_edge) - PERIOD / 2,
+                              rising=False)
+        delays.append((d_edge + db_edge) / 2 - edge)
+    if max(delays) > PERIOD / 2:
+        raise MeasurementError(f"retime delay {max(delays) * 1e9:.2f} ns is past half a period")
+    return float(np.mean(delays))
 
 
 def quantizer_ops(v_thr):
@@ -272,6 +297,9 @@ def quantizer(runner, mismatch, v_thr):
         residual.append(left)
         calibrated.append(trips[k] + (code - 16) * steps[k])
 
+    freq, cols = runner.record("q_ac.txt")
+    _, preamp_pole = fits.pole_frequency(freq, cols["pm"], 1e6)
+
     body = (DECKS / "qdelay.sp").read_text().replace("{TRIP}", f"{trips[1] + 1e-3:.6g}")
     runner.run("qdelay", body, mismatch=mismatch)
     time_axis, cols = runner.record("q_delay.txt")
@@ -279,7 +307,8 @@ def quantizer(runner, mismatch, v_thr):
     edge = fits.edge_time(time_axis, cols["v(clk)"], level, 12.5e-9)
     delay = fits.edge_time(time_axis, cols["v(q1)"], level, edge) - edge
     return {"trips": trips, "offsets": offsets, "trim_steps": steps, "half_steps": halves,
-            "calibrated": calibrated, "residual": residual, "cmp_delay": delay}
+            "calibrated": calibrated, "residual": residual, "cmp_delay": delay,
+            "cmp_pole": preamp_pole}
 
 
 def dac_deck(sets):
@@ -383,6 +412,7 @@ def extract(folder=None, header=None, netlist=None, sample_mismatch=None, dac_er
     # the comparators always carry a drawn mismatch; in a sample it is the header's own
     quant = quantizer(runner, not sample_mismatch, values["v_thr"])
     dac = dacs(runner)
+    dac_delay = retime(runner)
 
     # tune the bank on the corner's raw R*C as the logic does
     ratio4 = bank.ratio(4)
@@ -402,7 +432,7 @@ def extract(folder=None, header=None, netlist=None, sample_mismatch=None, dac_er
         "pole2": amps["pole2"],
         "sh_gain": sh["sh_gain"], "sh_tau": sh["sh_tau"], "sh_delay": sh["sh_delay"],
         "trip0": trips[0], "trip1": trips[1], "trip2": trips[2],
-        "cmp_delay": quant["cmp_delay"],
+        "cmp_delay": quant["cmp_delay"], "cmp_pole": quant["cmp_pole"], "dac_delay": dac_delay,
         "noise_rms": density * math.sqrt(0.5 / PERIOD),
         "watch_count": int(coeffs["figures"]["watch_count"]),
     }
@@ -424,7 +454,7 @@ def extract(folder=None, header=None, netlist=None, sample_mismatch=None, dac_er
         "r_in": amps["r_in"], "r_g": amps["r_g"], "r_12": amps["r_12"], "r_b1": amps["r_b1"],
         "r_0": amps["r_0"], "c1_code4": amps["c1_code4"], "c2_code4": amps["c2_code4"],
         "c_a_code4": amps["c_a_code4"], "c_0_code4": amps["c_0_code4"],
-        "rc_raw": rc_raw, "rc_code": code, "rc_tuned": rc_raw * bank.ratio(code),
+        "c1_in_loop": amps["c1_in_loop"], "rc_raw": rc_raw, "rc_code": code, "rc_tuned": rc_raw * bank.ratio(code),
         "gain1_db": 20 * math.log10(amps["gain1"]), "gbw1_mhz": amps["gbw1"] / 1e6,
         "gain2_db": 20 * math.log10(amps["gain2"]), "gbw2_mhz": amps["gbw2"] / 1e6,
         "pole2_mhz": amps["pole2"] / 1e6, "tau_int2_ns": 1e9 / (2 * math.pi * amps["pole2"]),
@@ -434,7 +464,8 @@ def extract(folder=None, header=None, netlist=None, sample_mismatch=None, dac_er
         "offsets_before_mv": [1e3 * x for x in quant["offsets"]],
         "offsets_after_mv": [1e3 * x for x in quant["residual"]],
         "trim_steps_mv": [1e3 * x for x in quant["trim_steps"]],
-        "cmp_delay_ns": quant["cmp_delay"] * 1e9,
+        "cmp_delay_ns": quant["cmp_delay"] * 1e9, "cmp_pole_mhz": quant["cmp_pole"] / 1e6,
+        "retime_delay_ns": dac_delay * 1e9,
         "sigma_dac1_pct": 100 * dac["sigma_dac1"], "sigma_dac2_pct": 100 * dac["sigma_dac2"],
         "sigma_dac0_pct": 100 * dac["sigma_dac0"],
         "i_dac1_ua": dac["i_dac1"] * 1e6, "i_dac2_ua": dac["i_dac2"] * 1e6,

@@ -457,6 +457,43 @@ which is shared, so they scatter by about 10 %.
   the truncation factor of 2, all 40 runs gave a figure, at most 1.87 mV (ss_hot).
 
 
+## Real-number model and its parameters
+
+- **Comparator DC sweeps took three minutes.** A `.dc` sweep of y across the three
+  thresholds of the extracted quantizer fell back to gmin stepping at every point, and
+  352 points took 177 CPU seconds at tt (raising itl2 to 200 saved a fifth). The
+  degenerated preamp is linear well past the few millivolts of an offset, so each trip
+  point is now the zero of the preamp output found from two operating points 4 mV
+  apart. Ten operating points give the same trip points to 0.1 mV in 4 seconds.
+- **Comparator delay at the wrong overdrive.** The first extraction deck read the trip
+  point with `meas dc` and set y from it in the same control section. The measure
+  failed silently, so the delay transient ran at 0.26 mV of overdrive instead of 1 mV.
+  The trip point is now computed in Python and written into a separate delay deck.
+- **S/H settling read twice too slow.** An exponential fit of the slave output gave a
+  1.83 ns time constant at tt, but the slave approach is underdamped (about 10 %
+  overshoot), and the fit followed the ringing tail. The model now takes the time from
+  the slave switch closing until the output first comes within 1/e of its step.
+- **STF peaking of 7 dB in a short record.** The in-band and out-of-band tone lists of
+  the linear-mode STF record overlapped at one bin in a 256-cycle record, so that tone
+  had twice its amplitude. The in-band tones are now every sixth bin below the band
+  edge and the others start nine bins above it.
+- **Op-amp outputs in the rails under mismatch.** The extraction decks first closed
+  the integrators' DC paths with 100 Mohm, whose noise gain of about 2900 times the
+  op-amp offset of a mismatch sample drove the outputs into the rails, and the loaded
+  gain read 25 dB at tt sample 2 (`rms_agreement_pct` 37 %). The paths are now 1 Mohm,
+  and the extraction fails when either output sits more than 0.25 V off.
+- **Capacitors read through the integrators.** C2 and C_a/C2 read from INT2's
+  transfers carried INT2's finite loop gain, which the model applies again: C_a/C2 read
+  6 % low at 10 MHz and C2 moved by 12 % between 300 kHz and 10 MHz. A regression of
+  y[n+1] on y, x1 and the codes gave the transistors a 7 % stronger S/H path and x1
+  path than the model. The banks are now read alone with an AC source on the top plate
+  and the current at the bottom plate.
+- **S/H gain read before the slave opened.** The held value was read at the end of the
+  slave's half period, before the charge its switch leaves on opening, and gave 0.991
+  at tt against 0.998 a period later. It is now read just before the next edge. With
+  this and the bank reads, `rms_agreement_pct` at tt went from 16.4 % and 6.6 % to
+  6.4 % and 1.0 % on samples 1 and 2.
+
 ## Overload recovery
 
 - **In-band error too noisy to judge.** A sinc-squared filter of 31 taps left a clean
