@@ -67,7 +67,9 @@ def main():
               f"{result['tone_gain_db']:+.2f} dB, x1 peak {np.max(np.abs(record['x1'])):.2f} V, "
               f"y peak {np.max(np.abs(record['y'])):.2f} V", flush=True)
 
-        # Run again with the watch off to show what it does
+        # Run the positive burst again with the watch off to show what it does
+        if sign < 0:
+            continue
         quiet = model_run.simulate({**params, "watch_count": NO_WATCH}, parts, len(u), SEED,
                                    folder=folder / "model")
         try:
