@@ -200,9 +200,9 @@ the run folders.
 | main_dc |  |  |  | % | at most 1 | not run in these runs | extracted quantizer |
 | startup |  |  |  | us | at most 2 | not run in these runs | extracted quantizer |
 | model_agreement |  |  |  | % | at most 15 | pending: no figure yet: mod_dc runs the transistors only until the model exists | extracted quantizer |
-| sndr | 44.7 | 44.9 | 45.7 | dB | at least 52 | pending: no bench yet: needs the real-number model | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.model |
-| sndr_stretch | 44.7 | 44.9 | 45.7 | dB | at least 56 | stretch, not met | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.model |
-| stf_peaking | 1.43 | 1.81 | 1.99 | dB | at most 4 | met | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.model |
+| sndr | 43 | 44.3 | 44.4 | dB | at least 52 | pending: no bench yet: needs the real-number model | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.model |
+| sndr_stretch | 43 | 44.3 | 44.4 | dB | at least 56 | stretch, not met | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.model |
+| stf_peaking | 1.68 | 2.07 | 2.32 | dB | at most 4 | met | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.model |
 | logic_bench |  |  |  | count | at most 0 | pending: no bench yet: the logic testbench is not built | logic simulation |
 | logic_reset |  |  |  | count | at most 0 | pending: no bench yet: the Icarus reset test is not built | logic simulation |
 | flow_violations |  |  |  | count | at most 0 | pending: no bench yet: the flow script is not built | flow |
@@ -220,12 +220,12 @@ the run folders.
 | int1_offset | -3.33 | -0.852 | 1.62 | mV | none | quoted | schematic, tt, 3sigma of 10 samples, livaro.sim.short |
 | bias_settle | 1.51 | 1.64 | 1.74 | us | at most 2 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 12 runs, livaro.sim.short |
 | rc_residual | 0.011 | 0.299 | 2.45 | % | at most 5 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 40 runs, livaro.sim.blocks |
-| overload_recovery | 58 | 58 | 61 | cycles | at most 50 | missed | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.overload |
-| overload_watch_resets | 8 | 8 | 8 | count | none | quoted | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.overload |
+| overload_recovery | 55 | 58 | 61 | cycles | at most 50 | missed | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.overload |
+| overload_watch_resets | 8 | 8 | 9 | count | none | quoted | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.overload |
 | overload_recovery_tran | 39 | 39 | 39 | cycles | at most 50 | met | extracted quantizer, tt, 1 run, overload.sim.overload_tran |
 | overload_watch_tran | 7 | 7 | 7 | count | none | quoted | extracted quantizer, tt, 1 run, overload.sim.overload_tran |
 
-Figures from the signoff run folders `cal_tt`, `livaro.sim.short`, `livaro.sim.blocks`, `livaro.sim.mod_sine`, `livaro.sim.model`, `livaro.sim.overload`, `overload.sim.overload_tran`, tabulated at revision d5c9e3a.
+Figures from the signoff run folders `cal_tt`, `livaro.sim.short`, `livaro.sim.blocks`, `livaro.sim.mod_sine`, `livaro.sim.model`, `livaro.sim.overload`, `overload.sim.overload_tran`, tabulated at revision 8150a78.
 
 <!-- results end -->
 
