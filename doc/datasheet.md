@@ -322,28 +322,22 @@ Printed by `dac_check` at tt, ss_hot, ss_cold, ff_cold in the run folder `livaro
 
 ## The real-number model
 
-The real-number model `model/livaro.sv` runs in Icarus through `model/run.py` and
-integrates the loop in 32 steps a clock period. Every parameter comes from block
-simulations of the transistor netlists at the corner of the run (`model/params.py`,
-through the sign-off's header and netlist), so a corner of the model is the same
-corner of the circuit.
-
-| Part | What the model contains | Taken from |
-|---|---|---|
-| Resistors and capacitors | R_in, R_g, R_12, R_b1, R_0 and the banks of C1, C2, C_a and C_0 at the code that the logic's RC search picks at the corner | `.op` and `.ac` of the integrators |
-| INT1 | Charge on C1 from the input, the resonator and DAC1, with an op-amp of finite gain and one pole at its loaded GBW | `.ac` of the loaded op-amp |
-| INT2 | Charge on its summing node from R_12, R_b1 and DAC2, the S/H on C_a and DAC0 across R_0 on C_0, with finite gain and its loaded closed-loop pole | `.ac` of the loaded op-amp and adder |
-| S/H | Gain, slave closing delay and settling constant | a transient of the S/H |
-| Quantizer | Three trip points after the trim search of the logic, and the comparator delay | operating points and a transient of the extracted quantizer |
-| DACs | Unit currents and each unit's error, at +3, 0 and -3 unit sigma for the SNDR row | operating points of the bias and DACs over eight mismatch draws |
-| Integrator noise | A seeded Gaussian sequence at INT1's input with the in-band density of `.noise` | `.noise` of INT1 with R_in, R_g and DAC1 in place |
-| Overload watch | WATCH_COUNT end codes in a row reset INT2 and the S/H for one period | the logic's count |
+The real-number model `model/livaro.sv` runs in Icarus through `model/run.py`. It
+contains both integrators with the finite gain and bandwidth of their loaded op-amps,
+the INT2 pole, the direct paths of DAC0 and the S/H, the R*C of the capacitor bank
+code that the logic picks at the corner, the S/H gain and timing, the comparators'
+trip points after calibration and their delay, the retime delay, each DAC unit's
+error and the overload watch. Every parameter comes from block simulations of the
+transistor netlists at the corner of the run (`model/params.py`, through the
+sign-off's header and netlist), so a corner of the model is the same corner of the
+circuit. The Real-number model note gives its equations and the testbench behind
+each parameter.
 
 The integrator noise is an estimate. ngspice has no periodic noise analysis and its
-devices are silent in a transient, so the model adds white noise whose density is
-INT1's input-referred density from `.noise`, averaged over 10 kHz to 2 MHz. The
-noise of INT2, the S/H and the comparators is not in the model, because it enters
-after the first integrator and is shaped by the loop.
+devices are silent in a transient, so the model adds a seeded white sequence at INT1's
+input whose density is INT1's input-referred density from `.noise`, averaged over
+10 kHz to 2 MHz. The noise of INT2, the S/H and the comparators is not in the model,
+because it enters after the first integrator and is shaped by the loop.
 
 The model's integrators and S/H have no output swing limits. In normal operation the
 states stay well inside the amplifiers' swing, but beyond full scale the model's

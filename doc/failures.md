@@ -519,9 +519,9 @@ which is shared, so they scatter by about 10 %.
   record keeps its 320 cycles, because it costs 13 CPU minutes, and reads 0.83 % once
   back.
 - **Model slower to recover than the transistors.** The model's integrators and S/H
-  have no output swing limits, so the +6 dBFS burst drives x1 to 5.4 V and y to 20 V
+  have no output swing limits, so the +6 dBFS burst drives x1 to 5.5 V and y to 20 V
   differential, where the transistors clip near 1.7 V. The charge left on C1 takes the
-  model 58 to 61 cycles to work off at the four corners, against 39 on the
+  model 55 to 61 cycles to work off at the four corners, against 39 on the
   transistors at tt, and the model without the watch never comes back at all. The
   `overload_recovery` row reads the model's pessimistic figure and misses its 50
   cycles until the model limits its outputs.
