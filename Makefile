@@ -6,7 +6,8 @@ CONFIG := signoff/livaro.toml
 BENCH ?= mod_sine
 CORNER ?= tt
 
-.PHONY: blockfit all setup design update-design rtl layout extract test sim ci signoff clean crossed
+.PHONY: blockfit all setup design update-design rtl layout extract test sim ci signoff clean crossed \
+	overload plots datasheet
 
 all: design rtl
 
@@ -76,3 +77,28 @@ flow:
 # Run the three recorded attempts to raise the ideal SNDR on one core (outside CI)
 sndr-attempts:
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) design/sndr_attempts.py
+
+# Overload recovery on transistors at tt, outside CI (about 20 CPU minutes)
+OVERLOAD_RUN ?= build/signoff/overload.sim.overload_tran
+overload: all
+	signoff sim sweeps/overload.toml overload_tran --corner tt --out $(OVERLOAD_RUN)
+
+# Datasheet curves from the design, the model and the runs named here
+CAL_RUN ?= build/signoff/livaro.sim.cal
+CAL_LABEL ?= signoff sim cal
+MOD_SINE_RUN ?= build/signoff/livaro.sim.mod_sine
+MODEL_PARAMS ?= build/signoff/livaro.sim.overload/spec/overload/tt/params/params.json
+MODEL_PARAMS_LABEL ?= signoff sim overload at tt
+MOD_SINE_LABEL ?= mod_sine at tt, extracted quantizer
+plots:
+	$(PYTHON) doc/plot_datasheet.py ntf
+	$(PYTHON) doc/plot_datasheet.py offsets --run $(CAL_RUN) --label "$(CAL_LABEL)"
+	$(PYTHON) doc/plot_datasheet.py recovery --run $(OVERLOAD_RUN)/spec/overload_tran/tt --label "make overload"
+	$(PYTHON) doc/plot_datasheet.py sndr --params $(MODEL_PARAMS) --label "$(MODEL_PARAMS_LABEL)"
+	$(PYTHON) doc/plot_datasheet.py spectrum --params $(MODEL_PARAMS) --label "$(MODEL_PARAMS_LABEL)" --cycles 16384
+	$(PYTHON) doc/plot_spectrum.py $(MOD_SINE_RUN)/spec/mod_sine/tt/codes.txt "$(MOD_SINE_LABEL)"
+
+# Datasheet results table from signoff run folders
+RESULT_RUNS ?= build/signoff/livaro
+datasheet:
+	$(PYTHON) doc/datasheet_tables.py $(RESULT_RUNS)

@@ -576,3 +576,51 @@ levels, so the row stays pending with this figure.
   the linear-mode STF record overlapped at one bin in a 256-cycle record, so that tone
   had twice its amplitude. The in-band tones are now every sixth bin below the band
   edge and the others start nine bins above it.
+- **Op-amp outputs in the rails under mismatch.** The extraction decks first closed
+  the integrators' DC paths with 100 Mohm, whose noise gain of about 2900 times the
+  op-amp offset of a mismatch sample drove the outputs into the rails, and the loaded
+  gain read 25 dB at tt sample 2 (`rms_agreement_pct` 37 %). The paths are now 1 Mohm,
+  and the extraction fails when either output sits more than 0.25 V off.
+- **Capacitors read through the integrators.** C2 and C_a/C2 read from INT2's
+  transfers carried INT2's finite loop gain, which the model applies again: C_a/C2 read
+  6 % low at 10 MHz and C2 moved by 12 % between 300 kHz and 10 MHz. A regression of
+  y[n+1] on y, x1 and the codes gave the transistors a 7 % stronger S/H path and x1
+  path than the model. The banks are now read alone with an AC source on the top plate
+  and the current at the bottom plate.
+- **S/H gain read before the slave opened.** The held value was read at the end of the
+  slave's half period, before the charge its switch leaves on opening, and gave 0.991
+  at tt against 0.998 a period later. It is now read just before the next edge. With
+  this and the bank reads, `rms_agreement_pct` at tt went from 16.4 % and 6.6 % to
+  6.4 % and 1.0 % on samples 1 and 2.
+
+## Overload recovery
+
+- **In-band error too noisy to judge.** A sinc-squared filter of 31 taps left a clean
+  -6 dBFS record of the sampled loop with an in-band error of up to 1.7 % of full
+  scale, beyond the 1 % that recovery is judged by. With 63 taps it peaks at 0.45 %,
+  so `measure/recovery.py` uses 63 taps and states the delay that this costs.
+- **False excursions at the end of the record.** The filter window was first cut and
+  renormalised at both ends of the record, and the short windows at the end read
+  1.08 % on a loop that had long recovered. Only positions whose window lies inside
+  the record after the burst are judged now.
+- **Transistor overload run voided.** The first run of `overload_tran` measured the
+  reset release on v(rst_n), which the testbench did not save, so ngspice reported an
+  error and signoff voided the run after 11 CPU minutes. The testbench saves v(rst_n)
+  now. The record of that run was complete, and its post-processing gave a recovery
+  of 39 cycles with 7 watch resets at tt.
+- **Tone fit too short at ss_hot.** The tone was first fitted over the last 256 of
+  512 cycles after the burst. A fit over two and a half periods of the tone leaves an
+  error of its own at the tone frequency, which raised the in-band error of a settled
+  record to 0.8 to 0.9 % of full scale. With the model's integrator noise at ss_hot
+  the negative burst then read 1.1 % at 306 cycles after the burst, and the testbench
+  failed. The model now runs 1536 cycles after the burst and fits over the last 768,
+  which leaves 0.4 to 0.55 % on a settled record at every corner. The transistor
+  record keeps its 320 cycles, because it costs 13 CPU minutes, and reads 0.83 % once
+  back.
+- **Model slower to recover than the transistors.** The model's integrators and S/H
+  have no output swing limits, so the +6 dBFS burst drives x1 to 5.5 V and y to 20 V
+  differential, where the transistors clip near 1.7 V. The charge left on C1 takes the
+  model 55 to 61 cycles to work off at the four corners, against 39 on the
+  transistors at tt, and the model without the watch never comes back at all. The
+  `overload_recovery` row reads the model's pessimistic figure and misses its 50
+  cycles until the model limits its outputs.
