@@ -15,7 +15,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIGS = [ROOT / "signoff" / "livaro.toml", ROOT / "sweeps" / "overload.toml"]
+CONFIGS = [ROOT / "signoff" / "livaro.toml", ROOT / "signoff" / "quantizer.toml",
+           ROOT / "sweeps" / "overload.toml"]
 PENDING = ROOT / "signoff" / "pending"
 BEGIN = "<!-- results begin: written by doc/datasheet_tables.py -->"
 END = "<!-- results end -->"
