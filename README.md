@@ -112,11 +112,20 @@ currents for this reason. RC tuning and the comparator search follow, and DONE r
 `make design` picks the NTF, takes a as the second sample of the loop impulse
 response, refits k0, k1, k2 and g with the NRZ pulses delayed 1.5 T, INT2's loaded
 closed-loop pole and the S/H settling, and writes `design/coefficients.toml` and
-`cells/values.spice`. It prints the ideal SQNR of NTF_new at -3 dBFS (46.1 dB), the
-maximum stable amplitude (-0.5 dBFS) and the STF peaking (1.81 dB). The block
-figures it uses come from `int2_loop` and `sh_loop` at tt through `make blockfit`.
-`make update-design` copies the generated files into place, and the sign-off checks
-that the committed copies equal a fresh build.
+`cells/values.spice`. Each candidate NTF gets the largest b1 that its STF budget
+allows, and it is kept only if the loop with that b1 survives the stress inputs (DC
+steps to 0.8 of full scale, slow and fast -3 dBFS tones) and stays stable up to
+-1 dBFS, 2 dB above the level at which the SNDR is judged. The script prints the ideal
+SQNR of NTF_new at -3 dBFS (46.1 dB), the maximum stable amplitude (-0.5 dBFS) and the
+STF peaking (1.81 dB). The INT2 pole and the S/H slave delay and settling come from
+the real-number model's parameter extraction at tt through `make blockfit`, so the
+loop fit and the model read one source. `make update-design` copies the generated
+files into place, and the sign-off checks that the committed copies equal a fresh
+build. The Python packages are pinned in `requirements.txt`, and the INT1 scale is
+rounded to two digits, so the build gives the same files on any machine.
+
+`make sndr-attempts` runs the three recorded attempts to raise the ideal SNDR towards
+the 52 dB of the sndr row (best 47.2 dB, see the design failures, "SNDR ceiling").
 
 ## RC tuning
 
@@ -165,8 +174,10 @@ as the integrator sees it.
 generators and klayout.db), and `make extract` extracts it with Magic and merges the
 parallel fingers of the extracted netlist (`layout/merge_parallel.py`).
 `signoff/quantizer.toml` checks DRC and LVS and runs `qdelay` on that netlist at
-every corner. `signoff/livaro.toml` simulates the same extracted netlist in `cal`,
-`qdelay`, `mod_dc` and `mod_sine`. The floor plan, the matching and the
+every corner; the delay rows live there alone. `qdelay` reads every bisection decision
+12 ns after the deciding edge, so a slow comparator reads as slow. `signoff/livaro.toml`
+simulates the same extracted netlist in `cal`, `int2_loop` (as INT2's load), `model`,
+`overload`, `mod_dc` and `mod_sine`. The floor plan, the matching and the
 extracted figures are in [the quantizer layout note](doc/quantizer_layout.md). The
 picture below is generated from the GDS by `doc/plot_layout.py` (`make layout`).
 
@@ -224,16 +235,22 @@ quantizer.
 
 `make sim BENCH=int1_loop CORNER=tt` runs one testbench at one corner. The whole
 modulator testbenches (`mod_sine`, `mod_dc`) and the calibration testbench (`cal`)
-run the logic through d_cosim, compiled by `make rtl`.
+run the logic through d_cosim, compiled by `make rtl`. Outside CI, `make overload`
+runs the transistor overload recovery at tt, `make plots` draws the datasheet's curves
+from the runs it names, `make datasheet` writes the datasheet's results table from a
+sign-off run, and `make logic` and `make flow` run the logic's testbenches and flow
+alone.
 
 | Folder | Contents |
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit a block, `livaro.spice` at the top |
 | `rtl/` | The calibration and overload-watch logic |
+| `model/` | The real-number model (`livaro.sv`, `quantizer.sv`), its driver and its parameter extraction |
+| `flow/` | The calibration logic through the stock OpenROAD flow (`make flow`) |
 | `benches/` | ngspice testbenches, one a locked figure group |
 | `design/` | The loop design and its sampled-loop model |
 | `measure/` | Post-processing of the testbench records |
 | `signoff/` | The sign-off configurations, the locked limits and the pending list |
 | `layout/` | The quantizer layout script and the finger merge of its extraction |
-| `sweeps/` | The crossed-corner sweep, outside CI |
-| `doc/` | The design review table and the design failures met |
+| `sweeps/` | The crossed-corner sweep and the transistor overload run, outside CI |
+| `doc/` | The datasheet, the model note, the design review table and the design failures met |
