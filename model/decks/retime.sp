@@ -28,7 +28,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(d2) v(db2)
-tran 5p 125n 0 25p
+tran 10p 125n 0 50p
 wrdata retime.txt v(clk) v(d2) v(db2)
 echo retime_done = 1
 .endc
