@@ -68,3 +68,11 @@ own cycles, so an overload burst followed by a tone is two parts.
 `mod_dc` runs the transistors with the logic and then the model with the parameters of
 the same corner and sample from the same release, and prints `rms_agreement_pct`. The
 transient transistor run is noiseless, so the model runs without its noise there.
+
+The picture below compares y at the sampling edges of the transistors and of the model
+at tt, mismatch sample 1 (the `mod_dc` testbench of revision 76115d7, the schematic
+with the extracted quantizer). The two records follow different limit cycles, which is
+why the row compares their RMS values. `doc/plot_model_agreement.py` draws it from
+the `y_compare.txt` of that run.
+
+![Model against transistors at tt](model_agreement_tt.png)
