@@ -60,13 +60,6 @@ def pole_frequency(freq, mag, plateau_at):
                                      plateau / np.sqrt(2.0))
 
 
-def integrator_capacitance(freq, mag, resistance, at):
-    """C of an R-C integrator from its gain magnitude 1/(2 pi f R C) at frequency at."""
-    if not resistance > 0:
-        raise MeasurementError("integrator_capacitance: resistance must be positive")
-    return 1.0 / (2 * np.pi * at * resistance * log_interp(freq, mag, at))
-
-
 def leaky_integrator_capacitance(freq, mag, resistance, leak, at):
     """C of an R-C integrator with a DC path leak across C, from its gain magnitude
     (leak/R) / sqrt(1 + (2 pi f leak C)^2) at frequency at."""
@@ -94,20 +87,6 @@ def band_density(freq, density, low, high):
     grid = np.geomspace(low, high, 400)
     power = np.exp(np.interp(np.log(grid), np.log(freq), np.log(np.maximum(density, 1e-30) ** 2)))
     return float(np.sqrt(np.trapezoid(power, grid) / (high - low)))
-
-
-def zero_crossing(x, y):
-    """The one x at which y changes sign (linear interpolation)."""
-    x, y = _curve(x, y, "zero_crossing")
-    sign = np.sign(y)
-    changes = np.nonzero(sign[:-1] * sign[1:] < 0)[0]
-    zeros = np.nonzero(sign == 0)[0]
-    if len(changes) + len(zeros) != 1:
-        raise MeasurementError(f"zero_crossing: {len(changes) + len(zeros)} crossings, not one")
-    if len(zeros):
-        return float(x[zeros[0]])
-    i = changes[0]
-    return float(x[i] - y[i] * (x[i + 1] - x[i]) / (y[i + 1] - y[i]))
 
 
 def edge_time(time, wave, level, after, rising=True):

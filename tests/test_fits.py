@@ -29,9 +29,12 @@ def test_pole_frequency_and_plateau():
     assert pole == pytest.approx(200e6, rel=0.01)
 
 
-def test_integrator_capacitance():
-    mag = 1 / (2 * np.pi * FREQ * 38.6e3 * 2.36e-12)
-    assert fits.integrator_capacitance(FREQ, mag, 38.6e3, 1e6) == pytest.approx(2.36e-12, rel=1e-3)
+def test_leaky_integrator_capacitance():
+    leak, resistance, cap = 1e6, 31.3e3, 0.5e-12
+    mag = (leak / resistance) / np.abs(1 + 2j * np.pi * FREQ * leak * cap)
+    assert fits.leaky_integrator_capacitance(FREQ, mag, resistance, leak, 1e6) == pytest.approx(cap, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        fits.leaky_integrator_capacitance(FREQ, mag * 100, resistance, leak, 1e4)
 
 
 def test_band_density_flat_and_flicker():
@@ -51,21 +54,15 @@ def test_band_density_outside_sweep_fails():
         fits.band_density(FREQ, np.ones_like(FREQ), 1e3, 2e6)
 
 
-def test_zero_crossing_known_and_double():
-    x = np.linspace(-0.1, 0.1, 101)
-    assert fits.zero_crossing(x, 5 * (x - 0.0123)) == pytest.approx(0.0123, abs=1e-9)
-    with pytest.raises(MeasurementError):
-        fits.zero_crossing(x, x ** 2 - 0.001)
-
-
 def test_garbled_sweep_fails():
-    x = np.linspace(-0.1, 0.1, 11)
-    y = x.copy()
-    y[4] = np.nan
+    y = np.abs(1000.0 / (1 + 1j * FREQ / 1e6))
+    y[40] = np.nan
     with pytest.raises(MeasurementError):
-        fits.zero_crossing(x, y)
+        fits.gain_and_gbw(FREQ, y)
     with pytest.raises(MeasurementError):
-        fits.zero_crossing(x[::-1], x)
+        fits.gain_and_gbw(FREQ[::-1], np.abs(1000.0 / (1 + 1j * FREQ / 1e6)))
+    with pytest.raises(MeasurementError):
+        fits.gain_and_gbw(FREQ[:2], np.array([10.0, 0.1]))
 
 
 def test_linear_zero():
