@@ -4,8 +4,8 @@
 in Icarus Verilog, one clock period in 32 fixed sub-steps, from the calibration
 release. Every parameter comes from short block testbenches that `model/params.py`
 runs at the corner (and mismatch sample) of the sign-off run, through the sign-off's
-own header and cells, so the model follows the circuit as drawn: a wrong resistor or
-DAC current in a cell moves the model's figures.
+own header and cells, so the model follows the circuit as drawn: a wrong resistor in an
+integrator cell, or a wrong DAC or bias current, moves the model's figures.
 
 ## What the model contains
 
