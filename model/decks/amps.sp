@@ -93,22 +93,30 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* resistors by DC currents with the capacitors shorted, both signs of a 20 mV drive
+* Read each resistor as the change of the voltage across it over the change of its
+* current, with the capacitors shorted and both signs of a 20 mV drive. The summing
+* nodes' common mode moved by 3 mV over the sweep at ss_cold under mismatch, so the
+* drive alone over the current read R_in 15 % off.
 alter @vrst[dc] = {VDD}
 dc vud -0.02 0.02 0.04
-let r_in = 0.02 / (i(vmip)[1] - i(vmip)[0])
+let across = v(mip) - v(s1p)
+let r_in = (across[1] - across[0]) / (i(vmip)[1] - i(vmip)[0])
 print r_in
 dc vgd -0.02 0.02 0.04
-let r_g = 0.02 / (i(vmgp)[1] - i(vmgp)[0])
+let across = v(mgp) - v(s1p)
+let r_g = (across[1] - across[0]) / (i(vmgp)[1] - i(vmgp)[0])
 print r_g
 dc vxd -0.02 0.02 0.04
-let r_12 = 0.02 / (i(vmxp)[1] - i(vmxp)[0])
+let across = v(mxp) - v(s2p)
+let r_12 = (across[1] - across[0]) / (i(vmxp)[1] - i(vmxp)[0])
 print r_12
 dc vbd -0.02 0.02 0.04
-let r_b1 = 0.02 / (i(vmbp)[1] - i(vmbp)[0])
+let across = v(mbp) - v(s2p)
+let r_b1 = (across[1] - across[0]) / (i(vmbp)[1] - i(vmbp)[0])
 print r_b1
 dc ik0 -1u 1u 2u
-let r_0 = (v(k0p)[1] - v(k0p)[0]) / 2u
+let across = v(k0p) - v(vcm)
+let r_0 = (across[1] - across[0]) / 2u
 print r_0
 alter @vrst[dc] = 0
 

@@ -493,3 +493,14 @@ which is shared, so they scatter by about 10 %.
   at tt against 0.998 a period later. It is now read just before the next edge. With
   this and the bank reads, `rms_agreement_pct` at tt went from 16.4 % and 6.6 % to
   6.4 % and 1.0 % on samples 1 and 2.
+- **Resistors read 15 % off under mismatch.** Each resistor was read as the 20 mV
+  drive over the change of its current, with the capacitors shorted. Under mismatch at
+  ss_cold the summing nodes' common mode moved by 3 mV over the sweep, and R_in read
+  35.9 k and 45.9 k on samples 1 and 2 against 42.3 k nominal, which moved the tuned
+  bank code from 6 to 5 and 7 (`rms_agreement_pct` 23.1 % on sample 1). Each resistor
+  is now read as the change of the voltage across it over the change of its current,
+  which gives 42.1 k and 42.3 k. The model still reads 10.4 % and 7.1 % (tt) and
+  16.9 % and 4.0 % (ss_cold) under the transistors, each time low: a regression of
+  y[n+1] on y, x1 and the codes gives the transistors an S/H path about 6 % stronger
+  than C_a/C2 and the model, and at ss_cold an x1 path 15 % stronger. The cause is not
+  found yet.
