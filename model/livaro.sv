@@ -19,7 +19,7 @@ module livaro_model;
   // sample-and-hold and quantizer
   real sh_gain, sh_tau, sh_delay;
   real trip[0:2];
-  real cmp_delay, cmp_pole, dac_delay;
+  real cmp_delay, cmp_pole, dac1_delay, dac2_delay, dac0_delay;
 
   // INT1 input noise, rms a cycle at the input
   real noise_rms;
@@ -33,7 +33,7 @@ module livaro_model;
   real q1, x1, q2, y, y_cmp, k0, sh, master, noise;
   integer code, code_prev1, code_prev2, decided, end_run, watch, reset2, n, k;
   real u, t, h, v1, v2, c_sum, y_target, x1_target, i_1, i_2, i_k0, y_sample;
-  real d_now, d_lin, d_lin_prev1, d_lin_prev2, early, i_old, i_new;
+  real d_lin, d_lin_prev1, d_lin_prev2, early1, early2, early0;
 
   integer fd_stim, fd_rec, status;
   reg [1023:0] stim_file, rec_file;
@@ -70,6 +70,13 @@ module livaro_model;
     dac_current = 2.0 * unit * s;
   endfunction
 
+  // share of sub-step k that lies before a switching time (seconds into the period)
+  function automatic real share_before(input real when, input integer k);
+    real share;
+    share = (when - k * h) / h;
+    share_before = share < 0.0 ? 0.0 : (share > 1.0 ? 1.0 : share);
+  endfunction
+
   // thermometer decision of the three comparators
   function automatic integer decide(input real level);
     decide = (level > trip[0]) + (level > trip[1]) + (level > trip[2]);
@@ -104,7 +111,8 @@ module livaro_model;
     need("gain1", gain1); need("gbw1", gbw1); need("gain2", gain2); need("pole2", pole2);
     need("sh_gain", sh_gain); need("sh_tau", sh_tau); need("sh_delay", sh_delay);
     need("trip0", trip[0]); need("trip1", trip[1]); need("trip2", trip[2]);
-    need("cmp_delay", cmp_delay); need("cmp_pole", cmp_pole); need("dac_delay", dac_delay); need("noise_rms", noise_rms);
+    need("cmp_delay", cmp_delay); need("cmp_pole", cmp_pole); need("dac1_delay", dac1_delay); need("dac2_delay", dac2_delay);
+    need("dac0_delay", dac0_delay); need("noise_rms", noise_rms);
 
     // read the stimulus: kind start stop level freq phase, one component a line
     fd_stim = $fopen(stim_file, "r");
@@ -166,21 +174,21 @@ module livaro_model;
           watch = 0;
         end
 
-        // NRZ DAC code: two decisions back until the retimed edge, one back after it
-        early = (period / 2.0 + dac_delay - k * h) / h;
-        early = early < 0.0 ? 0.0 : (early > 1.0 ? 1.0 : early);
+        // NRZ DAC code: two decisions back until each DAC's current steps, one back after it
+        early1 = share_before(period / 2.0 + dac1_delay, k);
+        early2 = share_before(period / 2.0 + dac2_delay, k);
+        early0 = share_before(period / 2.0 + dac0_delay, k);
         if (linear != 0) begin
-          d_now = early * d_lin_prev2 + (1.0 - early) * d_lin_prev1;
-          i_1 = -6.0 * i_dac1 * d_now;
-          i_2 = 6.0 * i_dac2 * d_now;
-          i_k0 = 6.0 * i_dac0 * d_now;
+          i_1 = -6.0 * i_dac1 * (early1 * d_lin_prev2 + (1.0 - early1) * d_lin_prev1);
+          i_2 = 6.0 * i_dac2 * (early2 * d_lin_prev2 + (1.0 - early2) * d_lin_prev1);
+          i_k0 = 6.0 * i_dac0 * (early0 * d_lin_prev2 + (1.0 - early0) * d_lin_prev1);
         end else begin
-          i_1 = -(early * dac_current(code_prev2, i_dac1, e_dac1[0], e_dac1[1], e_dac1[2])
-                  + (1.0 - early) * dac_current(code_prev1, i_dac1, e_dac1[0], e_dac1[1], e_dac1[2]));
-          i_2 = early * dac_current(code_prev2, i_dac2, e_dac2[0], e_dac2[1], e_dac2[2])
-                + (1.0 - early) * dac_current(code_prev1, i_dac2, e_dac2[0], e_dac2[1], e_dac2[2]);
-          i_k0 = early * dac_current(code_prev2, i_dac0, e_dac0[0], e_dac0[1], e_dac0[2])
-                 + (1.0 - early) * dac_current(code_prev1, i_dac0, e_dac0[0], e_dac0[1], e_dac0[2]);
+          i_1 = -(early1 * dac_current(code_prev2, i_dac1, e_dac1[0], e_dac1[1], e_dac1[2])
+                  + (1.0 - early1) * dac_current(code_prev1, i_dac1, e_dac1[0], e_dac1[1], e_dac1[2]));
+          i_2 = early2 * dac_current(code_prev2, i_dac2, e_dac2[0], e_dac2[1], e_dac2[2])
+                + (1.0 - early2) * dac_current(code_prev1, i_dac2, e_dac2[0], e_dac2[1], e_dac2[2]);
+          i_k0 = early0 * dac_current(code_prev2, i_dac0, e_dac0[0], e_dac0[1], e_dac0[2])
+                 + (1.0 - early0) * dac_current(code_prev1, i_dac0, e_dac0[0], e_dac0[1], e_dac0[2]);
         end
         u = input_at(t);
 

@@ -194,20 +194,27 @@ STEP_V = 4e-3
 
 
 def retime(runner):
-    """Delay from a falling clock edge to the crossing of d and db, mean of both edges."""
+    """Delay of each DAC's output current, from a falling clock edge to the middle of
+    the current step that the retimed code makes, mean of both edges."""
     runner.run("retime", (DECKS / "retime.sp").read_text())
     time_axis, cols = runner.record("retime.txt")
     level = runner.vdd / 2
-    delays = []
-    for rising, after in ((True, 1.6 * PERIOD), (False, 4.6 * PERIOD)):
-        d_edge = fits.edge_time(time_axis, cols["v(d2)"], level, after, rising=rising)
-        db_edge = fits.edge_time(time_axis, cols["v(db2)"], level, after, rising=not rising)
-        edge = fits.edge_time(time_axis, cols["v(clk)"], level, min(d_edge, db_edge) - PERIOD / 2,
-                              rising=False)
-        delays.append((d_edge + db_edge) / 2 - edge)
-    if max(delays) > PERIOD / 2:
-        raise MeasurementError(f"retime delay {max(delays) * 1e9:.2f} ns is past half a period")
-    return float(np.mean(delays))
+    delays = {}
+    for dac in "120":
+        wave = cols[f"dac{dac}"]
+        settled = [float(np.interp(t * PERIOD, time_axis, wave)) for t in (2.4, 5.4, 7.9)]
+        if not (settled[1] - settled[0]) * (settled[2] - settled[1]) < 0:
+            raise MeasurementError(f"DAC{dac} current does not step back and forth with the code")
+        times = []
+        for after, before, final in ((2.4, settled[0], settled[1]), (5.4, settled[1], settled[2])):
+            sign = np.sign(final - before)
+            step = fits.edge_time(time_axis, sign * wave, sign * (before + final) / 2, after * PERIOD)
+            edge = fits.edge_time(time_axis, cols["v(clk)"], level, step - PERIOD / 2, rising=False)
+            times.append(step - edge)
+        delays[dac] = float(np.mean(times))
+        if delays[dac] > PERIOD / 2:
+            raise MeasurementError(f"DAC{dac} current steps {delays[dac] * 1e9:.2f} ns after the edge")
+    return delays
 
 
 def quantizer_ops(v_thr):
@@ -432,7 +439,8 @@ def extract(folder=None, header=None, netlist=None, sample_mismatch=None, dac_er
         "pole2": amps["pole2"],
         "sh_gain": sh["sh_gain"], "sh_tau": sh["sh_tau"], "sh_delay": sh["sh_delay"],
         "trip0": trips[0], "trip1": trips[1], "trip2": trips[2],
-        "cmp_delay": quant["cmp_delay"], "cmp_pole": quant["cmp_pole"], "dac_delay": dac_delay,
+        "cmp_delay": quant["cmp_delay"], "cmp_pole": quant["cmp_pole"],
+        "dac1_delay": dac_delay["1"], "dac2_delay": dac_delay["2"], "dac0_delay": dac_delay["0"],
         "noise_rms": density * math.sqrt(0.5 / PERIOD),
         "watch_count": int(coeffs["figures"]["watch_count"]),
     }
@@ -465,7 +473,8 @@ def extract(folder=None, header=None, netlist=None, sample_mismatch=None, dac_er
         "offsets_after_mv": [1e3 * x for x in quant["residual"]],
         "trim_steps_mv": [1e3 * x for x in quant["trim_steps"]],
         "cmp_delay_ns": quant["cmp_delay"] * 1e9, "cmp_pole_mhz": quant["cmp_pole"] / 1e6,
-        "retime_delay_ns": dac_delay * 1e9,
+        "dac1_delay_ns": dac_delay["1"] * 1e9, "dac2_delay_ns": dac_delay["2"] * 1e9,
+        "dac0_delay_ns": dac_delay["0"] * 1e9,
         "sigma_dac1_pct": 100 * dac["sigma_dac1"], "sigma_dac2_pct": 100 * dac["sigma_dac2"],
         "sigma_dac0_pct": 100 * dac["sigma_dac0"],
         "i_dac1_ua": dac["i_dac1"] * 1e6, "i_dac2_ua": dac["i_dac2"] * 1e6,

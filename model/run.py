@@ -26,7 +26,8 @@ NAMES = (
     "e_dac1_0", "e_dac1_1", "e_dac1_2", "e_dac2_0", "e_dac2_1", "e_dac2_2",
     "e_dac0_0", "e_dac0_1", "e_dac0_2",
     "gain1", "gbw1", "gain2", "pole2", "sh_gain", "sh_tau", "sh_delay",
-    "trip0", "trip1", "trip2", "cmp_delay", "cmp_pole", "dac_delay", "noise_rms", "watch_count",
+    "trip0", "trip1", "trip2", "cmp_delay", "cmp_pole", "dac1_delay", "dac2_delay", "dac0_delay",
+    "noise_rms", "watch_count",
 )
 
 
@@ -99,7 +100,8 @@ def design_params():
         "pole2": 1.0 / (2 * math.pi * loop["tau_int2"] * PERIOD),
         "sh_gain": 1.0, "sh_tau": loop["tau_sh"] * PERIOD, "sh_delay": 0.0,
         "trip0": -val["v_thr"], "trip1": 0.0, "trip2": val["v_thr"],
-        "cmp_delay": 3e-9, "cmp_pole": 1e12, "dac_delay": 0.0, "noise_rms": 0.0,
+        "cmp_delay": 3e-9, "cmp_pole": 1e12, "dac1_delay": 0.0, "dac2_delay": 0.0, "dac0_delay": 0.0,
+        "noise_rms": 0.0,
         "watch_count": values["figures"]["watch_count"],
     }
 

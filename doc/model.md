@@ -16,7 +16,7 @@ integrator cell, or a wrong DAC or bias current, moves the model's figures.
 | DAC0 and R_0 | The DAC0 voltage across R_0 settles with R_0*C_0 and reaches y through C_0 |
 | S/H | The master holds sh_gain times y at the sampling edge (sh_gain read a period later, with the charge of the opening slave switch); the slave closes sh_delay later and settles with sh_tau until the falling edge |
 | Quantizer | Three comparators with their own trip points (thresholds, offsets and the trim the calibration leaves), each seeing y through the preamp pole cmp_pole; a decision later than half a period leaves the previous code |
-| Retime and DACs | NRZ codes switch dac_delay after the falling edge, 1.5 periods after sampling; each DAC has three units with their own errors |
+| Retime and DACs | NRZ codes reach each DAC's output current its own delay after the falling edge, 1.5 periods after sampling; each DAC has three units with their own errors |
 | Noise | A seeded Gaussian sequence at the INT1 input, one value a period, sized from the in-band density of `.noise` |
 | Overload watch | WATCH_COUNT end codes (000 or 111) in a row reset INT2 and the S/H for one period, as the logic does in RUN |
 
@@ -39,7 +39,7 @@ second time.
 | `quant.sp` | ten operating points and one `.ac` | trip points, offsets in calibration, trim and half steps, preamp pole |
 | `qdelay.sp` | transient | comparator 1 delay at 1 mV overdrive |
 | `dac` (written by `params.py`) | four operating points, 8 sets drawn with mismatch | unit currents of DAC1, DAC2 and DAC0, unit sigma |
-| `retime.sp` | transient | falling clock edge to the DAC switch lines |
+| `retime.sp` | transient of the retime driving DAC1, DAC2 and DAC0 | falling clock edge to the middle of each DAC's current step |
 
 Each trip point is the zero of the preamp output with the latch precharged, found from
 two operating points 4 mV apart, so the latch's own offset (divided by the preamp
