@@ -499,8 +499,12 @@ which is shared, so they scatter by about 10 %.
   35.9 k and 45.9 k on samples 1 and 2 against 42.3 k nominal, which moved the tuned
   bank code from 6 to 5 and 7 (`rms_agreement_pct` 23.1 % on sample 1). Each resistor
   is now read as the change of the voltage across it over the change of its current,
-  which gives 42.1 k and 42.3 k. The model still reads 10.4 % and 7.1 % (tt) and
-  16.9 % and 4.0 % (ss_cold) under the transistors, each time low: a regression of
-  y[n+1] on y, x1 and the codes gives the transistors an S/H path about 6 % stronger
-  than C_a/C2 and the model, and at ss_cold an x1 path 15 % stronger. The cause is not
-  found yet.
+  which gives 42.1 k and 42.3 k.
+- **Model RMS y 9 to 14 % under the transistors.** With the fixes above and each DAC's
+  current step timed from the retime edge (0.30 ns at tt), the model run again on the
+  stored transistor records of `mod_dc` reads 10.8 % and 10.2 % (tt, samples 1 and 2)
+  and 14.3 % and 9.2 % (ss_cold), each time low. A regression of y[n+1] on y, x1 and
+  the codes gives the transistors an S/H path about 6 % stronger than the model's, and
+  at ss_cold an x1 path 15 % stronger. Within a period, the transistors' y follows the
+  S/H step and the DAC steps about 1 ns later than the model's. The cause is not found
+  yet, and the row stands with under 1 % of margin at ss_cold.
