@@ -624,3 +624,19 @@ levels, so the row stays pending with this figure.
   transistors at tt, and the model without the watch never comes back at all. The
   `overload_recovery` row reads the model's pessimistic figure and misses its 50
   cycles until the model limits its outputs.
+
+- **Resistors read 15 % off under mismatch.** Each resistor was read as the 20 mV
+  drive over the change of its current, with the capacitors shorted. Under mismatch at
+  ss_cold the summing nodes' common mode moved by 3 mV over the sweep, and R_in read
+  35.9 k and 45.9 k on samples 1 and 2 against 42.3 k nominal, which moved the tuned
+  bank code from 6 to 5 and 7 (`rms_agreement_pct` 23.1 % on sample 1). Each resistor
+  is now read as the change of the voltage across it over the change of its current,
+  which gives 42.1 k and 42.3 k.
+- **Model RMS y 9 to 14 % under the transistors.** With the fixes above and each DAC's
+  current step timed from the retime edge (0.30 ns at tt), the model run again on the
+  stored transistor records of `mod_dc` reads 10.8 % and 10.2 % (tt, samples 1 and 2)
+  and 14.3 % and 9.2 % (ss_cold), each time low. A regression of y[n+1] on y, x1 and
+  the codes gives the transistors an S/H path about 6 % stronger than the model's, and
+  at ss_cold an x1 path 15 % stronger. Within a period, the transistors' y follows the
+  S/H step and the DAC steps about 1 ns later than the model's. The cause is not found
+  yet, and the row stands with under 1 % of margin at ss_cold.
