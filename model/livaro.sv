@@ -24,6 +24,9 @@ module livaro_model;
   // INT1 input noise, rms a cycle at the input
   real noise_rms;
 
+  // op-amp output swing, differential, and the integrator outputs at the release
+  real swing, x1_init, y_init;
+
   // stimulus: components that add, each active over its own cycles
   integer parts;
   integer part_kind[0:63];
@@ -112,7 +115,9 @@ module livaro_model;
     need("sh_gain", sh_gain); need("sh_tau", sh_tau); need("sh_delay", sh_delay);
     need("trip0", trip[0]); need("trip1", trip[1]); need("trip2", trip[2]);
     need("cmp_delay", cmp_delay); need("cmp_pole", cmp_pole); need("dac1_delay", dac1_delay); need("dac2_delay", dac2_delay);
-    need("dac0_delay", dac0_delay); need("noise_rms", noise_rms);
+    need("dac0_delay", dac0_delay); need("noise_rms", noise_rms); need("swing", swing);
+    if (!$value$plusargs("x1_init=%f", x1_init)) x1_init = 0.0;
+    if (!$value$plusargs("y_init=%f", y_init)) y_init = 0.0;
 
     // read the stimulus: kind start stop level freq phase, one component a line
     fd_stim = $fopen(stim_file, "r");
@@ -128,9 +133,16 @@ module livaro_model;
     fd_rec = $fopen(rec_file, "w");
     if (fd_rec == 0) $fatal(1, "livaro_model: cannot open the record");
 
-    // start from the release: capacitors empty, DACs driven by the decisions on y = 0
+    // Start from the release with the integrator outputs where the reset switches left
+    // them (zero unless given), S/H and DAC0 empty, the DACs on the decisions on y = 0.
     h = period / steps;
-    q1 = 0.0; x1 = 0.0; q2 = 0.0; y = 0.0; y_cmp = 0.0; k0 = 0.0; sh = 0.0; master = 0.0;
+    c_sum = c2 + c_a + c_0;
+    k0 = 0.0; sh = 0.0; master = 0.0;
+    x1 = x1_init;
+    q1 = -x1 * c1 * (1.0 + gain1) / gain1;
+    y = y_init;
+    y_cmp = y;
+    q2 = -y * (c_sum + gain2 * c2) / gain2;
     code_prev1 = decide(0.0);
     code_prev2 = code_prev1;
     d_lin_prev1 = 0.0;
@@ -138,7 +150,6 @@ module livaro_model;
     end_run = 0;
     watch = 0;
     reset2 = 0;
-    c_sum = c2 + c_a + c_0;
 
     // The release falls on a retime edge, half a period before the first sampling edge,
     // so the run opens with the hold half of period -1.
@@ -199,6 +210,7 @@ module livaro_model;
         // INT1 op-amp, one pole, settles towards -A*v1 at its GBW
         x1_target = -gain1 / (1.0 + gain1) * q1 / c1;
         x1 = x1_target + (x1 - x1_target) * $exp(-h * 2.0 * PI * gbw1 * (1.0 + gain1) / gain1);
+        x1 = x1 > swing ? swing : (x1 < -swing ? -swing : x1);
 
         // DAC0 voltage across R_0, coupled into INT2 through C_0
         k0 = i_k0 * r_0 + (k0 - i_k0 * r_0) * $exp(-h / (r_0 * c_0));
@@ -217,6 +229,7 @@ module livaro_model;
         // INT2 output settles at its loaded closed-loop pole
         y_target = -gain2 * (q2 + c_a * sh + c_0 * k0) / (c_sum + gain2 * c2);
         y = y_target + (y - y_target) * $exp(-h * 2.0 * PI * pole2);
+        y = y > swing ? swing : (y < -swing ? -swing : y);
 
         // a watch reset shorts C2
         if (reset2 != 0) begin

@@ -93,8 +93,10 @@ def main():
         raise MeasurementError(f"ngspice failed (exit {proc.returncode}):\n"
                                + "\n".join((text + proc.stderr).splitlines()[-20:]))
     log_text = (folder / "mod_dc.log").read_text()
+    release = {}
     for name in ("x1_release_mv", "y_release_mv"):
-        print(f"{name} = {extraction.printed(log_text, name):.4f}")
+        release[name] = extraction.printed(log_text, name)
+        print(f"{name} = {release[name]:.4f}")
     dc_post.main(["--record", "mod_dc.txt", "--input", str(DC_INPUT)])
     y_transistors = y_at_edges(folder, vdd)
 
@@ -103,8 +105,11 @@ def main():
                                 dac_errors="sample", comparators="calibrated")
     # The transient transistor run is noiseless, so the model runs without its
     # integrator noise for this comparison.
+    # The reset switches leave the integrator outputs off zero by up to a few hundred
+    # mV at ss_cold, so the model starts where the transistors were at the release.
+    start = {"x1": 1e-3 * release["x1_release_mv"], "y": 1e-3 * release["y_release_mv"]}
     record = run.simulate({**values, "noise_rms": 0.0}, run.dc(DC_INPUT), LENGTH, MODEL_SEED,
-                          folder=folder / "model")
+                          folder=folder / "model", start=start)
     np.savetxt(folder / "y_compare.txt", np.column_stack([y_transistors, record["y"]]),
                header="y_transistors y_model", fmt="%.6e")
     rms_t = np.sqrt(np.mean(y_transistors ** 2))

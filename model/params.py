@@ -381,6 +381,16 @@ def dacs(runner, sets=DAC_SETS):
     return out
 
 
+def output_swing(vdd):
+    """Differential output swing of the integrator op-amps.
+
+    This one is estimated, not simulated: each output stage reaches within about 50 mV
+    of either rail, as the transistor overload record at tt shows (y at 1.7 V
+    differential on a 1.8 V supply).
+    """
+    return vdd - 0.1
+
+
 def extract(folder=None, header=None, netlist=None, sample_mismatch=None, dac_errors="3sigma",
             comparators="calibrated"):
     """Every parameter of the model at the corner of the sign-off run.
@@ -442,6 +452,7 @@ def extract(folder=None, header=None, netlist=None, sample_mismatch=None, dac_er
         "cmp_delay": quant["cmp_delay"], "cmp_pole": quant["cmp_pole"],
         "dac1_delay": dac_delay["1"], "dac2_delay": dac_delay["2"], "dac0_delay": dac_delay["0"],
         "noise_rms": density * math.sqrt(0.5 / PERIOD),
+        "swing": output_swing(vdd),
         "watch_count": int(coeffs["figures"]["watch_count"]),
     }
     for dac_name in "120":

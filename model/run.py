@@ -27,7 +27,7 @@ NAMES = (
     "e_dac0_0", "e_dac0_1", "e_dac0_2",
     "gain1", "gbw1", "gain2", "pole2", "sh_gain", "sh_tau", "sh_delay",
     "trip0", "trip1", "trip2", "cmp_delay", "cmp_pole", "dac1_delay", "dac2_delay", "dac0_delay",
-    "noise_rms", "watch_count",
+    "noise_rms", "swing", "watch_count",
 )
 
 
@@ -101,7 +101,7 @@ def design_params():
         "sh_gain": 1.0, "sh_tau": loop["tau_sh"] * PERIOD, "sh_delay": 0.0,
         "trip0": -val["v_thr"], "trip1": 0.0, "trip2": val["v_thr"],
         "cmp_delay": 3e-9, "cmp_pole": 1e12, "dac1_delay": 0.0, "dac2_delay": 0.0, "dac0_delay": 0.0,
-        "noise_rms": 0.0,
+        "noise_rms": 0.0, "swing": 1.7,
         "watch_count": values["figures"]["watch_count"],
     }
 
@@ -146,7 +146,8 @@ def read_records(path, cycles):
     return data
 
 
-def simulate(params, stimulus, cycles, seed, folder="build/model", linear=False, steps=STEPS):
+def simulate(params, stimulus, cycles, seed, folder="build/model", linear=False, steps=STEPS,
+             start=None):
     """Run the model from the calibration release for cycles clock cycles.
 
     params: dict of model parameters (model.params.extract(...) or design_params()),
@@ -159,6 +160,8 @@ def simulate(params, stimulus, cycles, seed, folder="build/model", linear=False,
     linear: True replaces the comparators by a linear gain of 1/V_Q into the DACs
         (for the STF); the recorded codes are still the comparators' decisions.
     steps: integration sub-steps a clock period (even).
+    start: optional dict with x1 and y, the integrator outputs at the release in V
+        differential (both zero when not given).
 
     Returns a dict of numpy arrays, one value a cycle: code (quantizer level in full
     scale, -1 to 1), y (INT2 output at the sampling instant, V differential), x1
@@ -169,7 +172,7 @@ def simulate(params, stimulus, cycles, seed, folder="build/model", linear=False,
         raise MeasurementError(f"model parameters missing: {', '.join(missing)}")
     if cycles < 1 or steps < 2 or steps % 2:
         raise MeasurementError("cycles must be positive and steps even")
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     image = compile_model(folder)
     stim = folder / "stimulus.txt"
     record = folder / "record.txt"
@@ -180,6 +183,8 @@ def simulate(params, stimulus, cycles, seed, folder="build/model", linear=False,
     args += [f"+watch_count={int(params['watch_count'])}", f"+cycles={int(cycles)}",
              f"+seed={int(seed)}", f"+linear={1 if linear else 0}", f"+steps={int(steps)}",
              f"+stimulus={stim.resolve()}", f"+record={record.resolve()}"]
+    if start:
+        args += [f"+x1_init={float(start['x1']):.9g}", f"+y_init={float(start['y']):.9g}"]
     run = subprocess.run(["vvp", "-n", str(image), *args], capture_output=True, text=True,
                          check=False, cwd=folder)
     if run.returncode != 0 or "livaro_model:" in run.stdout:
