@@ -593,6 +593,25 @@ levels, so the row stays pending with this figure.
   this and the bank reads, `rms_agreement_pct` at tt went from 16.4 % and 6.6 % to
   6.4 % and 1.0 % on samples 1 and 2.
 
+- **Resistors read 15 % off under mismatch.** Each resistor was read as the 20 mV
+  drive over the change of its current, with the capacitors shorted. Under mismatch at
+  ss_cold the summing nodes' common mode moved by 3 mV over the sweep, and R_in read
+  35.9 k and 45.9 k on samples 1 and 2 against 42.3 k nominal, which moved the tuned
+  bank code from 6 to 5 and 7 (`rms_agreement_pct` 23.1 % on sample 1). Each resistor
+  is now read as the change of the voltage across it over the change of its current,
+  which gives 42.1 k and 42.3 k.
+- **Model RMS y 9 to 14 % under the transistors.** With the fixes above and each DAC's
+  current step timed from the retime edge (0.30 ns at tt), the model run again on the
+  stored transistor records of `mod_dc` reads 10.8 % and 10.2 % (tt, samples 1 and 2)
+  and 14.3 % and 9.2 % (ss_cold), each time low. A regression of y[n+1] on y, x1 and
+  the codes gives the transistors an S/H path about 6 % stronger than the model's, and
+  at ss_cold an x1 path 15 % stronger. Within a period, the transistors' y follows the
+  S/H step and the DAC steps about 1 ns later than the model's. Part of it was the
+  start: the reset switches leave x1 and y off zero at the release (at ss_cold about
+  -110 mV and +170 to +250 mV differential), which the model did not see. Started from
+  the transistors' release state, the model reads 4.2 % at tt and 11.4 % and 0.8 % at
+  ss_cold on the same records (from 11.4 %, 19.2 % and 15.2 %).
+
 ## Overload recovery
 
 - **In-band error too noisy to judge.** A sinc-squared filter of 31 taps left a clean
@@ -622,21 +641,7 @@ levels, so the row stays pending with this figure.
   differential, where the transistors clip near 1.7 V. The charge left on C1 takes the
   model 55 to 61 cycles to work off at the four corners, against 39 on the
   transistors at tt, and the model without the watch never comes back at all. The
-  `overload_recovery` row reads the model's pessimistic figure and misses its 50
-  cycles until the model limits its outputs.
-
-- **Resistors read 15 % off under mismatch.** Each resistor was read as the 20 mV
-  drive over the change of its current, with the capacitors shorted. Under mismatch at
-  ss_cold the summing nodes' common mode moved by 3 mV over the sweep, and R_in read
-  35.9 k and 45.9 k on samples 1 and 2 against 42.3 k nominal, which moved the tuned
-  bank code from 6 to 5 and 7 (`rms_agreement_pct` 23.1 % on sample 1). Each resistor
-  is now read as the change of the voltage across it over the change of its current,
-  which gives 42.1 k and 42.3 k.
-- **Model RMS y 9 to 14 % under the transistors.** With the fixes above and each DAC's
-  current step timed from the retime edge (0.30 ns at tt), the model run again on the
-  stored transistor records of `mod_dc` reads 10.8 % and 10.2 % (tt, samples 1 and 2)
-  and 14.3 % and 9.2 % (ss_cold), each time low. A regression of y[n+1] on y, x1 and
-  the codes gives the transistors an S/H path about 6 % stronger than the model's, and
-  at ss_cold an x1 path 15 % stronger. Within a period, the transistors' y follows the
-  S/H step and the DAC steps about 1 ns later than the model's. The cause is not found
-  yet, and the row stands with under 1 % of margin at ss_cold.
+  `overload_recovery` row read the model's pessimistic figure and missed its 50
+  cycles. The model now limits x1 and y to the op-amp swing (VDD less 0.1 V
+  differential, an estimate from the transistor record), and recovers in 42 to 43
+  cycles at the four corners.

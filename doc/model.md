@@ -19,6 +19,7 @@ integrator cell, or a wrong DAC or bias current, moves the model's figures.
 | Retime and DACs | NRZ codes reach each DAC's output current its own delay after the falling edge, 1.5 periods after sampling; each DAC has three units with their own errors |
 | Noise | A seeded Gaussian sequence at the INT1 input, one value a period, sized from the in-band density of `.noise` |
 | Overload watch | WATCH_COUNT end codes (000 or 111) in a row reset INT2 and the S/H for one period, as the logic does in RUN |
+| Output swing | x1 and y are limited to VDD less 0.1 V differential; past it the summing nodes leave virtual ground and the charge on C1 and C2 stops growing |
 
 The bank code of the loop capacitors is the one that the search of `design/rcbank.py`
 picks for the corner's raw R*C, read from R_in and C1 as built. The capacitors are read
@@ -40,6 +41,10 @@ second time.
 | `qdelay.sp` | transient | comparator 1 delay at 1 mV overdrive |
 | `dac` (written by `params.py`) | four operating points, 8 sets drawn with mismatch | unit currents of DAC1, DAC2 and DAC0, unit sigma |
 | `retime.sp` | transient of the retime driving DAC1, DAC2 and DAC0 | falling clock edge to the middle of each DAC's current step |
+
+The output swing is the one parameter that is estimated rather than simulated: the
+op-amp outputs reach within about 50 mV of either rail, as the transistor overload
+record at tt shows (y at 1.7 V differential on a 1.8 V supply).
 
 Each trip point is the zero of the preamp output with the latch precharged, found from
 two operating points 4 mV apart, so the latch's own offset (divided by the preamp
@@ -67,6 +72,9 @@ own cycles, so an overload burst followed by a tone is two parts.
 
 `mod_dc` runs the transistors with the logic and then the model with the parameters of
 the same corner and sample from the same release, and prints `rms_agreement_pct`. The
+reset switches leave x1 and y off zero at the release (at ss_cold by about -110 mV
+and +200 mV differential), so the model starts from the x1 and y that the transistor
+run prints at that instant. The
 transient transistor run is noiseless, so the model runs without its noise there.
 
 The picture below compares y at the sampling edges of the transistors and of the model
