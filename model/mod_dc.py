@@ -24,6 +24,7 @@ DC_INPUT = 0.125
 LENGTH = 200
 CLOCK_DELAY = 1e-9
 MODEL_SEED = 20261220
+MODEL_RUNS = 8
 
 
 def log(text):
@@ -103,20 +104,24 @@ def main():
     # model with the parameters of this corner and sample
     values = extraction.extract(folder=folder / "params", sample_mismatch=True,
                                 dac_errors="sample", comparators="calibrated")
-    # The transient transistor run is noiseless, so the model runs without its
-    # integrator noise for this comparison.
-    # The reset switches leave the integrator outputs off zero by up to a few hundred
-    # mV at ss_cold, so the model starts where the transistors were at the release.
+    # The reset switches can leave the integrator outputs off zero at the release, so
+    # the model starts where the transistors were at that instant.
     start = {"x1": 1e-3 * release["x1_release_mv"], "y": 1e-3 * release["y_release_mv"]}
-    record = run.simulate({**values, "noise_rms": 0.0}, run.dc(DC_INPUT), LENGTH, MODEL_SEED,
-                          folder=folder / "model", start=start)
-    np.savetxt(folder / "y_compare.txt", np.column_stack([y_transistors, record["y"]]),
+
+    # The RMS of y over 200 cycles of this limit cycle moves by about 5 % from one run
+    # to the next with the smallest change, so the model's figure pools MODEL_RUNS runs,
+    # each with its integrator noise from .noise under its own fixed seed.
+    records = [run.simulate(values, run.dc(DC_INPUT), LENGTH, MODEL_SEED + k,
+                            folder=folder / "model", start=start) for k in range(MODEL_RUNS)]
+    y_model = np.concatenate([record["y"] for record in records])
+    np.savetxt(folder / "y_compare.txt", np.column_stack([y_transistors, records[0]["y"]]),
                header="y_transistors y_model", fmt="%.6e")
     rms_t = np.sqrt(np.mean(y_transistors ** 2))
-    rms_m = np.sqrt(np.mean(record["y"] ** 2))
-    log(f"RMS y over {LENGTH} cycles: transistors {1e3 * rms_t:.2f} mV, model {1e3 * rms_m:.2f} mV; "
-        f"mean code: model {np.mean(record['code']):+.4f}")
-    print(f"rms_agreement_pct = {fits.rms_agreement_pct(record['y'], y_transistors):.2f}")
+    rms_m = np.sqrt(np.mean(y_model ** 2))
+    log(f"RMS y over {LENGTH} cycles: transistors {1e3 * rms_t:.2f} mV, model {1e3 * rms_m:.2f} mV "
+        f"over {MODEL_RUNS} runs; mean code: model {np.mean(records[0]['code']):+.4f}")
+    agreement = fits.rms_agreement_pct(y_model, np.tile(y_transistors, MODEL_RUNS))
+    print(f"rms_agreement_pct = {agreement:.2f}")
     return 0
 
 

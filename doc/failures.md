@@ -153,6 +153,14 @@ Each entry is a failure met while designing Livaro, with its cause and its fix.
   even `{16}`, reorders ngspice's fixed-seed draws, so the same sizes gave 2.11 instead
   of 2.27 mV over the ten samples. Samples are compared between runs of the same netlist.
 
+- **Integrators 110 mV off at the release at ss_cold.** The standard-Vt reset
+  switches of INT1 and INT2 sit at mid-rail, where at 1.7 V and -40 C both devices are
+  nearly off (tens of kohm). The input current through that resistance left x1 at
+  -110 mV and y at +170 to +250 mV differential when the loop was released, where tt
+  gave 15 mV; R5 had been checked at tt only. The reset switches are now lvt, with the
+  pmos at its shortest l of 0.35 um: x1 within 13 mV and y within 14 mV of zero at
+  every corner (`mod_dc`, two samples each).
+
 ## Quantizer
 
 - **Threshold drift after a large step in y.** The taps swing 0.45 V and kicked the
@@ -611,6 +619,13 @@ levels, so the row stays pending with this figure.
   -110 mV and +170 to +250 mV differential), which the model did not see. Started from
   the transistors' release state, the model reads 4.2 % at tt and 11.4 % and 0.8 % at
   ss_cold on the same records (from 11.4 %, 19.2 % and 15.2 %).
+
+- **Model agreement scattered by 15 %.** With the start state fixed, single noiseless
+  model runs still read 1.3 to 15.2 % from the transistors over the eight `mod_dc` runs
+  at the four corners, the model sometimes high and sometimes low. The RMS of 200
+  cycles of the loop's limit cycle moves by about 5 % between runs that differ only in
+  the noise seed. The model's figure now pools eight runs with the integrator noise of
+  `.noise`, each under its own fixed seed, which reads 0.6 to 9.5 % on the same records.
 
 ## Overload recovery
 

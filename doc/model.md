@@ -72,10 +72,12 @@ own cycles, so an overload burst followed by a tone is two parts.
 
 `mod_dc` runs the transistors with the logic and then the model with the parameters of
 the same corner and sample from the same release, and prints `rms_agreement_pct`. The
-reset switches leave x1 and y off zero at the release (at ss_cold by about -110 mV
-and +200 mV differential), so the model starts from the x1 and y that the transistor
-run prints at that instant. The
-transient transistor run is noiseless, so the model runs without its noise there.
+model starts from the x1 and y that the transistor run prints at the release, where
+the reset switches leave them (within 13 mV of zero differential at every corner since
+the switches are lvt; before, about -110 mV and +200 mV at ss_cold). The RMS of y over
+200 cycles of the loop's limit cycle moves by about 5 % from one run to the next with
+the smallest change of a parameter, so the model's figure pools eight runs, each with
+its integrator noise under its own fixed seed.
 
 The picture below compares y at the sampling edges of the transistors and of the model
 at tt, mismatch sample 1 (the `mod_dc` testbench of revision 76115d7, the schematic
