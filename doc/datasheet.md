@@ -157,10 +157,9 @@ again after the burst while INT1 gives back the charge that it collected, becaus
 watch does not reset INT1.
 
 Compare the rows `overload_recovery` and `overload_recovery_tran` under "Results".
-The model's integrators have no output limits, so during the burst its INT1 collects
-several times the charge that the clipped circuit can hold, and the model takes
-longer to recover than the transistors. The model's figure is therefore an upper
-bound, and without the watch the model does not come back at all.
+The model limits its integrator outputs to the op-amp swing, as the circuit clips,
+and recovers within a few cycles of the transistors' figure at tt. Without the watch
+the model does not come back.
 
 ## Results
 
@@ -339,7 +338,16 @@ input whose density is INT1's input-referred density from `.noise`, averaged ove
 10 kHz to 2 MHz. The noise of INT2, the S/H and the comparators is not in the model,
 because it enters after the first integrator and is shaped by the loop.
 
-The model's integrators and S/H have no output swing limits. In normal operation the
-states stay well inside the amplifiers' swing, but beyond full scale the model's
-states grow where the circuit's clip, so its overload recovery is slower than the
-transistors' (see "Overload").
+The model limits x1 and y to the op-amp swing, VDD less 0.1 V differential. This
+limit is estimated from the transistor overload record rather than simulated, and it
+acts only beyond full scale.
+
+The parameters that follow the mismatch sample of a run are the comparators' trip
+points and offsets and the DAC unit errors, and to a small degree the op-amp gains,
+the INT2 pole and the S/H gain. The resistor and capacitor values, the bank code, the
+delays and the noise do not follow it. The block testbenches draw their own devices
+with the sample's seed, so a sample's model parameters share the statistics of the
+modulator testbench's sample but not its exact offsets. For the `model_agreement` row
+the model starts from the integrator outputs that the transistor run prints at the
+release and pools eight runs with its integrator noise, because the RMS of 200 cycles
+of the loop's limit cycle moves by about 5 % between runs that differ only in a seed.
