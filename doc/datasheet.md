@@ -310,11 +310,14 @@ Printed by `dac_check` at tt, ss_hot, ss_cold, ff_cold in the run folder `livaro
 | `dac_check` | The three DACs and the bias at every code | every corner | cm_current_pct |
 | `retime_check` | The retime latches with q changing 0.15 ns and 7.0 ns after the edge | every corner | retime_errors, retime_delay_ps, skew_ps |
 | `bias_settle` | The bias and DACs after the supply ramp | every corner, 3 samples | bias_settle_us |
-| `qdelay` | The extracted quantizer, trip points and delay at 1 mV overdrive | every corner | delay_ns |
+| `qdelay` (in `signoff/quantizer.toml`) | The extracted quantizer, trip points and delay at 1 mV overdrive, each decision read 12 ns after its edge | every corner | delay_ns |
 | `rctune` | The RC replica with the logic through d_cosim | every corner, 10 samples | rc_residual_pct |
 | `cal` | The extracted quantizer with the logic, trip points searched before and after calibration | every corner, 10 samples | offset_before_mv, offset_after_mv, cal_cycles |
 | `mod_sine` | The whole modulator with the logic, -3 dBFS at 625 kHz, 512 cycles from the release | tt | sndr_db, power_mw |
-| `mod_dc` | The whole modulator with the logic after the supply ramp, DC at 1/8 of full scale | every corner, 3 samples | dc_error_pct, startup_us |
+| `mod_dc` | The whole modulator with the logic after the supply ramp, DC at 1/8 of full scale, then the model with the parameters of the same corner and sample | every corner, 3 samples | dc_error_pct, startup_us, rms_agreement_pct |
+| `model` | The parameter extraction at the corner, then the model: -3 dBFS tone with 3-sigma DAC units and `.noise` integrator noise, and the STF | every corner | sndr_db, stf_peak_db |
+| `logic` | The calibration logic around the quantizer model in Icarus, and its reset test | one run | failures, unknown_outputs |
+| `flow` | The calibration logic through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners with a 5 % derate | one run | violations, worst_slack_ns |
 | `overload` | The model, +6 dBFS DC bursts of both signs, then a -6 dBFS tone | every corner | recovery_cycles, watch_resets |
 | `overload_tran` (`make overload`, outside CI) | The whole modulator with the logic, the same burst of the positive sign after the supply ramp and calibration | tt | recovery_cycles, watch_resets |
 | `watch` | The sampled loop with the watch, valid inputs up to -3 dBFS | one run | valid_input_resets |
