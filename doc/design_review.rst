@@ -25,7 +25,8 @@ and corner they come from; a row that no run covers yet says so.
      - Resonator g through R_g moves the NTF zeros to their optimum. The sndr row stays
        binding and pending with its best figure.
      - ``make design`` prints the ideal SQNR of NTF_new at -3 dBFS: 46.1 dB (design).
-       The sndr row needs the model, which is not built yet.
+       ``model`` (real-number model, every corner, CI run): sndr 42.5 to 46.2 dB
+       against 52 dB, pending with the three attempts of R40 (best 47.2 dB, design).
    * - R2
      - RC spread of 0.74x to 1.33x moves k1, k2, g and b1 and puts an NTF pole at
        the unit circle.
@@ -64,7 +65,9 @@ and corner they come from; a row that no run covers yet says so.
        threshold taps, on a falling clock edge, so the first DAC code comes from a
        conversion.
      - ``mod_dc`` prints the integrator outputs at the release: x1 within 16 mV and
-       y within 36 mV of zero differential at tt over three samples (schematic).
+       y within 36 mV of zero differential at tt over three samples (schematic); at
+       ss_cold they were -110 mV and up to +250 mV until the reset switches became lvt
+       (R43), and are now within 13 and 14 mV at every corner.
        ``mod_dc`` and ``mod_sine`` start their records at the release.
    * - R6
      - A one-polarity DAC sinks 1.5 units a side through R_in and moves the summing
@@ -112,7 +115,11 @@ and corner they come from; a row that no run covers yet says so.
      - Overload can lock the loop.
      - medium
      - The logic resets INT2 and the S/H after a run of end codes (see R13 for the count).
-     - The recovery testbench at +6 dBFS is not built yet.
+     - ``overload`` (model, every corner): +6 dBFS DC bursts of both signs for 50
+       cycles, then -6 dBFS at 625 kHz; back within 1 % of full scale in band after 42
+       to 43 cycles (limit 50) with 6 watch resets; without the watch the model does
+       not come back. ``make overload`` (transistors with the extracted quantizer, tt,
+       outside CI): 39 cycles, 7 watch resets.
    * - R12
      - Whole-circuit runs take 1.2 s a cycle.
      - medium
@@ -130,7 +137,9 @@ and corner they come from; a row that no run covers yet says so.
      - ``make design`` prints the longest run (6) and the count (9). The ``watch`` row
        (watch_valid_inputs) runs the sampled loop with the watch on those inputs: 0
        resets (design). ``tests/test_watch.py`` shows a count of four resetting a valid
-       input. The model, which must carry the same watch, is not built yet.
+       input. The model carries the same watch (``overload``, R11). The ``logic``
+       testbench reads one rst2 pulse for 9 end codes (000, 111 or mixed), none for 8
+       or with a valid code inside the run, and two for 18: 0 failures.
    * - R14
      - The out-of-band gain that gives the best SQNR (2.1) is unstable for slow -3 dBFS
        tones and for DC inputs from 0.72 of full scale.
@@ -462,3 +471,47 @@ and corner they come from; a row that no run covers yet says so.
      - The INT1 scale is rounded to two digits and the chaotic run figures are only
        logged; the Python packages are pinned.
      - ``make design`` on this machine and the ``[[rebuilt]]`` rows of the sign-off.
+   * - R43
+     - The standard-Vt reset switches of INT1 and INT2 sit at mid-rail, where at 1.7 V
+       and -40 C both devices are nearly off, so the loop was released with x1 at
+       -110 mV and y at +170 to +250 mV differential at ss_cold (R5 had been checked
+       at tt only).
+     - medium
+     - The reset switches are lvt, the pmos at its shortest l of 0.35 um.
+     - ``mod_dc`` (``signoff sim``, two samples at each corner, before the CI run):
+       x1 within 13 mV and y within 14 mV of zero at the release at every corner;
+       main_dc at most 0.37 % (ff_cold).
+   * - R44
+     - The real-number model read its capacitors and resistors through the closed
+       integrator loops, which counts the op-amp's finite gain twice (C_a/C2 6 % low
+       at 10 MHz, resistors 15 % off under mismatch at ss_cold), and a single noiseless
+       model run of 200 cycles scatters by about 5 % in RMS from the smallest change.
+       ``model_agreement`` read up to 23 %.
+     - high
+     - Capacitors are read from their banks, resistors from the voltage across them,
+       the S/H gain after the slave opens; the model starts from the transistors'
+       release state and its figure pools eight runs with its integrator noise under
+       fixed seeds.
+     - ``mod_dc`` (two samples at each corner, the model re-run on the stored records):
+       0.6 to 9.5 % against 1.3 to 15.2 % for a single noiseless run. The CI run gives
+       the twelve runs (README).
+   * - R45
+     - The model's integrators had no output limits, so a +6 dBFS burst drove x1 to
+       5.5 V and y to 20 V and the model took 55 to 61 cycles to recover, where the
+       transistors take 39.
+     - medium
+     - x1 and y are limited to the op-amp swing, VDD less 0.1 V differential (an
+       estimate from the transistor record, said so in the model note).
+     - ``overload`` (model, every corner, ``signoff sim``): 42 to 43 cycles, 6 watch
+       resets; ``make overload`` (transistors, tt): 39 cycles, 7 watch resets.
+   * - R46
+     - The comparator decisions reach the logic 6 ns after the rising edge and are
+       taken on the falling edge; through an or4 at the first gate level they missed
+       setup at the slow corner by 0.09 ns with the 5 % derate. At 1.60 V the kit's
+       cells are slower at -40 C than at 100 C.
+     - medium
+     - The search loads the decision as the trial bit itself, so cmp enters at the last
+       gate; the flow repairs at ss, -40 C, 1.60 V and ff, -40 C, 1.95 V and also times
+       both at 100 C.
+     - ``flow`` (``signoff sim``): no violation, worst slack +0.097 ns (setup, ss
+       -40 C); ``logic``: 0 failures of 387 checks, no unknown output after reset.
