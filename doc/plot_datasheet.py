@@ -6,7 +6,6 @@ is ntf, offsets, recovery, sndr or spectrum."""
 
 import argparse
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -19,6 +18,8 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "doc"))
+from datasheet_tables import revision  # noqa: E402
 sys.path.insert(0, str(ROOT / "design"))
 from loop import Y, Loop  # noqa: E402
 from measure.recovery import THRESHOLD, burst_end, inband_error, recovery, tone_fit  # noqa: E402
@@ -31,19 +32,6 @@ DPI = 100
 SEED = 20261220
 TONE_LEVEL = 0.5
 SKIP = 64
-
-
-def revision():
-    """Short revision of HEAD, marked when files other than the generated pictures
-    and the datasheet differ from it."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                          capture_output=True, text=True, check=False).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
-                              ":!doc/*.png", ":!doc/datasheet.md"], cwd=ROOT,
-                             capture_output=True, text=True, check=False).stdout.strip()
-    if not head:
-        return "unknown revision"
-    return f"{head} with local changes" if changed else head
 
 
 def save(fig, ax, title, out):
