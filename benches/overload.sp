@@ -47,22 +47,22 @@ xdut vdd 0 inp inn clk iref vcm d2 d1 d0 q2 q1 q0
 * devices are present; xtrtol in the control section sets it to 2 (see the design
 * failures under "Testbench time" for what 2, 3 and 4 did to the trip points)
 .options method=trap xmu=0.4 chgtol=1e-13 klu
-* the stop time covers 200 cycles of calibration; the control section ends the run
-.tran 1n {trst+623*tclk} 0 3n
+* the stop time covers 200 cycles of calibration and the record; the control section ends the run
+.tran 1n {trst+863*tclk} 0 3n
 .csparam trst={trst}
 
 .control
 set num_threads=1
 set xtrtol=2
 
-* End the run 403 cycles after the calibration release
+* End the run 643 cycles after the calibration release
 stop when time > $&trst
 run
 let release_level = v(vdd)[length(time) - 1] / 2
 delete all
 stop when v(rst1) lt $&release_level
 resume
-let t_last = time[length(time) - 1] + 403 * 15.625n
+let t_last = time[length(time) - 1] + 643 * 15.625n
 delete all
 stop when time > $&t_last
 resume

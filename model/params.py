@@ -62,10 +62,12 @@ class Runner:
             self.nodes = {f"{{D{s}{k}}}": f"xq.xc{k}.d{s.lower()}" for s in "PN" for k in range(3)}
         self.seconds = 0.0
 
-    def deck(self, name, body, mismatch=False):
+    def deck(self, name, body, mismatch=False, nominal=False):
         includes = [f".include {self.header}"]
         if mismatch:
             includes.append(".param mc_mm_switch=1")
+        if nominal:
+            includes.append(".param mc_mm_switch=0")
         includes.append(f".include {self.netlist}")
         for cell in ("cells/values.spice", "cells/int1.spice", "cells/int2.spice", "cells/sh.spice"):
             includes.append(f".include {ROOT / cell}")
@@ -78,9 +80,10 @@ class Runner:
         path.write_text(text)
         return path
 
-    def run(self, name, body, mismatch=False):
-        """Run one deck; returns its log text, or raises when ngspice fails."""
-        deck = self.deck(name, body, mismatch)
+    def run(self, name, body, mismatch=False, nominal=False):
+        """Run one deck; returns its log text, or raises when ngspice fails. nominal
+        switches the mismatch off even where the header of a sample switches it on."""
+        deck = self.deck(name, body, mismatch, nominal)
         log_path = self.folder / f"{name}.log"
         start = os.times()
         proc = subprocess.run(["ngspice", "-b", "-o", log_path.name, deck.name], cwd=self.folder,
@@ -307,8 +310,15 @@ def quantizer(runner, mismatch, v_thr):
     freq, cols = runner.record("q_ac.txt")
     _, preamp_pole = fits.pole_frequency(freq, cols["pm"], 1e6)
 
-    body = (DECKS / "qdelay.sp").read_text().replace("{TRIP}", f"{trips[1] + 1e-3:.6g}")
-    runner.run("qdelay", body, mismatch=mismatch)
+    # The delay deck is a netlist of its own, so under mismatch it draws devices of its
+    # own, on which the sample's trip point can lie more than 1 mV away and the
+    # comparator then never decides. The delay is taken on the nominal comparator.
+    runner.run("quant", body, nominal=True)
+    low = preamp_outputs(folder / "q_run1a.txt")[1]
+    high = preamp_outputs(folder / "q_run1b.txt")[1]
+    delay_trip = fits.linear_zero(0.0, low, STEP_V, high)
+    body = (DECKS / "qdelay.sp").read_text().replace("{TRIP}", f"{delay_trip + 1e-3:.6g}")
+    runner.run("qdelay", body, nominal=True)
     time_axis, cols = runner.record("q_delay.txt")
     level = runner.vdd / 2
     edge = fits.edge_time(time_axis, cols["v(clk)"], level, 12.5e-9)
