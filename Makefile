@@ -78,7 +78,7 @@ flow:
 sndr-attempts:
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) design/sndr_attempts.py
 
-# Overload recovery on transistors at tt, outside CI (about 20 CPU minutes)
+# Overload recovery on transistors at tt, outside CI (about 21 CPU minutes)
 OVERLOAD_RUN ?= build/signoff/overload.sim.overload_tran
 overload: all
 	signoff sim sweeps/overload.toml overload_tran --corner tt --out $(OVERLOAD_RUN)

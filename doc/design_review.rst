@@ -119,7 +119,7 @@ and corner they come from; a row that no run covers yet says so.
        cycles, then -6 dBFS at 625 kHz; back within 1 % of full scale in band after 42
        to 43 cycles (limit 50) with 6 watch resets; without the watch the model does
        not come back. ``make overload`` (transistors with the extracted quantizer, tt,
-       outside CI): 39 cycles, 7 watch resets.
+       outside CI): 40 cycles, 7 watch resets.
    * - R12
      - Whole-circuit runs take 1.2 s a cycle.
      - medium
@@ -503,7 +503,7 @@ and corner they come from; a row that no run covers yet says so.
      - x1 and y are limited to the op-amp swing, VDD less 0.1 V differential (an
        estimate from the transistor record, said so in the model note).
      - ``overload`` (model, every corner, ``signoff sim``): 42 to 43 cycles, 6 watch
-       resets; ``make overload`` (transistors, tt): 39 cycles, 7 watch resets.
+       resets; ``make overload`` (transistors, tt): 40 cycles, 7 watch resets.
    * - R46
      - The comparator decisions reach the logic 6 ns after the rising edge and are
        taken on the falling edge; through an or4 at the first gate level they missed

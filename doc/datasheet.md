@@ -151,7 +151,7 @@ clamps of your pads set the limit.
 The model runs the burst with either sign at every corner (row `overload_recovery`,
 testbench `overload`) and reports the worse sign. The transistors run the positive
 sign at tt once, after the supply ramp and calibration (row `overload_recovery_tran`,
-`make overload`, outside CI because it takes about 14 CPU minutes). Both count the
+`make overload`, outside CI because it takes about 21 CPU minutes). Both count the
 watch resets. During the burst the watch fires every nine or ten cycles, and it fires
 again after the burst while INT1 gives back the charge that it collected, because the
 watch does not reset INT1.

@@ -649,8 +649,12 @@ levels, so the row stays pending with this figure.
   the negative burst then read 1.1 % at 306 cycles after the burst, and the testbench
   failed. The model now runs 1536 cycles after the burst and fits over the last 768,
   which leaves 0.4 to 0.55 % on a settled record at every corner. The transistor
-  record keeps its 320 cycles, because it costs 13 CPU minutes, and reads 0.83 % once
-  back.
+  record first kept 320 cycles after the burst, because it costs 13 CPU minutes, and
+  read 0.83 % once back. With the refitted loop and the lvt reset switches its in-band
+  error wandered up to 1.16 % long after the loop was back (at 48 cycles), inside a tone
+  fitted over only 1.6 periods, and the run gave no figure. The record now runs 560
+  cycles after the burst (21 CPU minutes), fits the tone over 2.7 periods, and reads
+  40 cycles with at most 0.84 % once back.
 - **Model slower to recover than the transistors.** The model's integrators and S/H
   have no output swing limits, so the +6 dBFS burst drives x1 to 5.5 V and y to 20 V
   differential, where the transistors clip near 1.7 V. The charge left on C1 takes the
