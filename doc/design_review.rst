@@ -25,8 +25,9 @@ and corner they come from; a row that no run covers yet says so.
      - Resonator g through R_g moves the NTF zeros to their optimum. The sndr row stays
        binding and pending with its best figure.
      - ``make design`` prints the ideal SQNR of NTF_new at -3 dBFS: 46.1 dB (design).
-       ``model`` (real-number model, every corner, CI run): sndr 42.5 to 46.2 dB
-       against 52 dB, pending with the three attempts of R40 (best 47.2 dB, design).
+       ``model`` (real-number model, every corner, CI run of 8a0cad8): sndr 44.3 dB
+       (ss_hot) to 45.0 dB against 52 dB, pending with the three attempts of R40
+       (best 47.2 dB, design); stf_peaking 2.05 to 2.63 dB.
    * - R2
      - RC spread of 0.74x to 1.33x moves k1, k2, g and b1 and puts an NTF pole at
        the unit circle.
@@ -116,9 +117,9 @@ and corner they come from; a row that no run covers yet says so.
      - medium
      - The logic resets INT2 and the S/H after a run of end codes (see R13 for the count).
      - ``overload`` (model, every corner): +6 dBFS DC bursts of both signs for 50
-       cycles, then -6 dBFS at 625 kHz; back within 1 % of full scale in band after 42
-       to 43 cycles (limit 50) with 6 watch resets; without the watch the model does
-       not come back. ``make overload`` (transistors with the extracted quantizer, tt,
+       cycles, then -6 dBFS at 625 kHz; back within 1 % of full scale in band after 40
+       to 42 cycles (limit 50, CI run of 8a0cad8) with 6 watch resets; without the
+       watch the model does not come back. ``make overload`` (transistors with the extracted quantizer, tt,
        outside CI): 40 cycles, 7 watch resets.
    * - R12
      - Whole-circuit runs take 1.2 s a cycle.
@@ -211,6 +212,9 @@ and corner they come from; a row that no run covers yet says so.
        failures). ``mod_dc`` and ``cal`` alone take about 227 CPU minutes (12 runs of
        302 cycles and 40 runs of 128 with the extracted quantizer), so the 180-minute
        budget is not met (``signoff/pending``, ci_cpu_budget).
+       The CI run of 8a0cad8, with the model, the logic and its flow added and the
+       delay run once: 230 CPU minutes, 33 minutes on 8 cores; still open
+       (ci_cpu_budget).
    * - R21
      - DAC2's unit current took 3.1 us from the start of the supply ramp to settle
        within 0.2 %, and calibration started at 1.2 us.
@@ -429,7 +433,8 @@ and corner they come from; a row that no run covers yet says so.
      - low (budget)
      - The lock keeps the delay rows in the drawn quantizer's limits alone, and
        ``signoff/livaro.toml`` no longer runs ``qdelay``.
-     - CI run (see the README's CI time table).
+     - CI run of 8a0cad8: 230 CPU minutes in all, against 251 to 314 for 15caf88 with
+       the delay run twice (README, CI time).
    * - R39
      - ``make design`` failed on fresh block figures (R32): the NTF search tested the
        stress inputs at a trial b1 of 0.6 and then chose a larger b1 for the STF budget,
@@ -493,8 +498,11 @@ and corner they come from; a row that no run covers yet says so.
        release state and its figure pools eight runs with its integrator noise under
        fixed seeds.
      - ``mod_dc`` (two samples at each corner, the model re-run on the stored records):
-       0.6 to 9.5 % against 1.3 to 15.2 % for a single noiseless run. The CI run gives
-       the twelve runs (README).
+       0.6 to 9.5 % against 1.3 to 15.2 % for a single noiseless run. CI run of
+       8a0cad8, all twelve runs: 0.44 to 9.42 % (ss_cold sample 2). The first CI run
+       of this work voided two runs at sample 3, because the delay deck drew devices of
+       its own under mismatch and its comparator never decided at the sample's trip
+       point plus 1 mV; the delay is now taken on the nominal comparator.
    * - R45
      - The model's integrators had no output limits, so a +6 dBFS burst drove x1 to
        5.5 V and y to 20 V and the model took 55 to 61 cycles to recover, where the
@@ -502,8 +510,8 @@ and corner they come from; a row that no run covers yet says so.
      - medium
      - x1 and y are limited to the op-amp swing, VDD less 0.1 V differential (an
        estimate from the transistor record, said so in the model note).
-     - ``overload`` (model, every corner, ``signoff sim``): 42 to 43 cycles, 6 watch
-       resets; ``make overload`` (transistors, tt): 40 cycles, 7 watch resets.
+     - ``overload`` (model, every corner, CI run of 8a0cad8): 40 to 42 cycles, 6 watch
+       resets; ``make overload`` (transistors, tt, 8a0cad8): 40 cycles, 7 watch resets.
    * - R46
      - The comparator decisions reach the logic 6 ns after the rising edge and are
        taken on the falling edge; through an or4 at the first gate level they missed

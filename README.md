@@ -22,56 +22,61 @@ INP/INN --/\/\--+--[INT1: ota, C1]-- x1 --/\/\--+--[INT2: ota, C2]--+-----> QUAN
 
 ## Results
 
-The figures below come from a CI run (`bash .ci/run` on a clean clone, with
-`signoff run` on `signoff/livaro.toml` and `signoff/quantizer.toml`) of revision
-5e4e1a8. The whole-modulator and calibration testbenches simulate the extracted
-quantizer with the other blocks from their schematics and estimated wire loads between
-them. The drawn quantizer ended SIGNOFF PASS, and the modulator SIGNOFF OPEN: every
-row that fails is in `signoff/pending`. All 40 `cal` runs gave a figure (five had none
-in the run of 98bd274 before the latch devices were widened, R30). The worst corner is
-named where the row runs at every corner.
-Everything that is not met is listed, with its reason, in `signoff/pending`.
+The figures below come from the CI run of revision 8a0cad8 (`bash .ci/run` on a clean
+clone, with `signoff run` on `signoff/livaro.toml` and `signoff/quantizer.toml`). The
+whole-modulator, calibration and model testbenches simulate the extracted quantizer
+with the other blocks from their schematics and estimated wire loads between them. The
+drawn quantizer ended SIGNOFF PASS, and the modulator SIGNOFF OPEN: every row that
+fails is in `signoff/pending`. The worst corner is named where a row runs at every
+corner. [The datasheet](doc/datasheet.md) gives every row with its minimum, typical and
+maximum, written from the same run by `make datasheet`.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| main_sndr_tt: SNDR in 2 MHz, -3 dBFS, 512 points | at least 40 dB | 44.69 dB | tt | met (extracted quantizer) |
+| main_sndr_tt: SNDR in 2 MHz, -3 dBFS, 512 points | at least 40 dB | 42.16 dB | tt | met (extracted quantizer) |
 | power while converting | at most 28 mW | 5.25 mW | tt | met (extracted quantizer) |
-| main_dc: DC error at 1/8 of full scale, 3 samples | at most 1 % | 0.36 % | ss_cold | met (extracted quantizer) |
-| startup: amplifier CM within 50 mV after the supply ramp | at most 2 us | 1.30 us | ss_cold | met (extracted quantizer) |
+| main_dc: DC error at 1/8 of full scale, 3 samples | at most 1 % | 0.375 % | ff_cold | met (extracted quantizer) |
+| startup: amplifier CM within 50 mV after the supply ramp | at most 2 us | 1.34 us | ss_cold | met (extracted quantizer) |
+| model_agreement: model against transistors, RMS y, 3 samples | at most 15 % | 9.42 % | ss_cold | met (model and extracted quantizer) |
+| sndr: peak SNDR at -3 dBFS | at least 52 dB (stretch 56) | 44.28 dB | ss_hot | pending (model) |
+| stf_peaking | at most 4 dB | 2.63 dB | ss_hot | met (model) |
 | offset_after_cal: comparator offset, 10 samples | at most 3 mV | 1.87 mV | ss_hot | met (extracted quantizer) |
 | cal_cycles: reset release to calibration done | at most 200 | 98.6 | every corner | met (extracted quantizer) |
 | offset_before_cal (quoted) | no limit | 14.0 mV | tt | quoted (extracted quantizer) |
-| gbw_int1, gbw_int2 | at least 150 MHz | 758, 395 MHz | ss_hot | met (schematic) |
-| pm_int1, pm_int2 | at least 55 deg | 83.7, 89.8 deg | ss_cold, ff_cold | met (schematic) |
-| cm_pm_int1, cm_pm_int2 | at least 50 deg | 66.0, 73.2 deg | ff_cold | met (schematic) |
-| pm_sh, cm_pm_sh | at least 55, 50 deg | 64.5, 63.7 deg | ff_cold | met (schematic) |
-| quantizer_delay at 1 mV overdrive, modulator configuration | at most 6 ns (stretch 4) | 3.28 ns | ss_cold | met (extracted) |
-| quantizer_delay at 1 mV overdrive, drawn quantizer | at most 6 ns (stretch 4) | 3.28 ns | ss_cold | met (extracted) |
+| gbw_int1, gbw_int2 | at least 150 MHz | 776, 309 MHz | ss_hot | met (schematic) |
+| pm_int1, pm_int2 | at least 55 deg | 83.7, 84.5 deg | ss_cold, ff_cold | met (schematic) |
+| cm_pm_int1, cm_pm_int2 | at least 50 deg | 66.0, 66.4 deg | ff_cold | met (schematic) |
+| pm_sh, cm_pm_sh: worse of the hold and track loops | at least 55, 50 deg | 62.6, 62.5 deg | ss_cold, ff_cold | met (schematic) |
+| quantizer_delay at 1 mV overdrive, drawn quantizer | at most 6 ns (stretch 4) | 3.29 ns | ss_cold | met (extracted) |
 | DRC, LVS of the drawn quantizer | 0 errors, match | 0, match | | met (extracted) |
-| watch_valid_inputs: watch resets for valid inputs | at most 0 | 0 | sampled loop | met (design) |
-| bias_settle: DAC currents within 0.2 %, cascodes up | at most 2 us | 1.74 us | ss_hot | met (extracted quantizer) |
-| rc_residual: tuned loop R*C error, 10 samples | at most 5 % | 2.45 % | ss_cold | met (schematic) |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | one run | met (Icarus) |
+| flow_violations, flow_slack | 0, at least 0 ns | 0, 0.097 ns | slow corner | met (OpenROAD, sky130hd) |
+| watch_valid_inputs, model_watch_on_tone | 0, 0 | 0, 0 | sampled loop, every corner | met (design, model) |
+| overload_recovery: +6 dBFS for 50 cycles, then -6 dBFS | at most 50 cycles | 42 | tt, ss_cold, ff_cold | met (model) |
+| overload_recovery_tran (`make overload`, outside CI) | at most 50 cycles | 40 | tt | met (extracted quantizer) |
+| bias_settle: DAC currents within 0.2 %, cascodes up | at most 2 us | 1.73 us | ss_hot | met (schematic) |
+| rc_residual: tuned loop R*C error, 10 samples | at most 5 % | 2.47 % | ss_cold | met (schematic) |
 | trim_low, trim_high: trim range | +-40 mV | -43.6, +44.3 mV | ss_cold | met (schematic comparator) |
 | trim_monotonic: smallest step | at least 0.5 mV | 2.84 mV | ss_cold | met (schematic comparator) |
-| dac_cm_current | at most 5 % of a unit | 2.31 % | ss_cold | met (schematic) |
+| dac_cm_current | at most 5 % of a unit | 2.30 % | ss_cold | met (schematic) |
 | retime_function, retime_delay | 0, at most 500 ps | 0, 362 ps | ss_cold | met (schematic) |
-| retime_skew | at most 30 ps | 7.6 ps | ss_cold | met (schematic) |
-| sh_gain | within 1 % | -1.71, +1.31 % | ss_cold, ss_hot | pending (schematic) |
-| sh_settling | at most 0.5 % | 0.90 % | ss_hot | pending (schematic) |
-| int1_offset (quoted, 3 sigma of 10 samples) | no limit | 3.3 mV | tt | quoted (schematic) |
-| sndr, stf_peaking, model_agreement | 52 dB, 4 dB, 15 % | | | pending: model not built |
-| logic_bench, logic_reset, flow_violations, flow_slack | 0, 0, 0, 0 ns | | | pending: not built |
+| retime_skew | at most 30 ps | 7.7 ps | ss_cold | met (schematic) |
+| sh_gain | within 1 % | -1.98, +1.36 % | ss_cold, ss_hot | pending (schematic) |
+| sh_settling | at most 0.5 % | 0.97 % | ss_hot | pending (schematic) |
+| int1_offset (quoted, 3 sigma of 10 samples) | no limit | 4.5 mV | tt | quoted (schematic) |
 
-The INT1 input offset (3.3 mV at 3 sigma) is over its 2 mV budget after three sizing
-attempts (the design review, R24). The same run of the drawn quantizer's own
-configuration gave DRC 0, an LVS match, delays from 1.69 ns (ff_cold) to 3.28 ns
-(ss_cold), and the planted layout fault caught by LVS. main_sndr_tt reads 44.69 dB
-against 46.9 dB in the run of 98bd274: the 512-point record moves by about 2 dB under
-any numerical change (the sine record note of the design failures), here the
-truncation factor of 2.
-
-The loop design prints an ideal SQNR of NTF_new at -3 dBFS of 46.1 dB, so the 52 dB
-model row is expected to stay short of its limit (see the design review, R1).
+The sndr row stays short of 52 dB: the loop design prints an ideal SQNR of NTF_new at
+-3 dBFS of 46.1 dB for this architecture, and three recorded attempts to raise it
+reached 47.2 dB at best (the design review, R1 and R40). The S/H held value and slave
+settling miss at the slow corners after three recorded attempts (R28, R35), and the
+INT1 input offset (4.5 mV at 3 sigma) is over its 2 mV budget after three sizing
+attempts (R24). The drawn quantizer's own configuration gave DRC 0, an LVS match,
+delays from 1.69 ns (ff_cold) to 3.29 ns (ss_cold), and the planted layout fault caught
+by LVS; the three planted faults of the modulator's configuration were caught (the
+CMFB capacitor by cm_pm_int1, the swapped R_b1 by stf_peaking, the crossed trim
+decisions by logic_bench). The 512-point main_sndr_tt record moves by about 2 dB under
+any small change of the circuit or the integration (the sine record note of the design
+failures); the loop refitted on the model's block figures reads 42.16 dB.
 
 ![Output spectrum at tt](doc/spectrum_tt.png)
 
@@ -193,43 +198,40 @@ the design review (R27).
 
 ## CI time
 
-The CI run of revision 5e4e1a8 took 314 CPU minutes (user plus system of
-`time bash .ci/run`, 18,826 s) and 42 minutes on 8 cores, against the 180 CPU minutes
-that a two-core machine needs to finish inside 120 minutes; this stands in
-`signoff/pending` (ci_cpu_budget). The run of 98bd274, before the change of
-truncation factor, took 366. The
-whole-modulator and calibration testbenches simulate the extracted quantizer, which
-takes about 1.3 times the schematic's time in `mod_dc` and about 2 times in `cal`. The
-share of each testbench below is the run time of its runs in that CI run, scaled to
-the CPU total (the run times add up to 346 minutes, because the two sign-off
-configurations run side by side):
+The CI run of revision 8a0cad8 took 230 CPU minutes (user plus system of
+`time bash .ci/run`, 226.9 user and 3.1 system) and 33 minutes on 8 cores, against the 180 CPU minutes that a
+two-core machine needs to finish inside 120 minutes; this stands in `signoff/pending`
+(ci_cpu_budget). The run of 15caf88 took 251 to 314 CPU minutes. The delay rows now run
+in the drawn quantizer's configuration alone, which saves about 17 CPU minutes. The
+table gives each testbench's CPU time a run, measured in single-testbench runs of
+`signoff sim` on the same machine during this work (the `time` of each run, or the
+CPU seconds that the command testbenches log), and its share of the CI run:
 
 | Testbench | Runs | CPU a run | CPU in all |
 |---|---|---|---|
-| `mod_dc` | 12 | about 11 min | about 129 min |
-| `cal` | 40 | about 2.5 min | about 98 min |
-| `mod_sine` | 1 | about 22 min | about 22 min |
-| `qdelay`, drawn quantizer (extracted) | 4 | about 7 min | about 27 min |
-| `qdelay`, modulator configuration (extracted) | 4 | about 4 min | about 17 min |
+| `mod_dc` (transistors, then the extraction and eight model runs) | 12 | about 9 min | about 108 min |
+| `cal` | 40 | about 45 s | about 30 min |
+| `mod_sine` | 1 | about 18 min | about 18 min |
+| `qdelay`, drawn quantizer (extracted) | 4 | about 2 min | about 8 min |
+| `model` (extraction and model) | 4 | about 60 s | about 4 min |
+| `overload` (extraction and model) | 4 | about 55 s | about 4 min |
+| `flow` (stock OpenROAD flow) | 1 | about 3.5 min | about 3.5 min |
+| `logic` (Icarus testbench and reset test) | 1 | about 2 s | under 1 min |
 | `rctune` | 40 | about 13 s | about 9 min |
 | `comp_trim`, `dac_check`, `retime_check` | 4 each | 35 to 75 s | about 10 min |
-| `bias_settle`, `sh_step`, loop benches, `int1_offset` | 42 | seconds | about 3 min |
-| tests, design, layout, extraction, DRC, LVS, faults | | | about 3 min |
+| `bias_settle`, `sh_step`, loop testbenches, `int1_offset`, `watch` | 42 | seconds | about 3 min |
+| faults (the CMFB capacitor, the swapped R_b1, the crossed trim decisions, the layout slip) | | | about 7 min |
+| tests, design, layout, extraction, DRC, LVS | | | about 3 min |
 
-The two `qdelay` lines run the same testbench on the same extracted netlist; the
-drawn quantizer's runs overlapped the heaviest part of the modulator's, which is the
-likely cause of their difference. On a quiet machine one `qdelay` run at tt takes 187 s of
-CPU time, one `cal` run at tt about 105 s with the extracted quantizer (71 s with the
-schematic one, before the integration change below), and one `mod_dc` run about 600 s.
+What the model, its extraction, the logic and the flow add comes to about 27 CPU
+minutes: 4 and 4 for `model` and `overload`, about 11 for the extraction and model
+runs inside the twelve `mod_dc` runs, 3.5 for `flow`, about 4 for the swapped-R_b1
+fault, which reruns `model` at every corner, and seconds for `logic` and its fault.
 `cal`, `mod_dc` and `mod_sine` run at a truncation factor of 2 with damped trapezoidal
 steps (xmu 0.4), which took about a fifth off each against ngspice's factor of 1 for
-circuits with XSPICE devices. The RC tuning and the 48-clock bias wait add about 75
-clocks to every calibration, which `cal`, `mod_dc` and `mod_sine` all run.
-`doc/failures.md` lists what each testbench does to keep its time down, and the
-simulator options and circuit changes that were tried for time and not kept (under
-"Testbench time"). `mod_dc` and `cal` alone take about 227 CPU minutes: 12 runs of
-302 clock cycles and 40 runs of 128, every cycle of them with the extracted
-quantizer.
+circuits with XSPICE devices. `doc/failures.md` lists what each testbench does to keep
+its time down, and the simulator options and circuit changes that were tried for time
+and not kept (under "Testbench time").
 
 ## Working on a block
 

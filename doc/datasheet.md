@@ -181,50 +181,51 @@ the run folders.
 
 | Row | Min | Typ | Max | Unit | Limit | Status | From |
 |---|---|---|---|---|---|---|---|
-| offset_after_cal | 0.342 | 1.26 | 1.8 | mV | at most 3 | met | extracted quantizer, tt, 10 runs, cal_tt |
-| cal_cycles | 98.6 | 98.6 | 98.6 | cycles | at most 200 | met | extracted quantizer, tt, 10 runs, cal_tt |
-| offset_before_cal | 2.95 | 7.23 | 14 | mV | none | quoted | extracted quantizer, tt, 10 runs, cal_tt |
-| gbw_int1 | 758 | 970 | 1250 | MHz | at least 150 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.short |
-| gbw_int2 | 395 | 478 | 595 | MHz | at least 150 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.short |
-| pm_int1 | 83.7 | 84.6 | 85.4 | deg | at least 55 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.short |
-| pm_int2 | 89.8 | 90.6 | 92 | deg | at least 55 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.short |
-| pm_sh | 64.5 | 69.6 | 84.5 | deg | at least 55 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.short |
-| cm_pm_int1 | 66 | 68.9 | 77.4 | deg | at least 50 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.short |
-| cm_pm_int2 | 73.2 | 76.4 | 82.9 | deg | at least 50 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.short |
-| cm_pm_sh | 63.7 | 66.1 | 73.2 | deg | at least 50 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.short |
-| quantizer_delay | 1.69 | 2.29 | 3.28 | ns | at most 6 | met | extracted, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.blocks |
-| quantizer_delay_stretch | 1.69 | 2.29 | 3.28 | ns | at most 4 | stretch, met | extracted, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.blocks |
-| main_sndr_tt | 44.7 | 44.7 | 44.7 | dB | at least 40 | met | extracted quantizer, tt, 1 run, livaro.sim.mod_sine |
-| power | 5.25 | 5.25 | 5.25 | mW | at least 0.1 and at most 28 | met | extracted quantizer, tt, 1 run, livaro.sim.mod_sine |
-| main_dc |  |  |  | % | at most 1 | not run in these runs | extracted quantizer |
-| startup |  |  |  | us | at most 2 | not run in these runs | extracted quantizer |
-| model_agreement |  |  |  | % | at most 15 | pending: no figure yet: mod_dc runs the transistors only until the model exists | extracted quantizer |
-| sndr | 43 | 44.3 | 44.4 | dB | at least 52 | pending: no bench yet: needs the real-number model | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.model |
-| sndr_stretch | 43 | 44.3 | 44.4 | dB | at least 56 | stretch, not met | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.model |
-| stf_peaking | 1.68 | 2.07 | 2.32 | dB | at most 4 | met | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.model |
-| logic_bench |  |  |  | count | at most 0 | pending: no bench yet: the logic testbench is not built | logic simulation |
-| logic_reset |  |  |  | count | at most 0 | pending: no bench yet: the Icarus reset test is not built | logic simulation |
-| flow_violations |  |  |  | count | at most 0 | pending: no bench yet: the flow script is not built | flow |
-| flow_slack |  |  |  | ns | at least 0 | pending: no bench yet: the flow script is not built | flow |
-| watch_valid_inputs | 0 | 0 | 0 | count | at most 0 | met | design, tt, 1 run, livaro.sim.short |
-| trim_low | -47.8 | -46.9 | -43.6 | mV | at most -40 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.blocks |
-| trim_high | 44.3 | 47.8 | 48.9 | mV | at least 40 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.blocks |
-| trim_monotonic | 2.84 | 3.08 | 3.11 | mV | at least 0.5 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.blocks |
-| sh_gain | -1.71 | -0.497 | 1.31 | % | at least -1 and at most 1 | pending: held value 1.71 % low at ss_cold and 1.31 % high at ss_hot against 1 %, and 1.42 % and 1.36 % low at the two RC crossings; within 0.5 % at tt and ff_cold | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.short |
-| sh_settling | 0.0135 | 0.0469 | 0.902 | % | at most 0.5 | pending: slave 0.90 % of its step from the master at the end of its half period at ss_hot against 0.5 %; at most 0.36 % elsewhere | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.short |
-| dac_cm_current | 0.193 | 0.396 | 2.31 | % | at most 5 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.blocks |
-| retime_function | 0 | 0 | 0 | count | at most 0 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.blocks |
-| retime_delay | 223 | 275 | 362 | ps | at most 500 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.blocks |
-| retime_skew | 6.02 | 6.02 | 7.64 | ps | at most 30 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.blocks |
-| int1_offset | -3.33 | -0.852 | 1.62 | mV | none | quoted | schematic, tt, 3sigma of 10 samples, livaro.sim.short |
-| bias_settle | 1.51 | 1.64 | 1.74 | us | at most 2 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 12 runs, livaro.sim.short |
-| rc_residual | 0.011 | 0.299 | 2.45 | % | at most 5 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 40 runs, livaro.sim.blocks |
-| overload_recovery | 55 | 58 | 61 | cycles | at most 50 | missed | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.overload |
-| overload_watch_resets | 8 | 8 | 9 | count | none | quoted | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro.sim.overload |
-| overload_recovery_tran | 39 | 39 | 39 | cycles | at most 50 | met | extracted quantizer, tt, 1 run, overload.sim.overload_tran |
+| offset_after_cal | 0.221 | 1.26 | 1.87 | mV | at most 3 | met | extracted quantizer, tt, ss_hot, ss_cold, ff_cold, 40 runs, livaro |
+| cal_cycles | 98.6 | 98.6 | 98.6 | cycles | at most 200 | met | extracted quantizer, tt, ss_hot, ss_cold, ff_cold, 40 runs, livaro |
+| offset_before_cal | 2.22 | 7.23 | 14 | mV | none | quoted | extracted quantizer, tt, ss_hot, ss_cold, ff_cold, 40 runs, livaro |
+| gbw_int1 | 776 | 996 | 1290 | MHz | at least 150 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| gbw_int2 | 309 | 377 | 469 | MHz | at least 150 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| pm_int1 | 83.7 | 84.7 | 85.5 | deg | at least 55 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| pm_int2 | 84.5 | 85.6 | 86.9 | deg | at least 55 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| pm_sh | 62.6 | 68.6 | 75.4 | deg | at least 55 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| cm_pm_int1 | 66 | 68.9 | 77.4 | deg | at least 50 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| cm_pm_int2 | 66.4 | 69.8 | 76.9 | deg | at least 50 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| cm_pm_sh | 62.5 | 65 | 72.2 | deg | at least 50 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| main_sndr_tt | 42.2 | 42.2 | 42.2 | dB | at least 40 | met | extracted quantizer, tt, 1 run, livaro |
+| power | 5.25 | 5.25 | 5.25 | mW | at least 0.1 and at most 28 | met | extracted quantizer, tt, 1 run, livaro |
+| main_dc | 0.0611 | 0.237 | 0.375 | % | at most 1 | met | extracted quantizer, tt, ss_hot, ss_cold, ff_cold, 12 runs, livaro |
+| startup | 1.05 | 1.11 | 1.34 | us | at most 2 | met | extracted quantizer, tt, ss_hot, ss_cold, ff_cold, 12 runs, livaro |
+| model_agreement | 0.44 | 3.37 | 9.42 | % | at most 15 | met | extracted quantizer, tt, ss_hot, ss_cold, ff_cold, 12 runs, livaro |
+| sndr | 44.3 | 45 | 45 | dB | at least 52 | pending: the model reads 44.3 dB (ss_hot) to 45.0 dB peak SNDR at -3 dBFS against 52 dB with corner parameters, 3-sigma DAC units and .noise integrator noise; the architecture's ideal SQNR is 46.1 dB, and three recorded attempts reached 47.2 dB at best (design failures, SNDR ceiling): the 1.5 T delay with four levels sets the ceiling | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| sndr_stretch | 44.3 | 45 | 45 | dB | at least 56 | stretch, not met | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| stf_peaking | 2.05 | 2.32 | 2.63 | dB | at most 4 | met | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| logic_bench | 0 | 0 | 0 | count | at most 0 | met | logic simulation, tt, 1 run, livaro |
+| logic_reset | 0 | 0 | 0 | count | at most 0 | met | logic simulation, tt, 1 run, livaro |
+| flow_violations | 0 | 0 | 0 | count | at most 0 | met | flow, tt, 1 run, livaro |
+| flow_slack | 0.0974 | 0.0974 | 0.0974 | ns | at least 0 | met | flow, tt, 1 run, livaro |
+| watch_valid_inputs | 0 | 0 | 0 | count | at most 0 | met | design, tt, 1 run, livaro |
+| trim_low | -47.8 | -46.9 | -43.6 | mV | at most -40 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| trim_high | 44.3 | 47.8 | 48.9 | mV | at least 40 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| trim_monotonic | 2.84 | 3.08 | 3.11 | mV | at least 0.5 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| sh_gain | -1.98 | -0.679 | 1.36 | % | at least -1 and at most 1 | pending: held value 1.98 % low at ss_cold and 1.36 % high at ss_hot against 1 % with the 8/16 um autozero switches that the track loop's margin needs (0.2 to 0.3 % worse than the 2/4 um switches); within 0.7 % at tt and ff_cold, after three recorded attempts | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| sh_settling | 0.014 | 0.0525 | 0.965 | % | at most 0.5 | pending: slave 0.97 % of its step from the master at the end of its half period at ss_hot against 0.5 %; at most 0.2 % elsewhere, after three recorded attempts | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| dac_cm_current | 0.194 | 0.391 | 2.3 | % | at most 5 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| retime_function | 0 | 0 | 0 | count | at most 0 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| retime_delay | 222 | 274 | 362 | ps | at most 500 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| retime_skew | 6.04 | 6.04 | 7.67 | ps | at most 30 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| int1_offset | -4.03 | 0.454 | 4.94 | mV | none | quoted | schematic, tt, 3sigma of 10 samples, livaro |
+| bias_settle | 1.51 | 1.64 | 1.73 | us | at most 2 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 12 runs, livaro |
+| rc_residual | 0.0096 | 0.296 | 2.47 | % | at most 5 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 40 runs, livaro |
+| model_watch_on_tone | 0 | 0 | 0 | count | at most 0 | met | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| overload_recovery | 40 | 42 | 42 | cycles | at most 50 | met | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| overload_watch_resets | 6 | 6 | 6 | count | none | quoted | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| quantizer_delay | 1.69 | 2.29 | 3.29 | ns | at most 6 | met | extracted, tt, ss_hot, ss_cold, ff_cold, 4 runs, quantizer |
+| quantizer_delay_stretch | 1.69 | 2.29 | 3.29 | ns | at most 4 | stretch, met | extracted, tt, ss_hot, ss_cold, ff_cold, 4 runs, quantizer |
+| overload_recovery_tran | 40 | 40 | 40 | cycles | at most 50 | met | extracted quantizer, tt, 1 run, overload.sim.overload_tran |
 | overload_watch_tran | 7 | 7 | 7 | count | none | quoted | extracted quantizer, tt, 1 run, overload.sim.overload_tran |
 
-Figures from the signoff run folders `cal_tt`, `livaro.sim.short`, `livaro.sim.blocks`, `livaro.sim.mod_sine`, `livaro.sim.model`, `livaro.sim.overload`, `overload.sim.overload_tran`, tabulated at revision 8150a78.
+Figures from the CI run of revision 8a0cad8 (`signoff run` of `signoff/livaro.toml` in folder `livaro` and of `signoff/quantizer.toml` in folder `quantizer`) and from `make overload` at revision 8a0cad8 (folder `overload.sim.overload_tran`), tabulated by `doc/datasheet_tables.py`.
 
 <!-- results end -->
 
@@ -293,11 +294,11 @@ the same bias current as INT1.
 | IREF | 17.1 | 20.3 | 24.3 | uA |
 | Bias of each op-amp and of the quantizer (INT1 shown) | 8.4 | 10 | 12 | uA |
 | VCM less VDD/2 | 0 | 0 | 0 | mV |
-| DAC1 unit current | 3.54 | 4.22 | 5.1 | uA |
-| DAC2 unit current | 2.8 | 3.34 | 4.04 | uA |
-| DAC0 unit current | 22.9 | 27.1 | 32.3 | uA |
+| DAC1 unit current | 3.53 | 4.21 | 5.09 | uA |
+| DAC2 unit current | 2.79 | 3.33 | 4.03 | uA |
+| DAC0 unit current | 22.4 | 26.5 | 31.6 | uA |
 
-Printed by `dac_check` at tt, ss_hot, ss_cold, ff_cold in the run folder `livaro.sim.blocks`.
+Printed by `dac_check` at tt, ss_hot, ss_cold, ff_cold in the run folder `livaro`.
 
 <!-- bias end -->
 
