@@ -100,6 +100,8 @@ The project needs these tools on the machine:
   `$PDK_ROOT`, and Python 3 with numpy, scipy, matplotlib and pytest.
 - Magic, netgen and KLayout, with `$PYTHON_EXE` the Python that has the klayout
   module, for the drawn quantizer.
+- Yosys, OpenROAD and the OpenROAD flow scripts under `$FLOW_HOME` with the sky130hd
+  platform, for the calibration logic's flow.
 
 ## Start-up and reset
 

@@ -74,7 +74,9 @@ The netlist it simulates is Magic's extraction with the parallel fingers of each
 device merged into one instance (`make extract`, `layout/merge_parallel.py`), which
 keeps every extracted capacitor and gives the same figures as the unmerged netlist at
 1.6 times less CPU time. `signoff/livaro.toml` simulates the same netlist in `cal`,
-`mod_sine`, `mod_dc` and `qdelay`.
+`int2_loop`, `model`, `overload`, `mod_sine` and `mod_dc`; the delay rows are judged
+here alone. `qdelay` reads each bisection decision 12 ns after the deciding edge, so a
+comparator slower than that limit cannot pass (design review, R34).
 
 | Check | Result |
 |---|---|
