@@ -9,10 +9,16 @@ CORNER ?= tt
 .PHONY: blockfit all setup design update-design rtl layout extract test sim ci signoff clean crossed \
 	overload plots datasheet
 
+DESIGN_OUT := build/design/coefficients.toml build/design/values.spice
+DESIGN_IN := $(wildcard design/*.py) design/measured_tt.toml
+MERGED := build/extracted/quantizer_merged.spice
+
 all: design rtl
 
-# Run the loop design into build/design
-design:
+# Run the loop design into build/design when a script or a block figure changes
+design: $(DESIGN_OUT)
+
+$(DESIGN_OUT) &: $(DESIGN_IN) | build/setup.done
 	$(PYTHON) design/livaro_design.py build/design
 
 # Copy the generated design files to their committed places
@@ -28,23 +34,28 @@ build/rtl/cal_fsm: rtl/cal_fsm.sv
 	iverilog -g2012 -Wall -o $@ $<
 
 # Draw the quantizer and its picture
-layout:
+layout: build/gds/quantizer.gds
+
+build/gds/quantizer.gds: layout/quantizer.py doc/plot_layout.py
 	$(KLAYOUT_PYTHON) layout/quantizer.py build/gds/quantizer.gds
 	$(KLAYOUT_PYTHON) doc/plot_layout.py build/gds/quantizer.gds doc/quantizer_layout.png
 
 # Extract the drawn quantizer and merge its parallel fingers for simulation
-extract: layout
-	signoff extract layout/extract.toml quantizer
-	$(PYTHON) layout/merge_parallel.py build/extracted/quantizer.spice build/extracted/quantizer_merged.spice
+extract: $(MERGED)
 
-test: setup
+$(MERGED): build/gds/quantizer.gds layout/extract.toml layout/merge_parallel.py \
+		cells/quantizer.spice cells/comparator.spice cells/trimdac.spice
+	signoff extract layout/extract.toml quantizer
+	$(PYTHON) layout/merge_parallel.py build/extracted/quantizer.spice $(MERGED)
+
+test: build/setup.done
 	$(PYTHON) -m pytest -q tests
 
-# Run one testbench at one corner
-sim: all
+# Run one testbench at one corner, with the extracted quantizer that most of them read
+sim: all extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: all
+signoff: all extract
 	signoff run $(CONFIG)
 
 ci:
@@ -54,15 +65,18 @@ clean:
 	rm -rf build spec
 
 # Install the Python packages the design and the tests import
-setup:
+setup: build/setup.done
+
+build/setup.done: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
+	mkdir -p build && touch $@
 
 # Refresh the block figures the loop fit takes from the model's extraction at tt
-blockfit: all
+blockfit: all extract
 	$(PYTHON) design/blockfit.py
 
 # Run each block's shortest testbench at the crossed corners (outside CI)
-crossed: all
+crossed: all extract
 	bash sweeps/crossed.sh
 
 # Run the calibration logic testbench and reset test in Icarus
@@ -80,7 +94,7 @@ sndr-attempts:
 
 # Overload recovery on transistors at tt, outside CI (about 21 CPU minutes)
 OVERLOAD_RUN ?= build/signoff/overload.sim.overload_tran
-overload: all
+overload: all extract
 	signoff sim sweeps/overload.toml overload_tran --corner tt --out $(OVERLOAD_RUN)
 
 # Datasheet curves from the design, the model and the runs named here
