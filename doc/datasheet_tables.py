@@ -210,16 +210,18 @@ def replace_between(text, begin, end, lines, doc):
 
 
 def revision():
-    """Short revision of HEAD, marked when files other than the generated pictures
-    and the datasheet differ from it."""
+    """Short revision of HEAD. Files other than the generated pictures and the
+    datasheet must equal it, because a label must name a revision that exists."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                           capture_output=True, text=True, check=False).stdout.strip()
     changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
                               ":!doc/*.png", ":!doc/datasheet.md"], cwd=ROOT,
                              capture_output=True, text=True, check=False).stdout.strip()
     if not head:
-        return "unknown revision"
-    return f"{head} with local changes" if changed else head
+        raise TableError("no git revision to name")
+    if changed:
+        raise TableError("the tree differs from HEAD: commit before writing a table or a plot")
+    return head
 
 
 def main(argv=None):

@@ -11,6 +11,12 @@ import datasheet_tables as dt  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 
 
+@pytest.fixture(autouse=True)
+def fixed_revision(monkeypatch):
+    """Name a fixed revision, because the working tree may differ from HEAD."""
+    monkeypatch.setattr(dt, "revision", lambda: "0123abc")
+
+
 def make_doc(tmp_path):
     doc = tmp_path / "datasheet.md"
     doc.write_text(f"# Title\n\nBefore.\n\n{dt.BEGIN}\nold table\n{dt.END}\n\nBias.\n\n"

@@ -408,6 +408,19 @@ which is shared, so they scatter by about 10 %.
   three transients were spent before the whole window was searched. The falling
   search now takes the whole 40 mV window at once: 66 transients instead of 75, and
   the same trip points and delays at tt to the printed digit.
+- **Coupling capacitors lumped, profiled (fifth attempt at the CPU budget).** A clean
+  clone of c46b13a on another machine of the same kind took 375 CPU minutes (22,258 s
+  user, 238 s system) and 58 minutes on 8 cores, with other work sharing the machine.
+  The twelve `mod_dc` transistor runs took 9,754 CPU seconds (734 to 873 s each, about
+  2.6 s a clock cycle) and their parameter extractions another 1,143, so on two cores
+  that run would need about 190 minutes against the 120 of CI. `cal` at tt (two
+  samples, extracted quantizer) was profiled with ngspice's `rusage`: 8,531 time points
+  with 1,237 rejected, 4 Newton iterations a point, 68 % of the time in device
+  evaluation and 15 % in factorisation. With the 1,349 coupling capacitors under
+  0.2 fF (of 2,235) lumped to ground the run took 8 % less CPU, and offset_after_cal
+  moved by up to 0.27 mV, within one trim step. The capacitors are not the lever: the
+  time is set by the transistors times the time points, and every corner, sample and
+  row stays. The budget stays open (ci_cpu_budget).
 
 
 ## Layout
