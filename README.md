@@ -153,8 +153,8 @@ the virtual-ground side, sized for R_on*C near 60 ps.
 clocks, and a clocked comparator compares the ramp with the same current in a
 res_high_po tap. The current cancels, so the decision compares R_tap*C with the charge
 time. The logic holds the replica empty for 48 clocks after reset (BIAS_WAIT) and then
-searches the code MSB first in three steps of one emptying clock and eight charging
-clocks. It keeps a bit while the comparator reads R*C above the threshold. Calibration
+searches the code MSB first in three steps of eight charging clocks, the second and
+third after one emptying clock (26 clocks). It keeps a bit while the comparator reads R*C above the threshold. Calibration
 then takes 99 clocks from reset release to done.
 
 | Port | Direction | Function |

@@ -112,9 +112,9 @@ are counted in clock cycles from the reset release.
 | Step | Cycles | What happens |
 |---|---|---|
 | Bias wait | 48 | The RC replica is held empty while the DAC currents settle within 0.2 % |
-| RC tuning | 26 | Three steps, MSB first, of one emptying and eight charging cycles; the bank code rc[2:0] is kept where the replica reads R*C above its threshold |
+| RC tuning | 26 | Three steps, MSB first, of eight charging cycles, the second and third after one emptying cycle (the bias wait leaves the replica empty); a bit of rc[2:0] is kept where the replica reads R*C above its threshold |
 | Comparator settle | 4 | CAL connects each comparator to its own threshold tap, HALF adds a half-LSB offset |
-| Trim search | 19 | Five bits of all three trim codes together, three settling cycles a bit |
+| Trim search | 19 | Five bits of all three trim codes together: three settling cycles for the MSB, whose trial value is the reset code 16, and one trial cycle and three settling cycles for each of the other four |
 | Release | 2 | CAL falls, then the shorts and the dump open together on a falling clock edge, so the first DAC code comes from a conversion |
 | Total | 99 | DONE rises and conversion starts |
 
