@@ -29,9 +29,9 @@ update-design: design
 # Compile the calibration logic for d_cosim
 rtl: build/rtl/cal_fsm
 
-build/rtl/cal_fsm: rtl/cal_fsm.sv
+build/rtl/cal_fsm: rtl/cal_fsm_pins.sv rtl/cal_fsm.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ $<
+	iverilog -g2012 -Wall -s cal_fsm_pins -o $@ $^
 
 # Draw the quantizer and its picture
 layout: build/gds/quantizer.gds

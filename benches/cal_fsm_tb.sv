@@ -122,10 +122,23 @@ module cal_fsm_tb;
     logic [2:0] q;
     logic rc_cmp;
 
-    cal_fsm dut (
+    cal_fsm_pins dut (
         .pins_in ({rc_cmp, q, rst_n, clk}),
         .pins_out(pins_out)
     );
+
+    // Let the comparators settle for one cycle after a trim, half or cal step: each
+    // decision takes the values held at the rising edge before it, so a logic that
+    // reads the decision less than a cycle after its trial bit reads the old trim.
+    logic [4:0] t0_settled, t1_settled, t2_settled;
+    logic half_settled, cal_settled;
+    always @(posedge clk) begin
+      t0_settled <= pins_out[4:0];
+      t1_settled <= pins_out[9:5];
+      t2_settled <= pins_out[14:10];
+      half_settled <= pins_out[15];
+      cal_settled <= pins_out[19];
+    end
 
     quantizer_model #(
         .OFFSET0(offset_of(i, 0)),
@@ -136,11 +149,11 @@ module cal_fsm_tb;
     ) quantizer (
         .y(y),
         .clk(clk),
-        .cal(pins_out[19]),
-        .half(pins_out[15]),
-        .t0(pins_out[4:0]),
-        .t1(pins_out[9:5]),
-        .t2(pins_out[14:10]),
+        .cal(cal_settled),
+        .half(half_settled),
+        .t0(t0_settled),
+        .t1(t1_settled),
+        .t2(t2_settled),
         .rc(pins_out[18:16]),
         .rc_start(pins_out[24]),
         .q(q),

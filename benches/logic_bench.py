@@ -15,10 +15,10 @@ sys.path.insert(0, str(ROOT))
 from measure.sim_log import read_figure  # noqa: E402
 from measure.spectrum import MeasurementError  # noqa: E402
 
-SOURCES = ["model/quantizer.sv", "rtl/cal_fsm.sv"]
+# The testbench drives the packed vectors that d_cosim sees, the reset test the ports
 BENCHES = [
-    ("benches/cal_fsm_tb.sv", "failures"),
-    ("benches/cal_fsm_reset.sv", "unknown_outputs"),
+    ("benches/cal_fsm_tb.sv", ["model/quantizer.sv", "rtl/cal_fsm_pins.sv", "rtl/cal_fsm.sv"], "failures"),
+    ("benches/cal_fsm_reset.sv", ["model/quantizer.sv", "rtl/cal_fsm.sv"], "unknown_outputs"),
 ]
 
 
@@ -26,12 +26,12 @@ def log(text):
     print(f"logic: {text}", flush=True)
 
 
-def run_bench(bench, figure, folder):
+def run_bench(bench, sources, figure, folder):
     """Compile and run one testbench; return its figure."""
     name = Path(bench).stem
     binary = folder / name
     log(f"compiling {bench}")
-    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary), bench, *SOURCES],
+    result = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary), bench, *sources],
                             cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if result.stdout or result.stderr:
         print(result.stdout + result.stderr, end="", flush=True)
@@ -60,7 +60,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     # Run both before printing, so that a broken one leaves no figure at all
-    figures = [(figure, run_bench(bench, figure, folder)) for bench, figure in BENCHES]
+    figures = [(figure, run_bench(bench, sources, figure, folder)) for bench, sources, figure in BENCHES]
     for figure, value in figures:
         print(f"{figure} = {value}")
     return 0

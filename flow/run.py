@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # Calibration logic flow run
-"""Runs rtl/cal_fsm.sv through the kit's stock OpenROAD flow on sky130hd into
-build/flow, times the routed design at four corners and prints the figures
-violations and worst_slack_ns."""
+"""Runs rtl/cal_fsm.sv through the kit's stock OpenROAD flow on sky130hd into the
+run folder (build/flow outside sign-off), times the routed design at four corners
+with its extracted wires and prints the figures violations and worst_slack_ns."""
 
 import os
 import shutil
@@ -25,6 +25,11 @@ FAST_LIB = "sky130_fd_sc_hd__ff_n40C_1v95.lib"
 SLOW_HOT_LIB = "sky130_fd_sc_hd__ss_100C_1v60.lib"
 FAST_HOT_LIB = "sky130_fd_sc_hd__ff_100C_1v95.lib"
 
+# The kit's extraction rules for the slow and the fast corners
+RCX_DIR = "sky130A/libs.tech/openlane"
+RCX_MAX_RULES = "rules.openrcx.sky130A.max.calibre"
+RCX_MIN_RULES = "rules.openrcx.sky130A.min.calibre"
+
 
 def log(text):
     print(f"flow: {text}", flush=True)
@@ -39,12 +44,14 @@ def main():
     pdk_root = os.environ.get("PDK_ROOT")
     if not flow_home or not Path(flow_home, "Makefile").is_file():
         raise MeasurementError("FLOW_HOME does not hold the stock flow's Makefile")
-    for lib in (SLOW_LIB, FAST_LIB, SLOW_HOT_LIB, FAST_HOT_LIB):
-        if not pdk_root or not Path(pdk_root, LIB_DIR, lib).is_file():
-            raise MeasurementError(f"PDK_ROOT does not hold {lib}")
+    for folder, name in [(LIB_DIR, lib) for lib in (SLOW_LIB, FAST_LIB, SLOW_HOT_LIB, FAST_HOT_LIB)] + \
+            [(RCX_DIR, rules) for rules in (RCX_MAX_RULES, RCX_MIN_RULES)]:
+        if not pdk_root or not Path(pdk_root, folder, name).is_file():
+            raise MeasurementError(f"PDK_ROOT does not hold {name}")
 
     # Start from an empty work folder
-    work = ROOT / "build" / "flow"
+    run_folder = os.environ.get("SIGNOFF_DIR")
+    work = Path(run_folder).resolve() / "orfs" if run_folder else ROOT / "build" / "flow"
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
 
@@ -65,7 +72,9 @@ def main():
 
     # Time the routed design at each corner with its extracted wires
     results = work / "results" / "sky130hd" / "cal_fsm" / "base"
-    env.update(RESULTS_DIR=str(results), RCX_RULES=f"{flow_home}/platforms/sky130hd/rcx_patterns.rules",
+    env.update(RESULTS_DIR=str(results), WORK_DIR=str(work),
+               RCX_MAX_RULES=f"{pdk_root}/{RCX_DIR}/{RCX_MAX_RULES}",
+               RCX_MIN_RULES=f"{pdk_root}/{RCX_DIR}/{RCX_MIN_RULES}",
                SLOW_HOT_LIB=f"{pdk_root}/{LIB_DIR}/{SLOW_HOT_LIB}",
                FAST_HOT_LIB=f"{pdk_root}/{LIB_DIR}/{FAST_HOT_LIB}")
     log("extracting the routed wires and timing them at four corners")
@@ -80,8 +89,10 @@ def main():
     report = read_flow(work / "logs" / "sky130hd" / "cal_fsm" / "base", work / "corners.rpt")
     for name, count in report["violations"].items():
         log(f"{name}: {count}")
+    for corner, names in report["unannotated"].items():
+        log(f"{corner}: {len(names)} unannotated drivers, each an input port or without a load")
     for (corner, check), slack in report["slacks"].items():
-        log(f"{corner} {check} slack {slack:.3f} ns")
+        log(f"{corner} {check} slack {slack:.4f} ns")
     log(f"{report['cells']} cells, {report['area_um2']:.0f} um2 of cells")
     print(f"violations = {sum(report['violations'].values())}")
     slack, (corner, check) = worst_slack(report["slacks"])

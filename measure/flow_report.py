@@ -57,19 +57,90 @@ def drc_report_count(path):
     return len(re.findall(r"^\s*violation type:", path.read_text(), re.MULTILINE))
 
 
-def read_corner_slacks(path):
-    """Worst setup and hold slack in ns at each corner, keyed (corner, check)."""
+def read_corner_report(path):
+    """Clock, annotation and worst setup and hold slack in ns at each corner.
+
+    Fails unless the report names exactly one clock with a source pin, check_setup
+    finds nothing, each corner reads its own rules (max at the slow corners, min at
+    the fast ones), every unannotated driver is an input port or drives no load, and
+    every slack is smaller in magnitude than the clock period.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"missing corner timing report {path}")
+    lines = path.read_text().splitlines()
+
+    clocks = []
+    ports = set()
+    no_load = set()
+    setup_text = None
+    corners = {}
     slacks = {}
     corner = None
-    for line in path.read_text().splitlines():
+    at = 0
+    while at < len(lines):
+        line = lines[at]
         words = line.split()
-        if len(words) == 2 and words[0] == "corner":
+        at += 1
+
+        # Read the clocks, the ports and the outputs without a load
+        if words[:1] == ["clock"]:
+            match = re.fullmatch(r"clock (\S+) period (\S+) sources (\d+)", line.strip())
+            if not match:
+                raise MeasurementError(f"unparsed clock line in {path}: {line.strip()}")
+            try:
+                period = float(match.group(2))
+            except ValueError as err:
+                raise MeasurementError(f"unparsed clock period in {path}: {line.strip()}") from err
+            clocks.append((match.group(1), period, int(match.group(3))))
+        elif words[:2] == ["input", "port"] and len(words) == 3:
+            ports.add(words[2].replace("\\", ""))
+        elif words[:2] == ["no", "load"] and len(words) == 3:
+            no_load.add(words[2].replace("\\", ""))
+
+        # Collect what check_setup found
+        elif line.strip() == "check_setup begin":
+            if setup_text is not None:
+                raise MeasurementError(f"two check_setup reports in {path}")
+            body = []
+            while at < len(lines) and lines[at].strip() != "check_setup end":
+                body.append(lines[at])
+                at += 1
+            if at == len(lines):
+                raise MeasurementError(f"unfinished check_setup report in {path}")
+            at += 1
+            setup_text = "\n".join(body).strip()
+
+        # Start a corner
+        elif len(words) == 2 and words[0] == "corner":
             if words[1] not in CORNERS:
                 raise MeasurementError(f"unknown corner '{words[1]}' in {path}")
+            if words[1] in corners:
+                raise MeasurementError(f"corner {words[1]} twice in {path}")
             corner = words[1]
+            corners[corner] = {"rules": None, "found": {}}
+        elif words[:1] == ["rules"]:
+            if corner is None or len(words) != 2 or corners[corner]["rules"] is not None:
+                raise MeasurementError(f"unparsed rules line in {path}: {line.strip()}")
+            corners[corner]["rules"] = words[1]
+
+        # Read a list of unannotated drivers, one indented name a line
+        elif line.startswith("Found"):
+            match = re.fullmatch(r"Found (\d+) (unannotated|partially unannotated) drivers?\.", line.strip())
+            if not match or corner is None:
+                raise MeasurementError(f"unparsed annotation line in {path}: {line.strip()}")
+            names = []
+            while at < len(lines) and lines[at][:1].isspace() and lines[at].strip():
+                names.append(lines[at].strip().replace("\\", ""))
+                at += 1
+            if len(names) != int(match.group(1)):
+                raise MeasurementError(f"{path}: corner {corner} lists {len(names)} {match.group(2)} "
+                                       f"drivers, not {match.group(1)}")
+            if match.group(2) in corners[corner]["found"]:
+                raise MeasurementError(f"two lists of {match.group(2)} drivers at corner {corner} in {path}")
+            corners[corner]["found"][match.group(2)] = names
+
+        # Read a slack
         elif line.strip().startswith("worst slack"):
             match = re.fullmatch(r"\s*worst slack (max|min) (\S+)\s*", line)
             if not match or corner is None:
@@ -84,10 +155,57 @@ def read_corner_slacks(path):
             if key in slacks:
                 raise MeasurementError(f"two {key[1]} slacks at corner {corner} in {path}")
             slacks[key] = value
+
+    # Judge the clock and the constraints
+    if len(clocks) != 1:
+        raise MeasurementError(f"{path} names {len(clocks)} clocks, not exactly one")
+    name, period, sources = clocks[0]
+    if sources < 1:
+        raise MeasurementError(f"clock {name} in {path} has no source pin: it is virtual, so nothing is timed")
+    if not (math.isfinite(period) and period > 0):
+        raise MeasurementError(f"clock {name} in {path} has a period of {period}")
+    if setup_text is None:
+        raise MeasurementError(f"{path} holds no check_setup report")
+    if setup_text:
+        match = re.search(r"There (?:is|are) (\d+) unconstrained endpoints?", setup_text)
+        found = f"{match.group(1)} unconstrained endpoints" if match else "warnings"
+        first = setup_text.splitlines()[0].strip()
+        raise MeasurementError(f"check_setup found {found} in {path}: {first}")
+
+    # Judge the annotation of each corner
+    missing = [c for c in CORNERS if c not in corners]
+    if missing:
+        raise MeasurementError(f"{path} lacks the corner " + ", ".join(missing))
+    unannotated = {}
+    for corner, entry in corners.items():
+        rules = entry["rules"]
+        wanted = "max" if corner.startswith("slow") else "min"
+        if rules is None or wanted not in rules.split("."):
+            raise MeasurementError(f"corner {corner} in {path} is not extracted with the {wanted} rules ({rules})")
+        lists = entry["found"]
+        if sorted(lists) != ["partially unannotated", "unannotated"]:
+            raise MeasurementError(f"{path} lacks the annotation report of corner {corner}")
+        names = lists["unannotated"] + lists["partially unannotated"]
+        wired = [n for n in names if n not in ports and n not in no_load]
+        if wired:
+            raise MeasurementError(f"corner {corner} in {path} has {len(wired)} unannotated drivers with loads, "
+                                   f"first {wired[0]}")
+        unannotated[corner] = names
+
+    # Judge the slacks
     missing = [f"{c} {k}" for c in CORNERS for k in CHECKS.values() if (c, k) not in slacks]
     if missing:
         raise MeasurementError(f"{path} lacks the slack of " + ", ".join(missing))
-    return slacks
+    for (corner, check), value in slacks.items():
+        if abs(value) >= period:
+            raise MeasurementError(f"{check} slack {value} ns at corner {corner} in {path} is not smaller "
+                                   f"than the {period} ns clock period")
+    return {"clock": name, "period_ns": period, "unannotated": unannotated, "slacks": slacks}
+
+
+def read_corner_slacks(path):
+    """Worst setup and hold slack in ns at each corner, keyed (corner, check)."""
+    return read_corner_report(path)["slacks"]
 
 
 def worst_slack(slacks):
@@ -122,5 +240,6 @@ def read_flow(logs, corner_report, reports=None):
     area = stages["6_report"].get("finish__design__instance__area__stdcell")
     if isinstance(area, bool) or not isinstance(area, (int, float)) or not area > 0:
         raise MeasurementError(f"6_report.json: cell area is {area!r}")
-    return {"violations": violations, "cells": cells, "area_um2": float(area),
-            "slacks": read_corner_slacks(corner_report)}
+    timing = read_corner_report(corner_report)
+    return {"violations": violations, "cells": cells, "area_um2": float(area), "period_ns": timing["period_ns"],
+            "unannotated": timing["unannotated"], "slacks": timing["slacks"]}

@@ -9,19 +9,22 @@ module cal_fsm #(
     parameter int RELEASE_DELAY = 2,
     parameter int WATCH_COUNT = 9
 ) (
-    // {rc_cmp, cmp[2:0], rst_n, clk}
-    input  logic [5:0]  pins_in,
-    // {rc_start, done, dump, rst2, rst1, cal, rc[2:0], half, t2[4:0], t1[4:0], t0[4:0]}
-    output logic [24:0] pins_out
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [2:0] cmp,
+    input  logic       rc_cmp,
+    output logic [4:0] t0,
+    output logic [4:0] t1,
+    output logic [4:0] t2,
+    output logic       half,
+    output logic [2:0] rc,
+    output logic       cal,
+    output logic       rst1,
+    output logic       rst2,
+    output logic       dump,
+    output logic       done,
+    output logic       rc_start
 );
-
-  logic clk, rst_n;
-  logic [2:0] cmp;
-  logic rc_cmp;
-  assign clk = pins_in[0];
-  assign rst_n = pins_in[1];
-  assign cmp = pins_in[4:2];
-  assign rc_cmp = pins_in[5];
 
   typedef enum logic [2:0] {
     BIAS,
@@ -39,9 +42,8 @@ module cal_fsm #(
   logic [2:0] bit_index;
   logic [5:0] count;
   logic [5:0] end_run;
-  logic [2:0] rc;
   logic [1:0] rc_index;
-  logic cal, hold, watch, half, done, rc_start;
+  logic hold, watch;
 
   // Registers change on the falling edge, as the retime latches do, so the loop
   // closes on a retime edge and the comparator outputs are sampled once settled.
@@ -169,16 +171,11 @@ module cal_fsm #(
     end
   end
 
-  assign pins_out[4:0] = trim[0];
-  assign pins_out[9:5] = trim[1];
-  assign pins_out[14:10] = trim[2];
-  assign pins_out[15] = half;
-  assign pins_out[18:16] = rc;
-  assign pins_out[19] = cal;
-  assign pins_out[20] = hold;
-  assign pins_out[21] = hold | watch;
-  assign pins_out[22] = hold;
-  assign pins_out[23] = done;
-  assign pins_out[24] = rc_start;
+  assign t0 = trim[0];
+  assign t1 = trim[1];
+  assign t2 = trim[2];
+  assign rst1 = hold;
+  assign rst2 = hold | watch;
+  assign dump = hold;
 
 endmodule

@@ -519,9 +519,25 @@ which is shared, so they scatter by about 10 %.
   the first rising clock edge, 1 ns in, and found all 25 outputs unknown. The
   registers take their asynchronous reset on an edge of rst_n, and a reset held low
   from time zero has none, so the registers are reset only by the first falling
-  clock edge, 8.8 ns in. In silicon the reset acts on its level. The test now samples
-  after every clock edge from the first falling one on, and leaving one register out
-  of the reset branch still reads as an unknown output.
+  clock edge, 8.8 ns in. In silicon the reset acts on its level. The test then sampled
+  after every clock edge from the first falling one on.
+- **Reset test blind to a lost asynchronous reset.** That test held rst_n low from time
+  zero and released it once, so with `or negedge rst_n` removed both logic figures
+  still read 0. The test now starts with rst_n high, asserts it before the first clock
+  edge and again in every state and in the watch's reset cycle, at odd offsets from
+  the clock, checks every output 0.1 ns later for its reset value and for unknowns,
+  and releases at odd offsets. A synchronous reset now reads 89 unknown or wrong
+  output bits, and it is the second planted logic fault.
+- **Reset test targets met at once.** The first rewrite of the reset test declared its
+  counters with initialisers inside a loop. Icarus makes such variables static, so the
+  counts carried over and later targets were asserted too early. The counters are set
+  at the top of each pass (Icarus warns: "Static variable initialization requires
+  explicit lifetime").
+- **Logic testbench model decided at once.** The quantizer model took each decision
+  with the trims of that rising edge, so a logic that read the decision half a cycle
+  after the trial bit passed all 387 checks. The model now sees trims, half and cal
+  through a register on the rising edge, one cycle of settling: that early read fails
+  18 checks, and the logic, which reads 2.5 cycles after the trial bit, passes.
 - **Comparator decisions missed setup at the slow corner.** The decisions reach the
   logic 6 ns after the rising edge (the limit of the quantizer delay) and are taken
   on the falling edge. Through the trim registers they missed setup at the slow
@@ -535,10 +551,21 @@ which is shared, so they scatter by about 10 %.
   -40 C than at 100 C (temperature inversion): the routed design that had +0.269 ns
   at ss, 100 C had +0.039 ns at ss, -40 C. The flow now repairs at ss, -40 C, 1.60 V
   and ff, -40 C, 1.95 V, and `flow/corners.tcl` times the routed design at 100 C too.
-- **Corner timing lost the clock tree.** The flow's 6_final.spef escapes the brackets
-  of the clock buffers named after pins_in[0], and OpenSTA then cannot match them
-  (STA-1648, STA-1650), so the clock tree would be timed without its wires.
-  `flow/corners.tcl` extracts the routed design itself before it times each corner.
+- **Corner timing without wires.** The flow's 6_final.spef escapes the brackets of the
+  clock buffers named after pins_in[0], and OpenSTA could not match them (STA-1648,
+  STA-1650), so `flow/corners.tcl` ran `extract_parasitics` itself. No corner took that
+  extraction: `report_parasitic_annotation` found 331 of 331 drivers unannotated, and
+  the slack was the same with the min, nominal or max rules or none. The script now
+  extracts with the kit's max rules for the slow corners and its min rules for the fast
+  ones, writes each SPEF, removes the `\[ \]` escapes and reads it back with
+  `read_spef -corner`. 11 drivers stay unannotated, all without a load, and the worst
+  slow setup slack went from +0.1585 ns to +0.0301 ns (the overload watch's path from
+  cmp to its end-code counter).
+- **A flow without a clock passed.** With `create_clock` on a port that does not exist,
+  OpenSTA made a virtual clock and printed a slack of 1e39 at every corner, which the
+  report reader accepted. The reader now requires exactly one clock with a source pin
+  and an empty `check_setup` report, and rejects a slack whose magnitude reaches the
+  clock period and an unannotated driver that has a load and is not an input port.
 
 ## SNDR ceiling
 
