@@ -29,7 +29,8 @@ xdut vdd 0 inp inn clk iref vcm d2 d1 d0 q2 q1 q0
 + t0_4 t0_3 t0_2 t0_1 t0_0 t1_4 t1_3 t1_2 t1_1 t1_0 t2_4 t2_3 t2_2 t2_1 t2_0
 + half cal rst1 rst2 dump rc_start rc2 rc1 rc0 rc_cmp livaro
 
-.save v(q0) v(q1) v(q2) v(rst1) v(done) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.yp) v(xdut.yn)
+.save v(q0) v(q1) v(q2) v(rst1) v(done) v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.yp) v(xdut.yn) i(vsupply)
++ i(vclock)
 + v(xdut.xsh.op) v(xdut.xsh.on) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n)
 * Trapezoidal integration with a little damping (xmu 0.4) and a 3 ns step cap. ngspice
 * lowers the truncation factor to 1 for the whole circuit when the logic's XSPICE
@@ -60,6 +61,20 @@ meas tran vdd_seen find v(vdd) at=1.1u
 let half_rail = vdd_seen / 2
 meas tran t_release when v(rst1)=$&half_rail fall=1
 let t_end = t_release + 200 * 15.625e-9
+
+* supply power while converting
+meas tran idd_avg avg i(vsupply) from=$&t_release to=$&t_end
+let power_mw = -idd_avg * vdd_seen * 1e3
+print power_mw
+
+* charge the clock source gives the IP and the logic over one rising edge, 100 cycles
+* after the release, as an input capacitance at VDD
+let edge_count = floor((t_release + 100 * 15.625n - 1n) / 15.625n)
+let t_edge = 1n + edge_count * 15.625n
+let t_edge_end = t_edge + 7.5n
+meas tran clk_charge integ i(vclock) from=$&t_edge to=$&t_edge_end
+let clk_cap_ff = abs(clk_charge) / vdd_seen * 1e15
+print clk_cap_ff
 
 * integrators at VCM at the release (R5) and summing-node common mode over every code (R6)
 let x1_diff = v(xdut.x1p) - v(xdut.x1n)

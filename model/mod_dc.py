@@ -12,8 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
+from measure import agreement as agreement_figures
 from measure import dc_post, fits
-from measure.mod_post import read_record, release_time
+from measure.mod_post import codes_after_release, read_record, release_time
 from measure.spectrum import MeasurementError
 from model import params as extraction
 from model import run
@@ -98,8 +99,13 @@ def main():
     for name in ("x1_release_mv", "y_release_mv"):
         release[name] = extraction.printed(log_text, name)
         print(f"{name} = {release[name]:.4f}")
+    for name in ("power_mw", "clk_cap_ff"):
+        print(f"{name} = {extraction.printed(log_text, name):.4f}")
     dc_post.main(["--record", "mod_dc.txt", "--input", str(DC_INPUT)])
     y_transistors = y_at_edges(folder, vdd)
+    record_header, record = read_record(folder / "mod_dc.txt")
+    codes_transistors, _ = codes_after_release(record_header, record, run.PERIOD, CLOCK_DELAY,
+                                               LENGTH, vdd)
 
     # model with the parameters of this corner and sample
     values = extraction.extract(folder=folder / "params", sample_mismatch=True,
@@ -114,14 +120,22 @@ def main():
     records = [run.simulate(values, run.dc(DC_INPUT), LENGTH, MODEL_SEED + k,
                             folder=folder / "model", start=start) for k in range(MODEL_RUNS)]
     y_model = np.concatenate([record["y"] for record in records])
-    np.savetxt(folder / "y_compare.txt", np.column_stack([y_transistors, records[0]["y"]]),
-               header="y_transistors y_model", fmt="%.6e")
+    np.savetxt(folder / "y_compare.txt",
+               np.column_stack([y_transistors, codes_transistors, records[0]["y"], records[0]["code"]]),
+               header="y_transistors code_transistors y_model code_model", fmt="%.6e")
     rms_t = np.sqrt(np.mean(y_transistors ** 2))
     rms_m = np.sqrt(np.mean(y_model ** 2))
     log(f"RMS y over {LENGTH} cycles: transistors {1e3 * rms_t:.2f} mV, model {1e3 * rms_m:.2f} mV "
-        f"over {MODEL_RUNS} runs; mean code: model {np.mean(records[0]['code']):+.4f}")
+        f"over {MODEL_RUNS} runs")
+    log(f"mean y: transistors {1e3 * np.mean(y_transistors):+.2f} mV, model {1e3 * np.mean(y_model):+.2f} mV; "
+        f"weighted mean code: transistors {dc_post.weighted_mean(codes_transistors):+.5f}, model "
+        f"{np.mean([dc_post.weighted_mean(r['code']) for r in records]):+.5f}")
     agreement = fits.rms_agreement_pct(y_model, np.tile(y_transistors, MODEL_RUNS))
     print(f"rms_agreement_pct = {agreement:.2f}")
+
+    # mean code, mean of y and the distribution of y, model runs pooled
+    for name, value in agreement_figures.figures(records, codes_transistors, y_transistors).items():
+        print(f"{name} = {value:.4f}")
     return 0
 
 
