@@ -116,3 +116,14 @@ plots:
 RESULT_RUNS ?= build/signoff/livaro
 datasheet:
 	$(PYTHON) doc/datasheet_tables.py $(RESULT_RUNS)
+
+# Two-tone STF on transistors at tt, one run a tone in parallel (outside CI, about 35
+# CPU minutes each), then the model's figures for the same tones from a model run at tt.
+# signoff sim exits non-zero while the sndr row is missed; the two-tone step fails by
+# itself when the model run left no parameters.
+.PHONY: stf-tran
+STF_RUN ?= build/signoff/stf_tran
+stf-tran: all
+	for k in 85 91 97; do signoff sim sweeps/stf_tran.toml stf_tran_$$k --corner tt --out $(STF_RUN)_$$k & done; wait
+	-signoff sim $(CONFIG) model --corner tt --out $(STF_RUN)_model
+	$(PYTHON) -m model.bench --two-tone $(STF_RUN)_model/spec/model/tt/params.json $(STF_RUN)_model/two_tone

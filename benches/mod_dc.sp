@@ -84,6 +84,14 @@ meas tran y_release find y_diff at=$&t_release
 let x1_release_mv = x1_release * 1e3
 let y_release_mv = y_release * 1e3
 print x1_release_mv y_release_mv
+
+* INT1's input offset, read across its summing nodes while the reset switches close
+* its op-amp around itself, 2 ns before the release
+let sum1_diff = v(xdut.s1p) - v(xdut.s1n)
+let t_reset = t_release - 2n
+meas tran sum1_reset find sum1_diff at=$&t_reset
+let int1_offset_mv = sum1_reset * 1e3
+print int1_offset_mv
 let sum1_cm = (v(xdut.s1p) + v(xdut.s1n)) / 2 - half_rail
 let sum2_cm = (v(xdut.s2p) + v(xdut.s2n)) / 2 - half_rail
 meas tran sum1_cm_lo min sum1_cm from=$&t_release to=$&t_end

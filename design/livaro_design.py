@@ -5,6 +5,7 @@ the NRZ pulses delayed 1.5 T, pick b1, scale the states and write the component
 values. Usage: livaro_design.py OUTDIR (writes OUTDIR/coefficients.toml and
 OUTDIR/values.spice)."""
 
+import os
 import sys
 import tomllib
 from pathlib import Path
@@ -13,7 +14,7 @@ import numpy as np
 from scipy import optimize, signal
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from loop import Loop, simulate, quantize  # noqa: E402
+from loop import NSTATE, Loop, simulate, quantize  # noqa: E402
 from rcbank import Bank, sweep_residual  # noqa: E402
 
 T = 1.0 / 64e6
@@ -26,10 +27,20 @@ SEED = 20261219
 V_Q = 0.375         # y volts per quantizer unit (levels +-0.375 V, +-0.125 V)
 V_FS = 1.0          # input volts (differential peak) per full-scale unit
 X1_PEAK = 0.5       # INT1 differential swing at the largest stable input
-C2 = 0.5e-12
+# INT1 scale, V of x1 per unit of the loop. It is fixed rather than taken from the
+# peak of one run, because that peak follows the last bits of a chaotic simulation.
+# The check below holds the 99.9th percentile of |x1| at -1 dBFS, over tones and
+# phases, at least X1_MARGIN under X1_PEAK.
+V_X1 = 0.33
+X1_PERCENTILE = 99.9
+X1_MARGIN = 0.10
+# INT2 at twice the impedance of its first cut (C2, C_0 and so C_a halved, its resistors
+# doubled), because a C_a of 0.55 pF on the S/H master's output through the slave switch
+# made the master ring at 105 C and left the held value 1.3 % off.
+C2 = 0.25e-12
 C1_TARGET_R_IN = 40e3
-R_0 = 2.0e3
-C_0 = 0.5e-12
+R_0 = 4.0e3
+C_0 = 0.25e-12
 C_H = 0.25e-12
 RC_SWEEP = (0.70, 1.36)
 RC_RESIDUAL = 0.05
@@ -50,11 +61,23 @@ RAMP_GAIN = 0.949
 POLE_LIMIT = 0.9
 STF_PEAK_BUDGET = 2.0
 STRESS_DC = 0.8     # DC step from rest that the loop must survive, in full scale
+# End codes in a row that fire the overload watch; the longest run of the stress
+# inputs must stay WATCH_MARGIN under it
+WATCH_COUNT = 9
 WATCH_MARGIN = 3
 # The loop must stay stable 2 dB above the -3 dBFS at which its SNDR is judged.
 MIN_STABLE_DBFS = -1.0
 
 HERE = Path(__file__).resolve().parent
+
+# A relative change of every input sample, at the level of rounding, for the test
+# that the generated files do not follow the last bits of the chaotic runs; and a
+# grid of the committed NTF alone, which keeps that test short
+PERTURB = float(os.environ.get("LIVARO_DESIGN_PERTURB", "0"))
+REDUCED = os.environ.get("LIVARO_DESIGN_GRID", "full") == "reduced"
+# Every stability run is repeated with its input scaled by 1 +- ENSEMBLE, so a loop
+# is kept only if a change far above the rounding level leaves it stable as well
+ENSEMBLE = 1e-9
 
 
 def log(text):
@@ -119,22 +142,24 @@ def ntf_candidates():
     """Every NTF of the grid with its ideal SQNR at -3 dBFS, best first."""
     freqs = [coherent_freq(BAND / 3), coherent_freq(BAND / 5)]
     out = []
-    for obg in (1.7, 1.8, 1.9, 2.0, 2.1):
-        for zero in (0.0, 0.012, 0.016, 0.020, 0.024):
-            num, den = ntf_order2(obg, zero)
-            a = den[1] - num[1]
-            num_new = np.convolve(num, [1.0, a])
-            den_new = np.concatenate([den, [0.0]])
-            sqnr = np.mean([error_feedback_sqnr(num_new, den_new, 10 ** (-3 / 20), f) for f in freqs])
-            out.append((sqnr, obg, zero, num, den, a))
+    grid = [(obg, zero) for obg in (1.7, 1.8, 1.9, 2.0, 2.1) for zero in (0.0, 0.012, 0.016, 0.020, 0.024)]
+    if REDUCED:
+        committed = tomllib.loads((HERE / "coefficients.toml").read_text())["figures"]
+        grid = [(committed["obg"], committed["zero_freq"])]
+    for obg, zero in grid:
+        num, den = ntf_order2(obg, zero)
+        a = den[1] - num[1]
+        num_new, den_new = ntf_new(num, den, a)
+        sqnr = np.mean([error_feedback_sqnr(num_new, den_new, 10 ** (-3 / 20), f) for f in freqs])
+        out.append((sqnr, obg, zero, num, den, a))
     return sorted(out, key=lambda c: -c[0])
 
 
 def stress_runs(loop):
     """Longest end-code run and finiteness for the inputs that stress the loop most:
-    DC steps from rest up to the margin level and slow -3 dBFS tones at both phases."""
+    DC steps from rest up to the margin level and slow -3 dBFS tones at both phases,
+    each also with its samples scaled by 1 +- ENSEMBLE."""
     longest = 0
-    stable = True
     cases = [np.full(2 * 4000, level) for level in (STRESS_DC, -STRESS_DC, 10 ** (-3 / 20))]
     half = np.arange(2 * 8192) / 2 + 0.25
     for f_target in (BAND / 200, BAND / 40, BAND / 3, BAND * 0.9):
@@ -142,15 +167,15 @@ def stress_runs(loop):
         for phase in (0.0, np.pi / 2):
             cases.append(10 ** (-3 / 20) * np.sin(2 * np.pi * f_tone * half + phase))
     for u in cases:
-        # an unstable candidate overflows; that is its verdict, not an error
-        with np.errstate(over="ignore", invalid="ignore"):
-            _, y, _, run = simulate(loop, u)
-        if not np.all(np.isfinite(y)) or np.max(np.abs(y)) > 4.0:
-            stable = False
-            break
-        if np.max(np.abs(u)) <= 10 ** (-3 / 20) + 1e-9:
-            longest = max(longest, run)
-    return stable, longest
+        for scale in (1.0, 1.0 + ENSEMBLE, 1.0 - ENSEMBLE):
+            # an unstable candidate overflows; that is its verdict, not an error
+            with np.errstate(over="ignore", invalid="ignore"):
+                _, y, _, run = run_loop(loop, scale * u)
+            if not np.all(np.isfinite(y)) or np.max(np.abs(y)) > 4.0:
+                return False, longest
+            if np.max(np.abs(u)) <= 10 ** (-3 / 20) + 1e-9:
+                longest = max(longest, run)
+    return True, longest
 
 
 def loop_response(num, den, length):
@@ -160,23 +185,68 @@ def loop_response(num, den, length):
     return signal.lfilter(den - num, num, imp)
 
 
-def fit_loop(num, den, a, taus, length=24):
-    """Fit the DAC paths, fast loop open, to L minus the real S/H path.
+def fit_loop(num, den, a, taus, length=24, hold_a=False):
+    """Fit a, k0, k1, k2 and g with the fast loop closed to NTF_new = NTF (1 + a z^-1).
 
-    With the fast loop's sampled response P (about a z^-1, spread by the S/H settling
-    and INT2's pole) the NTF is (1 + P) / (1 + P + Lc), so Lc = L - P keeps the poles
-    of NTF and leaves 1 + P as the extra zero.
+    R_g takes y from inside the fast loop, so the resonator is fitted with the fast
+    loop closed; a fit with it open puts the NTF zeros sqrt(1 + a) lower. a starts
+    at l[1] and is refitted, because the S/H settling, INT2's pole and the
+    comparators' lag spread the fast path over more than one sample; hold_a keeps it.
     """
-    fast = -Loop(a=a, k0=0.0, k1=0.0, k2=0.0, g=0.0, **taus).fast_path(length)
-    target = loop_response(num, den, length) - fast
+    num_new, den_new = ntf_new(num, den, a)
+    target = loop_response(num_new, den_new, length)
 
     def residual(p):
-        loop = Loop(a=a, k0=p[0], k1=p[1], k2=p[2], g=p[3], **taus)
-        return -loop.impulse(length, fast_loop=False) - target
+        loop = Loop(a=a if hold_a else p[4], k0=p[0], k1=p[1], k2=p[2], g=p[3], **taus)
+        return -loop.impulse(length) - target
 
-    sol = optimize.least_squares(residual, x0=[1.0, 0.3, 1.0, 0.0], xtol=1e-12, ftol=1e-12)
-    k0, k1, k2, g = sol.x
-    return Loop(a=a, k0=k0, k1=k1, k2=k2, g=g, **taus), float(np.max(np.abs(sol.fun)))
+    start = [1.0, 0.3, 1.0, 0.0] + ([] if hold_a else [a])
+    sol = optimize.least_squares(residual, x0=start, xtol=1e-12, ftol=1e-12)
+    k0, k1, k2, g = (float(x) for x in sol.x[:4])
+    a_fit = a if hold_a else float(sol.x[4])
+    return Loop(a=a_fit, k0=k0, k1=k1, k2=k2, g=g, **taus), float(np.max(np.abs(sol.fun)))
+
+
+def rounded(loop):
+    """The loop with its fitted coefficients at six digits, as the files hold them."""
+    fitted = {name: settled(getattr(loop, name), 6, name) for name in ("a", "k0", "k1", "k2", "g")}
+    return Loop(**{**loop.__dict__, **fitted, "halves": {}})
+
+
+def near_rounded(loop):
+    """The loop at six digits without the edge guard, to judge a candidate as the files
+    would hold it."""
+    fitted = {name: float(f"{getattr(loop, name):.6g}") for name in ("a", "k0", "k1", "k2", "g")}
+    return Loop(**{**loop.__dict__, **fitted, "halves": {}})
+
+
+def levels_hold(loop):
+    """Whether the loop stays stable at MIN_STABLE_DBFS with R*C as designed and at both
+    ends of the tuning residual."""
+    return all(level_runs(loop.scaled(rc))[0] for rc in (1.0, 1.0 - RC_RESIDUAL, 1.0 + RC_RESIDUAL))
+
+
+def ntf_new(num, den, a):
+    """NTF_new = NTF (1 + a z^-1), the NTF with the fast loop's zero."""
+    return np.convolve(num, [1.0, a]), np.concatenate([den, [0.0]])
+
+
+def settled(value, digits, name, guard=1e-4):
+    """value rounded to digits significant digits; fails when it lies within guard of
+    a step from a rounding edge, where the last bits of the machine could turn it."""
+    if value == 0:
+        return 0.0
+    step = 10.0 ** (np.floor(np.log10(abs(value))) - digits + 1)
+    return on_grid(value, step, name, guard)
+
+
+def on_grid(value, step, name, guard=0.1):
+    """value rounded to a multiple of step, failing near a rounding edge."""
+    steps = value / step
+    if abs(abs(steps - np.floor(steps)) - 0.5) < guard:
+        sys.exit(f"design: {name} = {value!r} lies within {guard} of a step of {step:g} from a "
+                 f"rounding edge; the generated files would follow the machine")
+    return float(np.round(steps) * step)
 
 
 def stf_db(loop, freqs, periods=120):
@@ -184,10 +254,10 @@ def stf_db(loop, freqs, periods=120):
     u = exp(j 2 pi f t), read in steady state at the sampling instants."""
     out = []
     for f in freqs:
-        state = np.zeros(6, dtype=complex)
+        state = np.zeros(NSTATE, dtype=complex)
         v_hist = [0.0, 0.0]
         for n in range(periods):
-            v_now = state[2]
+            v_now = loop.decided(state)
             u_first = np.exp(2j * np.pi * f * (n + 0.25))
             u_second = np.exp(2j * np.pi * f * (n + 0.75))
             state = loop.period(state, v_hist[-2], v_hist[-1], u_first, u_second)
@@ -206,8 +276,12 @@ def choose_b1(loop, freqs):
     its budget; returns the loop with it, the peaking without b1 and (b1, peaking)."""
     bare = stf_peaking(loop, freqs)
     best = (0.0, bare)
-    for b1 in np.arange(0.05, loop.k2, 0.05):
+    for step in range(1, int(loop.k2 / 0.05) + 1):
+        b1 = round(0.05 * step, 2)
         peak = stf_peaking(Loop(**{**loop.__dict__, "b1": b1, "halves": {}}), freqs)
+        # The STF comes from a linear run, whose machine spread is near 1e-12 dB
+        if abs(peak - STF_PEAK_BUDGET) < 1e-6:
+            sys.exit(f"design: the STF peaking at b1 {b1} sits on its budget")
         if peak > STF_PEAK_BUDGET:
             break
         best = (b1, peak)
@@ -216,27 +290,51 @@ def choose_b1(loop, freqs):
 
 def stable_range(loop, freq):
     """Largest tone amplitude, in 0.5 dB steps up to full scale, below which the loop
-    keeps y within 3 units and its SQNR within 10 dB of the -3 dBFS figure, with the
-    peaks of x1 and y over the stable amplitudes."""
+    keeps y within 3 units and its SQNR within 10 dB of the -3 dBFS figure."""
     sqnr_ref = sndr_of(ct_run(loop, 10 ** (-3 / 20), freq)[0], freq)
-    max_stable = x1_peak = y_peak = 0.0
+    max_stable = 0.0
     for amp_db in np.arange(-6.0, 0.01, 0.5):
         amp = 10 ** (amp_db / 20)
         with np.errstate(over="ignore", invalid="ignore"):
-            v, y, x1, _ = ct_run(loop, amp, freq)
+            v, y, _, _ = ct_run(loop, amp, freq)
         if np.max(np.abs(y)) < 3.0 and sndr_of(v, freq) > sqnr_ref - 10:
             max_stable = amp
-            x1_peak = max(x1_peak, np.max(np.abs(x1)))
-            y_peak = max(y_peak, np.max(np.abs(y)))
         else:
             break
-    return max_stable, x1_peak, y_peak
+    return max_stable
+
+
+def level_runs(loop):
+    """Tones at MIN_STABLE_DBFS, four in band at two phases each, each also with its
+    samples scaled by 1 +- ENSEMBLE. Returns whether every run keeps y within 3 units,
+    the 99.9th percentile of |x1| over them, and the peaks of |x1| and |y|."""
+    amp = 10 ** (MIN_STABLE_DBFS / 20)
+    half = np.arange(2 * RECORD) / 2 + 0.25
+    x1_all, x1_peak, y_peak = [], 0.0, 0.0
+    for f_target in (BAND / 40, BAND / 5, BAND / 3, BAND * 0.9):
+        f_tone = coherent_freq(f_target)
+        for phase in (0.0, np.pi / 2):
+            u = amp * np.sin(2 * np.pi * f_tone * half + phase)
+            for scale in (1.0, 1.0 + ENSEMBLE, 1.0 - ENSEMBLE):
+                with np.errstate(over="ignore", invalid="ignore"):
+                    _, y, x1, _ = run_loop(loop, scale * u)
+                if not np.all(np.isfinite(y)) or np.max(np.abs(y)) > 3.0:
+                    return False, np.inf, np.inf, np.inf
+                x1_all.append(np.abs(x1[64:]))
+                x1_peak = max(x1_peak, float(np.max(np.abs(x1))))
+                y_peak = max(y_peak, float(np.max(np.abs(y))))
+    return True, float(np.percentile(np.concatenate(x1_all), X1_PERCENTILE)), x1_peak, y_peak
 
 
 def ct_run(loop, amplitude, freq, length=RECORD, watch=0):
     half = np.arange(2 * length) / 2 + 0.25
     u = amplitude * np.sin(2 * np.pi * freq * half)
-    return simulate(loop, u, watch)
+    return run_loop(loop, u, watch)
+
+
+def run_loop(loop, u, watch=0):
+    """The sampled loop on u, every input sample scaled by 1 + PERTURB."""
+    return simulate(loop, np.asarray(u) * (1.0 + PERTURB), watch)
 
 
 def main(outdir):
@@ -246,55 +344,76 @@ def main(outdir):
         "tau_int2": measured["int2"]["tau_ns"] * 1e-9 / T,
         "tau_sh": measured["sh"]["tau_ns"] * 1e-9 / T,
         "tau_dac0": R_0 * C_0 / T,
+        "tau_cmp": measured["comparator"]["lag_ns"] * 1e-9 / T,
     }
-    log(f"block figures at tt: INT2 pole tau {measured['int2']['tau_ns']:.2f} ns, "
-        f"S/H tau {measured['sh']['tau_ns']:.2f} ns")
+    log(f"block figures at tt: INT2 pole tau {measured['int2']['tau_ns']:.3f} ns, "
+        f"S/H tau {measured['sh']['tau_ns']:.3f} ns, comparator lag {measured['comparator']['lag_ns']:.3f} ns")
+    if PERTURB or REDUCED:
+        log(f"input samples scaled by 1 + {PERTURB:g}; grid {'of the committed NTF alone' if REDUCED else 'full'}")
 
-    # best NTF whose fitted loop, with the b1 it ends with, stays stable under stress
-    # and up to MIN_STABLE_DBFS
+    # best NTF whose fitted loop meets the STF budget with some b1 and, with the b1 it
+    # ends with, stays stable under stress and up to MIN_STABLE_DBFS
     freqs = np.linspace(0.002, 0.5, 100)
     freq = coherent_freq(BAND / 3)
-    for sqnr_ideal, obg, zero, num, den, a in ntf_candidates():
-        fitted, fit_error = fit_loop(num, den, a, taus)
-        fitted = Loop(**{**fitted.__dict__, "b1": 0.0, "halves": {}})
+    for sqnr_ideal, obg, zero, num, den, a_ideal in ntf_candidates():
+        fitted, fit_error = fit_loop(num, den, a_ideal, taus)
         loop, peak_bare, best_b1 = choose_b1(fitted, freqs)
-        stable, _ = stress_runs(loop)
-        verdict = "unstable under stress"
+        verdict = f"STF peaking {peak_bare:.2f} dB without b1, over its budget"
+        stable = peak_bare <= STF_PEAK_BUDGET
         if stable:
-            max_stable, x1_peak, y_peak = stable_range(loop, freq)
-            stable = 20 * np.log10(max_stable) >= MIN_STABLE_DBFS
-            verdict = f"stable under stress and up to {20 * np.log10(max_stable):.1f} dBFS"
-        log(f"candidate OBG {obg}, zeros at {zero:.3f} fs: ideal SQNR {sqnr_ideal:.1f} dB, "
+            stable, _ = stress_runs(loop)
+            verdict = "unstable under stress"
+        if stable:
+            stable = levels_hold(near_rounded(loop))
+            verdict = (f"stable under stress, runs away at {MIN_STABLE_DBFS:.0f} dBFS with R*C "
+                       f"within {RC_RESIDUAL:.0%}")
+        if stable:
+            verdict = f"stable under stress and at {MIN_STABLE_DBFS:.0f} dBFS with R*C within {RC_RESIDUAL:.0%}"
+        log(f"candidate OBG {obg}, zeros at {zero:.3f} fs: ideal SQNR {sqnr_ideal:.2f} dB, "
             f"b1 {loop.b1:.2f}, {verdict}")
         if stable:
             break
     else:
         sys.exit("design: no NTF of the grid is stable under the stress inputs with its b1")
+    num_new, den_new = ntf_new(num, den, a_ideal)
+    loop = rounded(loop)
+    best_b1 = (loop.b1, stf_peaking(loop, freqs))
     log(f"NTF order 2: OBG {obg}, zeros at {zero:.3f} fs, poles |z| {np.abs(np.roots(den)).round(3)}")
-    log(f"a = l[1] = {a:.4f}")
-    log(f"ideal SQNR of NTF_new at -3 dBFS: {sqnr_ideal:.1f} dB")
+    log(f"l[1] = {a_ideal:.4f}; a refitted with the fast loop closed = {loop.a:.4f}")
+    log(f"ideal SQNR of NTF_new at -3 dBFS: {sqnr_ideal:.3f} dB")
     log(f"fit k0 {loop.k0:.4f} k1 {loop.k1:.4f} k2 {loop.k2:.4f} g {loop.g:.5f} "
         f"(largest impulse error {fit_error:.2e})")
     poles = fitted.ntf_poles()
     log(f"loop poles at RC 1.0: {np.sort(np.abs(poles))[::-1].round(3)}")
     log(f"STF peaking without b1: {peak_bare:.2f} dB")
-    log(f"b1 {loop.b1:.3f}: STF peaking {best_b1[1]:.2f} dB (budget {STF_PEAK_BUDGET} dB)")
+    log(f"b1 {loop.b1:.2f}: STF peaking {best_b1[1]:.4f} dB (budget {STF_PEAK_BUDGET} dB)")
 
-    # modulator figures
+    # modulator figures, printed only: they come from chaotic runs
     v, y, x1, _ = ct_run(loop, 10 ** (-3 / 20), freq)
-    sqnr_ct = sndr_of(v, freq)
-    y_peak_3db = np.max(np.abs(y))
-    log(f"CT loop SQNR at -3 dBFS: {sqnr_ct:.1f} dB; y peak {y_peak_3db:.2f} quantizer units "
-        f"({y_peak_3db * V_Q:.2f} V differential)")
-    log(f"maximum stable amplitude: {20*np.log10(max_stable):.1f} dBFS; peaks x1 {x1_peak:.3f}, "
-        f"y {y_peak:.3f} quantizer units")
+    log(f"CT loop SQNR at -3 dBFS: {sndr_of(v, freq):.1f} dB; y peak {np.max(np.abs(y)):.2f} "
+        f"quantizer units ({np.max(np.abs(y)) * V_Q:.2f} V differential)")
+    max_stable = stable_range(loop, freq)
+    log(f"maximum stable amplitude, tone at {freq:.4f} fs: {20 * np.log10(max_stable):.1f} dBFS")
 
-    # overload watch: longest end-code run for in-band inputs up to -3 dBFS
+    # INT1 scale against the x1 statistic at -1 dBFS
+    stable, x1_stat, x1_peak, y_peak = level_runs(loop)
+    if not stable:
+        sys.exit(f"design: the loop with its rounded coefficients runs away at {MIN_STABLE_DBFS} dBFS")
+    x1_volts = V_X1 * x1_stat
+    log(f"x1 at {MIN_STABLE_DBFS:.0f} dBFS: {X1_PERCENTILE}th percentile {x1_stat:.3f} units, "
+        f"{x1_volts:.3f} V at V_X1 {V_X1}; peaks x1 {x1_peak:.3f}, y {y_peak:.3f} units")
+    if x1_volts > X1_PEAK * (1 - X1_MARGIN):
+        sys.exit(f"design: x1 reaches {x1_volts:.3f} V at its {X1_PERCENTILE}th percentile, "
+                 f"over {X1_PEAK * (1 - X1_MARGIN):.3f} V ({X1_MARGIN:.0%} under {X1_PEAK} V)")
+
+    # overload watch: longest end-code run in band up to -3 dBFS against the fixed count
     stable, longest = stress_runs(loop)
     if not stable:
         sys.exit("design: the loop with its final b1 is unstable under the stress inputs")
-    watch_count = longest + WATCH_MARGIN
-    log(f"longest end-code run in band up to -3 dBFS: {longest}; overload watch count {watch_count}")
+    log(f"longest end-code run in band up to -3 dBFS: {longest}; overload watch count {WATCH_COUNT}")
+    if longest > WATCH_COUNT - WATCH_MARGIN:
+        sys.exit(f"design: an end-code run of {longest} leaves less than {WATCH_MARGIN} "
+                 f"under the watch count {WATCH_COUNT}")
 
     # RC spread through the tuning bank
     bank = Bank(step=RC_STEP, c_min=RC_BANK_MIN, threshold=RC_THRESHOLD)
@@ -309,7 +428,7 @@ def main(outdir):
         + " ".join(f"{bank.ratio(k):.3f}" for k in range(8)))
     log(f"tuned RC residual over RC {RC_SWEEP[0]}-{RC_SWEEP[1]}: at most {tuned:.2%}, "
         f"above {RC_RESIDUAL:.0%} over {over:.0%} of the sweep")
-    log(f"largest NTF pole after tuning: {worst_pole:.3f} "
+    log(f"largest NTF pole after tuning: {worst_pole:.4f} "
         f"(untuned RC {RC_SWEEP[0]}-{RC_SWEEP[1]}: {raw_worst:.3f}); limit {POLE_LIMIT}")
     if worst_pole > POLE_LIMIT:
         sys.exit(f"design: an NTF pole reaches {worst_pole:.3f} after tuning")
@@ -320,18 +439,14 @@ def main(outdir):
     log(f"RC replica: {C_REP * 1e12:.2f} pF charged by {I_RC * 1e6:.1f} uA for {t_charge * 1e9:.1f} ns, "
         f"tap {r_tap / 1e3:.1f} kohm at {I_RC * r_tap:.3f} V")
 
-    # component values
-    # Round the INT1 scale to two digits, because the peak comes from a chaotic run
-    # whose last digits follow the floating-point kernels of the machine; the
-    # committed values must come out the same wherever make design runs.
-    v_x1 = float(f"{X1_PEAK / x1_peak:.2g}")
-    c1 = T / (loop.k1 * v_x1 * C1_TARGET_R_IN)
-    c1 = round(c1 * 1e15 / 10) * 10e-15
-    r_in = T / ((loop.k1 + loop.g) * v_x1 * c1)
-    r_g = V_Q * T / (loop.g * v_x1 * c1) if abs(loop.g) > 1e-9 else float("inf")
-    r_12 = v_x1 * T / (loop.c * V_Q * C2)
+    # component values, from the rounded coefficients alone
+    c1 = T / (loop.k1 * V_X1 * C1_TARGET_R_IN)
+    c1 = on_grid(c1, 10e-15, "c1")
+    r_in = T / ((loop.k1 + loop.g) * V_X1 * c1)
+    r_g = V_Q * T / (loop.g * V_X1 * c1) if abs(loop.g) > 1e-9 else float("inf")
+    r_12 = V_X1 * T / (loop.c * V_Q * C2)
     r_b1 = T / (loop.b1 * V_Q * C2 / V_FS) if loop.b1 > 1e-9 else float("inf")
-    i_dac1 = loop.k1 * v_x1 * c1 / (6 * T)
+    i_dac1 = loop.k1 * V_X1 * c1 / (6 * T)
     i_dac2 = V_Q * loop.k2 * C2 / (6 * T)
     c_a = loop.a * C2
     c_0 = C_0
@@ -345,12 +460,16 @@ def main(outdir):
     }
     log("values: " + ", ".join(f"{k} {v:.4g}" for k, v in values.items()))
 
+    # figures written to the files: rounded well above their machine spread
     write_outputs(outdir, loop, values, {
-        "obg": obg, "zero_freq": zero, "ntf_num": list(num), "ntf_den": list(den),
-        "sqnr_ideal_db": sqnr_ideal, "stf_peak_db": best_b1[1],
-        "max_stable_dbfs": 20 * np.log10(max_stable),
-        "v_x1": v_x1, "worst_pole": worst_pole, "watch_count": watch_count,
-        "longest_end_run": longest, "rc_residual_max": tuned,
+        "obg": obg, "zero_freq": zero,
+        **{name: [settled(x, 6, name) for x in poly] for name, poly in
+           (("ntf_num", num), ("ntf_den", den), ("ntf_new_num", num_new), ("ntf_new_den", den_new))},
+        "sqnr_ideal_db": on_grid(sqnr_ideal, 0.1, "the ideal SQNR"),
+        "stf_peak_db": on_grid(best_b1[1], 0.01, "the STF peaking", guard=0.01),
+        "v_x1": V_X1, "worst_pole": on_grid(worst_pole, 0.001, "the worst NTF pole", guard=0.01),
+        "watch_count": WATCH_COUNT,
+        "rc_residual_max": on_grid(tuned, 1e-4, "the RC residual", guard=0.01),
         "rc_threshold": bank.threshold, "rc_charge_cycles": RC_CHARGE,
     })
     print(f"ideal SQNR of NTF_new at -3 dBFS = {sqnr_ideal:.1f} dB")
@@ -366,7 +485,7 @@ def write_outputs(outdir, loop, values, figures):
     lines = ["# Livaro loop coefficients",
              "# Generated by design/livaro_design.py (make design); do not edit.",
              "", "[loop]"]
-    for key in ("a", "k0", "k1", "k2", "g", "b1", "c", "tau_int2", "tau_dac0", "tau_sh"):
+    for key in ("a", "k0", "k1", "k2", "g", "b1", "c", "tau_int2", "tau_dac0", "tau_sh", "tau_cmp"):
         lines.append(f"{key} = {fmt(getattr(loop, key))}")
     lines += ["", "[figures]"]
     for key, val in figures.items():

@@ -3,9 +3,10 @@
 
 States: x1 (INT1), z (INT2 integrating part), y (INT2 output after its
 closed-loop pole), w0 (DAC0 voltage on R_0 after the R_0*C_0 pole), s (S/H
-slave on C_a) and m (S/H master, constant between samples). Units are the
-normalised ones of the design: u and v in full scale, y in quantizer units
-(levels +-1, +-1/3), x1 in its own unit.
+slave on C_a), m (S/H master, constant between samples) and yc (y as the
+comparators see it, through their input pole). The S/H samples y, and the
+comparators decide on yc. Units are the normalised ones of the design: u and v
+in full scale, y in quantizer units (levels +-1, +-1/3), x1 in its own unit.
 """
 
 from dataclasses import dataclass, field, replace
@@ -16,8 +17,8 @@ from scipy.linalg import expm
 LEVELS = np.array([-1.0, -1.0 / 3.0, 1.0 / 3.0, 1.0])
 THRESHOLDS = np.array([-2.0 / 3.0, 0.0, 2.0 / 3.0])
 
-X1, Z, Y, W0, S, M = range(6)
-NSTATE = 6
+X1, Z, Y, W0, S, M, YC = range(7)
+NSTATE = 7
 
 
 @dataclass
@@ -32,6 +33,7 @@ class Loop:
     tau_int2: float = 0.1
     tau_dac0: float = 0.06
     tau_sh: float = 0.06
+    tau_cmp: float = 0.0
     rc: float = 1.0
     halves: dict = field(default_factory=dict, repr=False)
 
@@ -66,6 +68,11 @@ class Loop:
         a_mat[W0, W0] = -1.0 / tau0
         b_vec[W0] = 1.0 / tau0
 
+        # comparator input pole; without one yc follows y at once
+        if self.tau_cmp > 0:
+            a_mat[YC, YC] = -1.0 / self.tau_cmp
+            a_mat[YC, Y] = 1.0 / self.tau_cmp
+
         # S/H slave tracks the master while clk is high
         if slave_on:
             a_mat[S, S] = -1.0 / self.tau_sh
@@ -84,6 +91,10 @@ class Loop:
             self.halves[slave_on] = (phi[:NSTATE, :NSTATE], phi[:NSTATE, NSTATE], phi[:NSTATE, NSTATE + 1])
         return self.halves[slave_on]
 
+    def decided(self, state):
+        """Quantizer input at a sampling instant."""
+        return state[YC] if self.tau_cmp > 0 else state[Y]
+
     def period(self, state, d_first, d_second, u_first=0.0, u_second=0.0, master=None):
         """Advance one period from a sampling instant: sample, slave half, hold half.
 
@@ -98,22 +109,22 @@ class Loop:
         return state
 
     def impulse(self, length, fast_loop=True):
-        """Sampled y[n] for a single v[0] = 1 (NRZ over [1.5, 2.5))."""
+        """Sampled quantizer input for a single v[0] = 1 (NRZ over [1.5, 2.5))."""
         state = np.zeros(NSTATE)
         out = np.zeros(length)
         for n in range(length):
-            out[n] = state[Y]
+            out[n] = self.decided(state)
             d_first = 1.0 if n == 2 else 0.0
             d_second = 1.0 if n == 1 else 0.0
             state = self.period(state, d_first, d_second, master=None if fast_loop else 0.0)
         return out
 
     def fast_path(self, length):
-        """Sampled y[n] for the S/H holding a single y sample of 1 taken at n = 0."""
+        """Sampled quantizer input for the S/H holding a single y sample of 1 taken at n = 0."""
         state = np.zeros(NSTATE)
         out = np.zeros(length)
         for n in range(length):
-            out[n] = state[Y]
+            out[n] = self.decided(state)
             state = self.period(state, 0.0, 0.0, master=1.0 if n == 0 else 0.0)
         return out
 
@@ -129,12 +140,16 @@ class Loop:
             v_prev, v_prev2 = vec[NSTATE], vec[NSTATE + 1]
             new_plant = self.period(plant, v_prev2, v_prev)
             step[:NSTATE, col] = new_plant
-            step[NSTATE, col] = plant[Y]
+            step[NSTATE, col] = self.decided(plant)
             step[NSTATE + 1, col] = v_prev
         return step
 
     def ntf_poles(self):
-        return np.linalg.eigvals(self.monodromy())
+        step = self.monodromy()
+        # without a comparator pole yc is an unused state with an eigenvalue of 1
+        if self.tau_cmp <= 0:
+            step = np.delete(np.delete(step, YC, axis=0), YC, axis=1)
+        return np.linalg.eigvals(step)
 
 
 def quantize(y):
@@ -144,7 +159,8 @@ def quantize(y):
 def simulate(loop, u_samples, watch_count=0):
     """Run the modulator on u sampled at half periods (2 values a period).
 
-    Returns v, y and x1 at the sampling instants and the longest run of end codes.
+    Returns v, y and x1 at the sampling instants and the longest run of end codes;
+    v is decided on the quantizer input, y is INT2's output.
     With watch_count set, INT2 and the S/H are reset after that many end codes in a
     row (000 and 111 alike), as the logic does; resets counts how often.
     """
@@ -158,7 +174,7 @@ def simulate(loop, u_samples, watch_count=0):
     for n in range(periods):
         y[n] = state[Y]
         x1[n] = state[X1]
-        v[n] = quantize(y[n])
+        v[n] = quantize(loop.decided(state))
         run = run + 1 if abs(v[n]) == 1.0 else 0
         longest = max(longest, run)
         if watch_count and run >= watch_count:

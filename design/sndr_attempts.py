@@ -38,6 +38,7 @@ def block_taus():
         "tau_int2": measured["int2"]["tau_ns"] * 1e-9 / design.T,
         "tau_sh": measured["sh"]["tau_ns"] * 1e-9 / design.T,
         "tau_dac0": design.R_0 * design.C_0 / design.T,
+        "tau_cmp": measured["comparator"]["lag_ns"] * 1e-9 / design.T,
     }
 
 
@@ -135,7 +136,7 @@ def attempt_pole_zero_search(taus):
             continue
         tried += 1
         loop, _ = design.fit_loop(num, den, a, taus)
-        loop = with_params(loop, b1=design.B1_TRIAL)
+        loop = with_params(loop, b1=committed_loop().b1)
         figure, stable, pole = verdict(loop)
         log(f"attempt 1: zeros {zero:.4f} fs, poles {radius:.2f} at {angle:.3f} fs, a {a:.3f}: "
             f"ideal {sqnr:.1f} dB, CT {figure:.1f} dB ({'stable' if stable else 'unstable'}, tuned pole {pole:.2f})")
@@ -212,7 +213,7 @@ def attempt_fast_loop_split(start, taus):
     best = (-np.inf, None, None)
     for scale in (0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.25):
         a = a_forced * scale
-        loop, error = design.fit_loop(num, den, a, taus)
+        loop, error = design.fit_loop(num, den, a, taus, hold_a=True)
         loop = with_params(loop, b1=start.b1)
         figure, stable, pole = verdict(loop)
         log(f"attempt 3: a {a:.3f} ({scale:.2f} of l[1]), k0 {loop.k0:.3f}: fit error {error:.3f}, "

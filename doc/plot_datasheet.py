@@ -21,7 +21,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "doc"))
 from datasheet_tables import revision  # noqa: E402
 sys.path.insert(0, str(ROOT / "design"))
-from loop import Y, Loop  # noqa: E402
+from loop import NSTATE, Loop  # noqa: E402
 from measure.recovery import THRESHOLD, burst_end, inband_error, recovery, tone_fit  # noqa: E402
 from measure.spectrum import MeasurementError, sndr_db  # noqa: E402
 
@@ -50,10 +50,10 @@ def design_loop():
 
 def ntf_response(loop, freqs, length=400):
     """NTF of the loop as built: v for a single quantization error e[0] = 1."""
-    state = np.zeros(6)
+    state = np.zeros(NSTATE)
     v = np.zeros(length)
     for n in range(length):
-        v[n] = state[Y] + (1.0 if n == 0 else 0.0)
+        v[n] = loop.decided(state) + (1.0 if n == 0 else 0.0)
         state = loop.period(state, v[n - 2] if n >= 2 else 0.0, v[n - 1] if n >= 1 else 0.0)
     if abs(v[-1]) > 1e-9:
         raise MeasurementError("the NTF impulse response has not decayed")
@@ -114,8 +114,12 @@ def plot_offsets(args):
                 label=f"comparator {k}, after")
     for level in (-3, 3):
         ax.axhline(level, color="grey", ls="--", lw=0.8)
-    ax.set_xticks(range(len(names)), [n.replace("_sample_", " ") for n in names], fontsize=6,
-                  rotation=30)
+    # Label each corner once, at its first sample, because forty run names overlap
+    corners = [n.split("_sample_")[0] for n in names]
+    firsts = [k for k, corner in enumerate(corners) if k == 0 or corners[k - 1] != corner]
+    ax.set_xticks(firsts, [corners[k] for k in firsts], fontsize=7)
+    ax.set_xticks(range(len(names)), minor=True)
+    ax.set_xlabel("corner, mismatch samples in order")
     ax.set_ylabel("offset at the preamp input (mV)")
     ax.legend(fontsize=5, ncol=3)
     worst = max(abs(v) for n in names for v in table[n]["after"])

@@ -1,8 +1,10 @@
 # Livaro model testbench
 """Extracts the model parameters at the sign-off corner, then prints the peak SNDR at
--3 dBFS and the STF peaking of the real-number model."""
+-3 dBFS and the STF peaking of the real-number model. With --two-tone PARAMS_JSON
+FOLDER it prints instead the two-tone figures of the transistor run stf_tran for the
+parameters of an earlier model run."""
 
-import math
+import json
 import os
 import sys
 import time
@@ -11,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.spectrum import MeasurementError, sndr_db
+from measure.stf_post import stf_ratio_db
 from model import params as extraction
 from model import run
 
@@ -21,6 +24,11 @@ STF_CYCLES = 1024
 STF_SETTLE = 256
 STF_AMPLITUDE = 0.02
 BAND_BINS = SNDR_CYCLES // 32
+TWO_TONE_CYCLES = 768
+TWO_TONE_LEVEL = 10 ** (-14 / 20)
+TWO_TONE_IN = 7
+TWO_TONE_OUT = (85, 91, 97)
+TWO_TONE_SEEDS = (1, 2, 3, 4)
 
 
 def log(text):
@@ -36,7 +44,8 @@ def stf_bins(cycles=STF_CYCLES):
 
 
 def stf_peaking_db(y, bins, band, amplitude, v_q):
-    """STF peak above its in-band mean, from a linear-mode record of y and its tones.
+    """STF peak above its in-band mean, from a linear-mode record of the quantizer
+    input y (y_cmp of the model) and its tones.
 
     y holds a whole number of periods of every tone, so a plain FFT reads each tone
     exactly; the STF of a tone is |Y| / V_Q over the input amplitude.
@@ -52,7 +61,31 @@ def stf_peaking_db(y, bins, band, amplitude, v_q):
     return float(np.max(gain_db) - np.mean(gain_db[bins <= band])), gain_db
 
 
+def two_tone_db(values, bin_out, folder, seeds=TWO_TONE_SEEDS):
+    """The out-of-band tone over the in-band tone, as the transistor run stf_tran reads
+    it, on the model with its integrator noise: mean over the seeds in dB, and each."""
+    period = values["period"]
+    tones = [run.sine(TWO_TONE_LEVEL, k / (TWO_TONE_CYCLES * period)) for k in (TWO_TONE_IN, bin_out)]
+    each = []
+    for seed in seeds:
+        record = run.simulate(values, tones, TWO_TONE_CYCLES, seed, folder=folder)
+        each.append(stf_ratio_db(record["code"], TWO_TONE_IN, bin_out))
+    return float(np.mean(each)), each
+
+
+def two_tone(params_json, folder):
+    """Prints the model's two-tone figures for the parameters of a model run."""
+    values = json.loads(Path(params_json).read_text())
+    for bin_out in TWO_TONE_OUT:
+        mean, each = two_tone_db(values, bin_out, Path(folder) / f"two_tone_{bin_out}")
+        log(f"two tones at bins {TWO_TONE_IN} and {bin_out}: " + " ".join(f"{x:.2f}" for x in each) + " dB")
+        print(f"stf_model_{bin_out}_db = {mean:.2f}")
+    return 0
+
+
 def main():
+    if len(sys.argv) == 4 and sys.argv[1] == "--two-tone":
+        return two_tone(sys.argv[2], sys.argv[3])
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/model/bench"))
     start = os.times()
     values = extraction.extract(folder=folder, dac_errors="3sigma", comparators="calibrated")
@@ -76,12 +109,13 @@ def main():
     resets = int(record["watch"].sum())
     sndr = sndr_db(record["code"], bin_tone, BAND_BINS)
 
-    # STF with the comparators replaced by their linear gain, many tones at once
+    # STF with the comparators replaced by their linear gain, many tones at once, read
+    # on what the comparators decide on
     bins, band = stf_bins()
     tones = [run.sine(STF_AMPLITUDE, k / (STF_CYCLES * run.PERIOD)) for k in bins]
     linear = run.simulate({**values, "noise_rms": 0.0}, tones, STF_CYCLES + STF_SETTLE, SNDR_SEED,
                           folder=folder / "stf", linear=True)
-    peak, gain_db = stf_peaking_db(linear["y"][STF_SETTLE:], bins, band, STF_AMPLITUDE,
+    peak, gain_db = stf_peaking_db(linear["y_cmp"][STF_SETTLE:], bins, band, STF_AMPLITUDE,
                                    figures["v_q"])
     worst = bins[int(np.argmax(gain_db))]
     log(f"STF at {worst / STF_CYCLES:.3f} fs is {np.max(gain_db):.2f} dB, in band "

@@ -13,8 +13,12 @@ module livaro_model;
   real i_dac1, i_dac2, i_dac0;
   real e_dac1[0:2], e_dac2[0:2], e_dac0[0:2];
 
-  // amplifiers: INT1 by its loaded gain and GBW, INT2 by its gain and closed-loop pole
-  real gain1, gbw1, gain2, pole2;
+  // amplifiers: INT1 by its loaded gain, GBW and input offset, INT2 by its gain and
+  // closed-loop pole
+  real gain1, gbw1, vos1, gain2, pole2;
+
+  // source resistance of the input, a side, against R_in and R_b1 in parallel
+  real r_src, source_share;
 
   // sample-and-hold and quantizer
   real sh_gain, sh_tau, sh_delay;
@@ -33,7 +37,8 @@ module livaro_model;
   real part_start[0:63], part_stop[0:63], part_level[0:63], part_freq[0:63], part_phase[0:63];
 
   // states
-  real q1, x1, q2, y, y_cmp, k0, sh, master, noise;
+  real q1, x1, q2, y, y_cmp, y_last, k0, sh, master, noise;
+  real cmp_decay;
   integer code, code_prev1, code_prev2, decided, end_run, watch, reset2, n, k;
   real u, t, h, v1, v2, c_sum, y_target, x1_target, i_1, i_2, i_k0, y_sample;
   real d_lin, d_lin_prev1, d_lin_prev2, early1, early2, early0;
@@ -111,7 +116,8 @@ module livaro_model;
     need("e_dac1_0", e_dac1[0]); need("e_dac1_1", e_dac1[1]); need("e_dac1_2", e_dac1[2]);
     need("e_dac2_0", e_dac2[0]); need("e_dac2_1", e_dac2[1]); need("e_dac2_2", e_dac2[2]);
     need("e_dac0_0", e_dac0[0]); need("e_dac0_1", e_dac0[1]); need("e_dac0_2", e_dac0[2]);
-    need("gain1", gain1); need("gbw1", gbw1); need("gain2", gain2); need("pole2", pole2);
+    need("gain1", gain1); need("gbw1", gbw1); need("vos1", vos1); need("gain2", gain2); need("pole2", pole2);
+    need("r_src", r_src);
     need("sh_gain", sh_gain); need("sh_tau", sh_tau); need("sh_delay", sh_delay);
     need("trip0", trip[0]); need("trip1", trip[1]); need("trip2", trip[2]);
     need("cmp_delay", cmp_delay); need("cmp_pole", cmp_pole); need("dac1_delay", dac1_delay); need("dac2_delay", dac2_delay);
@@ -136,10 +142,11 @@ module livaro_model;
     // Start from the release with the integrator outputs where the reset switches left
     // them (zero unless given), S/H and DAC0 empty, the DACs on the decisions on y = 0.
     h = period / steps;
+    source_share = (r_in * r_b1 / (r_in + r_b1)) / (r_in * r_b1 / (r_in + r_b1) + r_src);
     c_sum = c2 + c_a + c_0;
     k0 = 0.0; sh = 0.0; master = 0.0;
     x1 = x1_init;
-    q1 = -x1 * c1 * (1.0 + gain1) / gain1;
+    q1 = c1 * (vos1 - x1 * (1.0 + gain1) / gain1);
     y = y_init;
     y_cmp = y;
     q2 = -y * (c_sum + gain2 * c2) / gain2;
@@ -158,7 +165,7 @@ module livaro_model;
         // sample y into the comparators and the S/H master
         y_sample = y;
         code = decide(y_cmp);
-        d_lin = y_sample / (1.5 * trip[2] - 1.5 * trip[0]) * 2.0;
+        d_lin = y_cmp / (1.5 * trip[2] - 1.5 * trip[0]) * 2.0;
         master = sh_gain * y_sample;
         noise = noise_rms * gauss(0);
 
@@ -172,11 +179,12 @@ module livaro_model;
             end_run = 0;
           end else end_run = end_run + 1;
         end else end_run = 0;
-        $fdisplay(fd_rec, "%0d %0d %.9e %.9e %0d", n, decided, y_sample, x1, reset2);
+        $fdisplay(fd_rec, "%0d %0d %.9e %.9e %0d %.9e", n, decided, y_sample, x1, reset2, y_cmp);
       end
 
       for (k = 0; k < steps; k = k + 1) begin
         if (n < 0 && k < steps / 2) continue;
+        y_last = y;
         t = n + (k + 0.5) / steps;
 
         // the watch resets INT2 and the S/H from the falling edge for one period
@@ -201,14 +209,14 @@ module livaro_model;
           i_k0 = early0 * dac_current(code_prev2, i_dac0, e_dac0[0], e_dac0[1], e_dac0[2])
                  + (1.0 - early0) * dac_current(code_prev1, i_dac0, e_dac0[0], e_dac0[1], e_dac0[2]);
         end
-        u = input_at(t);
+        u = source_share * input_at(t);
 
         // INT1: charge on C1 from R_in, the resonator R_g (fed -y) and DAC1
         v1 = q1 / c1 + x1;
         q1 = q1 + h * ((u + noise - v1) / r_in + (-y - v1) / r_g + i_1);
 
-        // INT1 op-amp, one pole, settles towards -A*v1 at its GBW
-        x1_target = -gain1 / (1.0 + gain1) * q1 / c1;
+        // INT1 op-amp, one pole, settles towards -A*(v1 - vos1) at its GBW
+        x1_target = -gain1 / (1.0 + gain1) * (q1 / c1 - vos1);
         x1 = x1_target + (x1 - x1_target) * $exp(-h * 2.0 * PI * gbw1 * (1.0 + gain1) / gain1);
         x1 = x1 > swing ? swing : (x1 < -swing ? -swing : x1);
 
@@ -237,8 +245,11 @@ module livaro_model;
           y = 0.0;
         end
 
-        // the comparators see y through their level-shift resistors and preamps
-        y_cmp = y + (y_cmp - y) * $exp(-h * 2.0 * PI * cmp_pole);
+        // The comparators see y through their input pole. y is taken as a ramp over
+        // the sub-step, so a ramp reaches them exactly one time constant late.
+        cmp_decay = $exp(-h * 2.0 * PI * cmp_pole);
+        y_cmp = cmp_decay * y_cmp + (1.0 - cmp_decay) * y_last
+                + (y - y_last) * (1.0 - (1.0 - cmp_decay) / (h * 2.0 * PI * cmp_pole));
       end
 
       if (n >= 0) begin

@@ -96,7 +96,7 @@ def main():
                                + "\n".join((text + proc.stderr).splitlines()[-20:]))
     log_text = (folder / "mod_dc.log").read_text()
     release = {}
-    for name in ("x1_release_mv", "y_release_mv"):
+    for name in ("x1_release_mv", "y_release_mv", "int1_offset_mv"):
         release[name] = extraction.printed(log_text, name)
         print(f"{name} = {release[name]:.4f}")
     for name in ("power_mw", "clk_cap_ff"):
@@ -111,8 +111,11 @@ def main():
     values = extraction.extract(folder=folder / "params", sample_mismatch=True,
                                 dac_errors="sample", comparators="calibrated")
     # The reset switches can leave the integrator outputs off zero at the release, so
-    # the model starts where the transistors were at that instant.
+    # the model starts where the transistors were at that instant. The block decks of a
+    # sample draw their own devices, so INT1's offset is the one that this run reads
+    # across the summing nodes in reset.
     start = {"x1": 1e-3 * release["x1_release_mv"], "y": 1e-3 * release["y_release_mv"]}
+    values["vos1"] = 1e-3 * release["int1_offset_mv"]
 
     # The RMS of y over 200 cycles of this limit cycle moves by about 5 % from one run
     # to the next with the smallest change, so the model's figure pools MODEL_RUNS runs,

@@ -26,6 +26,8 @@ PERIOD = 1.0 / 64e6
 BAND = 2e6
 DAC_SETS = 8
 DC_PATH = 1e6
+# every testbench drives INP and INN through 100 ohm a side
+SOURCE_OHMS = 100.0
 SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
              "set ngbehavior=hsa\n")
 
@@ -135,6 +137,9 @@ def amplifiers(runner, coeffs):
         raise MeasurementError(f"integrator outputs off their operating point: x1 {x1_cm:.3f} V "
                                f"({x1_dm:+.3f} V differential), y {y_cm:.3f} V ({y_dm:+.3f} V), "
                                f"vcm {vcm:.3f} V")
+
+    # INT1's input offset from x1 across the DC path, with its inputs at VCM
+    out["vos1"] = x1_dm / (1.0 + DC_PATH * (1.0 / out["r_in"] + 1.0 / out["r_g"]))
 
     # capacitors straight from their banks, because a reading through the integrators
     # carries the op-amps' finite loop gain, which the model applies on its own
@@ -323,9 +328,18 @@ def quantizer(runner, mismatch, v_thr):
     level = runner.vdd / 2
     edge = fits.edge_time(time_axis, cols["v(clk)"], level, 12.5e-9)
     delay = fits.edge_time(time_axis, cols["v(q1)"], level, edge) - edge
+
+    # The comparators see y late by the preamp's pole less the latch's own aperture,
+    # and each decision starts from the preamp reset of the one before. The lag is
+    # therefore taken from clocked decisions on a ramp, not from the preamp's .ac.
+    body = (DECKS / "qlag.sp").read_text().replace("{TRIP}", f"{delay_trip:.6g}")
+    text = runner.run("qlag", body, nominal=True)
+    lag, span = printed(text, "lag"), printed(text, "lag_span")
+    if not printed(text, "lag_low") + span < lag < printed(text, "lag_high") - span or span > 50e-12:
+        raise MeasurementError(f"comparator lag {lag * 1e9:.3f} ns is outside the bisection's bracket")
     return {"trips": trips, "offsets": offsets, "trim_steps": steps, "half_steps": halves,
             "calibrated": calibrated, "residual": residual, "cmp_delay": delay,
-            "cmp_pole": preamp_pole}
+            "cmp_pole": 1.0 / (2 * np.pi * lag), "cmp_lag": lag, "preamp_pole": preamp_pole}
 
 
 def dac_deck(sets):
@@ -455,14 +469,14 @@ def extract(folder=None, header=None, netlist=None, sample_mismatch=None, dac_er
         "c1": amps["c1_code4"] * scale, "c2": amps["c2_code4"] * scale,
         "c_a": amps["c_a_code4"] * scale, "c_0": amps["c_0_code4"] * scale,
         "i_dac1": dac["i_dac1"], "i_dac2": dac["i_dac2"], "i_dac0": dac["i_dac0"],
-        "gain1": amps["gain1"], "gbw1": amps["gbw1"], "gain2": amps["gain2"],
+        "gain1": amps["gain1"], "gbw1": amps["gbw1"], "vos1": amps["vos1"], "gain2": amps["gain2"],
         "pole2": amps["pole2"],
         "sh_gain": sh["sh_gain"], "sh_tau": sh["sh_tau"], "sh_delay": sh["sh_delay"],
         "trip0": trips[0], "trip1": trips[1], "trip2": trips[2],
         "cmp_delay": quant["cmp_delay"], "cmp_pole": quant["cmp_pole"],
         "dac1_delay": dac_delay["1"], "dac2_delay": dac_delay["2"], "dac0_delay": dac_delay["0"],
         "noise_rms": density * math.sqrt(0.5 / PERIOD),
-        "swing": output_swing(vdd),
+        "swing": output_swing(vdd), "r_src": SOURCE_OHMS,
         "watch_count": int(coeffs["figures"]["watch_count"]),
     }
     for dac_name in "120":
@@ -486,7 +500,7 @@ def extract(folder=None, header=None, netlist=None, sample_mismatch=None, dac_er
         "c1_in_loop": amps["c1_in_loop"], "rc_raw": rc_raw, "rc_code": code, "rc_tuned": rc_raw * bank.ratio(code),
         "gain1_db": 20 * math.log10(amps["gain1"]), "gbw1_mhz": amps["gbw1"] / 1e6,
         "gain2_db": 20 * math.log10(amps["gain2"]), "gbw2_mhz": amps["gbw2"] / 1e6,
-        "pole2_mhz": amps["pole2"] / 1e6, "tau_int2_ns": 1e9 / (2 * math.pi * amps["pole2"]),
+        "int1_offset_mv": 1e3 * amps["vos1"], "pole2_mhz": amps["pole2"] / 1e6, "tau_int2_ns": 1e9 / (2 * math.pi * amps["pole2"]),
         "sh_gain_error_pct": 100 * (sh["sh_gain"] - 1), "sh_tau_ns": sh["sh_tau"] * 1e9,
         "sh_delay_ns": sh["sh_delay"] * 1e9,
         "trips_mv": [1e3 * x for x in quant["trips"]],
@@ -494,6 +508,7 @@ def extract(folder=None, header=None, netlist=None, sample_mismatch=None, dac_er
         "offsets_after_mv": [1e3 * x for x in quant["residual"]],
         "trim_steps_mv": [1e3 * x for x in quant["trim_steps"]],
         "cmp_delay_ns": quant["cmp_delay"] * 1e9, "cmp_pole_mhz": quant["cmp_pole"] / 1e6,
+        "cmp_lag_ns": quant["cmp_lag"] * 1e9, "preamp_pole_mhz": quant["preamp_pole"] / 1e6,
         "dac1_delay_ns": dac_delay["1"] * 1e9, "dac2_delay_ns": dac_delay["2"] * 1e9,
         "dac0_delay_ns": dac_delay["0"] * 1e9,
         "sigma_dac1_pct": 100 * dac["sigma_dac1"], "sigma_dac2_pct": 100 * dac["sigma_dac2"],

@@ -25,9 +25,9 @@ NAMES = (
     "i_dac1", "i_dac2", "i_dac0",
     "e_dac1_0", "e_dac1_1", "e_dac1_2", "e_dac2_0", "e_dac2_1", "e_dac2_2",
     "e_dac0_0", "e_dac0_1", "e_dac0_2",
-    "gain1", "gbw1", "gain2", "pole2", "sh_gain", "sh_tau", "sh_delay",
+    "gain1", "gbw1", "vos1", "gain2", "pole2", "sh_gain", "sh_tau", "sh_delay",
     "trip0", "trip1", "trip2", "cmp_delay", "cmp_pole", "dac1_delay", "dac2_delay", "dac0_delay",
-    "noise_rms", "swing", "watch_count",
+    "noise_rms", "swing", "r_src", "watch_count",
 )
 
 
@@ -96,12 +96,13 @@ def design_params():
         "c_0": val["c_0"] * ratio,
         "i_dac1": val["i_dac1"], "i_dac2": val["i_dac2"], "i_dac0": val["i_dac0"],
         **{f"e_dac{d}_{j}": 0.0 for d in (1, 2, 0) for j in range(3)},
-        "gain1": 1e4, "gbw1": 1e9, "gain2": 1e4,
+        "gain1": 1e4, "gbw1": 1e9, "vos1": 0.0, "gain2": 1e4,
         "pole2": 1.0 / (2 * math.pi * loop["tau_int2"] * PERIOD),
         "sh_gain": 1.0, "sh_tau": loop["tau_sh"] * PERIOD, "sh_delay": 0.0,
         "trip0": -val["v_thr"], "trip1": 0.0, "trip2": val["v_thr"],
-        "cmp_delay": 3e-9, "cmp_pole": 1e12, "dac1_delay": 0.0, "dac2_delay": 0.0, "dac0_delay": 0.0,
-        "noise_rms": 0.0, "swing": 1.7,
+        "cmp_delay": 3e-9, "cmp_pole": 1.0 / (2 * math.pi * loop["tau_cmp"] * PERIOD),
+        "dac1_delay": 0.0, "dac2_delay": 0.0, "dac0_delay": 0.0,
+        "noise_rms": 0.0, "swing": 1.7, "r_src": 0.0,
         "watch_count": values["figures"]["watch_count"],
     }
 
@@ -125,14 +126,14 @@ def compile_model(folder):
 
 
 def read_records(path, cycles):
-    """Per-cycle records: n, code (0..3), y, x1, watch; raises on a short or garbled file."""
+    """Per-cycle records: n, code (0..3), y, x1, watch, y_cmp; raises on a short or garbled file."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"no model record at {path}")
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
-        if len(fields) != 5:
+        if len(fields) != 6:
             raise MeasurementError(f"model record line {number} is garbled: {line!r}")
         try:
             rows.append([float(x) for x in fields])
@@ -157,15 +158,17 @@ def simulate(params, stimulus, cycles, seed, folder="build/model", linear=False,
     cycles: number of sampling instants recorded, from the first after the release.
     seed: integer seed of the integrator noise sequence.
     folder: run folder for the compiled model, stimulus and record.
-    linear: True replaces the comparators by a linear gain of 1/V_Q into the DACs
-        (for the STF); the recorded codes are still the comparators' decisions.
+    linear: True replaces the comparators by a linear gain of 1/V_Q on the voltage
+        they decide on (y through their input pole) into the DACs, for the STF; the
+        recorded codes are still the comparators' decisions.
     steps: integration sub-steps a clock period (even).
     start: optional dict with x1 and y, the integrator outputs at the release in V
         differential (both zero when not given).
 
     Returns a dict of numpy arrays, one value a cycle: code (quantizer level in full
-    scale, -1 to 1), y (INT2 output at the sampling instant, V differential), x1
-    (INT1 output, V differential) and watch (1 where a watch reset was active).
+    scale, -1 to 1), y (INT2 output at the sampling instant, V differential), y_cmp
+    (y through the comparators' input pole, what they decide on), x1 (INT1 output,
+    V differential) and watch (1 where a watch reset was active).
     """
     missing = [name for name in NAMES if name not in params]
     if missing:
@@ -193,6 +196,7 @@ def simulate(params, stimulus, cycles, seed, folder="build/model", linear=False,
     return {
         "code": LEVELS[data[:, 1].astype(int)],
         "y": data[:, 2],
+        "y_cmp": data[:, 5],
         "x1": data[:, 3],
         "watch": data[:, 4].astype(int),
     }

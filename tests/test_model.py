@@ -69,7 +69,7 @@ def test_wrong_b1_moves_the_stf(tmp_path):
         values = {**run.design_params(), }
         values["r_b1"] *= scale
         out = run.simulate(values, tones, 256 + 128, 1, folder=tmp_path, linear=True)
-        peaks.append(bench.stf_peaking_db(out["y"][128:], bins, band, 0.02, 0.375)[0])
+        peaks.append(bench.stf_peaking_db(out["y_cmp"][128:], bins, band, 0.02, 0.375)[0])
     assert peaks[0] < 3.0
     assert peaks[1] > peaks[0] + 3.0
 
