@@ -38,11 +38,11 @@ vc2 cm2c cm2s dc 0 ac 0
 ic2 vss cm2s dc 0 ac 0
 
 * amplify with low offset
-* INT1's offset enters the DC error directly, so its op-amp gets a 40/1 um input pair,
-* 20/8 um fixed loads and a 5 uA CMFB share at l = 4, which cut its offset from 3.0 to
-* 1.2 mV sigma at tt. A larger pair reads as gain through C1 in int1_loop's open-loop
-* measure, and longer CMFB devices at 10 uA take its margin under 50 deg.
-xota ap an outp outn cm1s cm1c cm2s cm2c vcm ib vdd vss ota w1=40 l1=1 wf=20 lf=8 wc=5 lc=4
+* INT1's offset enters the DC error directly, so its op-amp gets a 48/1.2 um standard-Vt
+* input pair, 20/8 um fixed loads and a 5 uA CMFB share at l = 4: 0.57 mV sigma at tt
+* over 40 samples. A pair much larger than this reads as gain through C1 in int1_loop's
+* open-loop measure, and longer CMFB devices at 10 uA take its margin under 50 deg.
+xota ap an outp outn cm1s cm1c cm2s cm2c vcm ib vdd vss ota w1=48 l1=1.2 wf=20 lf=8 wc=5 lc=4
 
 * add wire loads
 cwsp sump vss 5f

@@ -9,8 +9,11 @@ xmpr1 pb1 pb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l={lf} ad=2.9 as=2.9 pd=2
 xmpr2 pb2 pb2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ output load reference at 10 uA/um for headroom
 
 * amplify in the first stage
-xm1a o1a inp t1 vss sky130_fd_pr__nfet_01v8_lvt w={w1} l={l1} ad={w1*0.29} as={w1*0.29} pd={2*(w1+0.29)} ps={2*(w1+0.29)} $ 25 uA weak inversion for gm/Id near 20, long for gain and matching
-xm1b o1b inn t1 vss sky130_fd_pr__nfet_01v8_lvt w={w1} l={l1} ad={w1*0.29} as={w1*0.29} pd={2*(w1+0.29)} ps={2*(w1+0.29)} $ matched to xm1a
+* The input pair is standard-Vt because the kit's lvt nmos has 1.6 times its threshold
+* mismatch (5.46 against 3.36 mV um). At 1.7 V and -40 C this leaves the tail only 20 to
+* 60 mV above its saturation voltage.
+xm1a o1a inp t1 vss sky130_fd_pr__nfet_01v8 w={w1} l={l1} ad={w1*0.29} as={w1*0.29} pd={2*(w1+0.29)} ps={2*(w1+0.29)} $ 25 uA weak inversion for gm/Id near 20, long for gain and matching
+xm1b o1b inn t1 vss sky130_fd_pr__nfet_01v8 w={w1} l={l1} ad={w1*0.29} as={w1*0.29} pd={2*(w1+0.29)} ps={2*(w1+0.29)} $ matched to xm1a
 xmt1 t1 ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 units, 50 uA tail
 xm3fa o1a pb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wf} l={lf} ad={wf*0.29} as={wf*0.29} pd={2*(wf+0.29)} ps={2*(wf+0.29)} $ fixed load of wf uA, 15 of the 25 uA by default
 xm3fb o1b pb1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wf} l={lf} ad={wf*0.29} as={wf*0.29} pd={2*(wf+0.29)} ps={2*(wf+0.29)} $ matched to xm3fa

@@ -29,25 +29,52 @@ and the calibration logic `cal_fsm` (`rtl/cal_fsm.sv`). The quantizer is drawn
 
 ## Pins
 
-The analog cell and the logic together form the IP. The pins marked "logic" connect
-only `livaro` and `cal_fsm` and are not used from outside.
+The IP is the analog cell `livaro` and the logic `cal_fsm` together. The first table
+lists the pins of the IP, with the direction seen from outside it. The loads and
+drives are those of the testbenches: the clock load is read by `mod_dc` at every corner
+(row power_corners and the clock charge it prints), and nothing else was loaded.
 
-| Pin | Direction | Level | Function |
-|---|---|---|---|
-| VDD | supply | 1.7 to 1.9 V | Analog and logic supply |
-| VSS | supply | 0 V | Ground |
-| INP, INN | analog input | VDD/2 common mode, 1.0 V differential peak at full scale | Differential input into R_in and R_b1, about 29.7 kohm a side to virtual grounds at VCM |
-| CLK | input | CMOS, 0 to VDD | 64 MHz sampling clock; the comparators sample on the rising edge, the logic and the retime latches act on the falling edge |
-| RST_N | input (logic) | CMOS, active low | Asynchronous reset of the calibration logic; its release starts calibration |
-| IREF | analog, current out of the pin | about VDD - 0.8 V | Reference current of 20 uA sunk by the host; every DAC current, threshold and bias is mirrored from it |
-| VCM | analog output | VDD/2 | Common-mode reference from a res_high_po divider (25 kohm Thevenin), decoupled on chip with 1.2 pF to each rail; leave it unloaded or buffer it |
-| D2, D1, D0 | output | CMOS | Thermometer output code, NRZ, valid from nT + 1.5T for one period |
-| DONE | output (logic) | CMOS | High once calibration has finished and the loop runs |
-| Q2, Q1, Q0 | logic | CMOS | Comparator decisions into the logic (calibration and overload watch) |
-| T0[4:0], T1[4:0], T2[4:0], HALF | logic | CMOS | Trim codes of the three comparators and the half-LSB search offset |
-| CAL | logic | CMOS | Connects each comparator to its own threshold tap during the search |
-| RST1, RST2, DUMP | logic | CMOS | Hold INT1, INT2 and the S/H empty and dump the DAC currents; RST2 is also the overload reset |
-| RC_START, RC[2:0], RC_CMP | logic | CMOS | RC replica control, capacitor bank code and the replica comparator's decision |
+| Pin | Cell | Direction | Level | Load or drive | Function |
+|---|---|---|---|---|---|
+| VDD | both | supply | 1.7 to 1.9 V | 5.1 mW at tt while converting (see Results) | Analog and logic supply |
+| VSS | both | supply | 0 V | | Ground |
+| INP, INN | livaro | in | VDD/2 +-100 mV common mode, 1.0 V differential peak at full scale | about 29.7 kohm a side to virtual grounds at VCM | Differential input into R_in and R_b1 |
+| CLK | both | in | CMOS, 0 to VDD | about 205 fF at tt (the charge of one rising edge over VDD, livaro and cal_fsm with its bridges) | 64 MHz clock; the comparators sample on the rising edge, the logic and the retime registers act on the falling edge |
+| RST_N | cal_fsm | in | CMOS, active low | one kit gate input | Asynchronous reset of the calibration logic; its release starts calibration |
+| IREF | livaro | out (current) | about VDD - 0.8 V | 20 uA sunk by the host | Reference current; every DAC current, threshold and bias is mirrored from it |
+| VCM | livaro | out | VDD/2 | 25 kohm Thevenin, 1.2 pF to each rail on chip | Common-mode reference from a res_high_po divider; leave it unloaded or buffer it |
+| D2, D1, D0 | livaro | out | CMOS | drives the DAC switches inside the IP and 15 fF of wire; no external load was simulated | Thermometer output code, NRZ, valid from nT + 1.5T for one period |
+| DONE | cal_fsm | out | CMOS | one kit output, routed in the flow with no external load | High once calibration has finished and the loop runs |
+
+Buffer D2 to D0 with a kit inverter placed beside the IP before any other load. Each
+bit has a complement db that switches the other side of every DAC unit, and a load on
+d alone would move its edge against db's and add to the 30 ps skew that the
+retime_skew row allows.
+
+The second table lists the connections between the two cells, which you wire exactly
+as `benches/bench_common.inc` does and never load from outside. The directions are
+those of the logic.
+
+| Port of cal_fsm | Pins of livaro | Direction | Width | Function |
+|---|---|---|---|---|
+| clk | CLK | in | 1 | Every register of the logic changes on the falling edge |
+| rst_n | RST_N | in | 1 | Asynchronous reset, active low |
+| cmp[2:0] | Q2, Q1, Q0 | in | 3 | Comparator decisions, read by the trim search and the overload watch |
+| rc_cmp | RC_CMP | in | 1 | RC replica comparator, high while the replica's R*C is above its threshold |
+| t0, t1, t2 | T0[4:0], T1[4:0], T2[4:0] | out | 5 each | Trim codes of comparators 0, 1 and 2 (16 in reset) |
+| half | HALF | out | 1 | Lowers every trip point by half a trim step during the search |
+| rc[2:0] | RC2, RC1, RC0 | out | 3 | Capacitor bank code; a part is connected while its bit is low (100 in reset) |
+| cal | CAL | out | 1 | Connects each comparator to its own threshold tap during the search |
+| rst1 | RST1 | out | 1 | Holds INT1 empty until the release |
+| rst2 | RST2 | out | 1 | Holds INT2 and the S/H empty until the release, and for one cycle after 9 end codes in a row |
+| dump | DUMP | out | 1 | Steers the DAC currents to the dump node until the release |
+| done | DONE | out | 1 | High once calibration has finished |
+| rc_start | RC_START | out | 1 | Empties the RC replica and stops its comparator clock (high in reset) |
+
+In reset the outputs are t0 = t1 = t2 = 16, half 0, rc 100, cal 0, rst1 = rst2 = dump
+= 1, done 0 and rc_start 1. The ngspice testbenches run `cal_fsm` through d_cosim
+inside the wrapper `cal_fsm_pins` (`rtl/cal_fsm_pins.sv`), which packs the ports into
+one input vector and one output vector, and the flow takes `cal_fsm` itself.
 
 The output code is the number of ones in D[2:0]. The levels are -1, -1/3, +1/3 and +1
 of full scale for zero to three ones, and a DC input of x full scale gives a mean code
@@ -59,10 +86,11 @@ of x.
 |---|---|---|---|---|---|
 | Supply VDD | 1.7 | 1.8 | 1.9 | V | |
 | Temperature | -40 | 27 | 105 | C | |
-| Clock frequency | | 64 | | MHz | 100 ps edges from 50 ohm |
+| Clock frequency | | 64 | | MHz | 100 ps edges from 50 ohm; simulated at 64 MHz only |
+| Clock duty cycle | | 50 | | % | simulated at 50 % only; see "Connecting the IP" |
 | IREF | | 20 | | uA | VREF / R_ref with VREF = 0.5 V and R_ref a res_high_po resistor of 1 um by 76 um |
 | IREF source impedance | | 10 | | Mohm | with 1 pF in parallel, as in every testbench |
-| Input common mode | | VDD/2 | | V | |
+| Input common mode | VDD/2 - 0.1 | VDD/2 | VDD/2 + 0.1 | V | rows input_cm_offset and input_cm_output at every corner |
 | Input full scale (FS) | | 1.0 | | V | differential peak; -3 dBFS is 0.707 V |
 | Source impedance | | 100 | | ohm | a side, as in every testbench |
 | Supply ramp | | 1 | | us | from 0 V to VDD |
@@ -94,6 +122,17 @@ reproduce those circuits on the host.
   buffer.
 - **Clock.** Drive CLK with a CMOS square wave of 50 % duty cycle. The testbenches use
   100 ps edges from a 50 ohm driver. The clock can run from before the reset release.
+  Only 64 MHz and 50 % were simulated. The high phase must hold the comparators'
+  decision time (3.29 ns at 1 mV overdrive at ss_cold, extracted) and the logic's
+  setup before the falling edge, and the low phase is the S/H slave's settling time,
+  which already misses its 0.5 % row at ss_hot at 50 %, so never shorten the low phase.
+  The RC tuning compares R*C with the clock period, so it also retunes for another
+  clock frequency, but its three bits cover R*C/T from 0.70 to 1.36 of the design value,
+  which the kit's own spread already uses.
+- **Input common mode.** The input common mode may lie 100 mV either side of VDD/2. The
+  summing nodes follow it through R_in against R_g, and over that range INT1's offset
+  referred to its input moves by less than 0.5 mV and its output common mode by less
+  than 10 mV at every corner over mismatch (rows input_cm_offset and input_cm_output).
 - **Reset.** Hold RST_N low while the supply ramps and release it no earlier than
   1.2 us after the supply starts to rise. `mod_dc` and `overload_tran` ramp VDD from 0 V
   over 1 us through 50 mohm and release RST_N at 1.2 us. `mod_sine` starts from a

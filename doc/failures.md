@@ -21,6 +21,34 @@ Each entry is a failure met while designing Livaro, with its cause and its fix.
 - **STF computed on an unstable path.** The forward gain was first taken with the
   fast loop alone closed, which is unstable for a above 1, and gave NaN. The STF is
   now read from the whole closed loop with a unity-gain quantizer.
+- **INT1 scale from one chaotic run.** The INT1 scale came from the peak of |x1| of one
+  run, rounded to two digits, and another machine's last bits gave a peak of 1.322
+  instead of 1.289 and rounded it to 0.38 instead of 0.39, so the committed files did
+  not rebuild there. The scale is now fixed (V_X1 = 0.33), and `make design` checks
+  that the 99.9th percentile of |x1| at -1 dBFS over four tones and two phases stays
+  10 % under 0.5 V. Every other figure in the files is rounded far above its spread,
+  the build exits when an unrounded value lies near a rounding edge, and the figures
+  of chaotic runs are only printed.
+- **Resonator fitted with the fast loop open.** R_g takes y from inside the fast loop,
+  but the fit set the S/H to zero, so the NTF zeros landed sqrt(1 + a) low, at 0.86
+  instead of 1.28 MHz. The loop is now fitted with the fast loop closed to NTF_new,
+  with a fitted too, because the S/H settling and INT2's pole spread the fast path over
+  more than one sample (a held at l[1] left a fit error of 0.25).
+- **Loop with the comparator lag ran away at -1 dBFS.** With the lag in the fit, the
+  OBG 1.9 loop passed the stress inputs and the -1 dBFS check on one tone, but a 1e-12
+  change of its input made a slow -1 dBFS tone run away, so the choice followed the
+  last bits. Every -1 dBFS run (four tones, two phases) and every stress run must now
+  stay stable with its input scaled by 1 and 1 +- 1e-9.
+- **Stable candidate ran away once rounded.** After INT2's impedance was doubled, the
+  OBG 1.9 loop passed the -1 dBFS runs with its fitted coefficients and ran away with
+  the same coefficients at six digits, as the files hold them. Each candidate is now
+  judged at six digits and with R*C at 1 and at both ends of the 5 % tuning residual,
+  which keeps OBG 1.8 with b1 0.40.
+- **Rounding guards fired on rejected candidates.** The coefficients were first rounded
+  inside the fit with a guard of 1 % of a six-digit step, and the a of a candidate that
+  was later rejected fell inside it; the STF peaking of another rejected candidate lay
+  within the 1e-3 dB guard of its budget. The coefficients are now rounded once, after
+  the choice, and the STF guard is 1e-6 dB, because the STF comes from a linear run.
 
 ## Logic and testbenches
 
@@ -105,7 +133,8 @@ Each entry is a failure met while designing Livaro, with its cause and its fix.
      tt -0.50 %, ff_cold -0.35 %, but ss_cold -1.53 % and ss_hot +1.42 %. At ss_cold the
      master itself holds 1.1 to 1.7 % low; at ss_hot the error follows the previous step.
      A stronger autozero switch made both worse (-1.80 %, +1.65 %).
-  The sh_gain row stays open at the slow corners with these figures.
+  The sh_gain row stayed open at the slow corners with these figures until the
+  sampling switch and INT2's impedance were changed (below).
 - **No S/H margin at ss_hot.** The dummies that neutralise the feed-forward pair's
   gate-drain charge over-cancel at 105 C, where their gate-to-output capacitance
   triples. About 1 fF of net output-to-input capacitance times the op-amp gain made the
@@ -147,8 +176,46 @@ Each entry is a failure met while designing Livaro, with its cause and its fix.
 - **Large input pair in INT1.** An 88/2 um pair with 20/8 um loads met the 2 mV budget
   (0.64 mV sigma from the device shares), but `int1_loop`'s open-loop gain flattened
   at +5 dB above 500 MHz, so no GBW was read, and the loop crossover fell to about
-  200 MHz. The pair is now 40/1 um with the same loads: 1.23 mV sigma (3.7 mV at 3
-  sigma), the budget still missed after these three attempts.
+  200 MHz. The pair was then 40/1 um with the same loads: 1.23 mV sigma (3.7 mV at 3
+  sigma), the budget still missed after these three attempts (met later with a
+  standard-Vt pair, below).
+- **INT1 offset from the lvt input pair.** The kit's lvt nmos has a threshold
+  mismatch coefficient of 5.46 mV um against 3.36 mV um for the standard-Vt nmos, and
+  that was most of INT1's 1.27 mV sigma (40 samples). Three new attempts:
+  1. a standard-Vt 40/1 um pair: 0.68 mV sigma over 40 samples (1.84 mV at 3 sigma
+     over the row's ten);
+  2. the same with standard-Vt fixed first-stage loads and their diode: 0.71 mV, no
+     gain, because the loads carry a small share;
+  3. a standard-Vt 48/1.2 um pair: 0.57 mV sigma over 40 samples, 1.57 mV at 3 sigma
+     over the ten, inside the 2 mV budget.
+  The pair is standard-Vt in every ota, and INT1's is 48/1.2 um. int1_loop keeps at
+  least 785 MHz and 80.8 deg, and every loop row holds at the four corners and both
+  RC crossings. At 1.7 V and -40 C the 50 uA first-stage tail then sits only 20 mV
+  (INT2, S/H) to 60 mV (INT1) above its saturation voltage of 82 mV.
+- **S/H input not tracked at ss_cold.** The 2/4 um sampling switch (about 3 kohm at
+  1.7 V, ss, -40 C) left plate a about 1 mV behind the input at the sampling edge,
+  which read as 0.4 to 1.1 % of held gain error, most after a large step. At 4/8 um
+  the lag is under 0.1 mV: sh_gain at ss_cold went from -2.00 % to -0.98 %, and the
+  track loop's margin there from 62.6 to 69.5 deg.
+- **Slave dummies tuned at one edge rate.** The minimum nor and inverter for s and sb
+  gave slow edges, so the master output took most of the slave switch's channel
+  charge and the half-size dummies over-cancelled by 0.4 % at tt and 0.6 % at ff_cold.
+  The slave gates now have the strength of the a and ab drivers.
+- **S/H master disturbed by C_a at 105 C.** With the slave disconnected, the master
+  settles to -0.36 % in 2.5 ns at ss_hot. With C_a hung on it through the slave switch
+  it rings, because the feed-forward op-amp's closed-loop output impedance rises from
+  26 ohm at 1 MHz to about 450 ohm near 200 MHz, and it is still moving at T/2. Three
+  recorded attempts at the held gain and the slave settling:
+  1. the 4/8 um sampling switch: ss_hot +1.45 % and 0.86 %, ff with RC high -1.00 %;
+  2. with it, stronger slave gates and 3 um dummies: ss_hot +1.31 % and 0.78 %, ff
+     with RC high -1.22 %, every cold corner within 0.75 %;
+  3. with it, C_h at 400 fF: held gain within 1 % at all six corners (+0.94 % at
+     ss_hot, -0.97 % at ff with RC high), slave 0.59 % at ss_hot; 600 fF gave +2.18 %.
+  INT2 now has half the impedance level: C2, C_a and C_0 are halved, R_12, R_b1 and
+  R_0 doubled and the DAC2 and DAC0 currents halved, so every loop coefficient and
+  a = C_a/C2 stay, and the slave switch is 6 um with 3.5 um nmos and 2 um pmos
+  dummies. Both S/H rows then hold at the four corners and both RC crossings (held
+  gain -0.78 to +0.76 %, slave at most 0.12 %), and pm_sh is at least 67.8 deg.
 - **Mismatch draws move with the netlist text.** A brace expression on a device line,
   even `{16}`, reorders ngspice's fixed-seed draws, so the same sizes gave 2.11 instead
   of 2.27 mV over the ten samples. Samples are compared between runs of the same netlist.
@@ -605,6 +672,22 @@ circuit loss. The limit is set by the 1.5 T delay on a second-order loop with fo
 levels, so the row stays pending with this figure.
 
 ## Real-number model and its parameters
+
+- **Comparator lag from the preamp's .ac.** The model delayed y by the preamp's
+  79.6 MHz pole (2.0 ns at tt) and read the STF 1.6 dB above the transistors. Clocked
+  decisions on a ramp show 1.10 to 1.13 ns at tt, because the latch decides after the
+  edge and each decision starts from the preamp reset of the one before. The lag now
+  comes from `qlag.sp`, a bisection of clocked decisions.
+- **STF read on y_sample.** The STF row fed the DACs and read the gain from y at the
+  sampling edge, while the comparators decide on the lagged y, so it measured a loop
+  without the comparators' lag (2.32 dB at tt, 4.28 dB on the same loop read on the
+  lagged y). The linear mode now feeds the lagged y to the DACs and reads the STF on it.
+- **Model's comparator filter lagged too little.** The sub-step update pulled the lagged
+  y towards the end-of-step y, which delays a ramp by tau - h/2 (0.97 ns for 1.20 ns at
+  32 sub-steps). y is now taken as a ramp over the sub-step.
+- **Clocked lag search too slow for CI.** Seven decisions with 20 ps steps took 43 CPU
+  seconds a corner, 17 CPU minutes over the 24 extractions of CI. Six decisions over a
+  2.4 ns bracket with 40 ps steps take 15 CPU seconds and move the lag by 31 ps at tt.
 
 - **Comparator DC sweeps took three minutes.** A `.dc` sweep of y across the three
   thresholds of the extracted quantizer fell back to gmin stepping at every point, and
