@@ -79,20 +79,20 @@ xs4pp hap bb op vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.
 xs4nn han bd on vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xs4np
 xs4pn han bb on vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xs4pp
 
-* pass the held value into C_a
-xs5np op s outp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt, at ss, cold the nmos is nearly off at mid-rail and the pmos carries the step; 6 um for the halved C_a
-xs5pp op sb outp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt, settles the slave within 0.12 % by T/2 at every corner
-xs5nn on s outn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to xs5np
-xs5pn on sb outn vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to xs5pp
+* pass the held value into C_a, about 300 ohm
+xs5np op s outp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt and wide, at ss, cold the nmos is nearly off at mid-rail and the pmos carries the step
+xs5pp op sb outp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, settles the slave to 0.3 % of its step by T/2 at ss, cold
+xs5nn on s outn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xs5np
+xs5pn on sb outn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xs5pp
 
 * absorb the slave switches' channel charge in dummies
 * Without them the wide lvt slave switch put 1.4 % of gain error on the held value at tt.
-* The nmos dummy is more than half of its switch and the pmos dummy a third, so the
-* charge left on C_a offsets part of the master's loop-gain error of about -0.9 %.
-xs6np outp sb outp vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ 7/12 of xs5np, turns on as it turns off
-xs6pp outp s outp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/3 of xs5pp
-xs6nn outn sb outn vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ matched to xs6np
-xs6pn outn s outn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xs6pp
+* They are 3/8 of the switch rather than half, so the charge they leave on C_a (0.3 to
+* 0.7 % of the held value) offsets part of the master's loop-gain error of about -0.9 %.
+xs6np outp sb outp vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/8 of xs5np, turns on as it turns off
+xs6pp outp s outp vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3/8 of xs5pp
+xs6nn outn sb outn vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to xs6np
+xs6pn outn s outn vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to xs6pp
 
 * short the hold capacitors during reset
 xsrnp hap rst hbp vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 $ small, only has to empty c_h

@@ -30,17 +30,15 @@ X1_PEAK = 0.5       # INT1 differential swing at the largest stable input
 # INT1 scale, V of x1 per unit of the loop. It is fixed rather than taken from the
 # peak of one run, because that peak follows the last bits of a chaotic simulation.
 # The check below holds the 99.9th percentile of |x1| at -1 dBFS, over tones and
-# phases, at least X1_MARGIN under X1_PEAK.
-V_X1 = 0.33
+# phases, at least X1_MARGIN under X1_PEAK. 0.27 also passes with OBG 1.9, which the
+# fit picks with slightly other block figures.
+V_X1 = 0.27
 X1_PERCENTILE = 99.9
 X1_MARGIN = 0.10
-# INT2 at twice the impedance of its first cut (C2, C_0 and so C_a halved, its resistors
-# doubled), because a C_a of 0.55 pF on the S/H master's output through the slave switch
-# made the master ring at 105 C and left the held value 1.3 % off.
-C2 = 0.25e-12
+C2 = 0.5e-12
 C1_TARGET_R_IN = 40e3
-R_0 = 4.0e3
-C_0 = 0.25e-12
+R_0 = 2.0e3
+C_0 = 0.5e-12
 C_H = 0.25e-12
 RC_SWEEP = (0.70, 1.36)
 RC_RESIDUAL = 0.05

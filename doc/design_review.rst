@@ -523,3 +523,172 @@ and corner they come from; a row that no run covers yet says so.
        both at 100 C.
      - ``flow`` (``signoff sim``): no violation, worst slack +0.097 ns (setup, ss
        -40 C); ``logic``: 0 failures of 387 checks, no unknown output after reset.
+   * - R47
+     - ``make design`` took the INT1 scale from the peak of one chaotic run and rounded
+       it to two digits. On another machine the peak read 1.322 instead of 1.289 units,
+       v_x1 became 0.38 instead of 0.39, and c1, r_12 and r_in moved by up to 3 %, so
+       the ``rebuilt`` check failed and CI exited 1 there.
+     - high
+     - The INT1 scale is fixed at 0.27 and checked against the 99.9th percentile of
+       |x1| at -1 dBFS over four tones and two phases (10 % under 0.5 V). The
+       coefficients are rounded to six digits once, every written figure is rounded far
+       above its spread, the build exits when an unrounded value lies near a rounding
+       edge, the figures of chaotic runs are only printed, and every stability verdict
+       holds with the input scaled by 1 +- 1e-9, at six digits and with R*C at both ends
+       of the tuning residual.
+     - ``tests/test_design_rebuild.py`` builds the committed NTF twice, the second time
+       with every input scaled by 1 + 1e-12, and gets identical files; a full
+       ``make design`` with the same change gave identical files (design). ``make
+       design`` prints a 99.9th percentile of 1.32 units, 0.36 V against 0.45 V.
+       ``rebuilt`` in the CI run of CIREV: 2 of 2.
+   * - R48
+     - The STF row read y at the sampling edge, while the comparators decide on y late
+       by their input lag, and the loop fit never saw that lag. The row read 2.32 dB at
+       tt; transistors at tt with two -14 dBFS tones read 4.6, 3.2 and 4.9 dB at 0.111,
+       0.1185 and 0.126 fs, and the model with the preamp's ``.ac`` pole 5.5, 5.7 and
+       6.3 dB.
+     - high
+     - The lag comes from clocked decisions on a ramp (``qlag.sp``): 1.13 ns at tt, where
+       the preamp's 79.6 MHz pole gave 2.0 ns. The STF row feeds the DACs from the
+       lagged y and reads it there, and the loop fit takes the lag with INT2's pole and
+       the S/H settling. The old loop read 4.28, 5.32, 4.52 and 3.96 dB on the mended
+       row (tt, ss_hot, ss_cold, ff_cold); the refit keeps OBG 1.8 with b1 0.40.
+     - ``stf_peaking`` in the CI run of CIREV (model, every corner): «STF». ``make
+       stf-tran`` (transistors with the extracted quantizer and logic, tt, 768 cycles,
+       two -14 dBFS tones, CIREV): «TWOTONE».
+   * - R49
+     - ``flow/corners.tcl`` ran ``extract_parasitics`` after ``read_db``, but no corner
+       took it (331 of 331 drivers unannotated), so the slack was read without wires and
+       was the same with any rules. A ``create_clock`` on a missing port printed a
+       1e39 slack at every corner, and the report reader accepted it.
+     - high
+     - Each corner reads the SPEF of the kit's max rules (slow) or min rules (fast). The
+       reader fails on an unannotated driver that has a load and is not an input port,
+       on anything but exactly one clock with a source pin, on an unconstrained
+       endpoint and on a slack whose magnitude reaches the clock period.
+     - ``flow`` in the CI run of CIREV: «FLOW». ``tests/test_flow_report.py`` reads real
+       reports with a missing clock port (1e39), an unconstrained endpoint and
+       unannotated drivers as failures.
+   * - R50
+     - With ``or negedge rst_n`` removed, ``logic_bench`` and ``logic_reset`` both read 0,
+       because the reset test held rst_n low from time zero and released it once.
+     - medium
+     - The reset test asserts rst_n before the first clock edge and again in every state
+       and in the watch's reset cycle, at odd offsets from the clock, checks every
+       output at once for its reset value and for unknowns, and releases at odd
+       offsets. The synchronous reset is the second planted logic fault.
+     - ``logic`` in the CI run of CIREV: 0 failures of 387 checks, 0 unknown or wrong
+       outputs over 20 reset assertions; the fault ``reset_synchronous`` reads 89 and
+       fails logic_reset (``signoff sim`` on a patched copy: 50 unknown and 39 wrong
+       output bits), and ``trim_decision_crossed`` reads 18 failures.
+   * - R51
+     - The model agreement row could not tell most wrong parameters apart: INT1 gain 20,
+       INT1 GBW 100 MHz, R_b1 equal to R_12, no resonator, trip points 30 mV off and
+       DAC1 units 5 % off each moved the RMS of y by less than 10 %, and the mean of y
+       read 56 mV on the transistors against 45 mV in the model over the twelve CI runs.
+     - medium
+     - The mean of y over the window is set by the DC balance at INT1's summing node
+       through R_g, so it reads INT1's offset, the input current and the thresholds
+       that the quantization error sits between. The model had neither INT1's offset
+       nor the bench's 100 ohm source against R_in and R_b1; it now takes the offset
+       that the transistor run reads in reset (a sample's block decks draw their own
+       devices) and the source divider. Three own rows compare the mean code, the mean
+       of y and the distribution of y (Kolmogorov-Smirnov) on the same ``mod_dc`` runs,
+       each at 1.25 times the largest spread of 64 single model runs against the pool
+       of eight at tt and ss_hot (0.40 %, 14 mV and 0.12).
+     - ``tests/test_agreement_limits.py`` (model at tt): no resonator, trip points 30 mV
+       high and DAC1 units 5 % apart each fail a row; INT1 gain 20 (mean code 0.24 %
+       against 0.40 %), INT1 GBW 100 MHz and R_b1 equal to R_12 stay inside the rows
+       and are listed there as misses. The model's INT2 pole is now read with the
+       quantizer cell on y (193 to 138 MHz at tt), which took the RMS agreement at
+       ss_hot sample 3 from 18.5 to 12.0 % on the refitted loop.
+       ``mod_dc`` in the CI run of CIREV: «AGREE».
+   * - R52
+     - The NTF notch sat at 0.863 MHz = 1.28 MHz / sqrt(1 + a), because the fit set the
+       S/H to zero while R_g takes y from inside the fast loop; the in-band NTF power
+       with a unity quantizer gain was -24.4 dB against -25.4 dB chosen.
+     - medium
+     - The loop is fitted with the fast loop closed to NTF_new, with a fitted too.
+     - Sampled loop of ``design/coefficients.toml`` (design): notch 0.867 to 1.270 MHz,
+       in-band NTF power -24.38 to -24.65 dB against -24.64 dB chosen, sampled-loop
+       SQNR 44.99 to 45.21 dB (four tones, 16384 periods, before the refit for R53).
+   * - R53
+     - sh_gain missed at ss_cold (-1.98 %) and ss_hot (+1.36 %), sh_settling at ss_hot
+       (0.97 %), and the held value at both RC crossings. The 2/4 um sampling switch
+       left plate a 1 mV behind the input at ss_cold, and at 105 C the 0.55 pF C_a on
+       the master's output through the slave switch makes the master ring against its
+       rising closed-loop output impedance (about 450 ohm near 200 MHz).
+     - medium
+     - Sampling switch 4/8 um and slave gates as strong as the autozero drivers: the
+       cold corners and the cold crossing now hold. Three recorded attempts at the hot
+       corners (the switch, the slave gates and dummies, C_h at 400 fF) and a fourth
+       that doubled INT2's impedance, which met both rows everywhere but took the
+       model's RMS of y at ss_hot 16 % under the transistors', past the locked
+       model_agreement row, and was not kept. The rows stay open.
+     - ``sh_step`` in the CI run of CIREV (schematic, every corner): «SH». At the RC
+       crossings (``signoff sim`` of ``sweeps/crossed.toml``, CIREV): «SHX».
+   * - R54
+     - INT1's offset was 4.5 mV at 3 sigma (10 samples) against its 2 mV budget: the
+       kit's lvt nmos has 1.6 times the threshold mismatch of the standard-Vt nmos
+       (5.46 against 3.36 mV um).
+     - medium
+     - Every ota has a standard-Vt input pair, INT1's 48/1.2 um (three recorded
+       attempts). At 1.7 V and -40 C the first-stage tail then sits 20 mV (INT2, S/H)
+       to 60 mV (INT1) above its saturation voltage.
+     - ``int1_offset`` in the CI run of CIREV (schematic, tt, 10 samples): «OFFSET»;
+       0.57 mV sigma over 40 samples (``signoff sim``). Every loop row holds at every
+       corner and at both RC crossings.
+   * - R55
+     - ``make sim`` built the design and the logic only, so every testbench that reads the
+       extracted quantizer stopped on a fresh clone, after a 55 s rerun of the loop
+       design.
+     - medium
+     - The design, the layout and the extraction are file targets with their inputs, and
+       ``sim`` builds the extraction too; the Python packages install once from
+       ``requirements.txt``.
+     - ``make -n sim BENCH=cal`` on a fresh clone lists setup, design, rtl, layout and
+       extraction before the testbench; a second ``make design`` does nothing.
+   * - R56
+     - The datasheet gave the logic's pins as "logic", no loads or drives, no input
+       common-mode range, no clock tolerance, power at tt only, and nothing of what is
+       not met; ``cal_fsm`` exposed only two vectors.
+     - medium
+     - The pins carry directions, loads and drives (the clock's 205 fF read by
+       ``mod_dc``), a "Not met" section follows the introduction, power is quoted at
+       every corner, the input common mode is checked 100 mV either side of VDD/2, and
+       ``cal_fsm`` has named ports behind a wrapper for d_cosim, which the flow does
+       not take.
+     - Rows ``power_corners``, ``input_cm_offset`` and ``input_cm_output`` in the CI run
+       of CIREV: «DS». ``cal`` at tt with the wrapper gave every sample's figures and
+       records equal to those of the vectors (``signoff sim``, 10 samples).
+   * - R57
+     - This table quoted figures of older runs as the CI run's (R20 named 5e4e1a8, R22
+       and R30 gave main_sndr_tt 44.69 dB, R4 said ``sh_step`` did not run in CI, R7
+       gave offsets of 11.1 and 1.63 mV).
+     - medium
+     - Every result names its run and revision; an older figure stands only as history
+       beside the current one.
+     - This table, against the CI run of CIREV.
+   * - R58
+     - Smaller faults: the model's trip points leave out the latch's offset without
+       saying so, the coefficients paired the base NTF with the SQNR of NTF_new, the
+       logic testbench's quantizer decided at once after a trim step, the datasheet's
+       search cycle counts did not add up, the autozero switch comment gave 1 kohm, and
+       plots had a cut title, overlapping ticks, no scale or an uncommitted revision.
+     - low
+     - The model note states the latch offset's omission and its cost, NTF_new is
+       written beside the base NTF, the testbench's comparators settle for one cycle
+       (a read half a cycle after the trial bit fails 18 checks), the cycle counts are
+       those of the logic, the switch reads 220 ohm at tt and 430 ohm at ss_cold, and a
+       plot or table is drawn only from a committed revision.
+     - ``logic`` (CI run of CIREV); ``tests/test_datasheet_tables.py``; the plots of
+       the datasheet at CIREV.
+   * - R59
+     - CI took 375 CPU minutes on another machine with other work on it (58 minutes on 8
+       cores), about 190 minutes on two cores against 120; ``cal`` spends 68 % in device
+       evaluation and lumping 60 % of the coupling capacitors saves 8 %.
+     - high (budget)
+     - Recorded as the fifth attempt at the CPU budget; nothing was dropped, and this
+       work adds the agreement figures, the input common-mode testbench, the clock
+       charge, the lag search and the wires of the flow.
+     - CI run of CIREV: «CPU». ``ci_cpu_budget`` stays in ``signoff/pending``.

@@ -62,24 +62,13 @@ cd0p k0p 0 30f
 cd0n k0n 0 30f
 xrgp yp cmr 0 sky130_fd_pr__res_high_po w=1 l={(r_g-299.4)/325.3-0.247}
 xrgn yn cmr 0 sky130_fd_pr__res_high_po w=1 l={(r_g-299.4)/325.3-0.247}
-xrq1p yp q1p 0 sky130_fd_pr__res_high_po w=1 l=30
-xrq2p yp q2p 0 sky130_fd_pr__res_high_po w=1 l=30
-xrq3p yp q3p 0 sky130_fd_pr__res_high_po w=1 l=30
-xrq1n yn q1n 0 sky130_fd_pr__res_high_po w=1 l=30
-xrq2n yn q2n 0 sky130_fd_pr__res_high_po w=1 l=30
-xrq3n yn q3n 0 sky130_fd_pr__res_high_po w=1 l=30
-iq1p q1p 0 20u
-iq2p q2p 0 20u
-iq3p q3p 0 20u
-iq1n q1n 0 20u
-iq2n q2n 0 20u
-iq3n q3n 0 20u
-cq1p q1p 0 20f
-cq2p q2p 0 20f
-cq3p q3p 0 20f
-cq1n q1n 0 20f
-cq2n q2n 0 20f
-cq3n q3n 0 20f
+* load y with the quantizer itself, as int2_loop does: its level-shift legs with their
+* threshold currents, the comparator inputs and the wiring, clock low, trims mid-scale
+vqlo qlo 0 0
+vqhi qhi 0 {VDD}
+xq yp yn qlo qlo qhi qlo qlo qlo qlo qhi qlo qlo qlo qlo qhi qlo qlo qlo qlo qlo qo0 qo1 qo2 ib_q vdd 0 quantizer
+cwyp yp 0 20f
+cwyn yn 0 20f
 rshp yp ship 300
 rshn yn shin 300
 cship ship 0 {c_h}

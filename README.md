@@ -116,23 +116,33 @@ currents for this reason. RC tuning and the comparator search follow, and DONE r
 
 ## Loop design
 
-`make design` picks the NTF, takes a as the second sample of the loop impulse
-response, refits k0, k1, k2 and g with the NRZ pulses delayed 1.5 T, INT2's loaded
-closed-loop pole and the S/H settling, and writes `design/coefficients.toml` and
-`cells/values.spice`. Each candidate NTF gets the largest b1 that its STF budget
-allows, and it is kept only if the loop with that b1 survives the stress inputs (DC
-steps to 0.8 of full scale, slow and fast -3 dBFS tones) and stays stable up to
--1 dBFS, 2 dB above the level at which the SNDR is judged. The script prints the ideal
-SQNR of NTF_new at -3 dBFS (46.1 dB), the maximum stable amplitude (-0.5 dBFS) and the
-STF peaking (1.81 dB). The INT2 pole and the S/H slave delay and settling come from
-the real-number model's parameter extraction at tt through `make blockfit`, so the
-loop fit and the model read one source. `make update-design` copies the generated
-files into place, and the sign-off checks that the committed copies equal a fresh
-build. The Python packages are pinned in `requirements.txt`, and the INT1 scale is
-rounded to two digits, so the build gives the same files on any machine.
+`make design` picks the NTF and fits a, k0, k1, k2 and g to NTF_new = (1 + a z^-1) NTF
+with the fast loop closed, because R_g takes y from inside it. The fit uses the NRZ
+pulses delayed 1.5 T, INT2's loaded closed-loop pole, the S/H settling and the
+comparators' input lag, and writes `design/coefficients.toml` and `cells/values.spice`.
+Each candidate NTF gets the largest b1 that its STF budget allows. It is kept only if
+the loop with that b1, at the six digits that the files hold, survives the stress
+inputs (DC steps to 0.8 of full scale, slow and fast -3 dBFS tones) and stays stable
+at -1 dBFS with R*C as designed and at both ends of the 5 % tuning residual. The
+script prints the ideal SQNR of NTF_new at -3 dBFS (45.6 dB for OBG 1.8 with its zeros
+at 0.020 fs), the maximum stable amplitude (0.0 dBFS on one tone) and the STF peaking
+of the sampled loop (1.67 dB). The INT2 pole, the S/H slave delay and settling and the
+comparators' lag come from the real-number model's parameter extraction at tt through
+`make blockfit`, so the loop fit and the model read one source. `make update-design`
+copies the generated files into place, and the sign-off checks that the committed
+copies equal a fresh build.
+
+The build gives the same files on any machine. The INT1 scale is fixed (0.27 V of x1 a
+loop unit) and checked against the 99.9th percentile of |x1| at -1 dBFS, every written
+value is rounded far above its machine spread and the build stops when one lies near a
+rounding edge, the figures of chaotic runs are only printed, and every stability run is
+repeated with its input scaled by 1 +- 1e-9. `tests/test_design_rebuild.py` builds the
+committed NTF twice, once with every input changed by 1e-12, and requires identical
+files. The Python packages are pinned in `requirements.txt`.
 
 `make sndr-attempts` runs the three recorded attempts to raise the ideal SNDR towards
-the 52 dB of the sndr row (best 47.2 dB, see the design failures, "SNDR ceiling").
+the 52 dB of the sndr row (best 47.2 dB on the loop of revision 8a0cad8, see the design
+failures, "SNDR ceiling"); they were not run again on the refitted loop.
 
 ## RC tuning
 
@@ -240,7 +250,8 @@ and not kept (under "Testbench time").
 `make sim BENCH=int1_loop CORNER=tt` runs one testbench at one corner. The whole
 modulator testbenches (`mod_sine`, `mod_dc`) and the calibration testbench (`cal`)
 run the logic through d_cosim, compiled by `make rtl`. Outside CI, `make overload`
-runs the transistor overload recovery at tt, `make plots` draws the datasheet's curves
+runs the transistor overload recovery at tt, `make stf-tran` the two-tone STF on
+transistors at tt beside the model's, `make plots` draws the datasheet's curves
 from the runs it names, `make datasheet` writes the datasheet's results table from a
 sign-off run, and `make logic` and `make flow` run the logic's testbenches and flow
 alone.

@@ -27,6 +27,21 @@ The IP is delivered as the transistor-level top cell `livaro` (`cells/livaro.spi
 and the calibration logic `cal_fsm` (`rtl/cal_fsm.sv`). The quantizer is drawn
 (`layout/quantizer.py`), and the other blocks are schematics.
 
+## Not met
+
+Two rows of the specification are not met. Each stands in `signoff/pending` with its
+reason, and CI prints that list.
+
+- **Peak SNDR (sndr).** The model reads 44.1 dB (ss_cold) to 45.7 dB at -3 dBFS
+  against 52 dB, with corner parameters, 3-sigma DAC units and the integrator noise of
+  `.noise`. A second-order loop with four levels and 1.5 cycles of loop delay cannot
+  reach 52 dB: the best NTF that stays stable gives 45.6 dB ideal, and three recorded
+  attempts reached 47.2 dB at best. The row is marked out of reach, and the third-order
+  variant with a 4-bit quantizer is the route past it.
+- **CI time (ci_cpu_budget).** The whole sign-off takes CPUMIN CPU minutes (the CI run
+  of CIREV), against the 180 that a two-core machine needs to finish inside CI's 120
+  minutes. Five recorded attempts cut it, and no corner, sample or row was dropped.
+
 ## Pins
 
 The IP is the analog cell `livaro` and the logic `cal_fsm` together. The first table
@@ -354,11 +369,13 @@ Printed by `dac_check` at tt, ss_hot, ss_cold, ff_cold in the run folder `livaro
 | `rctune` | The RC replica with the logic through d_cosim | every corner, 10 samples | rc_residual_pct |
 | `cal` | The extracted quantizer with the logic, trip points searched before and after calibration | every corner, 10 samples | offset_before_mv, offset_after_mv, cal_cycles |
 | `mod_sine` | The whole modulator with the logic, -3 dBFS at 625 kHz, 512 cycles from the release | tt | sndr_db, power_mw |
-| `mod_dc` | The whole modulator with the logic after the supply ramp, DC at 1/8 of full scale, then the model with the parameters of the same corner and sample | every corner, 3 samples | dc_error_pct, startup_us, rms_agreement_pct |
+| `mod_dc` | The whole modulator with the logic after the supply ramp, DC at 1/8 of full scale, then the model with the parameters of the same corner and sample | every corner, 3 samples | dc_error_pct, startup_us, rms_agreement_pct, mean_code_diff_pct, mean_y_diff_mv, y_distribution_distance, power_mw |
+| `input_cm` | INT1 with a 1 Mohm DC path across C1, the input common mode 100 mV either side of VDD/2 | every corner, 3 samples | cm_offset_shift_mv, cm_output_error_mv |
 | `model` | The parameter extraction at the corner, then the model: -3 dBFS tone with 3-sigma DAC units and `.noise` integrator noise, and the STF | every corner | sndr_db, stf_peak_db |
 | `logic` | The calibration logic around the quantizer model in Icarus, and its reset test | one run | failures, unknown_outputs |
 | `flow` | The calibration logic through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners with a 5 % derate | one run | violations, worst_slack_ns |
 | `overload` | The model, +6 dBFS DC bursts of both signs, then a -6 dBFS tone | every corner | recovery_cycles, watch_resets |
+| `stf_tran_85`, `_91`, `_97` (`make stf-tran`, outside CI) | The whole modulator with the logic, two -14 dBFS tones (bin 7 and an out-of-band bin of 768 cycles) from the release | tt | stf_db |
 | `overload_tran` (`make overload`, outside CI) | The whole modulator with the logic, the same burst of the positive sign after the supply ramp and calibration | tt | recovery_cycles, watch_resets |
 | `watch` | The sampled loop with the watch, valid inputs up to -3 dBFS | one run | valid_input_resets |
 

@@ -24,7 +24,7 @@ Each entry is a failure met while designing Livaro, with its cause and its fix.
 - **INT1 scale from one chaotic run.** The INT1 scale came from the peak of |x1| of one
   run, rounded to two digits, and another machine's last bits gave a peak of 1.322
   instead of 1.289 and rounded it to 0.38 instead of 0.39, so the committed files did
-  not rebuild there. The scale is now fixed (V_X1 = 0.33), and `make design` checks
+  not rebuild there. The scale is now fixed (V_X1 = 0.27), and `make design` checks
   that the 99.9th percentile of |x1| at -1 dBFS over four tones and two phases stays
   10 % under 0.5 V. Every other figure in the files is rounded far above its spread,
   the build exits when an unrounded value lies near a rounding edge, and the figures
@@ -39,7 +39,7 @@ Each entry is a failure met while designing Livaro, with its cause and its fix.
   change of its input made a slow -1 dBFS tone run away, so the choice followed the
   last bits. Every -1 dBFS run (four tones, two phases) and every stress run must now
   stay stable with its input scaled by 1 and 1 +- 1e-9.
-- **Stable candidate ran away once rounded.** After INT2's impedance was doubled, the
+- **Stable candidate ran away once rounded.** With an S/H settling of 1.35 ns, the
   OBG 1.9 loop passed the -1 dBFS runs with its fitted coefficients and ran away with
   the same coefficients at six digits, as the files hold them. Each candidate is now
   judged at six digits and with R*C at 1 and at both ends of the 5 % tuning residual,
@@ -211,11 +211,17 @@ Each entry is a failure met while designing Livaro, with its cause and its fix.
      with RC high -1.22 %, every cold corner within 0.75 %;
   3. with it, C_h at 400 fF: held gain within 1 % at all six corners (+0.94 % at
      ss_hot, -0.97 % at ff with RC high), slave 0.59 % at ss_hot; 600 fF gave +2.18 %.
-  INT2 now has half the impedance level: C2, C_a and C_0 are halved, R_12, R_b1 and
-  R_0 doubled and the DAC2 and DAC0 currents halved, so every loop coefficient and
-  a = C_a/C2 stay, and the slave switch is 6 um with 3.5 um nmos and 2 um pmos
-  dummies. Both S/H rows then hold at the four corners and both RC crossings (held
-  gain -0.78 to +0.76 %, slave at most 0.12 %), and pm_sh is at least 67.8 deg.
+  A fourth attempt doubled INT2's impedance: C2, C_a and C_0 halved, R_12, R_b1 and R_0
+  doubled and the DAC2 and DAC0 currents halved, so every loop coefficient and
+  a = C_a/C2 stayed, with a 6 um slave switch and 3.5 um nmos and 2 um pmos dummies.
+  Both S/H rows then held at the four corners and both RC crossings (held gain -0.78 to
+  +0.76 %, slave at most 0.12 %, pm_sh at least 67.8 deg), but `mod_dc` at ss_hot read
+  the model's RMS of y 6 to 16 % under the transistors' in all three samples, and the
+  locked model_agreement row failed at 15.86 %. The model's RMS of y rises by 16 % for
+  10 % more DAC2 current, so the model no longer held the halved DAC2 and DAC0 units
+  well enough; the switching charge of the DAC units, which the model does not carry,
+  is a likely cause that was not shown. INT2 is back at its first impedance, and the
+  S/H rows stay open with the figures of attempt 2.
 - **Mismatch draws move with the netlist text.** A brace expression on a device line,
   even `{16}`, reorders ngspice's fixed-seed draws, so the same sizes gave 2.11 instead
   of 2.27 mV over the ten samples. Samples are compared between runs of the same netlist.
@@ -685,6 +691,16 @@ levels, so the row stays pending with this figure.
 - **Model's comparator filter lagged too little.** The sub-step update pulled the lagged
   y towards the end-of-step y, which delays a ramp by tau - h/2 (0.97 ns for 1.20 ns at
   32 sub-steps). y is now taken as a ramp over the sub-step.
+- **INT2 pole read without the quantizer.** The model's INT2 pole came from a deck that
+  loaded y with resistor legs and ideal current sources for the quantizer, while the
+  quantizer's preamp inputs, switch drains and wiring load y too (`int2_loop` has
+  loaded y with the quantizer cell since R37). The pole read 193 MHz at tt and 131 MHz
+  at ss_hot instead of 138 and 97 MHz, and on the refitted loop the model's RMS of y
+  lay 18.5 % under the transistors' at ss_hot (sample 3), past the 15 % of the
+  model_agreement row. The deck now loads y with the quantizer cell: 12.0 % there.
+  The loop fit reads the same pole, so the loop was refitted, and the fit moved
+  between OBG 1.8 and 1.9 from one round of block figures to the next until the S/H
+  settling settled; the INT1 scale is 0.27 so that both pass the x1 check.
 - **Clocked lag search too slow for CI.** Seven decisions with 20 ps steps took 43 CPU
   seconds a corner, 17 CPU minutes over the 24 extractions of CI. Six decisions over a
   2.4 ns bracket with 40 ps steps take 15 CPU seconds and move the lag by 31 ps at tt.

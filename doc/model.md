@@ -35,7 +35,7 @@ second time.
 | `amps.sp` | DC sweeps with C1 and C2 shorted | R_in, R_g, R_12, R_b1, R_0 |
 | `amps.sp` | operating point with a 1 Mohm DC path across C1 and the inputs at VCM | INT1 input offset vos1, x1 over the DC gain of that path |
 | `caps.sp` | `.ac` of each bank alone at code 4 | C1, C2, C_a and C_0 |
-| `amps.sp` | `.ac` from the S/H output through C_a | INT2 closed-loop pole |
+| `amps.sp` | `.ac` from the S/H output through C_a, y loaded by the quantizer cell itself | INT2 closed-loop pole |
 | `amps.sp` | `.ac` at the op-amp probes | DC gain and GBW of both op-amps, loaded by their integrators |
 | `noise.sp` | `.noise` of INT1 with DAC1 | input-referred density from 10 kHz to 2 MHz |
 | `sh.sp` | transient, three steps | held gain, slave closing delay, settling constant |
