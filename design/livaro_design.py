@@ -30,9 +30,10 @@ X1_PEAK = 0.5       # INT1 differential swing at the largest stable input
 # INT1 scale, V of x1 per unit of the loop. It is fixed rather than taken from the
 # peak of one run, because that peak follows the last bits of a chaotic simulation.
 # The check below holds the 99.9th percentile of |x1| at -1 dBFS, over tones and
-# phases, at least X1_MARGIN under X1_PEAK. 0.27 also passes with OBG 1.9, which the
-# fit picks with slightly other block figures.
-V_X1 = 0.27
+# phases, at least X1_MARGIN under X1_PEAK. A smaller scale lets INT1 clip later in an
+# overload: 0.27 took the model's recovery from about 43 to 47 cycles, and to 356 at
+# ff_cold.
+V_X1 = 0.33
 X1_PERCENTILE = 99.9
 X1_MARGIN = 0.10
 C2 = 0.5e-12
@@ -76,6 +77,7 @@ REDUCED = os.environ.get("LIVARO_DESIGN_GRID", "full") == "reduced"
 # Every stability run is repeated with its input scaled by 1 +- ENSEMBLE, so a loop
 # is kept only if a change far above the rounding level leaves it stable as well
 ENSEMBLE = 1e-9
+TAU_SPREAD = 0.05
 
 
 def log(text):
@@ -220,8 +222,13 @@ def near_rounded(loop):
 
 def levels_hold(loop):
     """Whether the loop stays stable at MIN_STABLE_DBFS with R*C as designed and at both
-    ends of the tuning residual."""
-    return all(level_runs(loop.scaled(rc))[0] for rc in (1.0, 1.0 - RC_RESIDUAL, 1.0 + RC_RESIDUAL))
+    ends of the tuning residual, and with the block time constants 5 % either way,
+    because the block figures move by that much between extractions."""
+    variants = [loop.scaled(rc) for rc in (1.0, 1.0 - RC_RESIDUAL, 1.0 + RC_RESIDUAL)]
+    for factor in (1.0 - TAU_SPREAD, 1.0 + TAU_SPREAD):
+        times = {name: getattr(loop, name) * factor for name in ("tau_int2", "tau_sh", "tau_cmp")}
+        variants.append(Loop(**{**loop.__dict__, **times, "halves": {}}))
+    return all(level_runs(variant)[0] for variant in variants)
 
 
 def ntf_new(num, den, a):
@@ -364,9 +371,10 @@ def main(outdir):
         if stable:
             stable = levels_hold(near_rounded(loop))
             verdict = (f"stable under stress, runs away at {MIN_STABLE_DBFS:.0f} dBFS with R*C "
-                       f"within {RC_RESIDUAL:.0%}")
+                       f"within {RC_RESIDUAL:.0%} or block time constants within {TAU_SPREAD:.0%}")
         if stable:
-            verdict = f"stable under stress and at {MIN_STABLE_DBFS:.0f} dBFS with R*C within {RC_RESIDUAL:.0%}"
+            verdict = (f"stable under stress and at {MIN_STABLE_DBFS:.0f} dBFS with R*C within "
+                       f"{RC_RESIDUAL:.0%} and block time constants within {TAU_SPREAD:.0%}")
         log(f"candidate OBG {obg}, zeros at {zero:.3f} fs: ideal SQNR {sqnr_ideal:.2f} dB, "
             f"b1 {loop.b1:.2f}, {verdict}")
         if stable:

@@ -529,17 +529,17 @@ and corner they come from; a row that no run covers yet says so.
        v_x1 became 0.38 instead of 0.39, and c1, r_12 and r_in moved by up to 3 %, so
        the ``rebuilt`` check failed and CI exited 1 there.
      - high
-     - The INT1 scale is fixed at 0.27 and checked against the 99.9th percentile of
+     - The INT1 scale is fixed at 0.33 and checked against the 99.9th percentile of
        |x1| at -1 dBFS over four tones and two phases (10 % under 0.5 V). The
        coefficients are rounded to six digits once, every written figure is rounded far
        above its spread, the build exits when an unrounded value lies near a rounding
        edge, the figures of chaotic runs are only printed, and every stability verdict
-       holds with the input scaled by 1 +- 1e-9, at six digits and with R*C at both ends
-       of the tuning residual.
+       holds with the input scaled by 1 +- 1e-9, at six digits, with R*C at both ends
+       of the tuning residual and with the block time constants 5 % either way.
      - ``tests/test_design_rebuild.py`` builds the committed NTF twice, the second time
        with every input scaled by 1 + 1e-12, and gets identical files; a full
        ``make design`` with the same change gave identical files (design). ``make
-       design`` prints a 99.9th percentile of 1.32 units, 0.36 V against 0.45 V.
+       design`` prints a 99.9th percentile of 1.32 units, 0.435 V against 0.45 V.
        ``rebuilt`` in the CI run of CIREV: 2 of 2.
    * - R48
      - The STF row read y at the sampling edge, while the comparators decide on y late

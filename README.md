@@ -123,7 +123,8 @@ comparators' input lag, and writes `design/coefficients.toml` and `cells/values.
 Each candidate NTF gets the largest b1 that its STF budget allows. It is kept only if
 the loop with that b1, at the six digits that the files hold, survives the stress
 inputs (DC steps to 0.8 of full scale, slow and fast -3 dBFS tones) and stays stable
-at -1 dBFS with R*C as designed and at both ends of the 5 % tuning residual. The
+at -1 dBFS with R*C as designed and at both ends of the 5 % tuning residual, and with
+the block time constants 5 % either way. The
 script prints the ideal SQNR of NTF_new at -3 dBFS (45.6 dB for OBG 1.8 with its zeros
 at 0.020 fs), the maximum stable amplitude (0.0 dBFS on one tone) and the STF peaking
 of the sampled loop (1.67 dB). The INT2 pole, the S/H slave delay and settling and the
@@ -132,7 +133,7 @@ comparators' lag come from the real-number model's parameter extraction at tt th
 copies the generated files into place, and the sign-off checks that the committed
 copies equal a fresh build.
 
-The build gives the same files on any machine. The INT1 scale is fixed (0.27 V of x1 a
+The build gives the same files on any machine. The INT1 scale is fixed (0.33 V of x1 a
 loop unit) and checked against the 99.9th percentile of |x1| at -1 dBFS, every written
 value is rounded far above its machine spread and the build stops when one lies near a
 rounding edge, the figures of chaotic runs are only printed, and every stability run is

@@ -24,7 +24,7 @@ Each entry is a failure met while designing Livaro, with its cause and its fix.
 - **INT1 scale from one chaotic run.** The INT1 scale came from the peak of |x1| of one
   run, rounded to two digits, and another machine's last bits gave a peak of 1.322
   instead of 1.289 and rounded it to 0.38 instead of 0.39, so the committed files did
-  not rebuild there. The scale is now fixed (V_X1 = 0.27), and `make design` checks
+  not rebuild there. The scale is now fixed (V_X1 = 0.33), and `make design` checks
   that the 99.9th percentile of |x1| at -1 dBFS over four tones and two phases stays
   10 % under 0.5 V. Every other figure in the files is rounded far above its spread,
   the build exits when an unrounded value lies near a rounding edge, and the figures
@@ -41,9 +41,11 @@ Each entry is a failure met while designing Livaro, with its cause and its fix.
   stay stable with its input scaled by 1 and 1 +- 1e-9.
 - **Stable candidate ran away once rounded.** With an S/H settling of 1.35 ns, the
   OBG 1.9 loop passed the -1 dBFS runs with its fitted coefficients and ran away with
-  the same coefficients at six digits, as the files hold them. Each candidate is now
-  judged at six digits and with R*C at 1 and at both ends of the 5 % tuning residual,
-  which keeps OBG 1.8 with b1 0.40.
+  the same coefficients at six digits, as the files hold them, and later a 0.1 %
+  change of INT2's time constant turned the same candidate from rejected to kept. Each
+  candidate is now judged at six digits, with R*C at 1 and at both ends of the 5 %
+  tuning residual and with the block time constants 5 % either way, which keeps OBG 1.8
+  with b1 0.40 and rejects OBG 1.9 with a margin.
 - **Rounding guards fired on rejected candidates.** The coefficients were first rounded
   inside the fit with a guard of 1 % of a six-digit step, and the a of a candidate that
   was later rejected fell inside it; the STF peaking of another rejected candidate lay
@@ -700,7 +702,15 @@ levels, so the row stays pending with this figure.
   model_agreement row. The deck now loads y with the quantizer cell: 12.0 % there.
   The loop fit reads the same pole, so the loop was refitted, and the fit moved
   between OBG 1.8 and 1.9 from one round of block figures to the next until the S/H
-  settling settled; the INT1 scale is 0.27 so that both pass the x1 check.
+  settling settled at OBG 1.8.
+- **INT1 scale lowered for the x1 check.** With OBG 1.9 on the way, the 99.9th
+  percentile of x1 reached 0.515 V against 0.45 V, and the INT1 scale was taken down
+  from 0.33 to 0.27. INT1 then clipped later in an overload, and the model's recovery
+  rose from about 43 to 47 cycles at three corners and to 356 at ff_cold, where a
+  change of 1e-9 in the source resistance brought it back to 48: the loop sat on the
+  edge of a long limit cycle after the negative burst. With OBG 1.8 chosen, the scale
+  is 0.33 again (0.435 V against 0.45 V), and the recovery reads 42 to 44 cycles at
+  every corner under the same small changes.
 - **Clocked lag search too slow for CI.** Seven decisions with 20 ps steps took 43 CPU
   seconds a corner, 17 CPU minutes over the 24 extractions of CI. Six decisions over a
   2.4 ns bracket with 40 ps steps take 15 CPU seconds and move the lag by 31 ps at tt.
