@@ -553,9 +553,15 @@ and corner they come from; a row that no run covers yet says so.
        lagged y and reads it there, and the loop fit takes the lag with INT2's pole and
        the S/H settling. The old loop read 4.28, 5.32, 4.52 and 3.96 dB on the mended
        row (tt, ss_hot, ss_cold, ff_cold); the refit keeps OBG 1.8 with b1 0.40.
-     - ``stf_peaking`` in the CI run of CIREV (model, every corner): «STF». ``make
-       stf-tran`` (transistors with the extracted quantizer and logic, tt, 768 cycles,
-       two -14 dBFS tones, CIREV): «TWOTONE».
+     - ``stf_peaking`` (model): 2.05 to 2.63 dB in the CI run of 8a0cad8 on y at the
+       edge; 4.28, 5.32, 4.52 and 3.96 dB for that loop on the mended row (tt, ss_hot,
+       ss_cold, ff_cold, ``signoff sim``); 2.14, 3.34, 2.26 and 1.74 dB for the refitted
+       loop in the CI run of CIREV. ``make stf-tran`` (transistors with the extracted
+       quantizer and logic, tt, 768 cycles, two -14 dBFS tones) on the refit before the
+       quantizer load entered INT2's pole (OBG 1.8, b1 0.40, lvt op-amp pair): 1.31,
+       0.80 and 3.30 dB at 0.111, 0.1185 and 0.126 fs, against 1.88, 2.03 and 2.34 dB
+       for the model with the same stimulus over 16 seeds; the old loop read 4.6, 3.2
+       and 4.9 dB on transistors, the old model 5.5, 5.7 and 6.3 dB.
    * - R49
      - ``flow/corners.tcl`` ran ``extract_parasitics`` after ``read_db``, but no corner
        took it (331 of 331 drivers unannotated), so the slack was read without wires and
