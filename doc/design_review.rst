@@ -24,10 +24,13 @@ and corner they come from; a row that no run covers yet says so.
      - high
      - Resonator g through R_g moves the NTF zeros to their optimum. The sndr row stays
        binding and pending with its best figure.
-     - ``make design`` prints the ideal SQNR of NTF_new at -3 dBFS: 46.1 dB (design).
-       ``model`` (real-number model, every corner, CI run of 8a0cad8): sndr 44.3 dB
-       (ss_hot) to 45.0 dB against 52 dB, pending with the three attempts of R40
-       (best 47.2 dB, design); stf_peaking 2.05 to 2.63 dB.
+     - ``make design`` prints the ideal SQNR of NTF_new at -3 dBFS: 45.6 dB for the
+       refitted loop of R48 (46.1 dB before, design). ``model`` (real-number model,
+       every corner, CI run of b6f3fd9): sndr 44.1 dB (ss_hot) to
+       45.8 dB against 52 dB, out of reach with the three attempts of R40 (best
+       47.2 dB, design, on the loop of 8a0cad8); stf_peaking 1.74 to
+       3.34 dB. History: 44.3 to 45.0 dB and 2.05 to 2.63 dB in the CI run
+       of 8a0cad8.
    * - R2
      - RC spread of 0.74x to 1.33x moves k1, k2, g and b1 and puts an NTF pole at
        the unit circle.
@@ -54,9 +57,10 @@ and corner they come from; a row that no run covers yet says so.
      - A gain-a S/H needs about 500 MHz and swings beyond the op-amp.
      - high
      - Unity-gain flip-around master with a passive slave into C_a, so a = C_a/C2.
-     - ``sh_step`` at tt (``make sim BENCH=sh_step``, not run in CI): gain error -0.37 % and
-       every step within 0.5 % by 7.95 ns after the edge, half a period before the next
-       (schematic). y peaks at 0.52 V differential at -3 dBFS (design).
+     - ``sh_step`` at every corner (CI run of b6f3fd9, schematic): gain error
+       -0.7 to 1.29 %, slave error at most 0.773 %
+       (R53). History: -0.37 % at tt before the rows ran at every corner. y peaks at
+       0.55 V differential at -3 dBFS (design, refitted loop).
    * - R5
      - The 3-unit DAC has no zero level, so the open loop rails the integrators during
        calibration.
@@ -85,9 +89,11 @@ and corner they come from; a row that no run covers yet says so.
      - Thresholds are IREF-mirrored level shifts in res_high_po ahead of each
        comparator, so each preamp works at 0 V differential at its threshold. In
        calibration the shift currents are steered away and y is held at 0.
-     - ``cal`` measures each comparator's own input at its trip point: before
-       calibration up to 11.1 mV, after it at most 1.63 mV over ten samples at each
-       corner (schematic). The level-shift mismatch itself is not trimmed and moves an
+     - ``cal`` measures each comparator's own input at its trip point (extracted
+       quantizer, CI run of b6f3fd9): before calibration up to 14 mV,
+       after it at most 1.87 mV over ten samples at each corner.
+       History: 11.1 and 1.63 mV with the schematic quantizer, 14.0 and 1.87 mV in the
+       CI run of 8a0cad8. The level-shift mismatch itself is not trimmed and moves an
        outer threshold in y by several mV (R17).
    * - R8
      - A sign-only search ends up to one LSB (2.58 mV) from zero.
@@ -95,8 +101,8 @@ and corner they come from; a row that no run covers yet says so.
      - The search runs with a half-LSB offset that is removed afterwards, and the trim
        current is taken from the preamp's tail.
      - ``comp_trim`` at tt: LSB 2.63 mV, half step 1.30 mV, range -40.4 to +41.0 mV
-       (schematic). ``cal``: residual at most 1.63 mV, inside half an LSB plus the
-       0.3 LSB DNL budget.
+       (schematic). ``cal`` (CI run of b6f3fd9): residual at most 1.87
+       mV, inside half an LSB plus the 0.3 LSB DNL budget.
    * - R9
      - An integrator has no DC feedback, so ``.op`` rails and a balun misses the CM loops.
      - high
@@ -110,17 +116,20 @@ and corner they come from; a row that no run covers yet says so.
      - medium
      - The window starts at the release, and the resonator's DC gain loss is removed by
        weighting the input with k1 + g.
-     - ``mod_dc``: 0.17 to 0.5 % of full scale at tt and at most 0.83 % at any corner
-       over three samples each (schematic).
+     - ``main_dc`` in the CI run of b6f3fd9 (extracted quantizer, every corner, three
+       samples): 0.0281 to 0.645 % of full scale (ss_cold sample 3).
+       History: 0.17 to 0.5 % at tt and at most 0.83 % with the schematic quantizer.
    * - R11
      - Overload can lock the loop.
      - medium
      - The logic resets INT2 and the S/H after a run of end codes (see R13 for the count).
      - ``overload`` (model, every corner): +6 dBFS DC bursts of both signs for 50
-       cycles, then -6 dBFS at 625 kHz; back within 1 % of full scale in band after 40
-       to 42 cycles (limit 50, CI run of 8a0cad8) with 6 watch resets; without the
-       watch the model does not come back. ``make overload`` (transistors with the extracted quantizer, tt,
-       outside CI): 40 cycles, 7 watch resets.
+       cycles, then -6 dBFS at 625 kHz; back within 1 % of full scale in band after
+       43 to 759 cycles in the CI run of b6f3fd9
+       (limit 50; the ss_hot figure is a late noise peak of the refitted loop over the
+       1 % threshold, pending), 40 to 42 in the CI run of 8a0cad8. ``make overload``
+       (transistors with the extracted quantizer, tt, outside CI, revision 8a0cad8):
+       40 cycles, 7 watch resets; not run again on the refitted loop.
    * - R12
      - Whole-circuit runs take 1.2 s a cycle.
      - medium
@@ -213,8 +222,8 @@ and corner they come from; a row that no run covers yet says so.
        302 cycles and 40 runs of 128 with the extracted quantizer), so the 180-minute
        budget is not met (``signoff/pending``, ci_cpu_budget).
        The CI run of 8a0cad8, with the model, the logic and its flow added and the
-       delay run once: 230 CPU minutes, 33 minutes on 8 cores; still open
-       (ci_cpu_budget).
+       delay run once: 230 CPU minutes, 33 minutes on 8 cores. The CI run of b6f3fd9:
+       229 CPU minutes, 43 minutes on 8 cores; still open (ci_cpu_budget, R59).
    * - R21
      - DAC2's unit current took 3.1 us from the start of the supply ramp to settle
        within 0.2 %, and calibration started at 1.2 us.
@@ -222,19 +231,22 @@ and corner they come from; a row that no run covers yet says so.
      - The DAC diodes and the bias outputs run at four unit currents in four unit
        devices. The logic waits 48 cycles after the reset release before RC tuning,
        so with RST_N released at 1.2 us calibration starts at 1.95 us.
-     - Row ``bias_settle`` (own, at most 2 us) at every corner over 3 samples: at most 1.74 us
-       (ss_hot, schematic, CI run). ``cal_cycles`` 98.6 at every corner.
+     - Row ``bias_settle`` (own, at most 2 us) at every corner over 3 samples: at most
+       1.72 us (ss_hot sample 2, schematic, CI run of b6f3fd9).
+       ``cal_cycles`` 98.6 at every corner.
    * - R22
      - The retime hold race of R19.
      - medium
      - Capture at the falling edge (R19).
      - Rows ``retime_function``, ``retime_delay`` and ``retime_skew`` at every corner,
-       with q changing 0.15 ns and 7.0 ns after the rising edge (CI run, schematic): no
-       bit wrong, delay at most 362 ps and skew at most 7.6 ps (ss_cold). The skew read
+       with q changing 0.15 ns and 7.0 ns after the rising edge (CI run of b6f3fd9,
+       schematic): 0 bits wrong, delay at most 361
+       ps and skew at most 7.71 ps. The skew read
        42.2 ps at ss_hot until the output stage was rebuilt: transmission gates opened
        by both clock phases, each from its own driver, into static inverters. At the
        crossed corners (``make crossed``) the skew is at most 9.9 ps. ``mod_sine`` at
-       tt: 44.69 dB (extracted quantizer, CI run).
+       tt: 46.3 dB (extracted quantizer, CI run of b6f3fd9); 44.69 dB in
+       the CI run of 5e4e1a8 and 42.16 dB in that of 8a0cad8 (history).
    * - R23
      - RC spread ran untuned (R2): RC 0.75 to 1.27 at the corners put an NTF pole at
        0.955 and cost 4 dB of SQNR.
@@ -242,8 +254,9 @@ and corner they come from; a row that no run covers yet says so.
      - The ``rctune`` replica, 3-bit banks on C1, C2, C_a and C_0 and three tuning steps
        in the logic ahead of the comparator search (R2).
      - Row ``rc_residual`` (own, at most 5 %) at every corner over 10 samples:
-       at most 2.45 % (ss_cold, schematic, CI run). ``cal_cycles`` with the tuning: 98.6
-       at every corner (limit 200).
+       at most 2.34 % (ss_cold sample 8, schematic, CI run of
+       b6f3fd9). ``cal_cycles`` with the tuning: 98.6 at every corner (limit
+       200).
    * - R24
      - INT1's input offset was estimated at about 9 mV (3 sigma) and never simulated,
        against a DC error limit of 1 % of full scale.
@@ -252,13 +265,11 @@ and corner they come from; a row that no run covers yet says so.
        at l = 4 (op-amp parameters, the other users keep their sizes). An offset at the
        summing node moves the DC input by the offset times (1 + R_in/R_g), 0.109 % of
        full scale a millivolt.
-     - ``int1_offset`` at tt, 10 samples (CI run, schematic): 3.3 mV at 3 sigma (sigma
-       0.83 mV; 1.24 mV over 40 samples), 0.36 % of full scale of DC error at 3 sigma,
-       against 9 mV before (3.03 mV sigma from the device shares: the pair 75 %, the
-       fixed loads 16 %, the CMFB share 9 %). The 2 mV budget is missed after three
-       attempts: an 88/2 um pair meets it but puts about 1.3 pF on each summing node,
-       and ``int1_loop`` then reads no GBW. ``main_dc`` reads at most 0.36 %. Open
-       (``signoff/pending``, int1_offset_budget).
+     - History: ``int1_offset`` at tt, 10 samples, 3.3 mV at 3 sigma with the lvt 40/1 um
+       pair (CI run of 5e4e1a8), 4.5 mV in the CI run of 8a0cad8, against 9 mV before
+       (3.03 mV sigma from the device shares: the pair 75 %, the fixed loads 16 %, the
+       CMFB share 9 %); an 88/2 um pair met the budget but put about 1.3 pF on each
+       summing node. Now met with the standard-Vt pair of R54.
    * - R25
      - The plain mean of 200 four-level codes steps in 0.33 % of full scale and carries
        the integrator states at both ends, near the 1 % limit.
@@ -267,18 +278,21 @@ and corner they come from; a row that no run covers yet says so.
        same 200 cycles at every corner.
      - ``tests/test_records.py`` runs the sampled loop at 1/8 of full scale from rest:
        the weighted mean is 0.018 % from the loop's long-run mean, the plain mean
-       0.23 % (design). ``main_dc`` with it: at most 0.36 % (ss_cold sample 3,
-       extracted quantizer, CI run).
+       0.23 % (design, loop of 8a0cad8); on the refitted loop the weighted mean strays
+       0.107 % rms over 41 windows, within 0.5 % at 3 sigma. ``main_dc`` with it: at most
+       0.645 % (ss_cold sample 3, extracted quantizer, CI run of b6f3fd9).
    * - R26
      - ``sh_step``, ``comp_trim``, ``dac_check`` and ``retime_check`` ran at tt only.
      - medium
      - Own rows at every corner: trim range and monotonicity, S/H gain and slave
        settling, DAC common-mode current, retime function, delay and skew. Run at the
        corners for the first time they found R28 and R29.
-     - CI run, schematic, worst corner: trim -43.6 to +44.3 mV (ss_cold), smallest step
-       2.84 mV; S/H gain -1.71 % (ss_cold) and +1.31 % (ss_hot), slave error 0.90 %
-       (ss_hot); DAC common-mode current 2.3 % of a unit (ss_cold); retime 0 errors,
-       362 ps, skew 7.6 ps (ss_cold). The S/H misses are in ``signoff/pending``.
+     - CI run of b6f3fd9, schematic, worst corner: trim -43.6 to
+       44.3 mV, smallest step 2.84 mV; S/H gain
+       -0.7 to 1.29 %, slave error 0.773 %; DAC
+       common-mode current 2.27 % of a unit; retime
+       0 errors, 361 ps, skew 7.71
+       ps. The S/H misses at ss_hot are in ``signoff/pending`` (R53).
    * - R27
      - The blocks were never run at the crossings the specification's ranges allow.
      - medium
@@ -286,31 +300,34 @@ and corner they come from; a row that no run covers yet says so.
        and -40 C, at ff with RC high at 1.7 V and 105 C, and the comparators, retime
        and DACs also at sf (1.7 V, 105 C) and fs (1.7 V, -40 C), outside CI. The op-amp
        output common mode that it found 11.6 mV high at ff with RC high is mended (R31).
-     - The crossed runs on this revision (schematic, ``signoff sim`` of
-       ``sweeps/crossed.toml``): every loop, DAC, retime, trim and bias row holds at
-       the crossings; the op-amp outputs sit within 2.2 mV of VCM, pm_sh reads 71.7
-       deg and cm_pm_sh 64.3 deg at ff with RC high, and the bias settles in 1.81 us
-       there. ``sh_gain`` misses at both RC crossings (-1.42 % at ss with RC low,
-       -1.36 % at ff with RC high), as it does at the slow locked corners (R28), and
-       is listed in ``signoff/pending`` (crossed_corners, sh_gain).
+     - The crossed runs of 8a0cad8 (schematic, ``signoff sim`` of
+       ``sweeps/crossed.toml``): every loop, DAC, retime, trim and bias row held at the
+       crossings, the op-amp outputs within 2.2 mV of VCM and the bias settled in
+       1.81 us at ff with RC high. On b6f3fd9 the loop and S/H testbenches were run again
+       at both RC crossings: every loop row holds (pm_sh at least 67.6 deg), and
+       ``sh_gain`` reads -0.75 % at ss with RC low and -1.21 % at ff with RC high, the
+       cause of sh_gain at ss_hot (R53), listed in ``signoff/pending``
+       (crossed_corners).
    * - R28
      - At 1.7 V, ss, cold the standard-Vt S/H switches were nearly off at mid-rail, so
        the S/H held 10 % of its input (92 % at ss_hot).
      - high
      - Sampling, autozero and slave switches are lvt, the slave switches 8 um wide with
        half-size dummies (three attempts in the design failures).
-     - ``sh_step`` at every corner (CI run, schematic): -0.50 % at tt, -0.35 % at
-       ff_cold, -1.71 % at ss_cold, +1.31 % at ss_hot against 1 %; slave error at most
-       0.90 % (ss_hot) against 0.5 %. Open after three attempts. ``pm_sh`` still at
-       least 64.5 deg.
+     - ``sh_step`` at every corner (CI run of b6f3fd9, schematic): -0.7 to
+       1.29 % against 1 %, slave error at most 0.773 % against
+       0.5 %, both missed at ss_hot only after the attempts of R53; ``pm_sh`` at least
+       64.9 deg. History (CI run of 5e4e1a8): -1.71 % at ss_cold, +1.31 % at
+       ss_hot, slave 0.90 %.
    * - R29
      - The trim range was -37.1 to +37.6 mV at ss_cold and -39.5 to +40.0 mV at ss_hot,
        short of +-40 mV.
      - medium
      - Trim units 1.3 um wide instead of 1.15 um.
-     - ``comp_trim`` (CI run, schematic): -43.6 to +44.3 mV at ss_cold, -47.8 to
-       +48.9 mV at most; LSB 3.06 mV at tt. ``cal`` offset after calibration at most
-       1.87 mV (ss_hot sample 3, extracted quantizer, limit 3).
+     - ``comp_trim`` (CI run of b6f3fd9, schematic): -43.6 to 44.3
+       mV at the worst corner, -47.8 to 48.9 mV at most. ``cal``
+       offset after calibration at most 1.87 mV
+       (ss_hot sample 3, extracted quantizer, limit 3).
    * - R30
      - The drawn comparators kept a memory of their last decision: at code 16 they
        tripped up to 5 mV off with a settled input and up to 14 mV off just after a
@@ -325,10 +342,12 @@ and corner they come from; a row that no run covers yet says so.
        half, and calb has a stronger inverter beside the steering switches. The drawn
        latch nodes carry about 45 fF, so the cross-coupled devices are 2 um instead of
        1 um (see the last column).
-     - CI run (extracted quantizer in ``cal``, ``mod_dc``, ``mod_sine`` and ``qdelay``):
-       all 40 ``cal`` runs give a figure, offset after calibration at most 1.87 mV
-       (ss_hot sample 3), ``main_dc`` at most 0.36 %, ``main_sndr_tt`` 44.69 dB; the
-       drawn quantizer's own sign-off passes (delay 3.28 ns at ss_cold). In the run of
+     - CI run of b6f3fd9 (extracted quantizer in ``cal``, ``mod_dc`` and ``mod_sine``,
+       ``qdelay`` in the quantizer's configuration): all 40 ``cal`` runs give a figure,
+       offset after calibration at most 1.87 mV, ``main_dc`` at most
+       0.645 %, ``main_sndr_tt`` 46.3 dB, quantizer delay at
+       most 3.29 ns. In the CI run of 5e4e1a8: 1.87 mV, 0.36 %,
+       44.69 dB and 3.28 ns (history). In the run of
        98bd274, with the 1 um latch devices, five ``cal`` runs at ss_cold and ss_hot gave
        no figure, because a decision near a trip point was still between the rails half
        a period after the edge.
@@ -473,9 +492,9 @@ and corner they come from; a row that no run covers yet says so.
        committed files would not equal a fresh build. The peak comes from a chaotic run
        whose last digits follow the floating-point kernels.
      - medium
-     - The INT1 scale is rounded to two digits and the chaotic run figures are only
-       logged; the Python packages are pinned.
-     - ``make design`` on this machine and the ``[[rebuilt]]`` rows of the sign-off.
+     - The INT1 scale was rounded to two digits and the chaotic run figures only logged;
+       the Python packages are pinned. Rounding only moved the cliff (R47).
+     - Superseded by R47.
    * - R43
      - The standard-Vt reset switches of INT1 and INT2 sit at mid-rail, where at 1.7 V
        and -40 C both devices are nearly off, so the loop was released with x1 at
@@ -499,7 +518,10 @@ and corner they come from; a row that no run covers yet says so.
        fixed seeds.
      - ``mod_dc`` (two samples at each corner, the model re-run on the stored records):
        0.6 to 9.5 % against 1.3 to 15.2 % for a single noiseless run. CI run of
-       8a0cad8, all twelve runs: 0.44 to 9.42 % (ss_cold sample 2). The first CI run
+       8a0cad8, all twelve runs: 0.44 to 9.42 % (ss_cold sample 2); CI run of b6f3fd9,
+       with the refitted loop and the quantizer on INT2's pole in the model:
+       0.42 to 13.8 % (ss_hot sample 3).
+       The first CI run
        of this work voided two runs at sample 3, because the delay deck drew devices of
        its own under mismatch and its comparator never decided at the sample's trip
        point plus 1 mV; the delay is now taken on the nominal comparator.
@@ -512,6 +534,7 @@ and corner they come from; a row that no run covers yet says so.
        estimate from the transistor record, said so in the model note).
      - ``overload`` (model, every corner, CI run of 8a0cad8): 40 to 42 cycles, 6 watch
        resets; ``make overload`` (transistors, tt, 8a0cad8): 40 cycles, 7 watch resets.
+       CI run of b6f3fd9: 43 to 759 cycles (R11).
    * - R46
      - The comparator decisions reach the logic 6 ns after the rising edge and are
        taken on the falling edge; through an or4 at the first gate level they missed
@@ -521,8 +544,11 @@ and corner they come from; a row that no run covers yet says so.
      - The search loads the decision as the trial bit itself, so cmp enters at the last
        gate; the flow repairs at ss, -40 C, 1.60 V and ff, -40 C, 1.95 V and also times
        both at 100 C.
-     - ``flow`` (``signoff sim``): no violation, worst slack +0.097 ns (setup, ss
-       -40 C); ``logic``: 0 failures of 387 checks, no unknown output after reset.
+     - ``flow`` in the CI run of b6f3fd9, wires extracted with the kit's max rules at
+       slow: 0 violations, worst slack 0.0301 ns (setup,
+       ss -40 C, the overload watch's path from cmp to its end-code counter); the
+       +0.097 ns quoted before was read without wires (R49). ``logic``: 0 failures of 387
+       checks.
    * - R47
      - ``make design`` took the INT1 scale from the peak of one chaotic run and rounded
        it to two digits. On another machine the peak read 1.322 instead of 1.289 units,
@@ -540,7 +566,7 @@ and corner they come from; a row that no run covers yet says so.
        with every input scaled by 1 + 1e-12, and gets identical files; a full
        ``make design`` with the same change gave identical files (design). ``make
        design`` prints a 99.9th percentile of 1.32 units, 0.435 V against 0.45 V.
-       ``rebuilt`` in the CI run of CIREV: 2 of 2.
+       ``rebuilt`` in the CI run of b6f3fd9: 2 of 2.
    * - R48
      - The STF row read y at the sampling edge, while the comparators decide on y late
        by their input lag, and the loop fit never saw that lag. The row read 2.32 dB at
@@ -556,12 +582,15 @@ and corner they come from; a row that no run covers yet says so.
      - ``stf_peaking`` (model): 2.05 to 2.63 dB in the CI run of 8a0cad8 on y at the
        edge; 4.28, 5.32, 4.52 and 3.96 dB for that loop on the mended row (tt, ss_hot,
        ss_cold, ff_cold, ``signoff sim``); 2.14, 3.34, 2.26 and 1.74 dB for the refitted
-       loop in the CI run of CIREV. ``make stf-tran`` (transistors with the extracted
-       quantizer and logic, tt, 768 cycles, two -14 dBFS tones) on the refit before the
-       quantizer load entered INT2's pole (OBG 1.8, b1 0.40, lvt op-amp pair): 1.31,
-       0.80 and 3.30 dB at 0.111, 0.1185 and 0.126 fs, against 1.88, 2.03 and 2.34 dB
-       for the model with the same stimulus over 16 seeds; the old loop read 4.6, 3.2
-       and 4.9 dB on transistors, the old model 5.5, 5.7 and 6.3 dB.
+       loop in the CI run of b6f3fd9. ``make stf-tran`` at b6f3fd9 (transistors with the
+       extracted quantizer and logic, tt, 768 cycles, two -14 dBFS tones): 2.65, 3.87 and
+       -1.55 dB at 0.111, 0.1185 and 0.126 fs, against 2.40, 1.19 and 2.85 dB for the
+       model with the same stimulus (mean of four seeds); each figure carries about
+       1.5 dB of quantization noise, and the means are 1.66 and 2.15 dB. On the refit
+       before the quantizer load entered INT2's pole (lvt op-amp pair) the transistors
+       read 1.31, 0.80 and 3.30 dB against the model's 1.88, 2.03 and 2.34 dB (16 seeds);
+       the old loop read 4.6, 3.2 and 4.9 dB on transistors, the old model 5.5, 5.7 and
+       6.3 dB.
    * - R49
      - ``flow/corners.tcl`` ran ``extract_parasitics`` after ``read_db``, but no corner
        took it (331 of 331 drivers unannotated), so the slack was read without wires and
@@ -572,7 +601,8 @@ and corner they come from; a row that no run covers yet says so.
        reader fails on an unannotated driver that has a load and is not an input port,
        on anything but exactly one clock with a source pin, on an unconstrained
        endpoint and on a slack whose magnitude reaches the clock period.
-     - ``flow`` in the CI run of CIREV: «FLOW». ``tests/test_flow_report.py`` reads real
+     - ``flow`` in the CI run of b6f3fd9: 0 violations, worst slack
+       0.0301 ns (slow, max rules). ``tests/test_flow_report.py`` reads real
        reports with a missing clock port (1e39), an unconstrained endpoint and
        unannotated drivers as failures.
    * - R50
@@ -583,7 +613,7 @@ and corner they come from; a row that no run covers yet says so.
        and in the watch's reset cycle, at odd offsets from the clock, checks every
        output at once for its reset value and for unknowns, and releases at odd
        offsets. The synchronous reset is the second planted logic fault.
-     - ``logic`` in the CI run of CIREV: 0 failures of 387 checks, 0 unknown or wrong
+     - ``logic`` in the CI run of b6f3fd9: 0 failures of 387 checks, 0 unknown or wrong
        outputs over 20 reset assertions; the fault ``reset_synchronous`` reads 89 and
        fails logic_reset (``signoff sim`` on a patched copy: 50 unknown and 39 wrong
        output bits), and ``trim_decision_crossed`` reads 18 failures.
@@ -608,7 +638,11 @@ and corner they come from; a row that no run covers yet says so.
        and are listed there as misses. The model's INT2 pole is now read with the
        quantizer cell on y (193 to 138 MHz at tt), which took the RMS agreement at
        ss_hot sample 3 from 18.5 to 12.0 % on the refitted loop.
-       ``mod_dc`` in the CI run of CIREV: «AGREE».
+       ``mod_dc`` in the CI run of b6f3fd9: model_agreement 0.42 to
+       13.8 %, mean code 0.0116 to 0.994 %,
+       mean of y 1.81 to 17.8 mV, distribution distance
+       0.0375 to 0.108; the mean-code and
+       mean-of-y rows miss on mismatch samples and stand in ``signoff/pending``.
    * - R52
      - The NTF notch sat at 0.863 MHz = 1.28 MHz / sqrt(1 + a), because the fit set the
        S/H to zero while R_g takes y from inside the fast loop; the in-band NTF power
@@ -631,8 +665,10 @@ and corner they come from; a row that no run covers yet says so.
        that doubled INT2's impedance, which met both rows everywhere but took the
        model's RMS of y at ss_hot 16 % under the transistors', past the locked
        model_agreement row, and was not kept. The rows stay open.
-     - ``sh_step`` in the CI run of CIREV (schematic, every corner): «SH». At the RC
-       crossings (``signoff sim`` of ``sweeps/crossed.toml``, CIREV): «SHX».
+     - ``sh_step`` in the CI run of b6f3fd9 (schematic, every corner): held gain
+       -0.7 to 1.29 %, slave at most 0.773 %. At the RC
+       crossings (``signoff sim`` of ``sweeps/crossed.toml``, b6f3fd9): -0.75 % (ss with
+       RC low) and -1.21 % (ff with RC high), slave at most 0.28 %.
    * - R54
      - INT1's offset was 4.5 mV at 3 sigma (10 samples) against its 2 mV budget: the
        kit's lvt nmos has 1.6 times the threshold mismatch of the standard-Vt nmos
@@ -641,7 +677,8 @@ and corner they come from; a row that no run covers yet says so.
      - Every ota has a standard-Vt input pair, INT1's 48/1.2 um (three recorded
        attempts). At 1.7 V and -40 C the first-stage tail then sits 20 mV (INT2, S/H)
        to 60 mV (INT1) above its saturation voltage.
-     - ``int1_offset`` in the CI run of CIREV (schematic, tt, 10 samples): «OFFSET»;
+     - ``int1_offset`` in the CI run of b6f3fd9 (schematic, tt, 10 samples):
+       1.57 mV at 3 sigma (-1.22 to +1.91 mV about the mean);
        0.57 mV sigma over 40 samples (``signoff sim``). Every loop row holds at every
        corner and at both RC crossings.
    * - R55
@@ -665,7 +702,8 @@ and corner they come from; a row that no run covers yet says so.
        ``cal_fsm`` has named ports behind a wrapper for d_cosim, which the flow does
        not take.
      - Rows ``power_corners``, ``input_cm_offset`` and ``input_cm_output`` in the CI run
-       of CIREV: «DS». ``cal`` at tt with the wrapper gave every sample's figures and
+       of b6f3fd9: power 4.23 to 6.93 mW, input common-mode
+       shifts at most 0.0807 mV and 0.431 mV. ``cal`` at tt with the wrapper gave every sample's figures and
        records equal to those of the vectors (``signoff sim``, 10 samples).
    * - R57
      - This table quoted figures of older runs as the CI run's (R20 named 5e4e1a8, R22
@@ -674,7 +712,7 @@ and corner they come from; a row that no run covers yet says so.
      - medium
      - Every result names its run and revision; an older figure stands only as history
        beside the current one.
-     - This table, against the CI run of CIREV.
+     - This table, against the CI run of b6f3fd9.
    * - R58
      - Smaller faults: the model's trip points leave out the latch's offset without
        saying so, the coefficients paired the base NTF with the SQNR of NTF_new, the
@@ -687,8 +725,8 @@ and corner they come from; a row that no run covers yet says so.
        (a read half a cycle after the trial bit fails 18 checks), the cycle counts are
        those of the logic, the switch reads 220 ohm at tt and 430 ohm at ss_cold, and a
        plot or table is drawn only from a committed revision.
-     - ``logic`` (CI run of CIREV); ``tests/test_datasheet_tables.py``; the plots of
-       the datasheet at CIREV.
+     - ``logic`` (CI run of b6f3fd9); ``tests/test_datasheet_tables.py``; the plots of
+       the datasheet at b6f3fd9.
    * - R59
      - CI took 375 CPU minutes on another machine with other work on it (58 minutes on 8
        cores), about 190 minutes on two cores against 120; ``cal`` spends 68 % in device
@@ -697,4 +735,5 @@ and corner they come from; a row that no run covers yet says so.
      - Recorded as the fifth attempt at the CPU budget; nothing was dropped, and this
        work adds the agreement figures, the input common-mode testbench, the clock
        charge, the lag search and the wires of the flow.
-     - CI run of CIREV: «CPU». ``ci_cpu_budget`` stays in ``signoff/pending``.
+     - CI run of b6f3fd9: 229 CPU minutes, 43 minutes on 8 cores. ``ci_cpu_budget``
+       stays in ``signoff/pending``.

@@ -22,7 +22,7 @@ INP/INN --/\/\--+--[INT1: ota, C1]-- x1 --/\/\--+--[INT2: ota, C2]--+-----> QUAN
 
 ## Results
 
-The figures below come from the CI run of revision 8a0cad8 (`bash .ci/run` on a clean
+The figures below come from the CI run of revision b6f3fd9 (`bash .ci/run` on a clean
 clone, with `signoff run` on `signoff/livaro.toml` and `signoff/quantizer.toml`). The
 whole-modulator, calibration and model testbenches simulate the extracted quantizer
 with the other blocks from their schematics and estimated wire loads between them. The
@@ -33,50 +33,55 @@ maximum, written from the same run by `make datasheet`.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| main_sndr_tt: SNDR in 2 MHz, -3 dBFS, 512 points | at least 40 dB | 42.16 dB | tt | met (extracted quantizer) |
-| power while converting | at most 28 mW | 5.25 mW | tt | met (extracted quantizer) |
-| main_dc: DC error at 1/8 of full scale, 3 samples | at most 1 % | 0.375 % | ff_cold | met (extracted quantizer) |
-| startup: amplifier CM within 50 mV after the supply ramp | at most 2 us | 1.34 us | ss_cold | met (extracted quantizer) |
-| model_agreement: model against transistors, RMS y, 3 samples | at most 15 % | 9.42 % | ss_cold | met (model and extracted quantizer) |
-| sndr: peak SNDR at -3 dBFS | at least 52 dB (stretch 56) | 44.28 dB | ss_hot | pending (model) |
-| stf_peaking | at most 4 dB | 2.63 dB | ss_hot | met (model) |
-| offset_after_cal: comparator offset, 10 samples | at most 3 mV | 1.87 mV | ss_hot | met (extracted quantizer) |
+| main_sndr_tt: SNDR in 2 MHz, -3 dBFS, 512 points | at least 40 dB | 46.3 dB | tt | met (extracted quantizer) |
+| power while converting | at most 28 mW | 5.24 mW | tt | met (extracted quantizer) |
+| power_corners (quoted, DC at 1/8 of full scale) | no limit | 4.23 to 6.93 mW | every corner | quoted (extracted quantizer) |
+| main_dc: DC error at 1/8 of full scale, 3 samples | at most 1 % | 0.645 % | ss_cold sample 3 | met (extracted quantizer) |
+| startup: amplifier CM within 50 mV after the supply ramp | at most 2 us | 1.28 us | ss_cold sample 1 | met (extracted quantizer) |
+| model_agreement: model against transistors, RMS y, 3 samples | at most 15 % | 13.8 % | ss_hot sample 3 | met (model and extracted quantizer) |
+| model_mean_code, model_mean_y, model_y_distribution | at most 0.40 %, 14 mV, 0.12 | 0.994 %, 17.8 mV, 0.108 | mismatch samples | first two pending (model and extracted quantizer) |
+| sndr: peak SNDR at -3 dBFS | at least 52 dB (stretch 56) | 44.1 dB | ss_hot | out of reach, pending (model) |
+| stf_peaking | at most 4 dB | 3.34 dB | ss_hot | met (model) |
+| offset_after_cal: comparator offset, 10 samples | at most 3 mV | 1.87 mV | ss_hot sample 3 | met (extracted quantizer) |
 | cal_cycles: reset release to calibration done | at most 200 | 98.6 | every corner | met (extracted quantizer) |
-| offset_before_cal (quoted) | no limit | 14.0 mV | tt | quoted (extracted quantizer) |
-| gbw_int1, gbw_int2 | at least 150 MHz | 776, 309 MHz | ss_hot | met (schematic) |
-| pm_int1, pm_int2 | at least 55 deg | 83.7, 84.5 deg | ss_cold, ff_cold | met (schematic) |
-| cm_pm_int1, cm_pm_int2 | at least 50 deg | 66.0, 66.4 deg | ff_cold | met (schematic) |
-| pm_sh, cm_pm_sh: worse of the hold and track loops | at least 55, 50 deg | 62.6, 62.5 deg | ss_cold, ff_cold | met (schematic) |
+| offset_before_cal (quoted) | no limit | 14 mV | tt sample 5 | quoted (extracted quantizer) |
+| gbw_int1, gbw_int2 | at least 150 MHz | 783, 325 MHz | ss_hot | met (schematic) |
+| pm_int1, pm_int2 | at least 55 deg | 82.1, 87.2 deg | | met (schematic) |
+| cm_pm_int1, cm_pm_int2 | at least 50 deg | 63.4, 67.7 deg | | met (schematic) |
+| pm_sh, cm_pm_sh: worse of the hold and track loops | at least 55, 50 deg | 64.9, 61.3 deg | | met (schematic) |
 | quantizer_delay at 1 mV overdrive, drawn quantizer | at most 6 ns (stretch 4) | 3.29 ns | ss_cold | met (extracted) |
 | DRC, LVS of the drawn quantizer | 0 errors, match | 0, match | | met (extracted) |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | one run | met (Icarus) |
-| flow_violations, flow_slack | 0, at least 0 ns | 0, 0.097 ns | slow corner | met (OpenROAD, sky130hd) |
+| flow_violations, flow_slack | 0, at least 0 ns | 0, 0.0301 ns | slow corner, wires extracted | met (OpenROAD, sky130hd) |
 | watch_valid_inputs, model_watch_on_tone | 0, 0 | 0, 0 | sampled loop, every corner | met (design, model) |
-| overload_recovery: +6 dBFS for 50 cycles, then -6 dBFS | at most 50 cycles | 42 | tt, ss_cold, ff_cold | met (model) |
-| overload_recovery_tran (`make overload`, outside CI) | at most 50 cycles | 40 | tt | met (extracted quantizer) |
-| bias_settle: DAC currents within 0.2 %, cascodes up | at most 2 us | 1.73 us | ss_hot | met (schematic) |
-| rc_residual: tuned loop R*C error, 10 samples | at most 5 % | 2.47 % | ss_cold | met (schematic) |
-| trim_low, trim_high: trim range | +-40 mV | -43.6, +44.3 mV | ss_cold | met (schematic comparator) |
+| overload_recovery: +6 dBFS for 50 cycles, then -6 dBFS | at most 50 cycles | 759 | ss_hot | pending (model): a late noise peak over 1 % |
+| bias_settle: DAC currents within 0.2 %, cascodes up | at most 2 us | 1.72 us | ss_hot sample 2 | met (schematic) |
+| rc_residual: tuned loop R*C error, 10 samples | at most 5 % | 2.34 % | ss_cold sample 8 | met (schematic) |
+| trim_low, trim_high: trim range | +-40 mV | -43.6, +44.3 mV | | met (schematic comparator) |
 | trim_monotonic: smallest step | at least 0.5 mV | 2.84 mV | ss_cold | met (schematic comparator) |
-| dac_cm_current | at most 5 % of a unit | 2.30 % | ss_cold | met (schematic) |
-| retime_function, retime_delay | 0, at most 500 ps | 0, 362 ps | ss_cold | met (schematic) |
-| retime_skew | at most 30 ps | 7.7 ps | ss_cold | met (schematic) |
-| sh_gain | within 1 % | -1.98, +1.36 % | ss_cold, ss_hot | pending (schematic) |
-| sh_settling | at most 0.5 % | 0.97 % | ss_hot | pending (schematic) |
-| int1_offset (quoted, 3 sigma of 10 samples) | no limit | 4.5 mV | tt | quoted (schematic) |
+| dac_cm_current | at most 5 % of a unit | 2.27 % | ss_cold | met (schematic) |
+| retime_function, retime_delay | 0, at most 500 ps | 0, 361 ps | ss_cold | met (schematic) |
+| retime_skew | at most 30 ps | 7.71 ps | ss_cold | met (schematic) |
+| input_cm_offset, input_cm_output: VDD/2 +-100 mV | at most 0.5 mV, 10 mV | 0.0807, 0.431 mV | | met (schematic) |
+| sh_gain | within 1 % | -0.7, +1.29 % | ss_hot | pending (schematic) |
+| sh_settling | at most 0.5 % | 0.773 % | ss_hot | pending (schematic) |
+| int1_offset (quoted, 3 sigma of 10 samples) | no limit (budget 2 mV) | 1.57 mV | tt | quoted (schematic) |
 
-The sndr row stays short of 52 dB: the loop design prints an ideal SQNR of NTF_new at
--3 dBFS of 46.1 dB for this architecture, and three recorded attempts to raise it
-reached 47.2 dB at best (the design review, R1 and R40). The S/H held value and slave
-settling miss at the slow corners after three recorded attempts (R28, R35), and the
-INT1 input offset (4.5 mV at 3 sigma) is over its 2 mV budget after three sizing
-attempts (R24). The drawn quantizer's own configuration gave DRC 0, an LVS match,
-delays from 1.69 ns (ff_cold) to 3.29 ns (ss_cold), and the planted layout fault caught
-by LVS; the three planted faults of the modulator's configuration were caught (the
-CMFB capacitor by cm_pm_int1, the swapped R_b1 by stf_peaking, the crossed trim
-decisions by logic_bench). The 512-point main_sndr_tt record moves by about 2 dB under
-any small change of the circuit or the integration (the sine record note of the design
-failures); the loop refitted on the model's block figures reads 42.16 dB.
+The sndr row is out of reach: a second-order loop with four levels and 1.5 cycles of
+loop delay gives an ideal SQNR of 45.6 dB for the chosen NTF_new at -3 dBFS, and three
+recorded attempts to raise it reached 47.2 dB at best (the design review, R1 and R40);
+the third-order variant is the route past it. The S/H held value and slave settling
+miss at ss_hot after four recorded attempts (R53). INT1's offset now meets its 2 mV
+budget with a standard-Vt input pair (R54). The model's mean code and mean of y miss
+their own rows on mismatch samples whose DC error the model's block decks do not
+repeat (R51), and the model's overload recovery at ss_hot is counted at a late noise
+peak of the refitted loop (R11). The drawn quantizer's own configuration gave DRC 0,
+an LVS match and the planted layout fault caught by LVS; the four planted faults of the
+modulator's configuration were caught (the CMFB capacitor by cm_pm_int1, the swapped
+R_b1 by stf_peaking, the crossed trim decisions by logic_bench, the synchronous reset
+by logic_reset). The 512-point main_sndr_tt record moves by about 2 dB under any small
+change of the circuit or the integration (the sine record note of the design
+failures).
 
 ![Output spectrum at tt](doc/spectrum_tt.png)
 
@@ -140,6 +145,13 @@ rounding edge, the figures of chaotic runs are only printed, and every stability
 repeated with its input scaled by 1 +- 1e-9. `tests/test_design_rebuild.py` builds the
 committed NTF twice, once with every input changed by 1e-12, and requires identical
 files. The Python packages are pinned in `requirements.txt`.
+
+`make stf-tran` runs the whole modulator on transistors at tt with two -14 dBFS tones
+(bin 7 and an out-of-band bin of a 768-cycle record) and the model with the same
+stimulus. At revision b6f3fd9 the transistors read 2.65, 3.87 and -1.55 dB of STF
+peaking at 0.111, 0.1185 and 0.126 fs, and the model 2.40, 1.19 and 2.85 dB (mean of
+four seeds); each figure carries about 1.5 dB of quantization noise, and the stf_peaking
+row of the model reads at most 3.34 dB (ss_hot) in the CI run.
 
 `make sndr-attempts` runs the three recorded attempts to raise the ideal SNDR towards
 the 52 dB of the sndr row (best 47.2 dB on the loop of revision 8a0cad8, see the design
@@ -211,40 +223,40 @@ the design review (R27).
 
 ## CI time
 
-The CI run of revision 8a0cad8 took 230 CPU minutes (user plus system of
-`time bash .ci/run`, 226.9 user and 3.1 system) and 33 minutes on 8 cores, against the 180 CPU minutes that a
-two-core machine needs to finish inside 120 minutes; this stands in `signoff/pending`
-(ci_cpu_budget). The run of 15caf88 took 251 to 314 CPU minutes. The delay rows now run
-in the drawn quantizer's configuration alone, which saves about 17 CPU minutes. The
-table gives each testbench's CPU time a run, measured in single-testbench runs of
-`signoff sim` on the same machine during this work (the `time` of each run, or the
+The CI run of revision b6f3fd9 took 229 CPU minutes (user plus system of
+`time bash .ci/run`, 225.9 user and 3.4 system) and 43 minutes on 8 cores,
+against the 180 CPU minutes that a two-core machine needs to finish inside 120
+minutes; this stands in `signoff/pending` (ci_cpu_budget). The run of 8a0cad8 took 230
+CPU minutes, and a clean clone of c46b13a took 375 on another machine with other work
+on it. The table gives each testbench's CPU time a run, measured in single-testbench
+runs of `signoff sim` on this machine during this work (the `time` of each run, or the
 CPU seconds that the command testbenches log), and its share of the CI run:
 
 | Testbench | Runs | CPU a run | CPU in all |
 |---|---|---|---|
 | `mod_dc` (transistors, then the extraction and eight model runs) | 12 | about 9 min | about 108 min |
-| `cal` | 40 | about 45 s | about 30 min |
+| `cal` | 40 | about 50 s | about 33 min |
 | `mod_sine` | 1 | about 18 min | about 18 min |
 | `qdelay`, drawn quantizer (extracted) | 4 | about 2 min | about 8 min |
-| `model` (extraction and model) | 4 | about 60 s | about 4 min |
-| `overload` (extraction and model) | 4 | about 55 s | about 4 min |
-| `flow` (stock OpenROAD flow) | 1 | about 3.5 min | about 3.5 min |
-| `logic` (Icarus testbench and reset test) | 1 | about 2 s | under 1 min |
+| `model` (extraction and model) | 4 | about 75 s | about 5 min |
+| `overload` (extraction and model) | 4 | about 70 s | about 5 min |
+| `flow` (stock OpenROAD flow, wires extracted at each corner) | 1 | about 3.5 min | about 3.5 min |
+| `logic` (Icarus testbench and reset test) | 1 | about 3 s | under 1 min |
 | `rctune` | 40 | about 13 s | about 9 min |
 | `comp_trim`, `dac_check`, `retime_check` | 4 each | 35 to 75 s | about 10 min |
-| `bias_settle`, `sh_step`, loop testbenches, `int1_offset`, `watch` | 42 | seconds | about 3 min |
-| faults (the CMFB capacitor, the swapped R_b1, the crossed trim decisions, the layout slip) | | | about 7 min |
-| tests, design, layout, extraction, DRC, LVS | | | about 3 min |
+| `bias_settle`, `sh_step`, `input_cm`, loop testbenches, `int1_offset`, `watch` | 58 | seconds | about 3 min |
+| faults (the CMFB capacitor, the swapped R_b1, the crossed trim decisions, the synchronous reset, the layout slip) | | | about 7 min |
+| tests, design, layout, extraction, DRC, LVS | | | about 5 min |
 
-What the model, its extraction, the logic and the flow add comes to about 27 CPU
-minutes: 4 and 4 for `model` and `overload`, about 11 for the extraction and model
-runs inside the twelve `mod_dc` runs, 3.5 for `flow`, about 4 for the swapped-R_b1
-fault, which reruns `model` at every corner, and seconds for `logic` and its fault.
-`cal`, `mod_dc` and `mod_sine` run at a truncation factor of 2 with damped trapezoidal
-steps (xmu 0.4), which took about a fifth off each against ngspice's factor of 1 for
-circuits with XSPICE devices. `doc/failures.md` lists what each testbench does to keep
-its time down, and the simulator options and circuit changes that were tried for time
-and not kept (under "Testbench time").
+This work adds about 9 CPU minutes: the comparators' lag search in each of the 24
+parameter extractions (about 15 s each), the design's wider stability checks and
+their rebuild test (about 2 min), the input common-mode testbench, the reset test and
+its fault, and the flow's extraction at each corner (seconds each). `cal`, `mod_dc` and
+`mod_sine` run at a truncation factor of 2 with damped trapezoidal steps (xmu 0.4),
+which took about a fifth off each against ngspice's factor of 1 for circuits with
+XSPICE devices. `doc/failures.md` lists what each testbench does to keep its time down,
+and the simulator options and circuit changes that were tried for time and not kept
+(under "Testbench time").
 
 ## Working on a block
 

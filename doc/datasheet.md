@@ -29,18 +29,32 @@ and the calibration logic `cal_fsm` (`rtl/cal_fsm.sv`). The quantizer is drawn
 
 ## Not met
 
-Two rows of the specification are not met. Each stands in `signoff/pending` with its
-reason, and CI prints that list.
+These rows are not met. Each stands in `signoff/pending` with its reason, and CI prints
+that list. The figures are from the CI run of b6f3fd9.
 
-- **Peak SNDR (sndr).** The model reads 44.1 dB (ss_cold) to 45.7 dB at -3 dBFS
-  against 52 dB, with corner parameters, 3-sigma DAC units and the integrator noise of
-  `.noise`. A second-order loop with four levels and 1.5 cycles of loop delay cannot
-  reach 52 dB: the best NTF that stays stable gives 45.6 dB ideal, and three recorded
-  attempts reached 47.2 dB at best. The row is marked out of reach, and the third-order
-  variant with a 4-bit quantizer is the route past it.
-- **CI time (ci_cpu_budget).** The whole sign-off takes CPUMIN CPU minutes (the CI run
-  of CIREV), against the 180 that a two-core machine needs to finish inside CI's 120
-  minutes. Five recorded attempts cut it, and no corner, sample or row was dropped.
+- **Peak SNDR (sndr, specification).** The model reads 44.1 dB (ss_hot)
+  to 45.8 dB at -3 dBFS against 52 dB, with corner parameters, 3-sigma DAC units
+  and the integrator noise of `.noise`. A second-order loop with four levels and 1.5
+  cycles of loop delay cannot reach 52 dB: the best NTF that stays stable gives 45.6 dB
+  ideal, and three recorded attempts reached 47.2 dB at best. The row is marked out of
+  reach, and the third-order variant with a 4-bit quantizer is the route past it.
+- **S/H held value and settling (sh_gain, sh_settling, and the crossed corners).** At
+  ss_hot the held value is 1.29 % high against 1 % and the slave is
+  0.773 % of its step off at the end of its half period against 0.5 %; at ff
+  with R*C high, 1.7 V and 105 C the held value is 1.21 % low. C_a on the master's
+  output through the slave switch makes it ring at 105 C. Four recorded attempts did not
+  meet both rows without spoiling the model's agreement.
+- **Overload recovery (overload_recovery, model).** The model comes back in 43 to 44
+  cycles at three corners, but at ss_hot a late peak of the loop's own in-band noise over
+  the 1 % threshold is counted (759 cycles), against 50.
+- **Model mean code and mean of y (model_mean_code, model_mean_y).** On some mismatch
+  samples the transistors' DC error follows their own device draw, which the model's
+  block testbenches do not repeat: the mean code differs by up to 0.994 %
+  of full scale against 0.40 % and the mean of y by up to 17.8 mV against
+  14 mV.
+- **CI time (ci_cpu_budget).** The whole sign-off takes 229 CPU minutes against the
+  180 that a two-core machine needs to finish inside CI's 120 minutes. Five recorded
+  attempts cut it, and no corner, sample or row was dropped.
 
 ## Pins
 
@@ -51,7 +65,7 @@ drives are those of the testbenches: the clock load is read by `mod_dc` at every
 
 | Pin | Cell | Direction | Level | Load or drive | Function |
 |---|---|---|---|---|---|
-| VDD | both | supply | 1.7 to 1.9 V | 5.1 mW at tt while converting (see Results) | Analog and logic supply |
+| VDD | both | supply | 1.7 to 1.9 V | 5.24 mW at tt while converting, 4.23 to 6.93 mW over the corners | Analog and logic supply |
 | VSS | both | supply | 0 V | | Ground |
 | INP, INN | livaro | in | VDD/2 +-100 mV common mode, 1.0 V differential peak at full scale | about 29.7 kohm a side to virtual grounds at VCM | Differential input into R_in and R_b1 |
 | CLK | both | in | CMOS, 0 to VDD | about 205 fF at tt (the charge of one rising edge over VDD, livaro and cal_fsm with its bridges) | 64 MHz clock; the comparators sample on the rising edge, the logic and the retime registers act on the falling edge |
@@ -210,10 +224,12 @@ watch resets. During the burst the watch fires every nine or ten cycles, and it 
 again after the burst while INT1 gives back the charge that it collected, because the
 watch does not reset INT1.
 
-Compare the rows `overload_recovery` and `overload_recovery_tran` under "Results".
-The model limits its integrator outputs to the op-amp swing, as the circuit clips,
-and recovers within a few cycles of the transistors' figure at tt. Without the watch
-the model does not come back.
+The transistor run was made at revision 8a0cad8, on the loop before its refit: back
+after 40 cycles with 7 watch resets, where the model of that revision read 40 to 42
+cycles. It was not run again on the refitted loop, whose model reads
+43 to 759 cycles in the CI run of b6f3fd9
+(see "Not met" for ss_hot). The model limits its integrator outputs to the op-amp
+swing, as the circuit clips. Without the watch the model of 8a0cad8 did not come back.
 
 ## Results
 
@@ -238,48 +254,54 @@ the run folders.
 | offset_after_cal | 0.221 | 1.26 | 1.87 | mV | at most 3 | met | extracted quantizer, tt, ss_hot, ss_cold, ff_cold, 40 runs, livaro |
 | cal_cycles | 98.6 | 98.6 | 98.6 | cycles | at most 200 | met | extracted quantizer, tt, ss_hot, ss_cold, ff_cold, 40 runs, livaro |
 | offset_before_cal | 2.22 | 7.23 | 14 | mV | none | quoted | extracted quantizer, tt, ss_hot, ss_cold, ff_cold, 40 runs, livaro |
-| gbw_int1 | 776 | 996 | 1290 | MHz | at least 150 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
-| gbw_int2 | 309 | 377 | 469 | MHz | at least 150 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
-| pm_int1 | 83.7 | 84.7 | 85.5 | deg | at least 55 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
-| pm_int2 | 84.5 | 85.6 | 86.9 | deg | at least 55 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
-| pm_sh | 62.6 | 68.6 | 75.4 | deg | at least 55 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
-| cm_pm_int1 | 66 | 68.9 | 77.4 | deg | at least 50 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
-| cm_pm_int2 | 66.4 | 69.8 | 76.9 | deg | at least 50 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
-| cm_pm_sh | 62.5 | 65 | 72.2 | deg | at least 50 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
-| main_sndr_tt | 42.2 | 42.2 | 42.2 | dB | at least 40 | met | extracted quantizer, tt, 1 run, livaro |
-| power | 5.25 | 5.25 | 5.25 | mW | at least 0.1 and at most 28 | met | extracted quantizer, tt, 1 run, livaro |
-| main_dc | 0.0611 | 0.237 | 0.375 | % | at most 1 | met | extracted quantizer, tt, ss_hot, ss_cold, ff_cold, 12 runs, livaro |
-| startup | 1.05 | 1.11 | 1.34 | us | at most 2 | met | extracted quantizer, tt, ss_hot, ss_cold, ff_cold, 12 runs, livaro |
-| model_agreement | 0.44 | 3.37 | 9.42 | % | at most 15 | met | extracted quantizer, tt, ss_hot, ss_cold, ff_cold, 12 runs, livaro |
-| sndr | 44.3 | 45 | 45 | dB | at least 52 | pending: the model reads 44.3 dB (ss_hot) to 45.0 dB peak SNDR at -3 dBFS against 52 dB with corner parameters, 3-sigma DAC units and .noise integrator noise; the architecture's ideal SQNR is 46.1 dB, and three recorded attempts reached 47.2 dB at best (design failures, SNDR ceiling): the 1.5 T delay with four levels sets the ceiling | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
-| sndr_stretch | 44.3 | 45 | 45 | dB | at least 56 | stretch, not met | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
-| stf_peaking | 2.05 | 2.32 | 2.63 | dB | at most 4 | met | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| gbw_int1 | 783 | 1009 | 1335 | MHz | at least 150 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| gbw_int2 | 325 | 393 | 485 | MHz | at least 150 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| pm_int1 | 82.1 | 83.4 | 84.8 | deg | at least 55 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| pm_int2 | 87.2 | 88.6 | 90.6 | deg | at least 55 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| pm_sh | 64.9 | 69.2 | 77 | deg | at least 55 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| cm_pm_int1 | 63.4 | 66.5 | 71.9 | deg | at least 50 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| cm_pm_int2 | 67.7 | 71 | 77.5 | deg | at least 50 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| cm_pm_sh | 61.3 | 63.3 | 66.1 | deg | at least 50 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| main_sndr_tt | 46.3 | 46.3 | 46.3 | dB | at least 40 | met | extracted quantizer, tt, 1 run, livaro |
+| power | 5.24 | 5.24 | 5.24 | mW | at least 0.1 and at most 28 | met | extracted quantizer, tt, 1 run, livaro |
+| main_dc | 0.0281 | 0.166 | 0.645 | % | at most 1 | met | extracted quantizer, tt, ss_hot, ss_cold, ff_cold, 12 runs, livaro |
+| startup | 1.05 | 1.11 | 1.28 | us | at most 2 | met | extracted quantizer, tt, ss_hot, ss_cold, ff_cold, 12 runs, livaro |
+| model_agreement | 0.42 | 4.16 | 13.8 | % | at most 15 | met | extracted quantizer, tt, ss_hot, ss_cold, ff_cold, 12 runs, livaro |
+| sndr | 44.1 | 45.8 | 45.8 | dB | at least 52 | pending: out of reach: the model reads 44.1 dB (ss_hot) to 45.8 dB peak SNDR at -3 dBFS against 52 dB with corner parameters, 3-sigma DAC units and .noise integrator noise; the ideal SQNR of the chosen NTF_new is 45.6 dB, and three recorded attempts reached 47.2 dB at best (design failures, SNDR ceiling): the 1.5 T delay with four levels sets the ceiling, and the third-order variant with a 4-bit quantizer is the route past it | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| sndr_stretch | 44.1 | 45.8 | 45.8 | dB | at least 56 | stretch, not met | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| stf_peaking | 1.74 | 2.14 | 3.34 | dB | at most 4 | met | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
 | logic_bench | 0 | 0 | 0 | count | at most 0 | met | logic simulation, tt, 1 run, livaro |
 | logic_reset | 0 | 0 | 0 | count | at most 0 | met | logic simulation, tt, 1 run, livaro |
 | flow_violations | 0 | 0 | 0 | count | at most 0 | met | flow, tt, 1 run, livaro |
-| flow_slack | 0.0974 | 0.0974 | 0.0974 | ns | at least 0 | met | flow, tt, 1 run, livaro |
+| flow_slack | 0.0301 | 0.0301 | 0.0301 | ns | at least 0 | met | flow, tt, 1 run, livaro |
+| model_mean_code | 0.0116 | 0.19 | 0.994 | % | at most 0.4 | pending: the model's weighted mean code lies up to 0.99 % of full scale above the transistors' against 0.40 %, over the limit at ss_hot sample 3, ss_cold samples 1 and 3 and ff_cold sample 3 (0.01 to 0.30 % at tt): a mismatch sample's DC error (0.65 % at ss_cold sample 3) follows its own device draw, which the model's block decks do not repeat; the model takes the sample's INT1 offset from the transistor run, not its DAC1, resistor and comparator mismatch | extracted quantizer, tt, ss_hot, ss_cold, ff_cold, 12 runs, livaro |
+| model_mean_y | 1.81 | 5.73 | 17.8 | mV | at most 14 | pending: 17.8 mV at ss_cold sample 3 against 14 mV (at most 12.3 mV in the other eleven runs), the sample whose DC error the model does not repeat | extracted quantizer, tt, ss_hot, ss_cold, ff_cold, 12 runs, livaro |
+| model_y_distribution | 0.0375 | 0.0579 | 0.108 | ratio | at most 0.12 | met | extracted quantizer, tt, ss_hot, ss_cold, ff_cold, 12 runs, livaro |
+| power_corners | 4.23 | 5.39 | 6.93 | mW | none | quoted | extracted quantizer, tt, ss_hot, ss_cold, ff_cold, 12 runs, livaro |
 | watch_valid_inputs | 0 | 0 | 0 | count | at most 0 | met | design, tt, 1 run, livaro |
 | trim_low | -47.8 | -46.9 | -43.6 | mV | at most -40 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
 | trim_high | 44.3 | 47.8 | 48.9 | mV | at least 40 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
 | trim_monotonic | 2.84 | 3.08 | 3.11 | mV | at least 0.5 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
-| sh_gain | -1.98 | -0.679 | 1.36 | % | at least -1 and at most 1 | pending: held value 1.98 % low at ss_cold and 1.36 % high at ss_hot against 1 % with the 8/16 um autozero switches that the track loop's margin needs (0.2 to 0.3 % worse than the 2/4 um switches); within 0.7 % at tt and ff_cold, after three recorded attempts | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
-| sh_settling | 0.014 | 0.0525 | 0.965 | % | at most 0.5 | pending: slave 0.97 % of its step from the master at the end of its half period at ss_hot against 0.5 %; at most 0.2 % elsewhere, after three recorded attempts | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
-| dac_cm_current | 0.194 | 0.391 | 2.3 | % | at most 5 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| sh_gain | -0.7 | -0.386 | 1.29 | % | at least -1 and at most 1 | pending: held value 1.29 % high at ss_hot against 1 % (tt -0.39 %, ss_cold -0.70 %, ff_cold -0.43 %): C_a through the slave switch rings against the feed-forward op-amp's rising closed-loop output impedance at 105 C; attempts: sampling switch 4/8 um, slave gates and dummies rebalanced, C_h 400 fF (every corner within 1 % but the settling), INT2 at twice its impedance (both rows met, model_agreement missed at ss_hot, not kept) | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| sh_settling | 0.013 | 0.0354 | 0.773 | % | at most 0.5 | pending: slave 0.77 % of its step from the master at the end of its half period at ss_hot against 0.5 % (at most 0.28 % elsewhere), the master still moving at T/2 at 105 C with C_a on it; the same four attempts as sh_gain (0.59 % with C_h 400 fF) | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| dac_cm_current | 0.201 | 0.386 | 2.27 | % | at most 5 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
 | retime_function | 0 | 0 | 0 | count | at most 0 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
-| retime_delay | 222 | 274 | 362 | ps | at most 500 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
-| retime_skew | 6.04 | 6.04 | 7.67 | ps | at most 30 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
-| int1_offset | -4.03 | 0.454 | 4.94 | mV | none | quoted | schematic, tt, 3sigma of 10 samples, livaro |
-| bias_settle | 1.51 | 1.64 | 1.73 | us | at most 2 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 12 runs, livaro |
-| rc_residual | 0.0096 | 0.296 | 2.47 | % | at most 5 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 40 runs, livaro |
+| retime_delay | 222 | 274 | 361 | ps | at most 500 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| retime_skew | 6.09 | 6.09 | 7.71 | ps | at most 30 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| input_cm_offset | 0.00629 | 0.0394 | 0.0807 | mV | at most 0.5 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 12 runs, livaro |
+| input_cm_output | 0.125 | 0.183 | 0.431 | mV | at most 10 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| int1_offset | -1.22 | 0.343 | 1.91 | mV | none | quoted | schematic, tt, 3sigma of 10 samples, livaro |
+| bias_settle | 1.52 | 1.64 | 1.72 | us | at most 2 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 12 runs, livaro |
+| rc_residual | 0.0125 | 0.312 | 2.34 | % | at most 5 | met | schematic, tt, ss_hot, ss_cold, ff_cold, 40 runs, livaro |
 | model_watch_on_tone | 0 | 0 | 0 | count | at most 0 | met | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
-| overload_recovery | 40 | 42 | 42 | cycles | at most 50 | met | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
-| overload_watch_resets | 6 | 6 | 6 | count | none | quoted | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| overload_recovery | 43 | 43 | 759 | cycles | at most 50 | pending: the model comes back in 43 to 44 cycles at tt, ss_cold and ff_cold but reads 759 at ss_hot: the filtered in-band error after recovery peaks at 0.8 to 1.0 % of full scale from the refitted loop's own noise, so one late peak over the 1 % threshold moves the count (42 or 43 cycles for six of eight noise seeds at ss_hot, 544 and 759 for the other two); recorded attempts: INT1 scale 0.27 (356 at ff_cold), INT1 scale 0.33 (759 at ss_hot), NTF choice held with the block time constants 5 % either way (the same) | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| overload_watch_resets | 6 | 7 | 7 | count | none | quoted | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
 | quantizer_delay | 1.69 | 2.29 | 3.29 | ns | at most 6 | met | extracted, tt, ss_hot, ss_cold, ff_cold, 4 runs, quantizer |
 | quantizer_delay_stretch | 1.69 | 2.29 | 3.29 | ns | at most 4 | stretch, met | extracted, tt, ss_hot, ss_cold, ff_cold, 4 runs, quantizer |
-| overload_recovery_tran | 40 | 40 | 40 | cycles | at most 50 | met | extracted quantizer, tt, 1 run, overload.sim.overload_tran |
-| overload_watch_tran | 7 | 7 | 7 | count | none | quoted | extracted quantizer, tt, 1 run, overload.sim.overload_tran |
+| overload_recovery_tran |  |  |  | cycles | at most 50 | not run in these runs | extracted quantizer |
+| overload_watch_tran |  |  |  | count | none | not run in these runs | extracted quantizer |
 
-Figures from the CI run of revision 8a0cad8 (`signoff run` of `signoff/livaro.toml` in folder `livaro` and of `signoff/quantizer.toml` in folder `quantizer`) and from `make overload` at revision 8a0cad8 (folder `overload.sim.overload_tran`), tabulated by `doc/datasheet_tables.py`.
+Figures from the CI run of revision b6f3fd9 (`signoff run` of `signoff/livaro.toml` in folder `livaro` and of `signoff/quantizer.toml` in folder `quantizer`), tabulated by `doc/datasheet_tables.py` in that run. `make overload` was not run again at this revision (see "Overload").
 
 <!-- results end -->
 
@@ -348,9 +370,9 @@ the same bias current as INT1.
 | IREF | 17.1 | 20.3 | 24.3 | uA |
 | Bias of each op-amp and of the quantizer (INT1 shown) | 8.4 | 10 | 12 | uA |
 | VCM less VDD/2 | 0 | 0 | 0 | mV |
-| DAC1 unit current | 3.53 | 4.21 | 5.09 | uA |
-| DAC2 unit current | 2.79 | 3.33 | 4.03 | uA |
-| DAC0 unit current | 22.4 | 26.5 | 31.6 | uA |
+| DAC1 unit current | 3.54 | 4.22 | 5.1 | uA |
+| DAC2 unit current | 2.73 | 3.26 | 3.94 | uA |
+| DAC0 unit current | 21.9 | 25.8 | 30.8 | uA |
 
 Printed by `dac_check` at tt, ss_hot, ss_cold, ff_cold in the run folder `livaro`.
 

@@ -93,6 +93,20 @@ block decks of a sample draw their own devices. The RMS of y over
 the smallest change of a parameter, so the model's figure pools eight runs, each with
 its integrator noise under its own fixed seed.
 
+`mod_dc` also compares the weighted mean code, the mean of y and the distribution of y
+(Kolmogorov-Smirnov distance) of the same runs. The mean of y over the window is set by
+the DC balance at INT1's summing node through R_g: it follows INT1's offset, the input
+current against DAC1's and the thresholds between which the quantization error sits,
+and it is the figure that a wrong trip point moves most (30 mV of trip offset moved it
+by 34 mV). Each limit is 1.25 times the largest spread of 64 single model runs against
+the pool of eight at tt and ss_hot (`python3 -m model.agreement_limits PARAMS`). A
+missing resonator, trip points 30 mV high and DAC1 units 5 % apart each fail one of
+these rows; INT1's gain at 20, its GBW at 100 MHz and R_b1 equal to R_12 do not, because
+a DC record of 200 cycles does not tell them apart from the loop's own noise
+(`tests/test_agreement_limits.py` keeps them as listed misses). The model misses the
+mean-code and mean-of-y rows on mismatch samples whose DC error comes from their own
+device draw.
+
 The picture below compares y at the sampling edges of the transistors and of the model
 at tt, mismatch sample 1 (the `mod_dc` testbench of revision 76115d7, the schematic
 with the extracted quantizer). The two records follow different limit cycles, which is
