@@ -651,7 +651,8 @@ and corner they come from; a row that no run covers yet says so.
      - The loop is fitted with the fast loop closed to NTF_new, with a fitted too.
      - Sampled loop of ``design/coefficients.toml`` (design): notch 0.867 to 1.270 MHz,
        in-band NTF power -24.38 to -24.65 dB against -24.64 dB chosen, sampled-loop
-       SQNR 44.99 to 45.21 dB (four tones, 16384 periods, before the refit for R53).
+       SQNR 44.99 to 45.21 dB (four tones, 16384 periods), all on an earlier refit of
+       the same NTF with INT2's pole read without the quantizer load (design).
    * - R53
      - sh_gain missed at ss_cold (-1.98 %) and ss_hot (+1.36 %), sh_settling at ss_hot
        (0.97 %), and the held value at both RC crossings. The 2/4 um sampling switch
@@ -696,7 +697,7 @@ and corner they come from; a row that no run covers yet says so.
        common-mode range, no clock tolerance, power at tt only, and nothing of what is
        not met; ``cal_fsm`` exposed only two vectors.
      - medium
-     - The pins carry directions, loads and drives (the clock's 205 fF read by
+     - The pins carry directions, loads and drives (the clock's 202 to 211 fF read by
        ``mod_dc``), a "Not met" section follows the introduction, power is quoted at
        every corner, the input common mode is checked 100 mV either side of VDD/2, and
        ``cal_fsm`` has named ports behind a wrapper for d_cosim, which the flow does

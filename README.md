@@ -248,7 +248,9 @@ CPU seconds that the command testbenches log), and its share of the CI run:
 | faults (the CMFB capacitor, the swapped R_b1, the crossed trim decisions, the synchronous reset, the layout slip) | | | about 7 min |
 | tests, design, layout, extraction, DRC, LVS | | | about 5 min |
 
-This work adds about 9 CPU minutes: the comparators' lag search in each of the 24
+The total did not grow against the 230 CPU minutes of 8a0cad8. What this work adds is
+estimated from single runs at about 9 CPU minutes, inside the run-to-run scatter of
+about 10 %: the comparators' lag search in each of the 24
 parameter extractions (about 15 s each), the design's wider stability checks and
 their rebuild test (about 2 min), the input common-mode testbench, the reset test and
 its fault, and the flow's extraction at each corner (seconds each). `cal`, `mod_dc` and

@@ -68,7 +68,7 @@ drives are those of the testbenches: the clock load is read by `mod_dc` at every
 | VDD | both | supply | 1.7 to 1.9 V | 5.24 mW at tt while converting, 4.23 to 6.93 mW over the corners | Analog and logic supply |
 | VSS | both | supply | 0 V | | Ground |
 | INP, INN | livaro | in | VDD/2 +-100 mV common mode, 1.0 V differential peak at full scale | about 29.7 kohm a side to virtual grounds at VCM | Differential input into R_in and R_b1 |
-| CLK | both | in | CMOS, 0 to VDD | about 205 fF at tt (the charge of one rising edge over VDD, livaro and cal_fsm with its bridges) | 64 MHz clock; the comparators sample on the rising edge, the logic and the retime registers act on the falling edge |
+| CLK | both | in | CMOS, 0 to VDD | 205 fF at tt, 202 to 211 fF over the corners (the charge of one rising edge over VDD, livaro and cal_fsm with its bridges, printed by `mod_dc` in the CI run of b6f3fd9, extracted quantizer) | 64 MHz clock; the comparators sample on the rising edge, the logic and the retime registers act on the falling edge |
 | RST_N | cal_fsm | in | CMOS, active low | one kit gate input | Asynchronous reset of the calibration logic; its release starts calibration |
 | IREF | livaro | out (current) | about VDD - 0.8 V | 20 uA sunk by the host | Reference current; every DAC current, threshold and bias is mirrored from it |
 | VCM | livaro | out | VDD/2 | 25 kohm Thevenin, 1.2 pF to each rail on chip | Common-mode reference from a res_high_po divider; leave it unloaded or buffer it |
