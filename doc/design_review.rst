@@ -255,8 +255,9 @@ and corner they come from; a row that no run covers yet says so.
        in the logic ahead of the comparator search (R2).
      - Row ``rc_residual`` (own, at most 5 %) at every corner over 10 samples:
        at most 2.34 % (ss_cold sample 8, schematic, CI run of
-       b6f3fd9). ``cal_cycles`` with the tuning: 98.6 at every corner (limit
-       200).
+       b6f3fd9). Met on the samples run; one code off on a sample whose replica
+       comparator offset exceeds the decision margin (Livaro, RC tuning).
+       ``cal_cycles`` with the tuning: 98.6 at every corner (limit 200).
    * - R24
      - INT1's input offset was estimated at about 9 mV (3 sigma) and never simulated,
        against a DC error limit of 1 % of full scale.
@@ -738,3 +739,9 @@ and corner they come from; a row that no run covers yet says so.
        charge, the lag search and the wires of the flow.
      - CI run of b6f3fd9: 229 CPU minutes, 43 minutes on 8 cores. ``ci_cpu_budget``
        stays in ``signoff/pending``.
+   * - R60
+     - On a mismatch draw the replica comparator, with no preamp, decided against ramp
+       minus tap, and the tuning ended one code off.
+     - low
+     - None; the documents state the limit.
+     - No testbench compares a decision with ramp and tap.

@@ -56,7 +56,7 @@ maximum, written from the same run by `make datasheet`.
 | watch_valid_inputs, model_watch_on_tone | 0, 0 | 0, 0 | sampled loop, every corner | met (design, model) |
 | overload_recovery: +6 dBFS for 50 cycles, then -6 dBFS | at most 50 cycles | 759 | ss_hot | pending (model): a late noise peak over 1 % |
 | bias_settle: DAC currents within 0.2 %, cascodes up | at most 2 us | 1.72 us | ss_hot sample 2 | met (schematic) |
-| rc_residual: tuned loop R*C error, 10 samples | at most 5 % | 2.34 % | ss_cold sample 8 | met (schematic) |
+| rc_residual: tuned loop R*C error, 10 samples | at most 5 % | 2.34 % | ss_cold sample 8, schematic | met on the samples run; one code off on a sample whose replica comparator offset exceeds the decision margin (RC tuning) |
 | trim_low, trim_high: trim range | +-40 mV | -43.6, +44.3 mV | | met (schematic comparator) |
 | trim_monotonic: smallest step | at least 0.5 mV | 2.84 mV | ss_cold | met (schematic comparator) |
 | dac_cm_current | at most 5 % of a unit | 2.27 % | ss_cold | met (schematic) |
@@ -192,11 +192,13 @@ then takes 99 clocks from reset release to done.
 `make design` sweeps raw R*C from 0.70 to 1.36 through the search. Three bits cannot
 hold the residual within 5 % over that whole range with any margin for a wrong
 decision, so the fixed part and the threshold are placed to keep every kit corner at
-least 2 % of R*C from a decision. The ideal sweep then peaks at 5.8 % in narrow bands
-near 0.70 and 1.27, and every NTF pole stays under 0.62. The `rctune` testbench runs
-the replica with the logic through d_cosim and reads R_in and a C1 bank at the chosen
-code, each with its other end held, so `rc_residual` is |R_in*C1(code) / (r_in*c1) - 1|
-as the integrator sees it.
+least 2 % of R*C from a decision. The replica comparator has no preamp, so on a
+mismatch sample whose comparator offset exceeds that margin the search ends one code
+off, which leaves R*C up to one bank step (10.5 %) from its target. The ideal sweep
+then peaks at 5.8 % in narrow bands near 0.70 and 1.27, and every NTF pole stays under
+0.62. The `rctune` testbench runs the replica with the logic through d_cosim and reads
+R_in and a C1 bank at the chosen code, each with its other end held, so `rc_residual`
+is |R_in*C1(code) / (r_in*c1) - 1| as the integrator sees it.
 
 ## Quantizer layout
 
