@@ -158,7 +158,8 @@ reproduce those circuits on the host.
   The RC tuning compares R*C with the clock period, so it also retunes for another
   clock frequency, but its three bits cover R*C/T from 0.70 to 1.36 of the design value,
   which the kit's own spread already uses. On a mismatch sample whose replica comparator
-  offset exceeds the decision margin, the tuning ends one code off, up to 10.5 % of R*C.
+  offset exceeds the decision margin, the tuning ends one code off, up to 10.5 % of R*C
+  (the largest bank step, from `make design`).
 - **Input common mode.** The input common mode may lie 100 mV either side of VDD/2. The
   summing nodes follow it through R_in against R_g, and over that range INT1's offset
   referred to its input moves by less than 0.5 mV and its output common mode by less
