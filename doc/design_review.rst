@@ -737,8 +737,9 @@ and corner they come from; a row that no run covers yet says so.
      - Recorded as the fifth attempt at the CPU budget; nothing was dropped, and this
        work adds the agreement figures, the input common-mode testbench, the clock
        charge, the lag search and the wires of the flow.
-     - CI run of b6f3fd9: 229 CPU minutes, 43 minutes on 8 cores. ``ci_cpu_budget``
-       stays in ``signoff/pending``.
+     - CI run of b6f3fd9: 229 CPU minutes, 43 minutes on 8 cores. CI run of 751e71a
+       (documents only changed, nothing else running): 182 CPU minutes, 27 minutes on 8
+       cores. ``ci_cpu_budget`` stays in ``signoff/pending``.
    * - R60
      - On a mismatch draw the replica comparator, with no preamp, decided against ramp
        minus tap, and the tuning ended one code off.

@@ -29,7 +29,8 @@ with the other blocks from their schematics and estimated wire loads between the
 drawn quantizer ended SIGNOFF PASS, and the modulator SIGNOFF OPEN: every row that
 fails is in `signoff/pending`. The worst corner is named where a row runs at every
 corner. [The datasheet](doc/datasheet.md) gives every row with its minimum, typical and
-maximum, written from the same run by `make datasheet`.
+maximum, written by `make datasheet` from the CI run of revision 751e71a, which changed
+documents only and gave the same figures.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
@@ -225,14 +226,17 @@ the design review (R27).
 
 ## CI time
 
-The CI run of revision b6f3fd9 took 229 CPU minutes (user plus system of
-`time bash .ci/run`, 225.9 user and 3.4 system) and 43 minutes on 8 cores,
-against the 180 CPU minutes that a two-core machine needs to finish inside 120
-minutes; this stands in `signoff/pending` (ci_cpu_budget). The run of 8a0cad8 took 230
-CPU minutes, and a clean clone of c46b13a took 375 on another machine with other work
-on it. The table gives each testbench's CPU time a run, measured in single-testbench
-runs of `signoff sim` on this machine during this work (the `time` of each run, or the
-CPU seconds that the command testbenches log), and its share of the CI run:
+The CI run of revision 751e71a, which changed documents only, took 182 CPU minutes
+(user plus system of `time bash .ci/run`, 180.1 user and 1.9 system) and 27 minutes on
+8 cores with nothing else running, against the 180 CPU minutes that a two-core machine
+needs to finish inside 120 minutes; this stands in `signoff/pending` (ci_cpu_budget).
+The run of b6f3fd9 took 229 CPU minutes (43 minutes on 8 cores, with a three-process
+`make stf-tran` run beside it) and that of 8a0cad8 230; a clean clone of c46b13a took
+375 on another machine with other work on it. The table gives each testbench's CPU time a run, measured in single-testbench
+runs of `signoff sim` on this machine up to b6f3fd9 (the `time` of each run, or the
+CPU seconds that the command testbenches log), and its share of the CI run. The shares
+add to about 215 minutes, against the 182 of the run of 751e71a, so they are upper
+figures; 751e71a added no testbench:
 
 | Testbench | Runs | CPU a run | CPU in all |
 |---|---|---|---|
@@ -250,9 +254,9 @@ CPU seconds that the command testbenches log), and its share of the CI run:
 | faults (the CMFB capacitor, the swapped R_b1, the crossed trim decisions, the synchronous reset, the layout slip) | | | about 7 min |
 | tests, design, layout, extraction, DRC, LVS | | | about 5 min |
 
-The total did not grow against the 230 CPU minutes of 8a0cad8. What this work adds is
-estimated from single runs at about 9 CPU minutes, inside the run-to-run scatter of
-about 10 %: the comparators' lag search in each of the 24
+The total of b6f3fd9 did not grow against the 230 CPU minutes of 8a0cad8. What that
+revision added is estimated from single runs at about 9 CPU minutes, inside the
+run-to-run scatter of about 10 %: the comparators' lag search in each of the 24
 parameter extractions (about 15 s each), the design's wider stability checks and
 their rebuild test (about 2 min), the input common-mode testbench, the reset test and
 its fault, and the flow's extraction at each corner (seconds each). `cal`, `mod_dc` and

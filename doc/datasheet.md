@@ -269,7 +269,7 @@ the run folders.
 | main_dc | 0.0281 | 0.166 | 0.645 | % | at most 1 | met | extracted quantizer, tt, ss_hot, ss_cold, ff_cold, 12 runs, livaro |
 | startup | 1.05 | 1.11 | 1.28 | us | at most 2 | met | extracted quantizer, tt, ss_hot, ss_cold, ff_cold, 12 runs, livaro |
 | model_agreement | 0.42 | 4.16 | 13.8 | % | at most 15 | met | extracted quantizer, tt, ss_hot, ss_cold, ff_cold, 12 runs, livaro |
-| sndr | 44.1 | 45.8 | 45.8 | dB | at least 52 | pending: out of reach: the model reads 44.1 dB (ss_hot) to 45.8 dB peak SNDR at -3 dBFS against 52 dB with corner parameters, 3-sigma DAC units and .noise integrator noise; the ideal SQNR of the chosen NTF_new is 45.6 dB, and three recorded attempts reached 47.2 dB at best (design failures, SNDR ceiling): the 1.5 T delay with four levels sets the ceiling, and the third-order variant with a 4-bit quantizer is the route past it | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
+| sndr | 44.1 | 45.8 | 45.8 | dB | at least 52 | pending: tool: signoff reads each out_of_reach entry of the locked row as the file of an attempt's record ("there is no file attempt 1, wider search of second-order NTFs ..."), while the lock gives the attempts as descriptions, so the row reports an error; it stays open and out of reach: the model reads 44.1 dB (ss_hot) to 45.8 dB peak SNDR at -3 dBFS against 52 dB with corner parameters, 3-sigma DAC units and .noise integrator noise; the ideal SQNR of the chosen NTF_new is 45.6 dB, and three recorded attempts reached 47.2 dB at best (design failures, SNDR ceiling): the 1.5 T delay with four levels sets the ceiling, and the third-order variant with a 4-bit quantizer is the route past it | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
 | sndr_stretch | 44.1 | 45.8 | 45.8 | dB | at least 56 | stretch, not met | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
 | stf_peaking | 1.74 | 2.14 | 3.34 | dB | at most 4 | met | model, tt, ss_hot, ss_cold, ff_cold, 4 runs, livaro |
 | logic_bench | 0 | 0 | 0 | count | at most 0 | met | logic simulation, tt, 1 run, livaro |
@@ -303,9 +303,13 @@ the run folders.
 | overload_recovery_tran |  |  |  | cycles | at most 50 | not run in these runs | extracted quantizer |
 | overload_watch_tran |  |  |  | count | none | not run in these runs | extracted quantizer |
 
-Figures from the CI run of revision b6f3fd9 (`signoff run` of `signoff/livaro.toml` in folder `livaro` and of `signoff/quantizer.toml` in folder `quantizer`), tabulated by `doc/datasheet_tables.py` in that run. `make overload` was not run again at this revision (see "Overload").
+Figures from the signoff run folders `livaro`, `quantizer`, tabulated at revision 751e71a.
 
 <!-- results end -->
+
+The run folders are those of the CI run of revision 751e71a (`bash .ci/run` on a clean
+clone), whose figures equal those of the CI run of b6f3fd9 that the rest of this
+datasheet quotes. `make overload` was not run again (see "Overload").
 
 ## Curves
 
